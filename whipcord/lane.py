@@ -1,0 +1,94 @@
+"""Lane bench pieces: the bench transmitter, pulse-response analysis, threshold codes and word sampling."""
+
+import numpy as np
+
+UI = 500e-12
+TX_OUTER = 0.4  # V differential into 100 ohm, level +3
+TX_EDGE = 60e-12
+
+
+def tx_pwl(levels, start, ui=UI, edge=TX_EDGE, outer=TX_OUTER):
+    """PWL points (time, volts) of the P side's open-circuit source; the N side is its negative.
+
+    A 50 ohm source per side into 100 ohm differential halves the open-circuit swing, so level +3 is
+    2 * outer / 2 = outer per side open-circuit. Symbol n starts its edge at start + n * ui.
+    """
+    points, previous = [(0.0, 0.0)], 0.0
+    for n, level in enumerate(levels):
+        value = outer * level / 3.0
+        t = start + n * ui
+        points += [(t, previous), (t + edge, value)]
+        previous = value
+    end = start + len(levels) * ui
+    points += [(end, previous), (end + edge, 0.0)]
+    return points
+
+
+def pwl_text(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+def pulse_cursor(time, response, launch, ui=UI):
+    """Peak of a pulse response and its delay from the symbol's launch: (cursor volts, delay seconds, pre, post)."""
+    time, response = np.asarray(time, float), np.asarray(response, float)
+    if time.shape != response.shape or len(time) < 2 or not np.isfinite(response).all():
+        raise ValueError("the pulse response needs matching, finite time and voltage")
+    after = time >= launch
+    if not after.any():
+        raise ValueError("no response after the launch")
+    index = int(np.argmax(np.where(after, response, -np.inf)))
+    peak, delay = float(response[index]), float(time[index] - launch)
+    if peak <= 0:
+        raise ValueError("the pulse response has no positive peak")
+    pre = float(np.interp(time[index] - ui, time, response))
+    post = float(np.interp(time[index] + ui, time, response))
+    return peak, delay, pre, post
+
+
+def threshold_codes(cursor_per_level, step, middle=63.5):
+    """Thresholds midway between the PAM4 levels (+-1, +-3 times the cursor) and their DAC codes.
+
+    Returns [(threshold volts, code, distance to the DAC's reach in volts)] for t0 (low), t1, t2 (high).
+    """
+    if step <= 0:
+        raise ValueError("the DAC step must be positive")
+    reach = middle * step
+    result = []
+    for threshold in (-2 * cursor_per_level, 0.0, 2 * cursor_per_level):
+        code = int(round(middle + threshold / step))
+        if not 0 <= code <= 127:
+            raise ValueError(f"threshold {threshold * 1e3:.1f} mV lies beyond the DAC's reach")
+        result.append((threshold, code, reach - abs(threshold)))
+    return result
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(6, -1, -1)]
+
+
+def crossings(time, voltage, level, rising=True):
+    """Times at which the voltage crosses the level in the given direction, by linear interpolation."""
+    time, voltage = np.asarray(time, float), np.asarray(voltage, float)
+    above = voltage > level
+    edges = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    return time[edges] + (level - voltage[edges]) * (time[edges + 1] - time[edges]) / (voltage[edges + 1] - voltage[edges])
+
+
+def words(time, bits, clock, threshold, after=0.0):
+    """The 16-bit words on clock's falling edges after the given time: array (words, 16), column 0 = d15."""
+    bits = np.asarray(bits, float)
+    if bits.ndim != 2 or bits.shape[0] != 16 or bits.shape[1] != len(time):
+        raise ValueError("sixteen data waveforms are needed, d15 first")
+    instants = [t for t in crossings(time, clock, threshold, rising=False) if t > after]
+    if not instants:
+        raise ValueError("the word clock never falls")
+    samples = np.array([np.interp(instants, time, wave) for wave in bits]).T
+    return (samples > threshold).astype(np.int8), np.array(instants)
+
+
+def symbols_from_words(word_bits):
+    """(msb, lsb) pairs in time order from words whose d15/d14 hold the oldest symbol."""
+    word_bits = np.asarray(word_bits)
+    if word_bits.ndim != 2 or word_bits.shape[1] != 16:
+        raise ValueError("words must have 16 bits")
+    return word_bits.reshape(-1, 8, 2).reshape(-1, 2)
