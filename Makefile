@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: netlist test lane channel clean
+.PHONY: netlist test lane channel review clean
 
 netlist: $(NETLISTS)
 
@@ -27,3 +27,10 @@ lane: netlist
 
 channel:
 	$(PYTHON) benches/channel.py --plot doc/channel.png
+
+# Runs for the design review's findings: DAC step over temperature on the bias block (every corner),
+# and the demux from each divider start state (tt).
+review: netlist
+	for corner in tt ss ff; do $(PYTHON) benches/run.py benches/dac_temp.sp --corner $$corner --cells bias,thdac \
+	  --dir build/run/dac_temp-$$corner | grep -E '^dac_' | sed "s/^/$$corner /" || exit 1; done
+	$(PYTHON) benches/demux_states.py --corner tt

@@ -21,8 +21,7 @@ from whipcord.prbs import PERIOD, compare, pam4_symbols  # noqa: E402
 
 CELLS = ["term", "bias", "ctle", "replica", "clkbuf", "slicer", "thdac", "gray", "tspc_dff", "tspc_div2"]
 LEVELS = ["spice/slicer_phase.spice", "spice/demux.spice", "spice/whipcord_rx.spice", "spice/channel.spice"]
-START = 2e-9  # first TX edge
-CLOCK_EDGE = 50e-12
+START = 1e-9  # first TX edge
 LEVEL_INDEX = {-3: 0, -1: 1, 1: 2, 3: 3}
 
 
@@ -78,7 +77,7 @@ def printed(text, name):
 # REPLICA SEARCH
 
 def replica_decision(run, code):
-    """One calibration cycle on the transistor replica fed by the bias block: rst 8 ns, chg 8 ns, cmpclk."""
+    """One calibration cycle on the transistor replica fed by the bias block: rst 8 ns, chg 8 ns, then cmpclk."""
     bits = " ".join(f"vr{bit} r{bit} 0 {run.vdd * ((code >> bit) & 1)}" for bit in range(5)).replace(" vr", "\nvr")
     body = f"""vdd vdd 0 {run.vdd}
 vpd pd 0 0
@@ -87,19 +86,26 @@ xbias pd ok ibctle ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibcal vdd 0 bias
 xlc ibctle ibctle 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
 {chr(10).join(f"xl{k} ibd{k} ibd{k} 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1" for k in range(6))}
 {bits}
-vrst rsts 0 pwl(0 {run.vdd} 8n {run.vdd} 8.05n 0)
-vchg chgs 0 pwl(0 0 8n 0 8.05n {run.vdd} 16n {run.vdd} 16.05n 0)
-vclk clks 0 pwl(0 0 18n 0 18.05n {run.vdd} 22n {run.vdd} 22.05n 0)
+vrst rsts 0 pwl(0 0 1n 0 1.05n {run.vdd} 9n {run.vdd} 9.05n 0)
+vchg chgs 0 pwl(0 0 9n 0 9.05n {run.vdd} 17n {run.vdd} 17.05n 0)
+vclk clks 0 pwl(0 0 19n 0 19.05n {run.vdd} 27n {run.vdd} 27.05n 0)
 rrst rsts rst 50
 rchg chgs chg 50
 rclk clks cmpclk 50
+ccmp cmp 0 5f
 xrep r4 r3 r2 r1 r0 rst chg cmpclk cmp ibcal vdd 0 replica
+* gear: trapezoidal integration rings on the replica's switched current nodes
+.option method=gear
 .control
-tran 10p 22n
-meas tran cmp_v find v(cmp) at=21.5n
+tran 50p 34n
+meas tran cmp_v find v(cmp) at=33n
+meas tran vc_v find v(xrep.vc) at=18.99n
+meas tran vr_v find v(xrep.vr) at=18.99n
 .endc"""
-    value = printed(run.simulate(f"replica_code{code}", body, levels=False), "cmp_v")
-    return int(value > run.vdd / 2)
+    text = run.simulate(f"replica_code{code}", body, levels=False)
+    print(f"replica_vc_mv_{code} = {1e3 * printed(text, 'vc_v'):.1f}")
+    print(f"replica_vr_mv_{code} = {1e3 * printed(text, 'vr_v'):.1f}")
+    return int(printed(text, "cmp_v") > run.vdd / 2)
 
 
 def replica_search(run):
@@ -142,11 +148,20 @@ print v(hip)-v(hin)
 
 # LANE DECK
 
-def lane_deck(run, levels, stop, ccode, rcode, codes, clock_delay, record):
-    """The corner's whole transistor deck: TX, coupling, channel, pads, the lane, clocks and codes."""
+def clock_source(node, swing, rising):
+    """A square wave with tanh edges: tanh(7 sin(wt)) rises 10-90 % in 50 ps at 1 GHz. Unlike a PULSE or
+    PWL source it sets no breakpoints, which cut the lane's time step at every edge."""
+    return f"b{node} {node} 0 v = {swing / 2:.6g} * (1 + tanh(7 * sin(2 * pi * 1e9 * (time - {rising:.6g}))))"
+
+
+def lane_deck(run, levels, stop, ccode, rcode, codes, clock_delay, record, clocks=True):
+    """The corner's whole transistor deck: TX, coupling, channel, pads, the lane, clocks and codes.
+
+    With clocks off both clock sources stay low, so the slicers rest in precharge and the dividers hold.
+    """
     vdd = run.vdd
-    points = lane.pwl_text(lane.tx_pwl(levels, START))
-    sources = [f"vtxp txsp 0 pwl({points})", "etxn txsn 0 txsp 0 -1"]
+    points = ", ".join(f"{time:.6g}, {volts:.6g}" for time, volts in lane.tx_pwl(levels, START))
+    sources = [f"btxp txsp 0 v = pwl(time, {points})", "etxn txsn 0 txsp 0 -1"]
     code_lines = []
     for name, code in codes.items():
         code_lines += [f"v{name}b{k} {name}b{k} 0 {vdd * bit}" for k, bit in zip(range(6, -1, -1), lane.code_bits(code))]
@@ -157,8 +172,10 @@ def lane_deck(run, levels, stop, ccode, rcode, codes, clock_delay, record):
     period = 2 * lane.UI
     first0 = clock_delay % period
     first180 = (clock_delay + lane.UI) % period
+    swing = vdd if clocks else 0
     return f"""vdd vdd 0 {vdd}
 * BENCH TRANSMITTER: 50 ohm per side, 200 fF pads, board coupling
+* the PWL is a function of a B source, which sets no breakpoints
 {chr(10).join(sources)}
 rtxp txsp txp 50
 rtxn txsn txn 50
@@ -167,9 +184,9 @@ ctxn txn 0 200f
 ccp txp chp 10n
 ccn txn chn 10n
 xchannel chp chn padp padn channel
-* CLOCKS: 1 GHz through 50 ohm, 50 ps edges
-vck0 ck0s 0 pulse(0 {vdd} {first0:.6g} {CLOCK_EDGE} {CLOCK_EDGE} {lane.UI - CLOCK_EDGE:.6g} {period:.6g})
-vck180 ck180s 0 pulse(0 {vdd} {first180:.6g} {CLOCK_EDGE} {CLOCK_EDGE} {lane.UI - CLOCK_EDGE:.6g} {period:.6g})
+* CLOCKS: 1 GHz through 50 ohm, 50 ps edges (10-90 %), rising mid-edge at the given phase
+{clock_source("ck0s", swing, first0)}
+{clock_source("ck180s", swing, first180)}
 rck0 ck0s ck0 50
 rck180 ck180s ck180 50
 * CONTROLS AND CODES
@@ -181,8 +198,10 @@ vcmpclk cmpclk 0 0
 xrx padp padn ck0 ck180 pd rst chg cmpclk c4 c3 c2 c1 c0 r4 r3 r2 r1 r0
 + {thresholds}
 + cmp ok {data} clk250 vdd 0 whipcord_rx
+* KLU and device bypass: about 1.5 times faster on this deck, same time points
+.option klu bypass=1
 .control
-tran 2p {stop:.6g}
+tran 5p {stop:.6g}
 wrdata {record} v(xrx.outp)-v(xrx.outn) v(xrx.ck0b) v(xrx.ck180b) v(ck0) i(vdd) v(clk250) {' '.join(f'v(d{k})' for k in range(15, -1, -1))}
 .endc"""
 
@@ -191,8 +210,9 @@ def read_lane(run, record):
     data = run.table(record)
     if data.shape[1] != 2 * 22:
         raise SystemExit(f"{record}: {data.shape[1]} columns, expected 44")
-    columns = data[:, 1::2]
-    return data[:, 0], columns
+    # ngspice writes a breakpoint's time twice; keep the later point of each pair
+    keep = np.append(np.diff(data[:, 0]) > 0, True)
+    return data[keep, 0], data[keep, 1::2]
 
 
 def main():
@@ -215,26 +235,32 @@ def main():
     step = dac_step(run)
     print(f"dac_step_mv = {1e3 * step:.3f}")
 
-    # pulse response at the slicer inputs: one +3 symbol, clocks running; the quiet run before it is the baseline
-    quiet, pulse_at = 24, 24
+    # pulse response at the slicer inputs: one +3 symbol into the lane with its clocks held low
+    quiet, pulse_at = 8, 8
     pulse_levels = [0] * quiet + [3] + [0] * 15
     stop = START + len(pulse_levels) * lane.UI
-    run.simulate("pulse", lane_deck(run, pulse_levels, stop, ccode, rcode, {f"p{p}t{s}": 64 for p in (0, 1) for s in range(3)}, 0.0, "pulse.txt"))
+    middle = {f"p{p}t{s}": 64 for p in (0, 1) for s in range(3)}
+    run.simulate("pulse", lane_deck(run, pulse_levels, stop, ccode, rcode, middle, 0.0, "pulse.txt", clocks=False))
     time, columns = read_lane(run, "pulse.txt")
-    diff, ck0b, ck0 = columns[:, 0], columns[:, 1], columns[:, 3]
     launch = START + pulse_at * lane.UI
-    # the clocks repeat every 1 ns, so the same waveform 4 ns earlier is the baseline with their kickback
-    baseline = np.interp(time - 4e-9, time, diff)
-    response = np.where(time > launch - 1e-9, diff - baseline, 0.0)
-    cursor3, delay, pre, post = lane.pulse_cursor(time, response, launch)
-    cursor = cursor3 / 3
-    rise_in = lane.crossings(time, ck0, run.vdd / 2)
-    rise_out = lane.crossings(time, ck0b, run.vdd / 2)
-    buffer_delay = float(np.median([out - rise_in[rise_in < out][-1] for out in rise_out[rise_out > rise_in[0]]]))
-    print(f"pulse_cursor_mv = {1e3 * cursor:.2f}")
+    before = (time > launch - 2e-9) & (time < launch)
+    response = columns[:, 0] - np.mean(columns[before, 0])
+    peak3, peak_delay, pre, post = lane.pulse_cursor(time, response, launch)
+    delay, cursor, worst = lane.sampling_phase(time, response / 3, launch)
+    print(f"pulse_peak_mv = {1e3 * peak3 / 3:.2f}")
+    print(f"pulse_peak_delay_ps = {1e12 * peak_delay:.1f}")
     print(f"pulse_pre_cursor_mv = {1e3 * pre / 3:.2f}")
     print(f"pulse_post_cursor_mv = {1e3 * post / 3:.2f}")
     print(f"sample_delay_ps = {1e12 * delay:.1f}")
+    print(f"pulse_cursor_mv = {1e3 * cursor:.2f}")
+    print(f"pulse_worst_eye_mv = {1e3 * worst:.2f}")
+    print(f"pulse_offset_mv = {1e3 * np.mean(columns[before, 0]):.2f}")
+
+    # clock buffer delay, from the bench source to the slicers' clock, in a short quiet run
+    run.simulate("clocks", lane_deck(run, [0] * 4, 3e-9, ccode, rcode, middle, 0.0, "clocks.txt"))
+    time, columns = read_lane(run, "clocks.txt")
+    rise_in, rise_out = lane.crossings(time, columns[:, 3], run.vdd / 2), lane.crossings(time, columns[:, 1], run.vdd / 2)
+    buffer_delay = float(np.median([out - rise_in[rise_in < out][-1] for out in rise_out if (rise_in < out).any()]))
     print(f"clock_buffer_delay_ps = {1e12 * buffer_delay:.1f}")
 
     # thresholds midway between the levels, from the pulse; the same codes on both phases
@@ -249,17 +275,17 @@ def main():
         print(f"threshold_t{index}_reach_margin_mv = {1e3 * margin:.1f}")
 
     # PRBS7 through the lane; ph0 samples even symbols at START + n UI + delay
-    words_wanted = 17
-    count = int((words_wanted * 4e-9 + 16e-9) / lane.UI)
+    # sixteen words after settling hold 128 symbols, one PRBS7 period and one more
+    count = int((16 * 4e-9 + 12e-9) / lane.UI)
     levels = pam4_symbols(count)
     stop = START + count * lane.UI
-    clock_delay = START + delay - buffer_delay - CLOCK_EDGE / 2
+    clock_delay = START + delay - buffer_delay
     run.simulate("prbs7", lane_deck(run, levels, stop, ccode, rcode, codes, clock_delay, "prbs7.txt"))
     time, columns = read_lane(run, "prbs7.txt")
     diff, ck0b, ck180b, current, clk250 = columns[:, 0], columns[:, 1], columns[:, 2], columns[:, 4], columns[:, 5]
     data = columns[:, 6:].T
 
-    settle = START + delay + 12e-9
+    settle = START + delay + 8e-9
     word_bits, instants = lane.words(time, data, clk250, run.vdd / 2, after=settle)
     received = lane.symbols_from_words(word_bits)
     errors, bits, shift = compare(received, pam4_symbols(PERIOD))
@@ -271,7 +297,7 @@ def main():
     # eyes at the slicers' own clock instants after settling
     sample_times = np.sort(np.concatenate([lane.crossings(time, ck0b, run.vdd / 2), lane.crossings(time, ck180b, run.vdd / 2)]))
     symbol = np.rint((sample_times - START - delay) / lane.UI).astype(int)
-    keep = (sample_times > settle - 8e-9) & (symbol >= 0) & (symbol < count) & (sample_times < time[-1] - 300e-12)
+    keep = (sample_times > START + delay + 4e-9) & (symbol >= 0) & (symbol < count) & (sample_times < time[-1] - 300e-12)
     sample_times, symbol = sample_times[keep], symbol[keep]
     sent = np.array([LEVEL_INDEX[int(level)] for level in levels[symbol]])
     height, width, heights, widths = eye(time, diff, sample_times, sent)

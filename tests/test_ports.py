@@ -39,7 +39,7 @@ def instances(text):
     """(instance, nodes, subcircuit) of each X line, continuation lines joined."""
     text = re.sub(r"\n\+", " ", text)
     for line in text.splitlines():
-        words = line.split()
+        words = [word for word in line.split() if "=" not in word]
         if words and words[0].lower().startswith("x"):
             yield words[0], words[1:-1], words[-1]
 

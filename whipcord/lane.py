@@ -45,6 +45,42 @@ def pulse_cursor(time, response, launch, ui=UI):
     return peak, delay, pre, post
 
 
+def worst_eye(time, response, instant, ui=UI, before=3, after=15):
+    """Worst-case inner eye height at one sampling instant from a pulse response per PAM4 level:
+    2 h0 - 2 * 3 * sum |h_k|, the cursor against the largest interference that the outer levels can add."""
+    time, response = np.asarray(time, float), np.asarray(response, float)
+    cursor = float(np.interp(instant, time, response))
+    others = [instant + k * ui for k in range(-before, after + 1) if k and time[0] <= instant + k * ui <= time[-1]]
+    interference = float(np.sum(np.abs(np.interp(others, time, response))))
+    return 2 * cursor - 6 * interference, cursor
+
+
+def sampling_phase(time, response, launch, ui=UI, guard=50e-12, step=5e-12, span=1.6e-9):
+    """The delay after launch whose worst-case eye, taken as the smallest over delay - guard, delay and
+    delay + guard, is largest: the eye's centre rather than the pulse's peak. Returns (delay, cursor, eye)."""
+    time, response = np.asarray(time, float), np.asarray(response, float)
+    if time.shape != response.shape or len(time) < 2 or not np.isfinite(response).all():
+        raise ValueError("the pulse response needs matching, finite time and voltage")
+    if launch + span + guard > time[-1]:
+        raise ValueError("the pulse response ends before the search span")
+    delays = np.arange(guard, span, step)
+    scores = np.array([min(worst_eye(time, response, launch + delay + shift, ui)[0] for shift in (-guard, 0.0, guard))
+                       for delay in delays])
+    # the middle of the run of delays that tie with the best, so that a flat optimum is taken at its centre
+    best = int(np.argmax(scores))
+    tied = np.abs(scores - scores[best]) <= 1e-6 + 1e-3 * abs(scores[best])
+    low, high = best, best
+    while low > 0 and tied[low - 1]:
+        low -= 1
+    while high + 1 < len(delays) and tied[high + 1]:
+        high += 1
+    delay = float(delays[(low + high) // 2])
+    cursor = worst_eye(time, response, launch + delay, ui)[1]
+    if cursor <= 0:
+        raise ValueError("no sampling phase has a positive cursor")
+    return delay, cursor, float(scores[(low + high) // 2])
+
+
 def threshold_codes(cursor_per_level, step, middle=63.5):
     """Thresholds midway between the PAM4 levels (+-1, +-3 times the cursor) and their DAC codes.
 
