@@ -29,8 +29,9 @@ channel:
 	$(PYTHON) benches/channel.py --plot doc/channel.png
 
 # Runs for the design review's findings: DAC step over temperature on the bias block (every corner),
-# and the demux from each divider start state (tt).
+# the demux from each divider start state (tt), and the replica's known answers under mismatch (tt).
 review: netlist
 	for corner in tt ss ff; do $(PYTHON) benches/run.py benches/dac_temp.sp --corner $$corner --cells bias,thdac \
 	  --dir build/run/dac_temp-$$corner | grep -E '^dac_' | sed "s/^/$$corner /" || exit 1; done
 	$(PYTHON) benches/demux_states.py --corner tt
+	$(PYTHON) benches/replica_known_answer.py

@@ -269,6 +269,8 @@ def main():
     for phase in (0, 1):
         for index, (threshold, code, margin) in enumerate(chosen):
             codes[f"p{phase}t{index}"] = code
+    print("# thresholds: midway between the levels +-1 and +-3 times the cursor of the pulse run, "
+          "at the sampling delay of the largest worst-case eye; codes with the DAC step measured above")
     for index, (threshold, code, margin) in enumerate(chosen):
         print(f"threshold_t{index}_mv = {1e3 * threshold:.1f}")
         print(f"threshold_t{index}_code = {code}")

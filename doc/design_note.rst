@@ -68,6 +68,17 @@ free-running divider can shift one phase against the other. The word holds eight
 with the oldest in d15/d14, which is a phase-1 decision. The chain's four start states rotate the
 word by 0, 6, 4 or 2 symbols.
 
+Training rules for the logic
+----------------------------
+
+The training sequencer is not built yet. Two rules from the review of the plan bind it:
+
+- The logic sees msb = t1 and lsb = t0 xor t2 only, so t2's errors are counted on reference symbols
+  +1 and +3 only, t0's on -3 and -1 only, and t1's on msb.
+- While t2 is swept, t0 is held at code 0, and while t0 is swept, t2 is held at code 127. With t0 at
+  the middle code, a t0 offset larger than half the middle eye would corrupt the lsb of +1 symbols
+  and leave t2 with no error-free window.
+
 The first lane's stand-ins
 --------------------------
 

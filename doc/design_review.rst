@@ -30,8 +30,8 @@ yet" means the covering test does not exist in the project today; every such ent
        same way out of its window.
      - The bias block adds a pnp_05v5 bandgap. DAC and replica currents are V_BG/R_x with R_x built
        from the loads' own res_high_po unit. Constant-gm feeds the CTLE tail only.
-     - ``benches/dac_temp.py``: bias and thdac on transistors, the step at -40, 27 and 125 C at tt
-       (built). The step at every corner and the drift run are not built yet.
+     - ``benches/dac_temp.sp``: bias and thdac on transistors, the step at -40, 27 and 125 C at tt,
+       ss and ff (built; 3.945 to 3.979 mV). The drift run trained at the ramp's start is not built yet.
    * - DR-3
      - high
      - With outer levels of 350 mV the far error edge lies beyond the DAC's +-254 mV reach.
@@ -101,7 +101,9 @@ yet" means the covering test does not exist in the project today; every such ent
        0 V, so the comparator's offset decides it and about half of all parts raise cal_fail.
      - kIc flows through R1 from the end of rst to the compare in every cycle, independent of chg.
      - ``benches/replica_tb.sp`` runs both known-answer cycles (chg held 0 and 2 periods) on
-       transistors (built). The same with comparator offsets of each sign: not built yet.
+       transistors at every corner, and ``benches/replica_known_answer.py`` runs them on twelve
+       fixed-seed mismatch samples at tt, whose comparator offsets fall on both sides of zero
+       (-6.5 to +11.9 mV): every answer is right (built).
    * - R2-3
      - high
      - Moving ccode from 15 to 16 during traffic disconnects 15 units and connects a 16-unit

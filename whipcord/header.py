@@ -37,9 +37,11 @@ def section(path, name):
             yield line
 
 
-def header(corner, temp=None, vdd=None):
+def header(corner, temp=None, vdd=None, seed=1, mismatch=False):
     setting = CORNERS[corner]
-    text = "\n".join(section(library_path(), setting["process"]))
+    # The kit's _mm sections set MC_MM_SWITCH=1: device mismatch drawn from the seed below.
+    name = f"{setting['process']}_mm" if mismatch else setting["process"]
+    text = "\n".join(section(library_path(), name))
     # The kit pairs its passive corners with typical transistors only, so they are swapped in here.
     if setting["res"] != "typical":
         res = "high" if setting["res"] == "high" else "low"
@@ -48,7 +50,8 @@ def header(corner, temp=None, vdd=None):
         text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
     temp = setting["temp"] if temp is None else temp
     vdd = setting["vdd"] if vdd is None else vdd
-    return f"{text}\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n"
+    # ngspice keeps the first seed it reads: a deck holds this one only.
+    return f"{text}\n.option seed={seed}\n.temp {temp}\n.param vdd={vdd}\n"
 
 
 def main():
@@ -56,8 +59,10 @@ def main():
     parser.add_argument("corner", choices=sorted(CORNERS))
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--mismatch", action="store_true", help="the kit's _mm section (device mismatch on)")
     args = parser.parse_args()
-    sys.stdout.write(header(args.corner, args.temp, args.vdd))
+    sys.stdout.write(header(args.corner, args.temp, args.vdd, args.seed, args.mismatch))
 
 
 if __name__ == "__main__":
