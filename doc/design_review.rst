@@ -71,9 +71,11 @@ yet" means the covering test does not exist in the project today; every such ent
      - medium
      - The replica's kIc costs more than its power budget, and C1's fixed load (6 to 9 % of C1) is
        a systematic zero error against the CTLE's 2 %.
-     - b = 2, kIc limited in time, the fixed loads matched and listed in the replica schematic.
-     - ``benches/replica_tb.sp`` prints Vc, Vr, the balance code and the power at tt (built). The
-       ctlecal bench at every corner and both temperature ends: not built yet.
+     - b = 2 and R1 = 8 Rs keep kIc near 200 uA, so the replica draws 0.56 to 0.62 mW with kIc
+       flowing in every cycle. C1's fixed load (2.1 % at code 12, half of it off bank switches that
+       the CTLE has too) is listed term by term in the replica schematic.
+     - ``benches/replica_tb.sp`` prints Vc, Vr, the balance code and the power at tt, ss and ff
+       (built). The ctlecal bench at every corner and both temperature ends: not built yet.
    * - DR-9
      - medium
      - 1e8 drift bits with cocotb waking every cycle take 17 to 24 CPU-minutes per corner.
@@ -115,8 +117,9 @@ yet" means the covering test does not exist in the project today; every such ent
      - medium
      - A DAC step 10 % low (reach 229 mV) with levels 10 % high and a 30 mV offset puts the outer
        eye's far error edge at 250 mV, beyond reach, so a good slicer fails training.
-     - The DAC step is V_BG/R_x into like resistors and holds 4.0 mV within about 1 % over corners
-       in the thdac bench with an ideal V_BG; the level plan and the far edge plus 3 sigma offset are
-       to be checked against 63.5 minimum steps at every corner.
+     - Open. The DAC step is V_BG/R_x into like resistors and measures 3.945 to 3.979 mV over
+       corners and temperature (reach at least 250 mV), so a 10 % low step does not arise here.
+       With levels 10 % high and the slicer's measured offset (13.6 mV sigma) the far edge is still
+       176 + 44 + 41 = 261 mV: the slicer's offset or the level plan must come down.
      - The lane prints each threshold's distance to the reach at tt (built). The corner check and
        the training case at the extremes: not built yet.
