@@ -8,17 +8,17 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from whipcord.header import header  # noqa: E402
+from whipcord.ngspice import run_deck  # noqa: E402
 
-CODE = 11  # balance code at tt
+CODE = 15  # lower code of the typical dither pair (balance 15.6 at tt)
 STEPS = 8  # bisection cycles: 2.4 ns / 2^8 = 9 ps of chg, about 0.5 mV of Vc
-WINDOW = (6.8e-9, 9.2e-9)  # chg widths: Vc - Vr from about -65 to +65 mV at code 11
+WINDOW = (6.8e-9, 9.2e-9)  # chg widths: Vc - Vr from about -65 to +65 mV at code 15
 
 # Cycle k starts at 40k ns: rst 1..9 ns, chg from 9 ns for n periods of 8 ns (0 = held low),
 # cmpclk 2 ns after chg falls (after 8 ns when held low), high 8 ns; cmp read 38 ns into the cycle.
@@ -105,17 +105,18 @@ echo "offset_hi_mv = $&dhi"
 .end
 """
 
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nsetcs sourcepath = ( $sourcepath '{root}' )\n"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIELDS = ["two_period_cmp_v", "zero_period_cmp_v", "two_period_after_zero_cmp_v", "zero_period_vr_mv",
           "offset_lo_mv", "offset_hi_mv"]
 
 
-def deck(seed, code=CODE, steps=STEPS):
+def deck(seed, code=CODE, steps=STEPS, models=None):
+    """models: the include lines of signoff's header and netlist; by hand, the kit's tt with mismatch."""
     body = BODY.replace("@SEED@", str(seed)).replace("@CODE@", str(code)).replace("@STEPS@", str(steps))
     body = body.replace("@LO@", f"{WINDOW[0]:.4g}").replace("@HI@", f"{WINDOW[1]:.4g}").split("\n")
-    netlist = ROOT / "build/netlist/replica.spice"
-    return f"{body[0]}\n{header('tt', seed=seed, mismatch=True)}.include {netlist}\n" + "\n".join(body[1:])
+    if models is None:
+        models = [header("tt", seed=seed, mismatch=True), f".include {ROOT / 'build/netlist/replica.spice'}"]
+    return "\n".join([body[0], *models, *body[1:]])
 
 
 def parse(log):
@@ -154,8 +155,7 @@ def judge(figures):
 def summary(results):
     """Counts over the seeds; results maps seed to judge() output or None for a failed simulation."""
     offsets = [r["offset_mv"] for r in results.values() if r and r["offset_mv"] is not None]
-    failures = sum((r["zero_period_cmp"] != 0) + (r["two_period_cmp"] != 1) + (r["two_period_after_zero_cmp"] != 1)
-                   for r in results.values() if r)
+    failures = sum(wrong_answers(r) for r in results.values() if r)
     return {
         "offset_positive_samples": sum(value > 0 for value in offsets),
         "offset_negative_samples": sum(value < 0 for value in offsets),
@@ -165,19 +165,33 @@ def summary(results):
     }
 
 
-def run(seed, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck(seed))
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "Error" in done.stdout or "error" in done.stderr.lower():
-        raise RuntimeError(f"ngspice failed; see {folder}/run.log")
-    return judge(parse(done.stdout))
+def run(seed, folder, models=None):
+    return judge(parse(run_deck(folder, "deck", deck(seed, models=models))))
+
+
+def wrong_answers(result):
+    return (result["zero_period_cmp"] != 0) + (result["two_period_cmp"] != 1) + (result["two_period_after_zero_cmp"] != 1)
+
+
+def one_sample():
+    """Under signoff: one mismatch sample, its seed and models in signoff's header."""
+    models = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    try:
+        result = run(seed, Path(os.environ["SIGNOFF_DIR"]), models)
+    except (RuntimeError, ValueError) as failure:
+        raise SystemExit(f"replica_known_answer: {failure}")
+    if result["offset_mv"] is None:
+        raise SystemExit("replica_known_answer: the comparator's flip lay outside the chg window")
+    print(f"known_answers_wrong = {wrong_answers(result)}")
+    print(f"offset_mv = {result['offset_mv']:.2f}")
+    print(f"zero_period_vr_mv = {result['zero_period_vr_mv']:.1f}")
 
 
 def main():
+    if "SIGNOFF_HEADER" in os.environ:
+        one_sample()
+        return
     parser = argparse.ArgumentParser()
     parser.add_argument("--seeds", type=int, default=12, help="seeds 1..N, one mismatch sample each")
     parser.add_argument("--dir", default=str(ROOT / "build/run/replica_known_answer"))

@@ -15,8 +15,10 @@ T {K = 4, mult=4} 290 -540 0 0 0.2 0.2 {}
 T {4 Ru: gm = 1/R} 290 -390 0 0 0.2 0.2 {}
 T {L=2: sets Vsd of mains} 540 -840 0 0 0.2 0.2 {}
 T {25 uA sink for cgm} 540 -540 0 0 0.2 0.2 {}
-T {x4 core: 100 uA} 790 -840 0 0 0.2 0.2 {}
-T {cascoded: port 0.4 to 1.2 V} 790 -690 0 0 0.2 0.2 {}
+T {ib_ctle: 20 bandgap units, V_BG/R_x x 20 = 100 uA at tt.
+I*R holds, and with it the CTLE's linear range I*Rs; the constant-gm current
+spans 64 (ss, -40 C) to 173 uA (ff, 125 C): 11 % compression at one end, 4.5 mA at the other} 790 -900 0 0 0.2 0.2 {}
+T {cascoded, gate cbg: port 0.4 to 1.2 V} 790 -690 0 0 0.2 0.2 {}
 T {10 uA sense copy} 1040 -840 0 0 0.2 0.2 {}
 T {two L=10: ~2-4 uA pull-down} 1040 -540 0 0 0.2 0.2 {}
 T {slows sx on the ramp} 1170 -560 0 0 0.2 0.2 {}
@@ -34,7 +36,7 @@ T {amp load, same density as mains} 3040 -840 0 0 0.2 0.2 {}
 T {NMOS pair at VBE: weak inversion} 3040 -540 0 0 0.2 0.2 {}
 T {tail ~10 uA; triode at ss 125 C} 3290 -390 0 0 0.2 0.2 {}
 T {2.5 pF: dominant pole, PM >= 70 deg} 3490 -840 0 0 0.2 0.2 {}
-T {pbg line to 8 legs, ~200 um} 3490 -690 0 0 0.2 0.2 {}
+T {pbg line to 9 legs (ib_ctle among them), ~200 um} 3490 -690 0 0 0.2 0.2 {}
 T {10 uA into nbg} 3740 -840 0 0 0.2 0.2 {}
 T {L=2: sets Vsd of mains} 3990 -840 0 0 0.2 0.2 {}
 T {10 uA sense copy} 4240 -840 0 0 0.2 0.2 {}
@@ -106,12 +108,12 @@ C {lab_pin.sym} 520 -470 0 0 {name=l_mnbgs lab=vss}
 C {lab_pin.sym} 520 -500 0 0 {name=l_mnbgb lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 750 -800 0 0 {name=MPO L=0.5 W=5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 -830 0 0 {name=l_mpos lab=vdd}
-C {lab_pin.sym} 730 -800 0 0 {name=l_mpog lab=pgm}
+C {lab_pin.sym} 730 -800 0 0 {name=l_mpog lab=pbg}
 C {lab_pin.sym} 770 -770 0 0 {name=l_mpod lab=go}
 C {lab_pin.sym} 770 -800 0 0 {name=l_mpob lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 750 -650 0 0 {name=MCO L=0.5 W=5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 -680 0 0 {name=l_mcos lab=go}
-C {lab_pin.sym} 730 -650 0 0 {name=l_mcog lab=cgm}
+C {lab_pin.sym} 730 -650 0 0 {name=l_mcog lab=cbg}
 C {lab_pin.sym} 770 -620 0 0 {name=l_mcod lab=ib_ctle}
 C {lab_pin.sym} 770 -650 0 0 {name=l_mcob lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -800 0 0 {name=MPSG L=0.5 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -4,18 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {Replica RC after Roo et al. (ISSCC 2001, 19.7): Ic charges C1 for one chg period (8 ns); kIc = 15/8 Ic flows through R1 = 2 Ru at all times.
-cmp = 1 when Vc = Ic*T/C1 > Vr = kIc*R1 (C1 too small); balance R1*C1 = T/k. Vr = 0.43 V at tt (Ic and kIc from ib = V_BG/R_x).
-Comparator: Vc and Vr are sampled on CA, CB with their inputs reset to vss, so the PMOS StrongARM sees 0.8*(Vc - Vr) near 0 V at any Vr and temperature.
+T {Replica RC after Roo et al. (ISSCC 2001, 19.7): Ic charges C1 for one chg period (8 ns); kIc = 15/7 Ic flows through R1 = 2 Ru at all times.
+cmp = 1 when Vc = Ic*T/C1 > Vr = kIc*R1 (C1 too small); balance R1*C1 = T/k. Vr = 0.43 V at tt, 0.41 to 0.44 V over corners and temperature (Ic, kIc from ib = V_BG/R_x).
+CTLE zero = 1/(pi Rs Cside) with R1 = a Rs, C1 = Cside/b: k a/b = pi 300 MHz T = 7.54 for a grounded bank on each side; here 15/7 * 7/2 = 7.5.
+Comparator: Vc and Vr are sampled on CA, CB with their inputs reset to vss, so the PMOS StrongARM sees about 0.8*(Vc - Vr) near 0 V at any Vr and temperature.
 rs = rst or chg: inputs a, b at vss, both plates on vr. After chg falls: plate A moves to vc. cmpclk high: plates float, then the StrongARM decides; NOR latch holds cmp.} -400 -700 0 0 0.25 0.25 {}
-T {Fixed load on C1 (vc at 0.22 V, tt, code 12: C1 = 37 Cm = 1962 fF), each as a share of C1:
-reset switch MRS drain                1.7 fF   0.09 %
-Ic steering drain (MC1, MSC, MSD)    10.5 fF   0.53 %
-comparator plate switch MS2           0.4 fF   0.02 %  (CA and M1 take charge only in proportion to Vc - Vr: none at balance)
-bank switches off (r0 r1 r4)         20.1 fF   1.02 %  (the CTLE's off switches are the same share: this term tracks)
-wire Cw1                              8.0 fF   0.41 %
-total                                40.7 fF   2.07 %  = 0.77 code low at balance, a systematic zero error
-} -400 3300 0 0 0.25 0.25 {}
+T {Fixed load on C1 against the CTLE's source node, term by term (tt; replica balance at code 15.5, C1 = 1.72 pF; CTLE at code 15, b = 2):
+CTLE source node, per side                           replica C1
+pair source junction             27 fF                reset switch MRS drain               1.7 fF
+cascode drain and Cgd            32 fF                Ic steering drain (MC1, MSC, MSD)   10 fF
+Rs poly 3 fF, wire Cw3           23 fF                plate switch MS2 0.4 fF, wire Cw1    8.4 fF
+fixed total                      82 fF  (41 fF / b)   fixed total                          20 fF, CT supplies the other 21 fF
+off bank switches      0.7 fF per off Cm              off bank switches at half width: the same share, this term tracks
+bank switch Ron adds Ron*Cbit to the zero's time constant (about 4 % of C1 at tt): a current-charged C1 never sees it, CT's other 64 fF stands for it
+CA and M1 take charge only in proportion to Vc - Vr: none at balance} -400 3300 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=r4}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=r3}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=r2}
@@ -46,20 +48,20 @@ C {lab_pin.sym} 580 0 0 0 {name=l9 lab=pg}
 C {lab_pin.sym} 620 -30 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=pg}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {Ic: 8 units, 106 uA} 930 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP1 L=1 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Ic: 7 units, 97 uA} 930 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MP1 L=1 W=28 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l13 lab=pg}
 C {lab_pin.sym} 920 -30 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=s1}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-T {kIc: 15 units, k = 15/8} 1230 -70 0 0 0.2 0.2 {}
+T {kIc: 15 units, k = 15/7: k*a/b = 7.5 with a = R1/Rs = 7, b = 2} 1230 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP2 L=1 W=60 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=pg}
 C {lab_pin.sym} 1220 -30 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=s2}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdd}
 T {Cascode, gate at vss: keeps the ic swing off pg; small drain on C1} 930 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MC1 L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MC1 L=0.15 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 250 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 920 220 0 0 {name=l22 lab=s1}
 C {lab_pin.sym} 920 280 0 0 {name=l23 lab=ic}
@@ -70,7 +72,7 @@ C {lab_pin.sym} 1180 250 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1220 220 0 0 {name=l26 lab=s2}
 C {lab_pin.sym} 1220 280 0 0 {name=l27 lab=vr}
 C {lab_pin.sym} 1220 250 0 0 {name=l28 lab=vdd}
-T {R1 = 2 Ru in series: 2.17 kOhm} 1530 -70 0 0 0.2 0.2 {}
+T {R1 = 2 Ru in series: 2.17 kOhm, 7 Rs (Rs = 2 Ru/7)} 1530 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=R1A
 W=1.41
 L=3.5
@@ -107,65 +109,72 @@ C {lab_pin.sym} 580 500 0 0 {name=l43 lab=rst}
 C {lab_pin.sym} 620 470 0 0 {name=l44 lab=vc}
 C {lab_pin.sym} 620 530 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 620 500 0 0 {name=l46 lab=vss}
-T {25 Cm fixed} 930 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=C0 model=cap_mim_m3_1 W=5 L=5 MF=25 spiceprefix=X}
+T {12 Cm fixed: half the CTLE's 25 less its half step; Cm = MIM W=L=5.21, the CTLE's unit} 930 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 500 0 0 {name=C0 model=cap_mim_m3_1 W=5.21 L=5.21 MF=12 spiceprefix=X}
 C {lab_pin.sym} 900 470 0 0 {name=l47 lab=vc}
 C {lab_pin.sym} 900 530 0 0 {name=l48 lab=vss}
 T {r0: 1 Cm} 1130 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=C1 model=cap_mim_m3_1 W=5.21 L=5.21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 470 0 0 {name=l49 lab=vc}
 C {lab_pin.sym} 1100 530 0 0 {name=l50 lab=cb0}
 T {r1: 2 Cm} 1330 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 500 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 500 0 0 {name=C2 model=cap_mim_m3_1 W=5.21 L=5.21 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1300 470 0 0 {name=l51 lab=vc}
 C {lab_pin.sym} 1300 530 0 0 {name=l52 lab=cb1}
 T {r2: 4 Cm} 1530 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 500 0 0 {name=C3 model=cap_mim_m3_1 W=5.21 L=5.21 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1500 470 0 0 {name=l53 lab=vc}
 C {lab_pin.sym} 1500 530 0 0 {name=l54 lab=cb2}
 T {r3: 8 Cm} 1730 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 500 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 500 0 0 {name=C4 model=cap_mim_m3_1 W=5.21 L=5.21 MF=8 spiceprefix=X}
 C {lab_pin.sym} 1700 470 0 0 {name=l55 lab=vc}
 C {lab_pin.sym} 1700 530 0 0 {name=l56 lab=cb3}
 T {r4: 16 Cm} 1930 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 500 0 0 {name=C5 model=cap_mim_m3_1 W=5 L=5 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 500 0 0 {name=C5 model=cap_mim_m3_1 W=5.21 L=5.21 MF=16 spiceprefix=X}
 C {lab_pin.sym} 1900 470 0 0 {name=l57 lab=vc}
 C {lab_pin.sym} 1900 530 0 0 {name=l58 lab=cb4}
-T {Bank switches: 1.5 um per Cm, 6 um fingers, as the CTLE's (half its width per bit)} 1060 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 750 0 0 {name=MB0 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Bank switches: 1 um per Cm in 2 um fingers, as the CTLE's (half its width per bit)} 1060 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 750 0 0 {name=MB0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 0 {name=l59 lab=r0}
 C {lab_pin.sym} 1100 720 0 0 {name=l60 lab=cb0}
 C {lab_pin.sym} 1100 780 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 1100 750 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 750 0 0 {name=MB1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 750 0 0 {name=MB1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 750 0 0 {name=l63 lab=r1}
 C {lab_pin.sym} 1300 720 0 0 {name=l64 lab=cb1}
 C {lab_pin.sym} 1300 780 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 1300 750 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 750 0 0 {name=MB2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 750 0 0 {name=MB2 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 750 0 0 {name=l67 lab=r2}
 C {lab_pin.sym} 1500 720 0 0 {name=l68 lab=cb2}
 C {lab_pin.sym} 1500 780 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 1500 750 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 750 0 0 {name=MB3 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 750 0 0 {name=MB3 L=0.15 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 750 0 0 {name=l71 lab=r3}
 C {lab_pin.sym} 1700 720 0 0 {name=l72 lab=cb3}
 C {lab_pin.sym} 1700 780 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 1700 750 0 0 {name=l74 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 750 0 0 {name=MB4 L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 750 0 0 {name=MB4 L=0.15 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 750 0 0 {name=l75 lab=r4}
 C {lab_pin.sym} 1900 720 0 0 {name=l76 lab=cb4}
 C {lab_pin.sym} 1900 780 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 1900 750 0 0 {name=l78 lab=vss}
 T {Cw1: vc strap over the 56-Cm array (about 60 x 50 um) and route to switches and comparator, 100 um of met4 at 0.08 fF/um} 2130 430 0 0 0.2 0.2 {}
+T {CT: fixed-load trim, MIM W=L=6.35 (85 fF). It stands for what the CTLE's source nodes carry and C1 does not:
+their junctions and wire (82 fF a side, 41 fF at b = 2, of which C1's own devices give 20 fF)
+and their bank switches' on-resistance (about 64 fF here). Set so that the replica balances half a step above the CTLE's
+300 MHz code at tt (15.63 against 15.03 + 0.5), with the Ron term's residue centred: -2.1 to +2.1 % over corners and crossings} 2250 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 500 0 0 {name=CT model=cap_mim_m3_1 W=6.35 L=6.35 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 470 0 0 {name=l300 lab=vc}
+C {lab_pin.sym} 2300 530 0 0 {name=l301 lab=vss}
 C {capa.sym} 2100 500 0 0 {name=Cw1 m=1 value=8f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2100 470 0 0 {name=l79 lab=vc}
 C {lab_pin.sym} 2100 530 0 0 {name=l80 lab=vss}
-T {4 Cm each: input gets 0.8 of Vc - Vr} 30 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CA model=cap_mim_m3_1 W=5 L=5 MF=4 spiceprefix=X}
+T {8 Cm each (W=L=5, 424 fF): the input gets about 0.8 of Vc - Vr against the 16 um2 pair's gate} 30 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CA model=cap_mim_m3_1 W=5 L=5 MF=8 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l81 lab=a}
 C {lab_pin.sym} 0 1030 0 0 {name=l82 lab=pa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=CB model=cap_mim_m3_1 W=5 L=5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=CB model=cap_mim_m3_1 W=5 L=5 MF=8 spiceprefix=X}
 C {lab_pin.sym} 200 970 0 0 {name=l83 lab=b}
 C {lab_pin.sym} 200 1030 0 0 {name=l84 lab=pb}
 T {W=2: plate A settles to vr within rst + chg at ss} 430 930 0 0 0.2 0.2 {}
@@ -319,61 +328,61 @@ C {lab_pin.sym} 1930 1600 0 0 {name=l193 lab=e2}
 C {lab_pin.sym} 1970 1570 0 0 {name=l194 lab=evb}
 C {lab_pin.sym} 1970 1630 0 0 {name=l195 lab=vss}
 C {lab_pin.sym} 1970 1600 0 0 {name=l196 lab=vss}
-T {tail} 630 1830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1900 0 0 {name=MT L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {tail, W=8 for the 16 um2 pair} 630 1830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1900 0 0 {name=MT L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1900 0 0 {name=l197 lab=evb}
 C {lab_pin.sym} 620 1870 0 0 {name=l198 lab=vdd}
 C {lab_pin.sym} 620 1930 0 0 {name=l199 lab=t}
 C {lab_pin.sym} 620 1900 0 0 {name=l200 lab=vdd}
-T {PMOS input pair, 4 um2 each} 230 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=M1 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {PMOS input pair, 16 um2 each: random offset} 230 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=M1 L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 2100 0 0 {name=l201 lab=a}
 C {lab_pin.sym} 420 2070 0 0 {name=l202 lab=t}
 C {lab_pin.sym} 420 2130 0 0 {name=l203 lab=x1}
 C {lab_pin.sym} 420 2100 0 0 {name=l204 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2100 0 0 {name=M2 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2100 0 0 {name=M2 L=0.5 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 2100 0 0 {name=l205 lab=b}
 C {lab_pin.sym} 820 2070 0 0 {name=l206 lab=t}
 C {lab_pin.sym} 820 2130 0 0 {name=l207 lab=x2}
 C {lab_pin.sym} 820 2100 0 0 {name=l208 lab=vdd}
-T {cross-coupled pairs, L=0.5: offset} 230 2230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2300 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cross-coupled pairs W=4 and W=2 at L=0.5: twice the width for offset; L=1 left small inputs unresolved at ss, -40 C} 230 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2300 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 2300 0 0 {name=l209 lab=o2}
 C {lab_pin.sym} 420 2270 0 0 {name=l210 lab=x1}
 C {lab_pin.sym} 420 2330 0 0 {name=l211 lab=o1}
 C {lab_pin.sym} 420 2300 0 0 {name=l212 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2300 0 0 {name=M4 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2300 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 2300 0 0 {name=l213 lab=o1}
 C {lab_pin.sym} 820 2270 0 0 {name=l214 lab=x2}
 C {lab_pin.sym} 820 2330 0 0 {name=l215 lab=o2}
 C {lab_pin.sym} 820 2300 0 0 {name=l216 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2500 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2500 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 2500 0 0 {name=l217 lab=o2}
 C {lab_pin.sym} 420 2470 0 0 {name=l218 lab=o1}
 C {lab_pin.sym} 420 2530 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 420 2500 0 0 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2500 0 0 {name=M6 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2500 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 2500 0 0 {name=l221 lab=o1}
 C {lab_pin.sym} 820 2470 0 0 {name=l222 lab=o2}
 C {lab_pin.sym} 820 2530 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} 820 2500 0 0 {name=l224 lab=vss}
-T {precharge o1, o2, x1, x2 to vss} 1130 2030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 2100 0 0 {name=MR1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {precharge o1, o2, x1, x2 to vss; W=1 L=0.3: 4x area, their injection mismatch} 1130 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2100 0 0 {name=MR1 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 2100 0 0 {name=l225 lab=evb}
 C {lab_pin.sym} 1120 2070 0 0 {name=l226 lab=o1}
 C {lab_pin.sym} 1120 2130 0 0 {name=l227 lab=vss}
 C {lab_pin.sym} 1120 2100 0 0 {name=l228 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 2100 0 0 {name=MR2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2100 0 0 {name=MR2 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 2100 0 0 {name=l229 lab=evb}
 C {lab_pin.sym} 1320 2070 0 0 {name=l230 lab=o2}
 C {lab_pin.sym} 1320 2130 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 1320 2100 0 0 {name=l232 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2100 0 0 {name=MR3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2100 0 0 {name=MR3 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 2100 0 0 {name=l233 lab=evb}
 C {lab_pin.sym} 1520 2070 0 0 {name=l234 lab=x1}
 C {lab_pin.sym} 1520 2130 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 1520 2100 0 0 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2100 0 0 {name=MR4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2100 0 0 {name=MR4 L=0.3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 2100 0 0 {name=l237 lab=evb}
 C {lab_pin.sym} 1720 2070 0 0 {name=l238 lab=x2}
 C {lab_pin.sym} 1720 2130 0 0 {name=l239 lab=vss}

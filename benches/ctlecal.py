@@ -1,0 +1,313 @@
+"""The CTLE zero after calibration at one corner. Bias and replica on transistors run with the calibration RTL
+(rtl/cal.sv, wrapped in benches/cal_cosim.sv) in Icarus through ngspice's d_cosim until cal_done; then the
+CTLE's ac response at the code the logic set, at the code that balances at tt, and at the replica's own balance
+code is fitted for its zero (whipcord/fit.py).
+
+Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST (cells term, bias, ctle, replica); by hand,
+`python3 benches/ctlecal.py --corner ss --temp -40` builds both from the kit and build/netlist.
+Exits non-zero when a simulation fails or cal_done never rises; cal_fail is printed as a figure.
+"""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from whipcord.fit import fit, read  # noqa: E402
+from whipcord.ngspice import Bench  # noqa: E402
+
+CELLS = ["term", "bias", "ctle", "replica"]
+# the six DAC currents into diodes like the DACs' own inputs
+DAC_LOADS = "\n".join(f"xl{k} ibd{k} ibd{k} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" for k in range(6))
+# Lower code of the replica's dither pair at tt, 27 C (ctlecal --corner tt, schematic): the untrimmed part's code
+UNTRIMMED_CODE = 15
+CLOCK = 8e-9  # clk125 period
+FRAME = 16 * CLOCK  # one decision of rtl/cal.sv
+STOP = 70e-6  # past the RTL's time-out of 512 decisions, so that cal_done or cal_fail ends every run
+SOURCE_OHMS = 50  # logic outputs and bench sources
+EDGE = 50e-12
+# dout[14:0] of benches/cal_cosim.sv, most significant bit first, as d_cosim takes a vector
+OUTPUTS = ["fail", "done", "c4", "c3", "c2", "c1", "c0", "r4", "r3", "r2", "r1", "r0", "cmpclk", "chg", "rst"]
+RECORD = ["vc", "vr", "cmp", "chg", "cmpclk", "r4", "r3", "r2", "r1", "r0"]
+PROBES = {"vc": "v(xrep.vc)", "vr": "v(xrep.vr)"}
+
+
+class Run(Bench):
+    """One corner's run folder, model header and cell netlist."""
+
+    def __init__(self, args):
+        super().__init__("ctlecal", CELLS, args.corner, args.temp, args.vdd, args.passives, args.dir)
+
+    def simulate(self, name, body):
+        return super().simulate(name, body, title=f"* whipcord-rx ctlecal: {name}")
+
+
+def compile_logic(folder):
+    sources = [ROOT / "benches/cal_cosim.sv", ROOT / "rtl/cal.sv"]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "cal.vvp"), *map(str, sources)],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise SystemExit(f"iverilog failed on the calibration RTL: {done.stderr.strip()[-500:]}")
+
+
+def probe(name):
+    return PROBES.get(name, f"v({name})")
+
+
+def calibration_deck(vdd):
+    outputs = " ".join(f"d{name}" for name in OUTPUTS)
+    analog = " ".join(f"{name}s" for name in OUTPUTS)
+    # every logic output reaches its load through the gate's source impedance
+    series = "\n".join(f"r{name} {name}s {name} {SOURCE_OHMS}" for name in OUTPUTS)
+    record = " ".join(probe(name) for name in RECORD)
+    return f"""* BIAS AND REPLICA
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+vpds pds 0 0
+rpd pds pd 1k
+xbias pd ok ibctle ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibcal vdd 0 bias
+* the other bias outputs into their consumers' diodes
+xlctle ibctle ibctle 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=2
+{DAC_LOADS}
+* bias line to the replica, about 200 um
+cwibcal ibcal 0 20f
+xrep r4 r3 r2 r1 r0 rst chg cmpclk cmp ibcal vddr 0 replica
+* cmp and ok each drive one flip-flop input and 20 um of wire
+ccmp cmp 0 5f
+cok ok 0 5f
+
+* CLOCK AND RESET FROM THE BENCH: 125 MHz rising at 8k ns, rst_n low from 1 to 22 ns
+* The logic's clock stays a digital source: it reaches no analog node, and analog edges would cost a third of the run.
+aclk clock_control dclk clock
+vclock clock_control 0 1
+.model clock d_osc cntl_array=[0 2] freq_array=[{1 / CLOCK:.6g} {1 / CLOCK:.6g}] duty_cycle=0.5 init_phase=180
++ rise_delay=1p fall_delay=1p
+vrstns rstns 0 pwl(0 {vdd} 1n {vdd} {1e-9 + EDGE} 0 22n 0 {22e-9 + EDGE} {vdd})
+rrstn rstns rstn {SOURCE_OHMS}
+crstn rstn 0 5f
+
+* CALIBRATION RTL: din[3:0] = {{cmp, bias_ok, rst_n, clk}}, dout[14:0] as benches/cal_cosim.sv packs it
+aadc [cmp ok rstn] [dcmp dok drstn] bridge_in
+.model bridge_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+acal [dcmp dok drstn dclk] [{outputs}] logic
+* clock to output of the logic's flip-flops
+.model logic d_cosim simulation="ivlng" sim_args=["cal.vvp"] delay=100p
+adac [{outputs}] [{analog}] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={EDGE} t_fall={EDGE}
+{series}
+* the ccode and status lines: one flip-flop input each
+cc4 c4 0 5f
+cc3 c3 0 5f
+cc2 c2 0 5f
+cc1 c1 0 5f
+cc0 c0 0 5f
+cdone done 0 5f
+cfail fail 0 5f
+
+* gear: trapezoidal integration rings on the replica's switched current nodes
+.option method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+stop when v(done) > {0.95 * vdd}
+stop when v(fail) > {0.95 * vdd}
+tran 0.5n {STOP}
+let tend = time[length(time) - 1]
+let tfrom = tend - 4 * {FRAME}
+meas tran replica_i avg i(vddr) from=$&tfrom to=$&tend
+let replica_current_ua = -replica_i * 1e6
+echo replica_current_ua = $&replica_current_ua
+echo end_us = $&tend
+let last = length(time) - 1
+let done_v = v(done)[last]
+let fail_v = v(fail)[last]
+let c4_v = v(c4)[last]
+let c3_v = v(c3)[last]
+let c2_v = v(c2)[last]
+let c1_v = v(c1)[last]
+let c0_v = v(c0)[last]
+echo done_v = $&done_v
+echo fail_v = $&fail_v
+echo ccode_bits_v = $&c4_v $&c3_v $&c2_v $&c1_v $&c0_v
+wrdata record {record}
+.endc"""
+
+
+def printed(text, name):
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            return [float(word) for word in words[2:]]
+    raise SystemExit(f"the simulation printed no {name}")
+
+
+def bits(volts, vdd):
+    """Logic levels of bridge outputs, most significant first; a level between the rails is refused."""
+    levels = []
+    for value in volts:
+        if value > 0.8 * vdd:
+            levels.append(1)
+        elif value < 0.2 * vdd:
+            levels.append(0)
+        else:
+            raise SystemExit(f"a logic output sits at {value:.3f} V, neither 0 nor 1")
+    return levels
+
+
+def code(levels):
+    return int("".join(map(str, levels)), 2)
+
+
+def crossings(time, values, level, rising):
+    """Times where values cross level upwards (rising) or downwards, interpolated between points."""
+    above = values > level
+    index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def decisions(path, vdd):
+    """Each comparator decision of the run: (rcode, chg periods, Vc, Vr, cmp). Vc, Vr and rcode are read
+    0.5 ns before cmpclk rises, cmp 0.5 ns before it falls; chg periods count chg's high time in the frame."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"cannot read {path}: {error}") from None
+    if names != ["time"] + [probe(name) for name in RECORD]:
+        raise SystemExit(f"{path}: columns {names}, not time and {RECORD}")
+    if data.ndim != 2 or data.shape[1] != 1 + len(RECORD) or len(data) < 100 or not np.isfinite(data).all():
+        raise SystemExit(f"{path}: {data.shape} is not {1 + len(RECORD)} columns of a run")
+    # ngspice writes a breakpoint's time twice; keep the later point of each pair
+    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
+    time = data[:, 0]
+    column = {name: data[:, 1 + index] for index, name in enumerate(RECORD)}
+    level = vdd / 2
+    rises = crossings(time, column["cmpclk"], level, True)
+    falls = crossings(time, column["cmpclk"], level, False)
+    chg_up = crossings(time, column["chg"], level, True)
+    chg_down = crossings(time, column["chg"], level, False)
+    result = []
+    for rise in rises:
+        fall = falls[falls > rise]
+        if not len(fall):
+            break
+        before = rise - 0.5e-9
+        high = sum(max(0.0, min(down, rise) - max(up, rise - FRAME)) for up, down in zip(chg_up, chg_down))
+        rcode = code(bits([np.interp(before, time, column[f"r{k}"]) for k in range(4, -1, -1)], vdd))
+        cmp = bits([np.interp(fall[0] - 0.5e-9, time, column["cmp"])], vdd)[0]
+        result.append((rcode, round(high / CLOCK), float(np.interp(before, time, column["vc"])),
+                       float(np.interp(before, time, column["vr"])), cmp))
+    return result
+
+
+def balance(normal):
+    """The replica's own balance from its decisions at adjacent codes: the fractional code where Vc = Vr,
+    with 1/Vc linear in C1 and so in the code. Returns (fraction, lower code, Vc at it, Vr)."""
+    codes = sorted({rcode for rcode, *_ in normal})
+    pairs = [(low, low + 1) for low in codes if low + 1 in codes]
+    if not pairs:
+        raise SystemExit(f"the replica decided at codes {codes} only: no adjacent pair brackets its balance")
+    low, high = pairs[-1]
+    inverse = {c: np.mean([1 / vc for rcode, vc, vr, _ in normal if rcode == c]) for c in (low, high)}
+    vr = float(np.mean([vr for rcode, vc, vr, _ in normal if rcode in (low, high)]))
+    fraction = low + (1 / vr - inverse[low]) / (inverse[high] - inverse[low])
+    return fraction, low, 1 / inverse[low], vr
+
+
+def ac_deck(vdd, codes):
+    lines = []
+    for index, value in enumerate(codes):
+        sets = "\n".join(f"alter vc{bit} dc = {vdd * ((value >> bit) & 1)}" for bit in range(5))
+        lines.append(f"{sets}\nac dec 40 1e6 2e10\nlet h = (v(outp)-v(outn))/(v(inp)-v(inn))\nwrdata ac_{index} h\n"
+                     f"let hdb = db(h)\nlet g0 = hdb[0]\nmeas ac g1 find hdb at=1e9\necho peak_{index} = $&g1 $&g0\ndestroy")
+    return f"""* TERM, BIAS AND CTLE: ideal differential source of 50 Ohm a side, common mode following vcm
+vdd vdd 0 {vdd}
+ecm cm 0 vcm 0 1
+vd d 0 dc 0 ac 1
+ep ap cm d 0 0.5
+en an cm d 0 -0.5
+rp ap inp 50
+rn an inn 50
+xterm inp inn vcm vdd 0 term
+vpd pd 0 0
+xbias pd ok ibctle ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibcal vdd 0 bias
+{DAC_LOADS}
+xlcal ibcal ibcal 0 0 sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=13 m=13
+cwibctle ibctle 0 20f
+vc4 c4 0 0
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
+xctle inp inn outp outn c4 c3 c2 c1 c0 ibctle vdd 0 ctle
+* six slicer inputs at 15 fF a side and the lane's output wire
+clp outp 0 105f
+cln outn 0 105f
+.control
+op
+{chr(10).join(lines)}
+.endc"""
+
+
+def zero(folder, index):
+    try:
+        return fit(*read(folder / f"ac_{index}"))["zero_hz"] / 1e6
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"no zero from ac_{index}: {error}") from None
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--passives", choices=("high", "low"), help="cross the corner's transistors with these passives")
+    parser.add_argument("--dir", help="run folder (default build/run/ctlecal-CORNER)")
+    args = parser.parse_args()
+    run = Run(args)
+    compile_logic(run.folder)
+
+    # CALIBRATION: the loop runs until cal_done or cal_fail rises
+    text = run.simulate("calibration", calibration_deck(run.vdd))
+    done, fail = bits(printed(text, "done_v") + printed(text, "fail_v"), run.vdd)
+    print(f"cal_fail = {fail}")
+    if not done:
+        raise SystemExit(f"cal_done never rose (run ended at {printed(text, 'end_us')[0] * 1e6:.2f} us)")
+    ccode = code(bits(printed(text, "ccode_bits_v"), run.vdd))
+    record = decisions(run.folder / "record", run.vdd)
+    normal = [(rcode, vc, vr, cmp) for rcode, periods, vc, vr, cmp in record if periods == 1]
+    checks = [(periods, cmp) for rcode, periods, vc, vr, cmp in record if periods != 1]
+    wrong = sum(cmp != (periods == 2) for periods, cmp in checks)
+    fraction, replica_code, vc, vr = balance(normal[-8:])
+    print(f"cal_time_us = {printed(text, 'end_us')[0] * 1e6:.3f}")
+    print(f"decisions = {len(normal)}")
+    print(f"known_answers = {len(checks)}")
+    print(f"known_answers_wrong = {wrong}")
+    print(f"rcode = {normal[-1][0]}")
+    print(f"ccode = {ccode}")
+    print(f"replica_code = {replica_code}")
+    print(f"replica_balance = {fraction:.3f}")
+    print(f"vc_mv = {vc * 1e3:.1f}")
+    print(f"vr_mv = {vr * 1e3:.1f}")
+    print(f"replica_current_ua = {printed(text, 'replica_current_ua')[0]:.1f}")
+
+    # CTLE ZERO at the logic's code, the untrimmed code and the replica's own code
+    codes = [ccode, UNTRIMMED_CODE, replica_code]
+    text = run.simulate("ctle_ac", ac_deck(run.vdd, codes))
+    zeros = [zero(run.folder, index) for index in range(len(codes))]
+    peak, gain = printed(text, "peak_0")
+    print(f"zero_mhz = {zeros[0]:.2f}")
+    print(f"zero_untrimmed_mhz = {zeros[1]:.2f}")
+    print(f"zero_replica_code_mhz = {zeros[2]:.2f}")
+    print(f"peaking_db = {peak - gain:.2f}")
+    print(f"dc_gain_db = {gain:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,79 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+spec = importlib.util.spec_from_file_location("ctlecal", Path(__file__).resolve().parent.parent / "benches/ctlecal.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+VDD = 1.8
+STEP = 0.1e-9
+
+
+def record(frames, path):
+    """A run's record as ngspice's wrdata writes it: frames of (rcode, chg periods, vc, vr, cmp) laid out as
+    rtl/cal.sv does: chg from clock 5, cmpclk clocks 8 to 10, vc and vr settled after chg."""
+    time = np.arange(0, len(frames) * bench.FRAME, STEP)
+    columns = {name: np.zeros_like(time) for name in bench.RECORD}
+    for index, (rcode, periods, vc, vr, cmp) in enumerate(frames):
+        start = index * bench.FRAME
+        inside = (time >= start) & (time < start + bench.FRAME)
+        clock = (time - start) / bench.CLOCK
+        columns["chg"][inside & (clock >= 5) & (clock < 5 + periods)] = VDD
+        columns["cmpclk"][inside & (clock >= 8) & (clock < 11)] = VDD
+        columns["vc"][inside & (clock >= 6)] = vc
+        columns["vr"][inside] = vr
+        columns["cmp"][inside & (clock >= 8.5)] = VDD * cmp
+        for bit in range(5):
+            columns[f"r{bit}"][inside] = VDD * ((rcode >> bit) & 1)
+    header = " ".join(["time"] + [bench.probe(name) for name in bench.RECORD])
+    rows = np.column_stack([time] + [columns[name] for name in bench.RECORD])
+    np.savetxt(path, rows, header=header, comments=" ", fmt="%.8e")
+    return path
+
+
+FRAMES = [(16, 0, 0.0, 0.43, 0), (16, 2, 0.84, 0.43, 1), (16, 1, 0.42, 0.43, 0), (15, 1, 0.44, 0.43, 1),
+          (14, 1, 0.455, 0.43, 1)]
+
+
+def test_decisions_read_each_frame(tmp_path):
+    result = bench.decisions(record(FRAMES, tmp_path / "record"), VDD)
+    assert [(rcode, periods, cmp) for rcode, periods, vc, vr, cmp in result] == [
+        (rcode, periods, cmp) for rcode, periods, vc, vr, cmp in FRAMES]
+    assert [vc for _, _, vc, _, _ in result] == pytest.approx([vc for _, _, vc, _, _ in FRAMES], abs=1e-9)
+
+
+def test_decisions_refuse_a_garbled_record(tmp_path):
+    path = record(FRAMES, tmp_path / "record")
+    lines = path.read_text().splitlines()
+    (tmp_path / "names").write_text("\n".join([lines[0].replace("v(cmp)", "v(chg)", 1)] + lines[1:]))
+    (tmp_path / "short").write_text("\n".join(lines[:10]))
+    (tmp_path / "text").write_text("\n".join(lines[:200] + ["1e-9 x y"] + lines[200:]))
+    for name in ("names", "short", "text", "missing"):
+        with pytest.raises(SystemExit):
+            bench.decisions(tmp_path / name, VDD)
+
+
+def test_balance_interpolates_one_over_vc():
+    # Vc = Q / (C0 + code): balance where Q / (C0 + f) = Vr
+    charge, c0, vr = 12.0, 13.0, 0.43
+    expected = charge / vr - c0
+    decisions = [(code, charge / (c0 + code), vr, int(charge / (c0 + code) > vr)) for code in (15, 16, 15, 16)]
+    for order in (decisions, decisions[::-1]):
+        fraction, low, vc, measured_vr = bench.balance(order)
+        assert fraction == pytest.approx(expected, abs=1e-9)
+        assert (low, measured_vr) == (15, pytest.approx(vr))
+        assert vc == pytest.approx(charge / (c0 + 15))
+
+
+def test_balance_needs_adjacent_codes():
+    with pytest.raises(SystemExit):
+        bench.balance([(15, 0.44, 0.43, 1), (17, 0.42, 0.43, 0)])
+
+
+def test_logic_levels():
+    assert bench.code(bench.bits([1.79, 0.01, 1.7, 0.0, 1.8], VDD)) == 0b10101
+    with pytest.raises(SystemExit):
+        bench.bits([0.9], VDD)

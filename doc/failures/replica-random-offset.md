@@ -8,3 +8,5 @@
   by its gain).
 - Note: a run's `.option seed` after the model header is ignored (the first one wins): each sample needs
   its own header without seed=1.
+- Fixed in the second round: input pair 16 um2, plates 8 Cm, latch at twice the width (L=0.5, see replica-latch-area-cold.md):
+  2.3 mV sigma, -4.1 to +3.0 mV over seeds 1 to 12 at tt (replica_known_answer's method at the balance code 15, schematic).
