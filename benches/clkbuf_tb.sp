@@ -5,8 +5,8 @@ Vss vss 0 0
 * clock source: 0 to vdd, 50 ps 0-100 % edges, 50 % duty, 50 Ohm
 Vck cks 0 pulse(0 {vdd} 200p 50p 50p 450p 1n)
 Rck cks ckin 50
-* load outside the cell: 3 slicer clock inputs (15 fF each) + demux/divider flops (30 fF); wire Cw1 is in the cell
-Cload ckout 0 75f
+* load outside the cell: 3 slicer clock inputs (27 fF each with clk low, ac at tt) + demux/divider flops (30 fF); wire Cw1 is in the cell
+Cload ckout 0 110f
 .control
 tran 0.5p 6n
 let v1 = 0.1 * v(vdd)[0]

@@ -1,0 +1,105 @@
+"""Slicer bench measurement: PAM4 clouds, the logic's error window and midway code, and flip points."""
+
+import math
+
+SLICERS = ("t0", "t1", "t2")
+CODES = 128
+SPREAD = 0.1  # half width of each level's cloud, as a share of the outer level
+
+
+def clouds(outer, spread=SPREAD):
+    """Noiseless PAM4 clouds at the slicer inputs: {level: (lowest, highest)} in volts for levels -3, -1, +1, +3.
+
+    Level +3 sits at the outer level and +1 at a third of it; each cloud spreads spread * outer either side,
+    so the far error edge of an outer eye is (1 - spread) of the level."""
+    if not outer > 0 or not 0 <= spread < 1 / 3:
+        raise ValueError(f"outer level {outer} V and spread {spread} give no open eye")
+    half = spread * outer
+    return {level: (level * outer / 3 - half, level * outer / 3 + half) for level in (-3, -1, 1, 3)}
+
+
+def ideal_threshold(slicer, outer):
+    """The midpoint of the inner eye that a slicer is centred in: t0 -2/3, t1 0, t2 +2/3 of the outer level."""
+    return {"t0": -2 * outer / 3, "t1": 0.0, "t2": 2 * outer / 3}[slicer]
+
+
+def eye_edges(slicer, outer, spread=SPREAD):
+    """(near, far) error edges of a slicer's eye: the top of the cloud below it and the bottom of the one above."""
+    cloud = clouds(outer, spread)
+    below, above = {"t0": (-3, -1), "t1": (-1, 1), "t2": (1, 3)}[slicer]
+    return cloud[below][1], cloud[above][0]
+
+
+def errors(slicer, threshold, outer, spread=SPREAD):
+    """True if a slicer with this input-referred threshold errs on the symbols that the logic counts for it.
+
+    A slicer decides 1 when its input lies above its threshold. t1 is counted on msb (every symbol), t2 on the
+    lsb of +1 and +3 with t0 held at code 0, t0 on the lsb of -3 and -1 with t2 held at code 127: in each case
+    the cloud below must decide 0 and the cloud above 1."""
+    low, high = eye_edges(slicer, outer, spread)
+    return low > threshold or high <= threshold
+
+
+def error_window(slicer, threshold_of_code, outer, spread=SPREAD, codes=CODES):
+    """The logic's sweep over codes 0..codes-1: the longest run of error-free codes.
+
+    Returns (first, last) codes of that run, or None if no code is free of errors. Ties go to the first run,
+    as the training RTL keeps a run only when it is longer than the best so far."""
+    best, start = None, None
+    for code in range(codes):
+        clean = not errors(slicer, threshold_of_code(code), outer, spread)
+        if clean and start is None:
+            start = code
+        if start is not None and (not clean or code == codes - 1):
+            end = code if clean else code - 1
+            if best is None or end - start > best[1] - best[0]:
+                best = (start, end)
+            start = None
+    return best
+
+
+def midway(window, codes=CODES):
+    """The code the logic sets: first + (last - first) // 2, or None for no window or one touching code 0 or the top."""
+    if window is None:
+        return None
+    first, last = window
+    if not 0 <= first <= last < codes:
+        raise ValueError(f"window {window} lies outside codes 0..{codes - 1}")
+    if first == 0 or last == codes - 1:
+        return None
+    return first + (last - first) // 2
+
+
+def line_through(points):
+    """Least-squares line through (x, y) points: (slope, intercept). Two distinct x at least."""
+    points = [(float(x), float(y)) for x, y in points]
+    if len(points) < 2 or not all(math.isfinite(x) and math.isfinite(y) for x, y in points):
+        raise ValueError(f"a line needs two finite points, not {points}")
+    n = len(points)
+    mean_x = sum(x for x, _ in points) / n
+    mean_y = sum(y for _, y in points) / n
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise ValueError("the points share one x")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return slope, mean_y - slope * mean_x
+
+
+def flip_point(probes, gain=None):
+    """Input at which a slicer's decision variable crosses zero, from probes [(input V, decision variable V)].
+
+    The decision variable (the latch's differential a fixed fall of its common mode after the clock edge) is
+    linear in the input over some tens of millivolts. With two probes or more the line through them is used;
+    with one probe, gain (dD/dV, from an earlier fit) is required. Returns (flip point, gain)."""
+    probes = [(float(v), float(d)) for v, d in probes]
+    if not probes or not all(math.isfinite(v) and math.isfinite(d) for v, d in probes):
+        raise ValueError(f"no usable probes: {probes}")
+    if len(probes) == 1:
+        if gain is None or not math.isfinite(gain) or gain == 0:
+            raise ValueError("one probe needs a known, non-zero gain")
+        v, d = probes[0]
+        return v - d / gain, gain
+    slope, intercept = line_through(probes)
+    if slope == 0:
+        raise ValueError(f"the probes {probes} do not move the decision variable")
+    return -intercept / slope, slope
