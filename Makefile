@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: netlist test lane channel review clean
+.PHONY: netlist test lane model channel review clean lint logic
 
 netlist: $(NETLISTS)
 
@@ -19,8 +19,17 @@ bench-%: netlist
 clean:
 	rm -rf build
 
-test: netlist
+test: netlist lint
 	$(PYTHON) -m pytest -q tests
+
+# The logic: elaboration by yosys's slang front end, which stops on any error; the reset test and the cases.
+RTL := $(wildcard rtl/*.sv)
+
+lint:
+	yosys -q -p "read_slang $(RTL) --top whipcord_logic"
+
+logic:
+	$(PYTHON) tb/run.py logic
 
 lane: netlist
 	$(PYTHON) benches/lane.py --corner $(CORNER) --plot doc/eye_$(CORNER).png
@@ -28,10 +37,11 @@ lane: netlist
 channel:
 	$(PYTHON) benches/channel.py --plot doc/channel.png
 
-# Runs for the design review's findings: DAC step over temperature on the bias block (every corner),
-# the demux from each divider start state (tt), and the replica's known answers under mismatch (tt).
+# The corner's link parameters for the logic bench's corner cases (a generated file, its command inside)
+model: netlist
+	$(PYTHON) benches/lane.py --model-only --corner $(CORNER) --export tests/cases/model_$(CORNER).json
+
+# The design review's benches at one corner, judged by signoff: DAC step over temperature, demux start states,
+# replica known answers under mismatch
 review: netlist
-	for corner in tt ss ff; do $(PYTHON) benches/run.py benches/dac_temp.sp --corner $$corner --cells bias,thdac \
-	  --dir build/run/dac_temp-$$corner | grep -E '^dac_' | sed "s/^/$$corner /" || exit 1; done
-	$(PYTHON) benches/demux_states.py --corner tt
-	$(PYTHON) benches/replica_known_answer.py
+	for bench in dac_temp demux replica_known; do signoff sim signoff/whipcord.toml $$bench --corner $(CORNER) || exit 1; done
