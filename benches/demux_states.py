@@ -6,13 +6,14 @@ hold (tspc_tb.sp) come off it to give the margin."""
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from whipcord.ngspice import Bench  # noqa: E402
 HALF = [2, 3, 0, 3, 2, 3, 0, 3, 0, 1, 1, 0, 1, 3, 2, 2]
 PATTERN = HALF + [symbol ^ 3 for symbol in HALF]  # as in the deck, symbol k = msb * 2 + lsb
 WORDS = 5
@@ -68,14 +69,12 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir", default=None)
     args = parser.parse_args()
-    folder = Path(args.dir or ROOT / "build/run" / f"demux_states-{args.corner}")
-    done = subprocess.run([sys.executable, str(ROOT / "benches/run.py"), str(ROOT / "benches/demux_states.sp"),
-                           "--corner", args.corner, "--dir", str(folder)], capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.stderr.write(done.stdout[-2000:] + done.stderr[-2000:])
-        raise SystemExit("demux_states: simulation failed")
-    samples = re.findall(r"^sample state (\d) fall \d+ t_ns (\S+) word (\d+)", done.stdout, re.M)
-    failed, lag0 = 0, 0
+    bench = Bench("demux_states", ["tspc_dff", "tspc_div2"], args.corner, folder=args.dir)
+    deck = [line for line in (ROOT / "benches/demux_states.sp").read_text().split("\n") if line.strip() != ".end"]
+    stdout = bench.simulate("demux_states", "\n".join(deck[1:]), [ROOT / "spice/demux.spice"], title=deck[0])
+    folder, corner = bench.folder, bench.corner
+    samples = re.findall(r"^sample state (\d) fall \d+ t_ns (\S+) word (\d+)", stdout, re.M)
+    total, lag0 = 0, 0
     for state in range(4):
         rows = [(float(t), int(w)) for s, t, w in samples if int(s) == state]
         spacing = np.diff([t for t, _ in rows])
@@ -85,14 +84,19 @@ def main():
         lag0 = lag if state == 0 else lag0
         print(f"state_{state}_rotation = {(lag - lag0) % 8}")
         print(f"state_{state}_errors = {errors}")
-        failed += errors > 0
-    power = re.search(r"^power_uw\s*=\s*(\S+)", done.stdout, re.M)
+        total += errors
+    print(f"start_state_errors = {total}")
+    print(f"bits_compared = {4 * WORDS * 16}")
+    power = re.search(r"^power_uw\s*=\s*(\S+)", stdout, re.M)
+    if not power:
+        raise SystemExit("demux_states: the run printed no power_uw")
     print(f"power_uw = {float(power[1]):.0f}")
     worst = slacks(folder / "waves_state0.txt", ROOT / "spice/demux.spice", start=8e-9)
     for kind in ("setup", "hold"):
+        if not np.isfinite(worst[kind][0]):
+            raise SystemExit(f"demux_states: no {kind} slack was measured")
         print(f"slack_{kind}_ps = {worst[kind][0] * 1e12:.0f}")
-        print(f"# least {kind} slack at {worst[kind][1]}")
-    sys.exit(1 if failed else 0)
+        print(f"# least {kind} slack at {worst[kind][1]} ({corner})")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,15 @@
-"""The whole lane at one corner: replica search, DAC step, pulse response, then PRBS7 through TX, channel,
-pads and the transistor lane, with the bits compared and the eyes measured at the slicer inputs.
+"""The lane at one corner. Block runs on transistors give the link model's parameters; the logic trains on the
+model; the corner's whole transistor deck then carries PRBS7 on the trained codes, with the bits compared and
+the eyes measured at the slicer inputs against the model's.
 
-Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST; by hand, `python3 benches/lane.py --corner tt`
-builds both from the kit and build/netlist.
+`--model-only` stops after the training (bench model). Under signoff it reads $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST; by hand, `python3 benches/lane.py --corner tt` builds both from the kit and build/netlist.
 """
 
 import argparse
+import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,79 +19,173 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from whipcord import lane  # noqa: E402
-from whipcord.eye import eye  # noqa: E402
+from whipcord.eye import eye, opening  # noqa: E402
+from whipcord.model import NAMES, Link, LinkParams, ReplicaParams, SlicerParams  # noqa: E402
+from whipcord.ngspice import Bench, printed  # noqa: E402
 from whipcord.prbs import PERIOD, compare, pam4_symbols  # noqa: E402
 
 CELLS = ["term", "bias", "ctle", "replica", "clkbuf", "slicer", "thdac", "gray", "tspc_dff", "tspc_div2"]
 LEVELS = ["spice/slicer_phase.spice", "spice/demux.spice", "spice/whipcord_rx.spice", "spice/channel.spice"]
 START = 1e-9  # first TX edge
 LEVEL_INDEX = {-3: 0, -1: 1, 1: 2, 3: 3}
+STEP = 5e-12  # transient step and the pulse's grid
+PULSE_LENGTH = 5e-9  # pulse window after the launch
+FRAME = 48e-9  # replica cycle: rst 8 ns, chg 8 ns, 16 ns to cmpclk, cmpclk 16 ns
+REPLICA_CODES = (0, 6, 12, 18, 24, 31)
+SERVO_CODES = (32, 64, 96)  # t0, t1, t2 during the threshold runs
+NOMINAL_REF_GAIN = 1.25
+OVERLAP_V = 15e-3  # 0s above 1s allowed in a threshold's bracket (the slicers' memory), printed
 
 
-class Run:
-    """One corner's run folder, model header and cell netlist."""
+class Run(Bench):
+    """One corner's run folder, model header and cell netlist, and the command line that repeats the run."""
 
-    def __init__(self, args):
-        self.corner = os.environ.get("SIGNOFF_CORNER", args.corner)
-        self.folder = Path(os.environ.get("SIGNOFF_DIR", args.dir or ROOT / f"build/run/lane-{self.corner}")).resolve()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        if "SIGNOFF_HEADER" in os.environ:
-            self.header, self.netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        else:
-            from whipcord.header import CORNERS, header
-            self.header, self.netlist = self.folder / "header.spice", self.folder / "cells.spice"
-            self.header.write_text(header(self.corner))
-            missing = [cell for cell in CELLS if not (ROOT / f"build/netlist/{cell}.spice").exists()]
-            if missing:
-                raise SystemExit(f"no netlist for {', '.join(missing)}: run make netlist")
-            self.netlist.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in CELLS))
-            self.vdd = CORNERS[self.corner]["vdd"]
-        (self.folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    def __init__(self, args, model_only=False):
+        name = "model" if model_only else "lane"
+        super().__init__(name, CELLS, args.corner, args.temp, args.vdd, args.passives, args.dir)
+        self.made = self.made.replace(f"benches/{name} by hand", "benches/lane.py by hand")
+        options = [f"--corner {self.corner}"] + [f"--{key} {value}" for key, value in
+                                                  (("temp", args.temp), ("vdd", args.vdd), ("passives", args.passives))
+                                                  if value is not None]
+        if model_only:
+            options.insert(0, "--model-only")
+        if args.export:
+            options.append(f"--export {args.export}")
+        self.command = "python3 benches/lane.py " + " ".join(options)
 
     def simulate(self, name, body, levels=True):
-        """Run one deck in the run folder; any ngspice error or a non-zero exit stops the bench."""
-        includes = [f".include {self.header}", f".include {self.netlist}"] + [f".include {ROOT / path}" for path in LEVELS if levels]
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(f"* whipcord-rx lane: {name}\n" + "\n".join(includes) + f"\n{body}\n.end\n")
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder), OMP_NUM_THREADS="1")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-        bad = [line for line in done.stdout.splitlines() if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line]
-        if done.returncode or bad:
-            raise SystemExit(f"ngspice failed in {name}: {(bad or [done.stderr.strip()[-300:]])[0]}; see {self.folder}/{name}.log")
-        return done.stdout
-
-    def table(self, name):
-        data = np.loadtxt(self.folder / name, ndmin=2)
-        if not len(data):
-            raise SystemExit(f"{name} is empty")
-        return data
+        return super().simulate(name, body, [ROOT / path for path in LEVELS] if levels else (),
+                                title=f"* whipcord-rx lane: {name}")
 
 
-def printed(text, name):
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 3 and words[0] == name and words[1] == "=":
-            return float(words[2])
-    raise SystemExit(f"the simulation printed no {name}")
+def figure(name, value, digits=2):
+    print(f"{name} = {value:.{digits}f}")
 
 
-# REPLICA SEARCH
+def code_sources(vdd, name, code):
+    return [f"v{name}b{k} {name}b{k} 0 {vdd * bit}" for k, bit in zip(range(6, -1, -1), lane.code_bits(code))]
 
-def replica_decision(run, code):
-    """One calibration cycle on the transistor replica fed by the bias block: rst 8 ns, chg 8 ns, then cmpclk."""
-    bits = " ".join(f"vr{bit} r{bit} 0 {run.vdd * ((code >> bit) & 1)}" for bit in range(5)).replace(" vr", "\nvr")
-    body = f"""vdd vdd 0 {run.vdd}
+
+def clock_source(node, swing, rising):
+    """A square wave with tanh edges: tanh(7 sin(wt)) rises 10-90 % in 50 ps at 1 GHz. Unlike a PULSE or
+    PWL source it sets no breakpoints, which cut the lane's time step at every edge. The clock is held low
+    until the middle of its first low half period: a slicer evaluating at the operating point is a latch at
+    balance, and its operating point fails (gmin stepping fails, the bias block is left unstarted)."""
+    first = rising % 1e-9
+    start = first - 0.25e-9 if first >= 0.25e-9 else first + 0.75e-9
+    return (f"b{node} {node} 0 v = {swing} / 2 * (1 + tanh(7 * sin(2 * pi * 1e9 * (time - {rising:.6g}))))"
+            f" * (time > {start:.6g})")
+
+
+def pwl_source(name, node, points):
+    """A PWL as a function of a B source, which sets no breakpoints. pwl() extends its last segment's slope, so
+    a flat point one second later holds the last value."""
+    points = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+    text = ", ".join(f"{time:.6g}, {volts:.6g}" for time, volts in points)
+    return f"b{name} {node} 0 v = pwl(time, {text})"
+
+
+# FRONT END AS IN THE LANE
+
+def receiver_front(vdd, ccode, codes, clocks):
+    """Term, bias, CTLE, clock buffers and both slicer phases (DACs, gray) with the lane's wire loads, as
+    whipcord_rx connects them, without the replica and the demultiplexer. ccode: a number or a .param name.
+    clocks: (swing, ck0 rising) or None for clocks held low. codes: {name: code}."""
+    if isinstance(ccode, str):
+        ccode_lines = [f"vc{bit} c{bit} 0 {{{vdd} * (floor({ccode} / {2 ** bit}) - 2 * floor({ccode} / {2 ** (bit + 1)}))}}"
+                       for bit in range(5)]
+    else:
+        ccode_lines = [f"vc{bit} c{bit} 0 {vdd * ((ccode >> bit) & 1)}" for bit in range(5)]
+    code_lines = sum((code_sources(vdd, name, codes[name]) for name in NAMES), [])
+    bits = {name: " ".join(f"{name}b{k}" for k in range(6, -1, -1)) for name in NAMES}
+    if clocks is None:
+        clock_lines = ["vck0s ck0s 0 0", "vck180s ck180s 0 0"]
+    else:
+        swing, rising = clocks
+        clock_lines = [clock_source("ck0s", swing, rising), clock_source("ck180s", swing, rising + lane.UI)]
+    return f"""* TERMINATION, BIAS, CTLE
+xterm padp padn vcm vdd 0 term
+vpd pd 0 0
+xbias pd ok ibctle ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibcal vdd 0 bias
+* replica's bias input: a diode of its mirror's size
+xlcal ibcal ibcal 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 mult=13 m=13
+{chr(10).join(ccode_lines)}
+xctle padp padn outp outn c4 c3 c2 c1 c0 ibctle vdd 0 ctle
+cwoutp outp 0 15f
+cwoutn outn 0 15f
+cwibctle ibctle 0 20f
+cwibcal ibcal 0 20f
+* CLOCKS: 1 GHz through 50 ohm, 50 ps edges
+{chr(10).join(clock_lines)}
+rck0 ck0s ck0 50
+rck180 ck180s ck180 50
+xck0 ck0 ck0b vdd 0 clkbuf
+xck180 ck180 ck180b vdd 0 clkbuf
+* SLICERS AND DACS
+{chr(10).join(code_lines)}
+xph0 outp outn ck0b {bits['p0t0']} {bits['p0t1']} {bits['p0t2']} ibd0 ibd1 ibd2 m0 l0 vdd 0 slicer_phase
+xph1 outp outn ck180b {bits['p1t0']} {bits['p1t1']} {bits['p1t2']} ibd3 ibd4 ibd5 m1 l1 vdd 0 slicer_phase
+* demultiplexer inputs: one tspc_dff each and wire
+cm0 m0 0 5f
+cl0 l0 0 5f
+cm1 m1 0 5f
+cl1 l1 0 5f"""
+
+
+def direct_drive():
+    """The pads driven from a differential source v(drive) at the term's common mode, 50 ohm per side."""
+    return """bsp srcp 0 v = v(vcm) + v(drive) / 2
+bsn srcn 0 v = v(vcm) - v(drive) / 2
+rsp srcp padp 50
+rsn srcn padn 50"""
+
+
+def transmitter(levels, start):
+    """Bench TX: 50 ohm per side, 200 fF pads, board coupling, then the channel to the pads."""
+    return f"""{pwl_source("txp", "txsp", lane.tx_pwl(levels, start))}
+etxn txsn 0 txsp 0 -1
+rtxp txsp txp 50
+rtxn txsn txn 50
+ctxp txp 0 200f
+ctxn txn 0 200f
+ccp txp chp 10n
+ccn txn chn 10n
+xchannel chp chn padp padn channel"""
+
+
+# REPLICA
+
+def replica_run(run):
+    """Vc after one chg period and Vr at a few codes, bias and replica on transistors; the comparator's
+    decisions bound its offset. Vc = Ic T / C1 with C1 linear in the code, so 1/Vc is fitted as a line."""
+    vdd, frame, tr = run.vdd, FRAME, 50e-12
+    rows = []
+    for bit in range(5):
+        points, level = [(0.0, vdd * ((REPLICA_CODES[0] >> bit) & 1))], None
+        for index, code in enumerate(REPLICA_CODES):
+            value = vdd * ((code >> bit) & 1)
+            if index:
+                points += [(index * frame + 0.5e-9, level), (index * frame + 0.5e-9 + tr, value)]
+            level = value
+        rows.append(pwl_source(f"r{bit}", f"r{bit}", points))
+    rst, chg, clk = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+    for index in range(len(REPLICA_CODES)):
+        t = index * frame
+        rst += [(t + 1e-9, 0), (t + 1e-9 + tr, vdd), (t + 8e-9, vdd), (t + 8e-9 + tr, 0)]
+        chg += [(t + 8e-9, 0), (t + 8e-9 + tr, vdd), (t + 16e-9, vdd), (t + 16e-9 + tr, 0)]
+        clk += [(t + 32e-9, 0), (t + 32e-9 + tr, vdd), (t + 47e-9, vdd), (t + 47e-9 + tr, 0)]
+    stop = len(REPLICA_CODES) * frame
+    body = f"""vdd vdd 0 {vdd}
 vpd pd 0 0
 xbias pd ok ibctle ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibcal vdd 0 bias
 * consumers of the other bias outputs
 xlc ibctle ibctle 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
 {chr(10).join(f"xl{k} ibd{k} ibd{k} 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1" for k in range(6))}
-{bits}
-vrst rsts 0 pwl(0 0 1n 0 1.05n {run.vdd} 9n {run.vdd} 9.05n 0)
-vchg chgs 0 pwl(0 0 9n 0 9.05n {run.vdd} 17n {run.vdd} 17.05n 0)
-vclk clks 0 pwl(0 0 19n 0 19.05n {run.vdd} 27n {run.vdd} 27.05n 0)
+* LOGIC: code bits and rst, chg, cmpclk from flip-flops, 50 ps edges behind 50 ohm
+{chr(10).join(rows)}
+{pwl_source("rsts", "rsts", rst)}
+{pwl_source("chgs", "chgs", chg)}
+{pwl_source("clks", "clks", clk)}
 rrst rsts rst 50
 rchg chgs chg 50
 rclk clks cmpclk 50
@@ -97,62 +194,568 @@ xrep r4 r3 r2 r1 r0 rst chg cmpclk cmp ibcal vdd 0 replica
 * gear: trapezoidal integration rings on the replica's switched current nodes
 .option method=gear
 .control
-tran 50p 34n
-meas tran cmp_v find v(cmp) at=33n
-meas tran vc_v find v(xrep.vc) at=18.99n
-meas tran vr_v find v(xrep.vr) at=18.99n
+tran 50p {stop:.6g}
+{chr(10).join(f"meas tran vc{i} find v(xrep.vc) at={i * frame + 31.9e-9:.6g}" for i in range(len(REPLICA_CODES)))}
+{chr(10).join(f"meas tran vr{i} find v(xrep.vr) at={i * frame + 31.9e-9:.6g}" for i in range(len(REPLICA_CODES)))}
+{chr(10).join(f"meas tran cmp{i} find v(cmp) at={i * frame + 46.5e-9:.6g}" for i in range(len(REPLICA_CODES)))}
 .endc"""
-    text = run.simulate(f"replica_code{code}", body, levels=False)
-    print(f"replica_vc_mv_{code} = {1e3 * printed(text, 'vc_v'):.1f}")
-    print(f"replica_vr_mv_{code} = {1e3 * printed(text, 'vr_v'):.1f}")
-    return int(printed(text, "cmp_v") > run.vdd / 2)
+    text = run.simulate("replica", body, levels=False)
+    vc = np.array([printed(text, f"vc{i}") for i in range(len(REPLICA_CODES))])
+    vr = np.array([printed(text, f"vr{i}") for i in range(len(REPLICA_CODES))])
+    decisions = [int(printed(text, f"cmp{i}") > vdd / 2) for i in range(len(REPLICA_CODES))]
+    return replica_params(REPLICA_CODES, vc, vr, decisions)
 
 
-def replica_search(run):
-    """Five decisions, MSB first: keep a bit while C1 is still too small (cmp = 1)."""
-    code = 0
-    for bit in range(4, -1, -1):
-        trial = code | (1 << bit)
-        decision = replica_decision(run, trial)
-        print(f"replica_decision_{trial} = {decision}")
+def replica_params(codes, vc, vr, decisions):
+    """ReplicaParams from Vc, Vr and cmp at the scanned codes: 1/Vc fitted as a line in the code, Vr their mean,
+    and the offset nearest zero that every decision allows (cmp = 1 needs Vc + offset > Vr)."""
+    codes, vc, vr = np.asarray(codes, float), np.asarray(vc, float), np.asarray(vr, float)
+    if len(codes) < 3 or vc.shape != codes.shape or vr.shape != codes.shape or len(decisions) != len(codes):
+        raise ValueError("the replica fit needs Vc, Vr and cmp at three codes or more")
+    if np.any(vc <= 0) or np.any(vr <= 0):
+        raise ValueError("the replica's Vc and Vr must be positive")
+    if np.any(np.diff(codes) <= 0) or codes[0] != 0 or codes[-1] != 31:
+        raise ValueError("the replica codes must rise from 0 to 31")
+    if np.any(np.diff(vc) >= 0):
+        raise ValueError("Vc does not fall as C1 grows with the code")
+    # C1 grows about linearly with the code: 1/Vc is interpolated between the scanned codes
+    fitted = 1 / np.interp(np.arange(32), codes, 1 / vc)
+    slope, intercept = np.polyfit(codes, 1 / vc, 1)
+    error = float(np.max(np.abs(1 / (intercept + slope * codes) / vc - 1)))
+    spread = float(np.ptp(vr) / np.mean(vr))
+    if spread > 0.01:
+        raise ValueError(f"Vr moves {100 * spread:.1f} % between cycles")
+    vr_mean = float(np.mean(vr))
+    low, high = -np.inf, np.inf
+    for volts, decision in zip(vc, decisions):
         if decision:
-            code = trial
-    return code
+            low = max(low, vr_mean - volts)
+        else:
+            high = min(high, vr_mean - volts)
+    if low >= high:
+        raise ValueError("the comparator's decisions contradict each other")
+    offset = float(np.clip(0.0, low, high))
+    return ReplicaParams(vc_per_period=list(fitted), vr=vr_mean, offset_v=offset), error, (low, high)
 
 
-# DAC STEP
+# DC: DACS AND STATIC TRANSFER
 
-def dac_step(run):
-    """refp - refn of one DAC at codes 0 and 127, fed by the bias block: step and reach."""
-    lines = []
-    for label, code in (("lo", 0), ("hi", 127)):
-        bits = lane.code_bits(code)
-        lines += [f"v{label}{k} {label}b{k} 0 {run.vdd * bit}" for k, bit in zip(range(6, -1, -1), bits)]
-        lines.append(f"xdac{label} {' '.join(f'{label}b{k}' for k in range(6, -1, -1))} {label}p {label}n ibd{0 if label == 'lo' else 1} vdd 0 thdac")
-    body = f"""vdd vdd 0 {run.vdd}
+def dc_run(run, ccode):
+    """Every DAC's output at every code, fed by the bias block, then the CTLE's static transfer from the pads.
+
+    The bias block needs gmin stepping at every point of a DC sweep (its Newton iteration does not converge from
+    the previous point), so the six DACs, identical cells on identical bias outputs, share the codes: DAC k
+    sweeps codes 22 k to 22 k + 21 in one 22-point sweep. The static transfer comes from a slow transient ramp
+    up and down, averaged at each input so that the CTLE's lag cancels. The slicers draw no current at DC, so
+    their gates are left out."""
+    vdd = run.vdd
+    share = 22
+    bit_lines = []
+    for k in range(6):
+        code = f"min(v(code) + {share * k}, 127) + 0.5"
+        bit_lines += [f"bd{k}b{b} d{k}b{b} 0 v = {vdd} * (floor(({code}) / {2 ** b}) - 2 * floor(({code}) / {2 ** (b + 1)}))"
+                      for b in range(6, -1, -1)]
+    dacs = [f"xdac{k} {' '.join(f'd{k}b{b}' for b in range(6, -1, -1))} refp{k} refn{k} ibd{k} vdd 0 thdac" for k in range(6)]
+    ramp = [(0.0, -1.2), (2e-9, -1.2), (22e-9, 1.2), (24e-9, 1.2), (44e-9, -1.2)]
+    body = f"""vdd vdd 0 {vdd}
+vcode code 0 0
+{chr(10).join(bit_lines)}
+{pwl_source("drive", "drive", ramp)}
+{direct_drive()}
+xterm padp padn vcm vdd 0 term
 vpd pd 0 0
 xbias pd ok ibctle ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibcal vdd 0 bias
-xlc ibctle ibctle 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
-xlcal ibcal ibcal 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1
-{chr(10).join(f"xl{k} ibd{k} ibd{k} 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1" for k in range(2, 6))}
-{chr(10).join(lines)}
+xlcal ibcal ibcal 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 mult=13 m=13
+{chr(10).join(f"vc{bit} c{bit} 0 {vdd * ((ccode >> bit) & 1)}" for bit in range(5))}
+xctle padp padn outp outn c4 c3 c2 c1 c0 ibctle vdd 0 ctle
+cwoutp outp 0 15f
+cwoutn outn 0 15f
+cwibctle ibctle 0 20f
+* each CTLE output carries six slicer inputs, about 15 fF each
+cslp outp 0 90f
+csln outn 0 90f
+{chr(10).join(dacs)}
+.option klu itl1=1000
 .control
 op
-print v(lop)-v(lon)
-print v(hip)-v(hin)
+print all > bias_op.txt
+dc vcode 0 {share - 1} 1
+wrdata dac.txt {' '.join(f"v(refp{k})-v(refn{k})" for k in range(6))}
+tran 100p 44n
+wrdata static.txt v(drive) v(padp)-v(padn) v(outp)-v(outn)
 .endc"""
-    text = run.simulate("dac_step", body, levels=False)
-    low, high = printed(text, "v(lop)-v(lon)"), printed(text, "v(hip)-v(hin)")
-    return (high - low) / 127
+    run.simulate("dc", body, levels=False)
+    codes, dac = run.table("dac.txt", 6)
+    if len(codes) != share or not np.allclose(codes, np.arange(share)):
+        raise SystemExit(f"dac.txt does not hold the {share} sweep points")
+    table = np.concatenate([dac[:, k] for k in range(6)])[:128]
+    time, columns = run.table("static.txt", 3)
+    drive, pad, out = ramp_average(time, columns[:, 0], columns[:, 1], columns[:, 2], (2e-9, 22e-9), (24e-9, 44e-9))
+    return np.tile(table, (6, 1)), drive, pad, out, bias_nodes(run.folder / "bias_op.txt")
+
+
+def bias_nodes(path):
+    """The bias block's node voltages from an operating point in which it started ({node: volts}); the later
+    decks set them as .nodeset, because the block's operating point can also land on its unstarted state."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SystemExit(f"cannot read the bias operating point: {error}") from None
+    nodes = {name: float(value) for name, value in re.findall(r"(?m)^(xbias\.[a-z0-9_]+|ok|ibctle) = (\S+)$", text)}
+    if nodes.get("ok", 0.0) < 0.5 or nodes.get("ibctle", 0.0) <= 0 or len(nodes) < 5:
+        raise SystemExit(f"{path}: the bias block did not start in the DC run's operating point")
+    return nodes
+
+
+def nodeset(nodes, prefix=""):
+    """.nodeset of the bias nodes; prefix names the instance that holds the bias block."""
+    names = {"ibctle": f"{prefix}ibctle" if prefix else "ibctle", "ok": "ok"}
+    return ".nodeset " + " ".join(f"v({names.get(name, prefix + name)})={volts:.6g}" for name, volts in nodes.items())
+
+
+def ramp_average(time, drive, pad, out, up, down, points=61):
+    """Pad and output against the drive, the rising and the falling ramp averaged at each drive value."""
+    grid = np.linspace(max(drive[(time >= up[0]) & (time <= up[1])].min(), drive[(time >= down[0]) & (time <= down[1])].min()),
+                       min(drive[(time >= up[0]) & (time <= up[1])].max(), drive[(time >= down[0]) & (time <= down[1])].max()), points)
+    result = []
+    for span in (up, down):
+        inside = (time >= span[0]) & (time <= span[1])
+        order = np.argsort(drive[inside])
+        x = drive[inside][order]
+        if np.any(np.diff(x) <= 0):
+            keep = np.append(np.diff(x) > 0, True)
+            order, x = order[keep], x[keep]
+        result.append((np.interp(grid, x, pad[inside][order]), np.interp(grid, x, out[inside][order])))
+    return grid, 0.5 * (result[0][0] + result[1][0]), 0.5 * (result[0][1] + result[1][1])
+
+
+def static_transfer(pad, out):
+    """The compression table: linear output G0 x against the output, G0 the slope at zero input."""
+    pad, out = np.asarray(pad, float), np.asarray(out, float)
+    order = np.argsort(pad)
+    pad, out = pad[order], out[order]
+    if len(pad) < 5 or np.any(np.diff(pad) <= 0) or np.any(np.diff(out) <= 0):
+        raise ValueError("the static transfer must rise with its input")
+    if not pad[0] < 0 < pad[-1]:
+        raise ValueError("the static transfer must span zero input")
+    middle = int(np.searchsorted(pad, 0.0))
+    gain = (out[middle] - out[middle - 1]) / (pad[middle] - pad[middle - 1])
+    return {"linear_v": list(gain * pad), "output_v": list(out)}, float(gain)
+
+
+# PULSE
+
+def pulse_run(run, ccodes, bias):
+    """The response at the slicer inputs to one level unit held for one UI, TX to CTLE with the slicers as
+    load (clocks held low, as in the lane's quiet state), at each CTLE code."""
+    vdd, launch = run.vdd, START
+    stop = launch + PULSE_LENGTH
+    loops = "\n".join(f"alterparam ccode = {code}\nreset\ntran {STEP:.6g} {stop:.6g}\nwrdata pulse{code}.txt v(outp)-v(outn) v(ibctle)"
+                      for code in ccodes)
+    middle = {name: 64 for name in NAMES}
+    body = f"""vdd vdd 0 {vdd}
+.param ccode = {ccodes[0]}
+{transmitter([1] + [0] * 12, launch)}
+{receiver_front(vdd, "ccode", middle, None)}
+{nodeset(bias)}
+* KLU: faster on this deck, same time points; device bypass stays off, because with it the bias block's
+* pnp operating point fails at ff, -40 C
+* itl1: the bias block's operating point needs more than 100 Newton steps; with fewer, gmin stepping fails
+* and leaves the block unstarted
+.option klu itl1=1000
+.control
+{loops}
+.endc"""
+    run.simulate("pulse", body)
+    grid = np.arange(0.0, PULSE_LENGTH + STEP / 2, STEP)
+    pulses = {}
+    for code in ccodes:
+        time, columns = run.table(f"pulse{code}.txt", 2)
+        bias_started(time, columns[:, 1], bias["ibctle"], f"pulse{code}")
+        pulses[code] = pulse_response(time, columns[:, 0], launch, grid)
+    return grid, pulses
+
+
+def bias_started(time, ibctle, started, name):
+    """The CTLE's bias line within 20 % of its value in the DC run's operating point throughout: the bias
+    block's operating point can also land on its unstarted state. (Its ok output is no guide: the lane deck
+    reads it low with the bias running.)"""
+    worst = int(np.argmax(np.abs(ibctle - started)))
+    if abs(ibctle[worst] - started) > 0.2 * started:
+        raise SystemExit(f"the CTLE's bias line reads {ibctle[worst]:.3f} V at {1e9 * time[worst]:.2f} ns in the {name} "
+                         f"run against {started:.3f} V in the DC run: the bias block has not started")
+
+
+def pulse_response(time, volts, launch, grid):
+    """The response after the launch on the grid, less its level over the half nanosecond before it."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    before = (time > launch - 0.5e-9) & (time < launch)
+    if not before.any() or time[-1] < launch + grid[-1] - 1e-15:
+        raise ValueError("the pulse run does not cover the window")
+    response = np.interp(launch + grid, time, volts) - np.mean(volts[before])
+    if response.max() <= 0:
+        raise ValueError("the pulse response has no positive peak")
+    return response
+
+
+# SLICERS: THRESHOLDS, KICKBACK, APERTURE, CLOCK DELAY
+
+class Servo:
+    """Timing of the slicer run. Per threshold: a settling cycle, a successive-approximation servo on the pad
+    drive (its step shrinking by RATIO each cycle) that both phases' deciding slicers steer, then two holds of
+    the drive HOLD_V below and above the threshold, whose difference at the other phase's instants is that
+    slicer's kickback. After the middle slicers' holds, fast steps across their threshold at known offsets
+    from the clock find the aperture."""
+    RATIO = 0.65
+    ORDER = (1, 2, 0)  # middle first, then high and low
+    CYCLES = {1: 8, 2: 10, 0: 10}
+    HOLD = 2e-9
+    HOLD_V = 0.020  # at the node, beyond the slicers' memory of their last decisions (up to 10 mV at ss)
+    APERTURE = tuple(offset * 1e-12 for offset in (-75, -45, -15, 15, 45, 75, 105, 135))  # falling, rising, ...
+    APERTURE_V = 0.03  # at the node, beyond the slicers' memory
+    RISING = 0.3e-9  # first ck0 source edge
+    CLOCK_GUESS = 90e-12  # source to slicer clock, for placing the steps
+    NODE_GUESS = 25e-12  # drive to node
+
+    def __init__(self):
+        t, self.segments, self.servo, self.holds = 0.0, {}, {}, {}
+        for position in self.ORDER:
+            begin = t
+            t += 1e-9
+            self.servo[position] = (t, t + self.CYCLES[position] * 1e-9)
+            t = self.servo[position][1]
+            self.holds[position] = ((t, t + self.HOLD), (t + self.HOLD, t + 2 * self.HOLD))
+            t += 2 * self.HOLD
+            if position == 1:
+                self.aperture = (t, t + len(self.APERTURE) * 1e-9)
+                t = self.aperture[1]
+            self.segments[position] = (begin, t)
+        self.stop = t + 0.9e-9
+        self.segments[self.ORDER[-1]] = (self.segments[self.ORDER[-1]][0], self.stop)
+
+    def edge_times(self):
+        first = self.RISING + np.ceil((self.aperture[0] - self.RISING) / 1e-9) * 1e-9
+        return [first + k * 1e-9 + self.CLOCK_GUESS + offset - self.NODE_GUESS for k, offset in enumerate(self.APERTURE)]
+
+
+def slicer_run(run, dac, drive_table, out_table, ccode, bias):
+    """The six slicers on the CTLE's output with clocks running: the node voltage at which each position
+    turns (codes SERVO_CODES), the kickback at the other phase's instant against each decision, the aperture
+    and the clock buffer's delay."""
+    vdd, servo = run.vdd, Servo()
+    codes = {f"p{p}t{s}": SERVO_CODES[s] for p in (0, 1) for s in range(3)}
+    dac_mean = {s: 0.5 * (dac[s][SERVO_CODES[s]] + dac[3 + s][SERVO_CODES[s]]) for s in range(3)}
+    gain = float(np.interp(0.0, drive_table[1:], np.diff(out_table) / np.diff(drive_table)))
+
+    # starting guesses at the nominal reference gain; the first step is half the guess and 10 mV, and the servo
+    # travels 2.9 times that either way, so that any reference gain up to 2.6 is found
+    integrators, offsets = [], [(0.0, 0.0)]
+    for s in servo.ORDER:
+        guess = NOMINAL_REF_GAIN * dac_mean[s]
+        base = float(np.interp(guess, out_table, drive_table))
+        rate = 0.5 * (abs(guess) + 0.02) / gain / 1e-9
+        start, end = servo.servo[s]
+        begin, hold = servo.segments[s]
+        q = f"(v(xph0.q{s}) + v(xph1.q{s}) - {vdd}) / {vdd}"
+        integrators += [f"cx{s} x{s} 0 1p", f"rx{s} x{s} 0 1e12",
+                        f"bx{s} x{s} 0 i = 1e-12 * {rate:.6g} * pow({Servo.RATIO}, (time - {start:.6g}) / 1e-9) * {q}"
+                        f" * (time >= {start:.6g}) * (time < {end:.6g})",
+                        f"bw{s} w{s} 0 v = (time >= {begin:.6g}) * (time < {hold:.6g}) * ({base:.6g} + v(x{s}))"]
+        (low_start, low_end), (high_start, high_end) = servo.holds[s]
+        step = Servo.HOLD_V / gain
+        offsets += [(low_start, 0.0), (low_start + 20e-12, -step), (high_start, -step), (high_start + 20e-12, step),
+                    (high_end, step)]
+        if s == 1:
+            level, swing = step, Servo.APERTURE_V / gain
+            for k, at in enumerate(servo.edge_times()):
+                new = -swing if k % 2 == 0 else swing
+                offsets += [(at - 10e-12, level), (at + 10e-12, new)]
+                level = new
+            offsets += [(servo.aperture[1], level)]
+        offsets += [(offsets[-1][0] + 20e-12, 0.0)]
+    body = f"""vdd vdd 0 {vdd}
+* SERVO: both phases' deciding slicers steer the pad drive toward their threshold
+{chr(10).join(integrators)}
+{pwl_source("offset", "offset", offsets)}
+bdrive drive 0 v = {' + '.join(f"v(w{s})" for s in servo.ORDER)} + v(offset)
+{direct_drive()}
+{receiver_front(vdd, ccode, codes, (vdd, servo.RISING))}
+{nodeset(bias)}
+.option klu itl1=1000
+.control
+* a 10 ps largest step: half the time points of the lane's 5 ps, 0.5 mV at the node
+tran {STEP:.6g} {servo.stop:.6g} 0 10p
+wrdata slicers.txt v(outp)-v(outn) v(ck0b) v(ck180b) v(drive) {' '.join(f"v(xph{p}.q{s})" for p in (0, 1) for s in range(3))} v(ibctle)
+.endc"""
+    run.simulate("slicers", body)
+    time, columns = run.table("slicers.txt", 11)
+    bias_started(time, columns[:, 10], bias["ibctle"], "slicers")
+    return analyse_slicers(time, columns, vdd, servo, dac_mean, drive_table, out_table)
+
+
+def clock_instants(time, clock, vdd, rising_first, span):
+    """Rising crossings of a slicer clock, each with the bench source's edge that made it."""
+    crossings = lane.crossings(time, clock, vdd / 2)
+    crossings = crossings[(crossings > span[0]) & (crossings < span[1])]
+    sources = rising_first + np.floor((crossings - rising_first) / 1e-9) * 1e-9
+    return crossings, sources
+
+
+def analyse_slicers(time, columns, vdd, servo, dac_mean, drive_table, out_table):
+    node, ck0b, ck180b, drive = columns[:, 0], columns[:, 1], columns[:, 2], columns[:, 3]
+    q = {(p, s): columns[:, 4 + 3 * p + s] for p in (0, 1) for s in range(3)}
+    results, instants = {}, {}
+    for p, clock in ((0, ck0b), (1, ck180b)):
+        crossings, sources = clock_instants(time, clock, vdd, servo.RISING + p * lane.UI, (0.2e-9, servo.stop - 0.8e-9))
+        instants[p] = crossings
+        results[f"clock_to_sample_{p}"] = float(np.median(crossings - sources))
+    results["clock_to_sample"] = 0.5 * (results["clock_to_sample_0"] + results["clock_to_sample_1"])
+
+    def decided(p, s, at):
+        return (np.interp(np.asarray(at) + 0.75e-9, time, q[(p, s)]) > vdd / 2).astype(int)
+
+    def within(p, span):
+        return instants[p][(instants[p] > span[0]) & (instants[p] < span[1])]
+
+    # thresholds: the node between the highest 0 and the lowest 1 of the servo's cycles
+    thresholds = {}
+    for s in range(3):
+        start, end = servo.servo[s]
+        turned = []
+        for p in (0, 1):
+            at = within(p, (start, end))
+            try:
+                value, gap = bracket(np.interp(at, time, node), decided(p, s, at))
+            except ValueError as error:
+                raise SystemExit(f"the slicer servo missed the threshold of p{p}t{s}: {error}") from None
+            turned.append(value)
+            results[f"threshold_t{s}_p{p}_v"] = value
+            results["threshold_overlap_v"] = max(results.get("threshold_overlap_v", 0.0), -gap)
+        thresholds[s] = float(np.mean(turned))
+    dac_volts = np.array([dac_mean[s] for s in range(3)])
+    node_volts = np.array([thresholds[s] for s in range(3)])
+    ref_gain, offset = np.polyfit(dac_volts, node_volts, 1)
+    results.update(ref_gain=float(ref_gain), offset_v=float(offset),
+                   threshold_fit_residual_v=float(np.max(np.abs(node_volts - (offset + ref_gain * dac_volts)))))
+
+    # kickback: the node less the static transfer of the drive, at the last instant of each phase in either
+    # hold; the held slicers decide 0 below and 1 above, and the other phase's instant sees the difference
+    static = np.interp(np.interp(time - Servo.NODE_GUESS, time, drive), drive_table, out_table)
+    residual = node - static
+    lows, highs, levels = {}, {}, {}
+    for s in range(3):
+        for name, span, want in (("low", servo.holds[s][0], 0), ("high", servo.holds[s][1], 1)):
+            values = []
+            for p in (0, 1):
+                at = within(p, (span[1] - 1e-9, span[1]))
+                if len(at) != 1:
+                    raise SystemExit(f"the {name} hold of t{s} holds {len(at)} phase-{p} instants")
+                for other in (0, 1):
+                    if decided(other, s, at - (lane.UI if other != p else 0.0))[0] != want:
+                        raise SystemExit(f"p{other}t{s} did not decide {want} in its {name} hold: the servo missed "
+                                         f"its threshold or the kickback exceeds {1e3 * Servo.HOLD_V:.0f} mV")
+                values.append(float(np.interp(at[0], time, residual)))
+            (lows if want == 0 else highs)[s] = float(np.mean(values))
+            levels[s] = thresholds[s]
+    kick, common, slope = kick_solution(lows, highs, levels)
+    results.update(kick=kick, kick_common_v=common, kick_level_slope=slope)
+
+    # aperture: which side of the middle threshold each step had reached at the decision
+    level = thresholds[1]
+    at = within(0, servo.aperture)
+    if len(at) != len(Servo.APERTURE):
+        raise SystemExit(f"the aperture steps span {len(at)} phase-0 instants, not {len(Servo.APERTURE)}")
+    offsets, before = [], []
+    for k, instant in enumerate(at):
+        window = (time > instant - 250e-12) & (time < instant + 250e-12)
+        rising = k % 2 == 1
+        crossing = lane.crossings(time[window], node[window], level, rising=rising)
+        if len(crossing) != 1:
+            raise SystemExit(f"aperture step {k} crosses the threshold {len(crossing)} times")
+        decision = decided(0, 1, [instant])[0]
+        offsets.append(float(crossing[0] - instant))
+        before.append(bool(decision) if rising else not decision)
+    try:
+        results["aperture_s"], results["aperture_bracket_s"] = aperture(offsets, before)
+    except ValueError as error:
+        raise SystemExit(f"the aperture steps failed: {error}") from None
+    return results
+
+
+def bracket(values, decisions):
+    """The node between the highest value decided 0 and the lowest decided 1, and the gap between them. The node
+    is read at the clock crossing, the slicer decides an aperture later and remembers a little of its last
+    decision, so the two may overlap (a negative gap) by up to OVERLAP_V."""
+    values, decisions = np.asarray(values, float), np.asarray(decisions)
+    if values.shape != decisions.shape or not np.isin(decisions, (0, 1)).all():
+        raise ValueError("one 0/1 decision per value")
+    if decisions.min() == decisions.max():
+        raise ValueError(f"all decisions were {decisions[0]} from {1e3 * values.min():.1f} to {1e3 * values.max():.1f} mV")
+    ones, zeros = values[decisions == 1], values[decisions == 0]
+    if ones.min() < zeros.max() - OVERLAP_V:
+        raise ValueError(f"a 1 at {1e3 * ones.min():.2f} mV lies below a 0 at {1e3 * zeros.max():.2f} mV")
+    return float(0.5 * (ones.min() + zeros.max())), float(ones.min() - zeros.max())
+
+
+def kick_solution(lows, highs, levels):
+    """Each position's kickback [decision 0, decision 1] from the holds' residuals (node less static transfer) at
+    the other phase's instants. The step is high less low. The low holds differ in the other positions'
+    decisions (t0's low hold sees none set, t1's sees t0, t2's sees t0 and t1), and what remains is a common
+    kick, shared equally, and a slope with the node's level. Returns (kick, common, slope)."""
+    deltas = {s: highs[s] - lows[s] for s in range(3)}
+    rows = np.array([[1.0, levels[0]], [1.0, levels[1]], [1.0, levels[2]]])
+    values = np.array([lows[0], lows[1] - deltas[0], lows[2] - deltas[0] - deltas[1]])
+    (common, slope), *_ = np.linalg.lstsq(rows, values, rcond=None)
+    return {s: [float(common / 3), float(common / 3 + deltas[s])] for s in range(3)}, float(common), float(slope)
+
+
+def aperture(offsets, before):
+    """The decision instant from steps crossing the threshold at offsets from the clock: the midpoint between
+    the latest that the slicer saw and the earliest that it missed. Returns (aperture, bracket width)."""
+    offsets, before = np.asarray(offsets, float), np.asarray(before, bool)
+    if before.all() or not before.any():
+        raise ValueError(f"the steps at {np.round(offsets * 1e12)} ps do not bracket the decision instant")
+    early, late = offsets[before].max(), offsets[~before].min()
+    if early >= late:
+        raise ValueError("the steps disagree on the decision instant")
+    return float(0.5 * (early + late)), float(late - early)
+
+
+# MODEL
+
+def link_params(run):
+    """Block runs at the corner -> LinkParams, with the phase at the centre of the model's eye."""
+    replica, fit_error, bounds = replica_run(run)
+    balance = replica.balance()
+    figure("replica_vr_mv", 1e3 * replica.vr, 1)
+    figure("replica_vc_line_error_pct", 100 * fit_error)
+    figure("replica_offset_mv", 1e3 * replica.offset_v)
+    if balance is None or not 0 <= balance < 31:
+        raise SystemExit(f"the replica balances at no code 0..31 (Vc from {1e3 * replica.vc_per_period[0]:.0f} to "
+                         f"{1e3 * replica.vc_per_period[31]:.0f} mV against Vr {1e3 * replica.vr:.0f} mV)")
+    figure("replica_balance_code", balance)
+    # the logic settles on the lower code of the dither pair; near a whole code both neighbours get a pulse
+    ccodes = [int(balance)]
+    if balance - int(balance) < 0.1 and int(balance) > 0:
+        ccodes = [int(balance) - 1, int(balance)]
+    elif balance - int(balance) > 0.9:
+        ccodes = [int(balance), int(balance) + 1]
+
+    dac, drive, pad, out, bias = dc_run(run, int(balance))
+    compression, gain = static_transfer(pad, out)
+    steps = (dac[:, 127] - dac[:, 0]) / 127
+    figure("dac_step_mv", 1e3 * float(np.mean(steps)), 3)
+    figure("ctle_dc_gain_db", 20 * np.log10(gain))
+    outer = np.interp([-0.4, 0.4], pad, out)
+    figure("ctle_static_out_at_400mv_mv", 1e3 * outer[1], 1)
+    figure("ctle_compression_at_400mv_pct", 100 * (1 - outer[1] / (gain * 0.4)))
+
+    time, pulses = pulse_run(run, ccodes, bias)
+    slicers = slicer_run(run, dac, drive, out, int(balance), bias)
+    if not 0.2 < slicers["ref_gain"] < 5:
+        raise SystemExit(f"the slicers' thresholds at codes {SERVO_CODES} measure "
+                         f"{', '.join(f'{1e3 * slicers[name]:.1f}' for name in ('threshold_t0_p0_v', 'threshold_t1_p0_v', 'threshold_t2_p0_v'))} mV: "
+                         f"a reference gain of {slicers['ref_gain']:.3f}, so the DACs do not set the thresholds")
+    figure("ref_gain", slicers["ref_gain"], 4)
+    figure("slicer_offset_mv", 1e3 * slicers["offset_v"])
+    figure("threshold_fit_residual_mv", 1e3 * slicers["threshold_fit_residual_v"])
+    figure("threshold_overlap_mv", 1e3 * slicers["threshold_overlap_v"])
+    for s in range(3):
+        for p in (0, 1):
+            figure(f"threshold_t{s}_p{p}_mv", 1e3 * slicers[f"threshold_t{s}_p{p}_v"])
+        figure(f"kick_t{s}_mv", 1e3 * (slicers["kick"][s][1] - slicers["kick"][s][0]), 3)
+    figure("kick_common_mv", 1e3 * slicers["kick_common_v"], 3)
+    figure("kick_level_slope_pct", 100 * slicers["kick_level_slope"], 3)
+    figure("aperture_ps", 1e12 * slicers["aperture_s"], 1)
+    figure("aperture_bracket_ps", 1e12 * slicers["aperture_bracket_s"], 1)
+    figure("clock_to_sample_ps", 1e12 * slicers["clock_to_sample"], 1)
+
+    params = LinkParams(
+        pulse_time=list(time), pulses={code: list(response) for code, response in pulses.items()},
+        compression=compression, clock_to_sample=slicers["clock_to_sample"],
+        slicers={f"p{p}t{s}": SlicerParams(offset_v=slicers["offset_v"], ref_gain=slicers["ref_gain"],
+                                           dac_v=list(dac[3 * p + s]), aperture_s=slicers["aperture_s"],
+                                           kick_v=slicers["kick"][s]) for p in (0, 1) for s in range(3)},
+        replica=replica, phase=1e-9,
+        source=f"Generated by {run.command} ({run.made}, run folder {os.path.relpath(run.folder, ROOT)}): block runs "
+               f"of bias, replica, term, CTLE, clock buffers, slicers and DACs on transistors (schematic netlists)")
+    params.check()
+    phase, height, width = Link(params).eye_centre(int(balance))
+    params.phase = phase
+    return params.check(), ccodes, bias
+
+
+def pulse_figures(params, ccode):
+    link = Link(params)
+    response = link.pulse(ccode)
+    time = np.array(params.pulse_time)
+    peak = int(np.argmax(response))
+    ks, cursors = link.cursors(ccode, params.phase)
+    cursor = dict(zip(ks.tolist(), cursors))
+    figure("pulse_peak_mv", 1e3 * response[peak])
+    figure("pulse_peak_delay_ps", 1e12 * time[peak], 1)
+    figure("pulse_cursor_mv", 1e3 * cursor[0])
+    figure("pulse_pre_cursor_mv", 1e3 * cursor.get(-1, 0.0))
+    figure("pulse_post_cursor_mv", 1e3 * cursor[1])
+    figure("phase_after_peak_ps", 1e12 * (params.phase - time[peak]), 1)
+
+
+# TRAINING BY THE LOGIC ON THE MODEL
+
+def train(run, params):
+    """tb/run.py train on the model: the RTL's calibration, alignment and threshold search."""
+    harness = ROOT / "tb/run.py"
+    if not harness.exists():
+        raise SystemExit("the logic harness tb/run.py is not there: the training on the model cannot run")
+    source, result = run.folder / "model.json", run.folder / "train.json"
+    params.save(source)
+    result.unlink(missing_ok=True)
+    done = subprocess.run([sys.executable, str(harness), "train", str(source), str(result), "--seed", "1"],
+                          cwd=ROOT, capture_output=True, text=True)
+    (run.folder / "train.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise SystemExit(f"the training run failed (exit {done.returncode}); see {run.folder}/train.log")
+    return training_result(result)
+
+
+def training_result(path):
+    try:
+        table = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise SystemExit(f"cannot read the training result {path}: {error}") from None
+    missing = [key for key in ("codes", "rcode", "ccode", "cal_done", "cal_fail", "train_fail", "train_failures", "trace")
+               if key not in table]
+    if missing or not isinstance(table["codes"], dict) or set(table["codes"]) != set(NAMES):
+        raise SystemExit(f"the training result {path} lacks {missing or 'the six codes'}")
+    codes = {name: int(table["codes"][name]) for name in NAMES}
+    if any(not 0 <= code <= 127 for code in codes.values()) or not 0 <= int(table["ccode"]) <= 31:
+        raise SystemExit(f"the training result {path} holds a code out of range")
+    if len(table["train_fail"]) != 6:
+        raise SystemExit(f"the training result {path} has {len(table['train_fail'])} train_fail bits, not 6")
+    return table, codes
+
+
+def plot_trace(table, path, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    trace = np.array(table["trace"], float)
+    if trace.ndim != 2 or trace.shape[1] != 9:
+        raise SystemExit("the training trace must hold time, six codes, rcode and ccode")
+    figure_, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for index, name in enumerate(NAMES):
+        top.step(trace[:, 0] / 1e3, trace[:, 1 + index], where="post", label=name, lw=0.8)
+    bottom.step(trace[:, 0] / 1e3, trace[:, 7], where="post", label="rcode", lw=0.8)
+    bottom.step(trace[:, 0] / 1e3, trace[:, 8], where="post", label="ccode", lw=0.8)
+    top.set(ylabel="threshold code", title=f"training on the link model, {corner}")
+    bottom.set(xlabel="time (us)", ylabel="code")
+    top.legend(fontsize=6, ncol=3)
+    bottom.legend(fontsize=6)
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=80)
 
 
 # LANE DECK
-
-def clock_source(node, swing, rising):
-    """A square wave with tanh edges: tanh(7 sin(wt)) rises 10-90 % in 50 ps at 1 GHz. Unlike a PULSE or
-    PWL source it sets no breakpoints, which cut the lane's time step at every edge."""
-    return f"b{node} {node} 0 v = {swing / 2:.6g} * (1 + tanh(7 * sin(2 * pi * 1e9 * (time - {rising:.6g}))))"
-
 
 def lane_deck(run, levels, stop, ccode, rcode, codes, clock_delay, record, clocks=True):
     """The corner's whole transistor deck: TX, coupling, channel, pads, the lane, clocks and codes.
@@ -160,11 +763,7 @@ def lane_deck(run, levels, stop, ccode, rcode, codes, clock_delay, record, clock
     With clocks off both clock sources stay low, so the slicers rest in precharge and the dividers hold.
     """
     vdd = run.vdd
-    points = ", ".join(f"{time:.6g}, {volts:.6g}" for time, volts in lane.tx_pwl(levels, START))
-    sources = [f"btxp txsp 0 v = pwl(time, {points})", "etxn txsn 0 txsp 0 -1"]
-    code_lines = []
-    for name, code in codes.items():
-        code_lines += [f"v{name}b{k} {name}b{k} 0 {vdd * bit}" for k, bit in zip(range(6, -1, -1), lane.code_bits(code))]
+    code_lines = sum((code_sources(vdd, name, code) for name, code in codes.items()), [])
     ccode_lines = [f"vc{bit} c{bit} 0 {vdd * ((ccode >> bit) & 1)}" for bit in range(5)]
     rcode_lines = [f"vr{bit} r{bit} 0 {vdd * ((rcode >> bit) & 1)}" for bit in range(5)]
     thresholds = " ".join(f"{name}b{k}" for name in codes for k in range(6, -1, -1))
@@ -175,15 +774,7 @@ def lane_deck(run, levels, stop, ccode, rcode, codes, clock_delay, record, clock
     swing = vdd if clocks else 0
     return f"""vdd vdd 0 {vdd}
 * BENCH TRANSMITTER: 50 ohm per side, 200 fF pads, board coupling
-* the PWL is a function of a B source, which sets no breakpoints
-{chr(10).join(sources)}
-rtxp txsp txp 50
-rtxn txsn txn 50
-ctxp txp 0 200f
-ctxn txn 0 200f
-ccp txp chp 10n
-ccn txn chn 10n
-xchannel chp chn padp padn channel
+{transmitter(levels, START)}
 * CLOCKS: 1 GHz through 50 ohm, 50 ps edges (10-90 %), rising mid-edge at the given phase
 {clock_source("ck0s", swing, first0)}
 {clock_source("ck180s", swing, first180)}
@@ -198,94 +789,32 @@ vcmpclk cmpclk 0 0
 xrx padp padn ck0 ck180 pd rst chg cmpclk c4 c3 c2 c1 c0 r4 r3 r2 r1 r0
 + {thresholds}
 + cmp ok {data} clk250 vdd 0 whipcord_rx
-* KLU and device bypass: about 1.5 times faster on this deck, same time points
-.option klu bypass=1
+* KLU: faster on this deck, same time points; device bypass stays off, because with it the bias block's
+* pnp operating point fails at ff, -40 C
+* itl1: the bias block's operating point needs more than 100 Newton steps; with fewer, gmin stepping fails
+* and leaves the block unstarted
+.option klu itl1=1000
 .control
-tran 5p {stop:.6g}
-wrdata {record} v(xrx.outp)-v(xrx.outn) v(xrx.ck0b) v(xrx.ck180b) v(ck0) i(vdd) v(clk250) {' '.join(f'v(d{k})' for k in range(15, -1, -1))}
+tran {STEP:.6g} {stop:.6g}
+wrdata {record} v(xrx.outp)-v(xrx.outn) v(xrx.ck0b) v(xrx.ck180b) v(ck0) i(vdd) v(clk250) {' '.join(f'v(d{k})' for k in range(15, -1, -1))} v(xrx.ibctle)
 .endc"""
 
 
-def read_lane(run, record):
-    data = run.table(record)
-    if data.shape[1] != 2 * 22:
-        raise SystemExit(f"{record}: {data.shape[1]} columns, expected 44")
-    # ngspice writes a breakpoint's time twice; keep the later point of each pair
-    keep = np.append(np.diff(data[:, 0]) > 0, True)
-    return data[keep, 0], data[keep, 1::2]
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir")
-    parser.add_argument("--plot", help="write the eye at the slicer inputs to this PNG")
-    args = parser.parse_args()
-    run = Run(args)
-    if run.corner != "tt":
-        raise SystemExit(f"the lane at corner {run.corner} runs on the training codes that the logic finds on the link model, "
-                         "which are not built yet; this bench closes the lane at tt on codes from the measured pulse response")
-
-    # replica search sets the CTLE code
-    rcode = replica_search(run)
-    ccode = rcode
-    print(f"replica_code = {rcode}")
-    print(f"ctle_code = {ccode}")
-
-    step = dac_step(run)
-    print(f"dac_step_mv = {1e3 * step:.3f}")
-
-    # pulse response at the slicer inputs: one +3 symbol into the lane with its clocks held low
-    quiet, pulse_at = 8, 8
-    pulse_levels = [0] * quiet + [3] + [0] * 15
-    stop = START + len(pulse_levels) * lane.UI
-    middle = {f"p{p}t{s}": 64 for p in (0, 1) for s in range(3)}
-    run.simulate("pulse", lane_deck(run, pulse_levels, stop, ccode, rcode, middle, 0.0, "pulse.txt", clocks=False))
-    time, columns = read_lane(run, "pulse.txt")
-    launch = START + pulse_at * lane.UI
-    before = (time > launch - 2e-9) & (time < launch)
-    response = columns[:, 0] - np.mean(columns[before, 0])
-    peak3, peak_delay, pre, post = lane.pulse_cursor(time, response, launch)
-    delay, cursor, worst = lane.sampling_phase(time, response / 3, launch)
-    print(f"pulse_peak_mv = {1e3 * peak3 / 3:.2f}")
-    print(f"pulse_peak_delay_ps = {1e12 * peak_delay:.1f}")
-    print(f"pulse_pre_cursor_mv = {1e3 * pre / 3:.2f}")
-    print(f"pulse_post_cursor_mv = {1e3 * post / 3:.2f}")
-    print(f"sample_delay_ps = {1e12 * delay:.1f}")
-    print(f"pulse_cursor_mv = {1e3 * cursor:.2f}")
-    print(f"pulse_worst_eye_mv = {1e3 * worst:.2f}")
-    print(f"pulse_offset_mv = {1e3 * np.mean(columns[before, 0]):.2f}")
-
-    # clock buffer delay, from the bench source to the slicers' clock, in a short quiet run
-    run.simulate("clocks", lane_deck(run, [0] * 4, 3e-9, ccode, rcode, middle, 0.0, "clocks.txt"))
-    time, columns = read_lane(run, "clocks.txt")
-    rise_in, rise_out = lane.crossings(time, columns[:, 3], run.vdd / 2), lane.crossings(time, columns[:, 1], run.vdd / 2)
-    buffer_delay = float(np.median([out - rise_in[rise_in < out][-1] for out in rise_out if (rise_in < out).any()]))
-    print(f"clock_buffer_delay_ps = {1e12 * buffer_delay:.1f}")
-
-    # thresholds midway between the levels, from the pulse; the same codes on both phases
-    chosen = lane.threshold_codes(cursor, step)
-    codes = {}
-    for phase in (0, 1):
-        for index, (threshold, code, margin) in enumerate(chosen):
-            codes[f"p{phase}t{index}"] = code
-    print("# thresholds: midway between the levels +-1 and +-3 times the cursor of the pulse run, "
-          "at the sampling delay of the largest worst-case eye; codes with the DAC step measured above")
-    for index, (threshold, code, margin) in enumerate(chosen):
-        print(f"threshold_t{index}_mv = {1e3 * threshold:.1f}")
-        print(f"threshold_t{index}_code = {code}")
-        print(f"threshold_t{index}_reach_margin_mv = {1e3 * margin:.1f}")
-
-    # PRBS7 through the lane; ph0 samples even symbols at START + n UI + delay
+def lane_run(run, params, codes, ccode, rcode, bias):
+    """PRBS7 through the whole transistor lane on the trained codes at the model's phase."""
     # sixteen words after settling hold 128 symbols, one PRBS7 period and one more
     count = int((16 * 4e-9 + 12e-9) / lane.UI)
     levels = pam4_symbols(count)
     stop = START + count * lane.UI
-    clock_delay = START + delay - buffer_delay
-    run.simulate("prbs7", lane_deck(run, levels, stop, ccode, rcode, codes, clock_delay, "prbs7.txt"))
-    time, columns = read_lane(run, "prbs7.txt")
+    delay = params.phase
+    clock_delay = START + delay - params.clock_to_sample
+    ordered = {name: codes[name] for name in NAMES}
+    deck = lane_deck(run, levels, stop, ccode, rcode, ordered, clock_delay, "prbs7.txt")
+    run.simulate("prbs7", deck.replace(".option klu", f"{nodeset(bias, 'xrx.')}\n.option klu", 1))
+    time, columns = run.table("prbs7.txt", 23)
+    bias_started(time, columns[:, 22], bias["ibctle"], "prbs7")
     diff, ck0b, ck180b, current, clk250 = columns[:, 0], columns[:, 1], columns[:, 2], columns[:, 4], columns[:, 5]
-    data = columns[:, 6:].T
+    data = columns[:, 6:22].T
 
     settle = START + delay + 8e-9
     word_bits, instants = lane.words(time, data, clk250, run.vdd / 2, after=settle)
@@ -293,7 +822,6 @@ def main():
     errors, bits, shift = compare(received, pam4_symbols(PERIOD))
     print(f"prbs7_errors = {errors}")
     print(f"prbs7_bits = {bits}")
-    print(f"prbs7_shift = {shift}")
     print(f"prbs7_rotation = {shift % 16}")
 
     # eyes at the slicers' own clock instants after settling
@@ -303,40 +831,110 @@ def main():
     sample_times, symbol = sample_times[keep], symbol[keep]
     sent = np.array([LEVEL_INDEX[int(level)] for level in levels[symbol]])
     height, width, heights, widths = eye(time, diff, sample_times, sent)
-    print(f"eye_height_mv = {1e3 * height:.2f}")
-    print(f"eye_width_ps = {1e12 * width:.1f}")
-    for index in range(3):
-        print(f"eye{index}_height_mv = {1e3 * heights[index]:.2f}")
-        print(f"eye{index}_width_ps = {1e12 * widths[index]:.1f}")
     samples = np.interp(sample_times, time, diff)
-    print(f"outer_level_p_mv = {1e3 * samples[sent == 3].mean():.1f}")
-    print(f"outer_level_n_mv = {1e3 * samples[sent == 0].mean():.1f}")
-    print(f"eye_samples = {len(sample_times)}")
-
-    # energy per bit from the supply current over the compared window
     window = time > settle
     power = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * run.vdd
-    print(f"lane_power_mw = {1e3 * power:.2f}")
-    print(f"energy_pj_per_bit = {1e12 * power / 4e9:.3f}")
-
-    if args.plot:
-        plot_eye(time, diff, sample_times, sent, args.plot, run.corner)
+    return {"height": height, "width": width, "heights": heights, "widths": widths, "time": time, "diff": diff,
+            "instants": sample_times, "sent": sent, "symbol": symbol, "delay_error": float(np.median(sample_times - START - delay - symbol * lane.UI)),
+            "outer_p": float(samples[sent == 3].mean()), "outer_n": float(samples[sent == 0].mean()), "power": power}
 
 
-def plot_eye(time, diff, sample_times, sent, path, corner):
+def eye_centre_offset(time, diff, instants, sent):
+    """Offset of the smallest eye's centre from the sampling instants, on the waveform."""
+    widths = eye(time, diff, instants, sent)[3]
+    left, right = opening(time, diff, instants, sent, int(np.argmin(widths)))
+    return 0.5 * (left + right)
+
+
+def plot_eye(time, diff, sample_times, sent, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axis = plt.subplots(figsize=(5, 3.6))
+    figure_, axis = plt.subplots(figsize=(5, 3.6))
     offsets = np.linspace(-lane.UI, lane.UI, 201)
     colours = ["tab:blue", "tab:orange", "tab:green", "tab:red"]
     for instant, level in zip(sample_times, sent):
         axis.plot(1e12 * offsets, 1e3 * np.interp(instant + offsets, time, diff), color=colours[level], lw=0.4, alpha=0.6)
     axis.axvline(0, color="k", lw=0.6)
-    axis.set(xlabel="time from the slicer clock (ps)", ylabel="slicer input (mV, differential)",
-             title=f"eye at the slicer inputs, transistors (schematic), {corner}")
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    axis.set(xlabel="time from the slicer clock (ps)", ylabel="slicer input (mV, differential)", title=title)
+    figure_.tight_layout()
+    figure_.savefig(path, dpi=80)
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, help="by hand: a crossing's temperature")
+    parser.add_argument("--vdd", type=float, help="by hand: a crossing's supply")
+    parser.add_argument("--passives", choices=("high", "low"), help="by hand: a crossing's resistors and capacitors")
+    parser.add_argument("--dir")
+    parser.add_argument("--model-only", action="store_true", help="stop after the training on the model")
+    parser.add_argument("--export", help="write the corner's link parameters to this JSON file")
+    parser.add_argument("--plot", help="write the eye to this PNG: the model's with --model-only, else the transistors' "
+                                       "(default: eye_model.png or eye.png in the run folder)")
+    parser.add_argument("--trace", help="write the training's codes against time to this PNG (default: training.png "
+                                        "in the run folder)")
+    args = parser.parse_args()
+    run = Run(args, model_only=args.model_only)
+
+    # BLOCK RUNS -> MODEL
+    params, ccodes, bias = link_params(run)
+    figure("sample_phase_ps", 1e12 * params.phase, 1)
+    pulse_figures(params, int(params.replica.balance()))
+    if args.export:
+        params.save(args.export)
+
+    # TRAINING ON THE MODEL
+    table, codes = train(run, params)
+    ccode, rcode = int(table["ccode"]), int(table["rcode"])
+    if ccode not in params.pulses:
+        raise SystemExit(f"the logic chose ccode {ccode}, which has no pulse: the block runs made {sorted(params.pulses)}")
+    for name in NAMES:
+        print(f"code_{name} = {codes[name]}")
+    print(f"ccode = {ccode}")
+    print(f"rcode = {rcode}")
+    print(f"train_failures = {int(table['train_failures'])}")
+    print(f"cal_done = {int(table['cal_done'])}")
+    print(f"cal_fail = {int(table['cal_fail'])}")
+    plot_trace(table, args.trace or run.folder / "training.png", run.corner)
+    link = Link(params)
+    model_height, model_width, heights, widths = link.eye(ccode, codes=codes)
+    for name in NAMES:
+        slicer = params.slicers[name]
+        reach = slicer.ref_gain * min(abs(slicer.dac_v[0]), abs(slicer.dac_v[127]))
+        figure(f"reach_margin_{name}_mv", 1e3 * (reach - abs(slicer.threshold(codes[name]))))
+    name = "eye" if args.model_only else "model_eye"
+    figure(f"{name}_height_mv", 1e3 * model_height)
+    figure(f"{name}_width_ps", 1e12 * model_width, 1)
+    for index in range(3):
+        figure(f"{name}{index}_height_mv", 1e3 * heights[index])
+    if args.model_only:
+        time, volts, instants, levels = link.waveform(ccode, codes=codes)
+        plot_eye(time, volts, instants, levels, args.plot or run.folder / "eye_model.png",
+                 f"eye at the slicer inputs, model, {run.corner}")
+        return
+
+    # TRANSISTOR LANE
+    result = lane_run(run, params, codes, ccode, rcode, bias)
+    figure("eye_height_mv", 1e3 * result["height"])
+    figure("eye_width_ps", 1e12 * result["width"], 1)
+    for index in range(3):
+        figure(f"eye{index}_height_mv", 1e3 * result["heights"][index])
+        figure(f"eye{index}_width_ps", 1e12 * result["widths"][index], 1)
+    figure("eye_agreement_pct", 100 * abs(model_height - result["height"]) / abs(result["height"]))
+    figure("eye_centre_offset_ps", 1e12 * eye_centre_offset(result["time"], result["diff"], result["instants"], result["sent"]), 1)
+    figure("sample_instant_error_ps", 1e12 * result["delay_error"], 1)
+    figure("outer_level_p_mv", 1e3 * result["outer_p"], 1)
+    figure("outer_level_n_mv", 1e3 * result["outer_n"], 1)
+    print(f"eye_samples = {len(result['instants'])}")
+    figure("lane_power_mw", 1e3 * result["power"])
+    figure("energy_pj_per_bit", 1e12 * result["power"] / 4e9, 3)
+    np.savez_compressed(run.folder / "lane_eye.npz", instants=result["instants"], sent=result["sent"],
+                        symbol=result["symbol"], samples=np.interp(result["instants"], result["time"], result["diff"]))
+    plot_eye(result["time"], result["diff"], result["instants"], result["sent"], args.plot or run.folder / "eye.png",
+             f"eye at the slicer inputs, transistors (schematic), {run.corner}")
 
 
 if __name__ == "__main__":

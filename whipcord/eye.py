@@ -35,26 +35,32 @@ def heights(time, voltage, instants, levels, offset=0.0):
     return result
 
 
+def opening(time, voltage, instants, levels, index, step=1e-12, reach=250e-12):
+    """Offsets of the left and right edges of one inner eye around the instants: the span, contiguous around 0
+    and within +-reach, over which it stays open."""
+    edges = []
+    for direction in (-1, 1):
+        offset = 0.0
+        while abs(offset) < reach:
+            trial = offset + direction * step
+            if heights(time, voltage, instants, levels, trial)[index] <= 0:
+                break
+            offset = trial
+        edges.append(offset)
+    return edges[0], edges[1]
+
+
 def eye(time, voltage, instants, levels, step=1e-12, reach=250e-12):
     """Smallest inner eye height at the instants, and the smallest inner eye width around them.
 
-    Each eye's width is the span of offsets, contiguous around 0 and within +-reach, over which it stays open.
     Returns (height, width, per-eye heights, per-eye widths).
     """
     at_zero = heights(time, voltage, instants, levels)
     widths = []
-    for eye_index in range(3):
-        if at_zero[eye_index] <= 0:
+    for index in range(3):
+        if at_zero[index] <= 0:
             widths.append(0.0)
             continue
-        edges = []
-        for direction in (-1, 1):
-            offset = 0.0
-            while abs(offset) < reach:
-                trial = offset + direction * step
-                if heights(time, voltage, instants, levels, trial)[eye_index] <= 0:
-                    break
-                offset = trial
-            edges.append(offset)
-        widths.append(edges[1] - edges[0])
+        left, right = opening(time, voltage, instants, levels, index, step, reach)
+        widths.append(right - left)
     return min(at_zero), min(widths), at_zero, widths

@@ -4,13 +4,32 @@ import argparse
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
-CORNERS = {
-    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "typical", "cap": "typical"},
-    "ss": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "high", "cap": "high"},
-    "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "low", "cap": "low"},
-}
+LIMITS = Path(__file__).resolve().parent.parent / "signoff/whipcord.limits.toml"
+
+
+def corners(path=LIMITS):
+    """The corners of the locked limits file, the one table that hand runs and signoff share."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"cannot read the corners from {path}: {error}") from None
+    result = {}
+    for corner in table.get("corner", []):
+        try:
+            result[corner["name"]] = {"process": corner["process"], "vdd": float(corner["vdd"]),
+                                      "temp": float(corner["temp"]), "res": corner.get("res", "typical"),
+                                      "cap": corner.get("cap", "typical")}
+        except KeyError as error:
+            raise SystemExit(f"{path}: a corner lacks {error}") from None
+    if not result:
+        raise SystemExit(f"{path} holds no corner")
+    return result
+
+
+CORNERS = corners()
 
 
 def library_path():
@@ -37,17 +56,21 @@ def section(path, name):
             yield line
 
 
-def header(corner, temp=None, vdd=None, seed=1, mismatch=False):
+def header(corner, temp=None, vdd=None, seed=1, mismatch=False, passives=None):
+    """passives: "high" or "low" to cross the corner's transistors with other resistors and capacitors."""
+    if corner not in CORNERS:
+        raise SystemExit(f"no corner {corner} in {LIMITS}")
     setting = CORNERS[corner]
     # The kit's _mm sections set MC_MM_SWITCH=1: device mismatch drawn from the seed below.
     name = f"{setting['process']}_mm" if mismatch else setting["process"]
     text = "\n".join(section(library_path(), name))
     # The kit pairs its passive corners with typical transistors only, so they are swapped in here.
-    if setting["res"] != "typical":
-        res = "high" if setting["res"] == "high" else "low"
-        cap = "high" if setting["cap"] == "high" else "low"
-        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
-        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+    passives = passives or (setting["res"] if setting["res"] in ("high", "low") else None)
+    if passives is not None:
+        if passives not in ("high", "low"):
+            raise SystemExit(f"passives must be high or low, not {passives}")
+        text = text.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
+        text = text.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
     temp = setting["temp"] if temp is None else temp
     vdd = setting["vdd"] if vdd is None else vdd
     # ngspice keeps the first seed it reads: a deck holds this one only.
@@ -61,8 +84,9 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--mismatch", action="store_true", help="the kit's _mm section (device mismatch on)")
+    parser.add_argument("--passives", choices=("high", "low"), help="cross the transistors with these resistors and capacitors")
     args = parser.parse_args()
-    sys.stdout.write(header(args.corner, args.temp, args.vdd, args.seed, args.mismatch))
+    sys.stdout.write(header(args.corner, args.temp, args.vdd, args.seed, args.mismatch, args.passives))
 
 
 if __name__ == "__main__":
