@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work, in one round, by reviewers who had no part in it and who
-worked concrete cases by hand. A second review of the plan added four cases (R2-1 to R2-4). Each entry
-below holds the failing case, its severity, the fix, and the test or run that covers it. "Not built
-yet" means the covering test does not exist in the project today; every such entry also stands in
-``signoff/pending``.
+worked concrete cases by hand. A second review of the plan added four cases (R2-1 to R2-4). The first
+lane was then reviewed from its schematics, deck and waveforms (R3-1 to R3-6), and the plan revised
+for it was read once more (R4-1 to R4-4). Each entry below holds the failing case, its severity, the
+fix, and the test or run that covers it. A bench named in the last column is a bench of
+``signoff/whipcord.toml``, judged by signoff. "Not built yet" means the covering test does not exist
+in the project today; every such entry also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +24,7 @@ yet" means the covering test does not exist in the project today; every such ent
        symbol wrong at every code, so neither outer slicer finds an error-free window.
      - t2's errors are counted on reference symbols +1 and +3 only, t0's on -3 and -1 only, t1's on
        msb. All codes reset to the middle code.
-     - Logic-bench case on the model with outer levels of 250 and 350 mV at a 40 mV eye. Not built yet.
+     - Bench ``logic``, cases outer_250mv_eye_40mv and outer_350mv_eye_40mv: 0 train failures.
    * - DR-2
      - high
      - Constant-gm holds gm*R, not I*R, so a DAC step derived from it grows about 2x from -40 to
@@ -30,43 +32,50 @@ yet" means the covering test does not exist in the project today; every such ent
        same way out of its window.
      - The bias block adds a pnp_05v5 bandgap. DAC and replica currents are V_BG/R_x with R_x built
        from the loads' own res_high_po unit. Constant-gm feeds the CTLE tail only.
-     - ``benches/dac_temp.sp``: bias and thdac on transistors, the step at -40, 27 and 125 C at tt,
-       ss and ff (built; 3.945 to 3.979 mV). The drift run trained at the ramp's start is not built yet.
+     - Bench ``dac_temp`` (rows dac_step, dac_step_tempco): bias and thdac on transistors, the step at
+       -40, 27 and 125 C at every corner, at most 0.67 % off its 27 C value. Bench ``ctlecal`` prints Vc
+       and Vr at both temperature ends. The drift run trained at the ramp's start is not built yet.
    * - DR-3
      - high
      - With outer levels of 350 mV the far error edge lies beyond the DAC's +-254 mV reach.
      - Outer levels at the slicers +-240 mV +-10 % (CTLE DC gain -4 to -3 dB), outer thresholds about
        +-160 mV. A window that reaches code 0 or 127 is train_fail, not a centre.
-     - The lane prints the outer levels and each threshold's distance to the DAC's reach (built).
-       Slicer bench with the search emulated at 220 and 265 mV outer levels: not built yet.
+     - Bench ``slicer``: the search emulated at nominal and at +-10 % outer levels on 20 mismatch
+       samples, with the reach budget at every corner. Bench ``logic``, cases levels_high_offsets_30mv
+       and levels_low_offsets_30mv.
    * - DR-4
      - high
      - A second free-running divider on ck180 starts independently and shifts phase 0 against
        phase 1, which no rotation undoes.
      - One divider chain on ck0. Phase 0's 500 MHz clock is that chain's output retimed on ck180.
-     - ``benches/demux_states.py``: the demux from each of the chain's four start states (.ic), bits in
-       order after one rotation (built). Logic case with a random start state: not built yet.
+     - Bench ``demux`` (row demux_start_states): the demux from each of the chain's four start states
+       (.ic) at every corner, bits in order after one rotation. Bench ``logic``, case
+       start_state_random.
    * - DR-5
      - high
      - A 1-bit loop around a quantised code dithers, and all five bank switches toggle during
        traffic.
      - Separate codes. rcode dithers freely. ccode is the lower code of rcode's dither pair, moved only
        when the pair moves, at a word boundary.
-     - Logic cases at a balance of 15.4 and on a ramp, and the lane stepping ccode 15 to 16 in
-       mid-PRBS7. Not built yet.
+     - Bench ``logic``, cases balance_15_4 (10^4 decisions, 0 ccode changes) and
+       balance_ramp_14_6_to_18_4 (4 changes, one way). The lane stepping ccode 15 to 16 in mid-PRBS7
+       comes with the unit-switched bank: not built yet.
    * - DR-6
      - medium
      - cal_done after five decisions; a search released while the bias starts ends at 0 or 31, and a
        dead ib_cal gives a random walk that never raises cal_fail.
      - Start on bias ok, cal_done only after a reversal, a known-answer check every 256 decisions,
        time-out to cal_fail.
-     - Logic cases with a random, stuck and inverted comparator. Not built yet.
+     - Bench ``logic``, cases cal_stuck0, cal_stuck1, cal_inverted, cal_random, cal_pinned and
+       cal_timeout: cal_fail within the time-out, training continues on the held code. The start-up
+       deck with rst_n released during the bias start is not built yet.
    * - DR-7
      - medium
      - Alignment before any threshold search fails when a middle slicer's raw offset exceeds half of
        a 40 mV eye.
      - Each phase's t1 is centred first by a pattern-free scan of the msb ones-count.
-     - Logic case at the slow-corner eye with +-22 mV offsets. Not built yet.
+     - Bench ``logic``, cases middle_offsets_22mv_ss and middle_offsets_22mv_eye_40mv: alignment
+       succeeds.
    * - DR-8
      - medium
      - The replica's kIc costs more than its power budget, and C1's fixed load (6 to 9 % of C1) is
@@ -74,8 +83,8 @@ yet" means the covering test does not exist in the project today; every such ent
      - b = 2 and R1 = 8 Rs keep kIc near 200 uA, so the replica draws 0.56 to 0.62 mW with kIc
        flowing in every cycle. C1's fixed load (2.1 % at code 12, half of it off bank switches that
        the CTLE has too) is listed term by term in the replica schematic.
-     - ``benches/replica_tb.sp`` prints Vc, Vr, the balance code and the power at tt, ss and ff
-       (built). The ctlecal bench at every corner and both temperature ends: not built yet.
+     - Bench ``ctlecal`` prints Vc, Vr, the code and the replica's current at every corner and both
+       temperature ends; the zero's error budget is listed term by term in the design note.
    * - DR-9
      - medium
      - 1e8 drift bits with cocotb waking every cycle take 17 to 24 CPU-minutes per corner.
@@ -87,8 +96,8 @@ yet" means the covering test does not exist in the project today; every such ent
        failing the 20 % agreement on noise alone.
      - Eye figures on the model and on transistors are both the noiseless worst case over the same
        symbols, codes and sampling phase.
-     - ``tests/test_eye.py``: the eye code on waveforms with a known eye (built). The model's 2 %
-       agreement test: not built yet.
+     - ``tests/test_model.py``: the model fed the transistor lane's own pulse at tt gives its eye
+       within 2 %. Row eye_agreement (bench ``lane``) at every corner.
    * - R2-1
      - high
      - In step 4 of training, t2 is swept while t0 sits at the middle code. A t0 with a +25 mV
@@ -96,7 +105,7 @@ yet" means the covering test does not exist in the project today; every such ent
        whenever t2 is right and no t2 code is error-free.
      - Hold t0 at code 0 while t2 is swept, and t2 at code 127 while t0 is swept. The rule is part
        of the training sequence in the design note.
-     - Training case with +-30 mV offsets at a 40 mV eye. Not built yet.
+     - Bench ``logic``, case outer_offsets_30mv_eye_40mv: 0 train failures.
    * - R2-2
      - high
      - With kIc switched on only during chg, the zero-period known-answer check compares 0 V with
@@ -117,9 +126,101 @@ yet" means the covering test does not exist in the project today; every such ent
      - medium
      - A DAC step 10 % low (reach 229 mV) with levels 10 % high and a 30 mV offset puts the outer
        eye's far error edge at 250 mV, beyond reach, so a good slicer fails training.
-     - Open. The DAC step is V_BG/R_x into like resistors and measures 3.945 to 3.979 mV over
-       corners and temperature (reach at least 250 mV), so a 10 % low step does not arise here.
-       With levels 10 % high and the slicer's measured offset (13.6 mV sigma) the far edge is still
-       176 + 44 + 41 = 261 mV: the slicer's offset or the level plan must come down.
-     - The lane prints each threshold's distance to the reach at tt (built). The corner check and
-       the training case at the extremes: not built yet.
+     - The DAC step is V_BG/R_x into like resistors (3.94 to 3.97 mV over corners and temperature,
+       bench ``dac_temp``), so a 10 % low step does not arise. The reference pair weighs about 1.25
+       times the signal pair, so the reach at the input is about +-318 mV (R3-3).
+     - Bench ``slicer`` prints the budget at every corner; bench ``logic``, cases
+       levels_high_offsets_30mv and levels_low_offsets_30mv. The reference pair now weighs about 1.25
+       times the signal pair (R3-3).
+
+Review of the first lane (R3) and of the revised plan (R4)
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 28 30
+
+   * - Id
+     - Sev.
+     - Failing case
+     - Fix
+     - Test or run
+   * - R3-1
+     - high
+     - The replica balanced at codes 11 (tt), 1 (ss) and 26 (ff), where the CTLE's fitted zero was
+       316.7, 346.3 and 303.2 MHz: ss 15 % high. The tails sat near triode at a 1.0 V input common
+       mode, so their output resistance shunted Rs/2 and their drains loaded the sources.
+     - Input common mode 5/7 vdd, a low-Vt pair and cascoded tails: at least 0.44 V across each tail
+       and at least 120 x Rs/2 of output resistance; source parasitics 2.0 to 4.9 % of Cside; the
+       replica's fixed load trimmed to the CTLE's (85 fF MIM).
+     - Bench ``ctlecal`` at every corner and both temperature ends (row ctle_zero), printing the
+       zero at the replica's own code (zero_replica_code_mhz); crossings in the design note. 291 to
+       307 MHz by hand at every corner, temperature end and crossing.
+   * - R3-2
+     - high
+     - The bank's range was nearly used up (codes 1 and 26 of 31), and a pinned code is cal_fail.
+     - C0 = 25 Cm and the unit recentred: the typical balance is 15.6, and every corner and crossing
+       balances between codes 7 and 27.
+     - Bench ``ctlecal`` prints the code at every corner and temperature end; bench ``model`` prints
+       the replica's balance at the corner.
+   * - R3-3
+     - high
+     - The reference pair was about 17 % weaker than the signal pair, the raw offset 13.6 mV sigma,
+       and the DAC's common mode moved apart from the CTLE's: the far edge needed about 305 mV
+       against a 254 mV reach.
+     - Eleven reference fingers against ten signal fingers: the reference pair weighs 1.24 to 1.29
+       at every corner and crossing. The DAC's common mode is vdd - 0.19 V by the same law as the
+       CTLE's (+-0.9 mV). Raw offset 8.1 mV sigma.
+     - Bench ``slicer`` (rows threshold_error and slicer_offset, 20 samples) with the budget at every
+       corner; bench ``logic``, cases at levels 10 % high and low with 30 mV offsets.
+   * - R3-4
+     - medium
+     - The review benches ran in a make target beside signoff, which never judged them.
+     - Each is a bench of ``signoff/whipcord.toml`` with its own project row.
+     - Benches ``dac_temp``, ``demux`` and ``replica_known``, rows dac_step, dac_step_tempco,
+       demux_start_states and replica_known_answers.
+   * - R3-5
+     - medium
+     - The corners stood twice, in the locked limits file and in the hand-run header writer.
+     - ``whipcord/header.py`` reads the locked file's corners; a crossing is a corner with other
+       temperature, supply or passives.
+     - ``tests/test_header.py``.
+   * - R3-6
+     - medium
+     - The CTLE over-equalised at tt (-18.3 mV post-cursor), and the bench's phase search hid it by
+       sampling 209 ps after the pulse's peak.
+     - Peaking now 6.7 to 7.7 dB at every corner and crossing (``benches/ctle_ac.sp``). The sampling
+       phase is the centre of the model's eye at each corner.
+     - Benches ``model`` and ``lane`` print the pulse's cursors and the phase against the pulse's
+       peak (tt: 82.5 mV cursor, -5.0 mV post-cursor per level unit, phase 1 ps before the peak).
+   * - R4-1
+     - high
+     - A tail at 10 x Rs/2 still moves the zero 10 %, and with the code step and the comparator's
+       offset ss lands near 347 MHz.
+     - Tails at least 120 x Rs/2; the error budget listed term by term in the design note (measured
+       -3.0 to +2.4 %, worst-case stack about +-6.6 %).
+     - Bench ``ctlecal``; crossings in the design note. The stack's 0.6 % over the +-6 % aim stands
+       in ``signoff/pending``.
+   * - R4-2
+     - high
+     - With levels 10 % high and 30 mV of 3 sigma offset, the far edge needs about 281 mV against the
+       DAC's 254 mV end.
+     - Reference pair about 1.25 times the signal pair (R3-3).
+     - Bench ``slicer``: budget margin 10.2 to 17.2 mV at every corner and crossing without
+       mismatch. Under mismatch the DAC reach itself spreads (218 to 274 mV); that stands in
+       ``signoff/pending``.
+   * - R4-3
+     - medium
+     - The plan's replica example held for one floating bank only; for a grounded bank it would pin
+       rcode at 0.
+     - k*a/b = 15/7 * 7/2 = 7.5, against pi*300 MHz*T = 7.54 for a grounded bank on each side.
+     - Bench ``ctlecal``: every corner and temperature end balances inside the range.
+   * - R4-4
+     - medium
+     - One phase's slicers kick the CTLE output at the other phase's instant by a decision-dependent
+       step that the model lacked.
+     - The model adds each slicer's kickback against its decision, from the slicer block runs of
+       the same bench at the corner.
+     - Row eye_agreement at every corner (bench ``lane``). The unit test against the lane's own
+       waveform fails (the lane's waveform shows -2.3 mV against the decision, the block runs
+       -0.17 mV): kept as an expected failure and listed in ``signoff/pending``.
