@@ -115,7 +115,8 @@ set wr_singlescale
 set wr_vecnames
 stop when v(done) > {0.95 * vdd}
 stop when v(fail) > {0.95 * vdd}
-tran 0.5n {STOP}
+* 0.2 ns steps at most: a step rejected after Icarus has run to its end is a time reversal in the shim
+tran 0.2n {STOP}
 let tend = time[length(time) - 1]
 let tfrom = tend - 4 * {FRAME}
 meas tran replica_i avg i(vddr) from=$&tfrom to=$&tend

@@ -43,7 +43,52 @@ L=0.5 at double width: an L=1 latch gave 16 mV of offset at ss, -40 C. The rando
 sigma over twelve mismatch samples (bench ``replica_known``).
 
 The calibrated zero lies within -3.0 to +2.4 % of 300 MHz at every corner, both temperature ends and
-every crossing (bench ``ctlecal``, table below). Its error budget, term by term:
+every crossing. The corners are from ``signoff sim signoff/whipcord.toml ctlecal`` at each corner, the
+crossings from ``benches/ctlecal.py`` by hand (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ccode
+     - Zero after calibration (MHz)
+     - Zero at code 15 held (MHz)
+     - Vc / Vr (mV)
+     - Replica current (uA)
+   * - tt, -40 C / 125 C
+     - 16 / 14
+     - 299.6 / 293.3
+     - 310.0 / 283.2
+     - 419 / 415, 442 / 439
+     - 303 / 299
+   * - ss, -40 C / 125 C
+     - 9 / 7
+     - 301.5 / 302.5
+     - 238.0 / 217.2
+     - 411 / 406, 446 / 434
+     - 264 / 262
+   * - ff, -40 C / 125 C
+     - 27 / 24
+     - 295.7 / 292.1
+     - 417.4 / 381.7
+     - 422 / 422, 445 / 443
+     - 356 / 351
+   * - ff, 125 C, 1.71 V
+     - 24
+     - 291.0
+     - 379.7
+     - 433 / 432
+     - 341
+   * - tt, passives high / low
+     - 8 / 26
+     - 307.2 / 293.5
+     - 231.2 / 402.6
+     - 441 / 430, 429 / 425
+     - 271 / 354
+
+Every run reached cal_done after 28 decisions with both known answers right and no cal_fail. The
+zero at the replica's own balance code equals the calibrated zero in every run. Its error budget,
+term by term:
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +276,38 @@ Registers (synchronous on clk125; read data one cycle after the address; other a
 Link model
 ----------
 
-@MODEL@
+The link model (``whipcord/model.py``) decides every symbol from the equations below, with every
+parameter taken from transistor block runs made in the same bench run at the same corner
+(``benches/lane.py``):
+
+- a slicer's input is the sum, over the symbols around it, of the pulse per level unit at the CTLE
+  code times each symbol's level, passed through the CTLE's static transfer (compression), plus the
+  other phase's kickback, set by that phase's decisions on the previous symbol;
+- a slicer decides 1 when its input less its offset exceeds its reference gain times its DAC output,
+  at the sampling phase plus its aperture;
+- gray gives msb = t1 and lsb = t0 xor t2, and the demux packs eight symbols into a d word, rotated
+  by the divider chain's start state;
+- the replica's comparator reads 1 when the charge of chg periods on C1(rcode) exceeds Vr.
+
+The block runs are a replica scan at six codes (1/Vc interpolated between them), a DC table of the
+DACs and a ramped static transfer of the CTLE, the pulse from the TX to the slicer inputs with the six
+slicers as load, and a slicer run in which a successive-approximation servo on the pad drive finds
+each threshold, hold steps measure the kickback and timed steps the aperture. The model bench then
+runs the logic's calibration and training through cocotb on the model, and the lane bench runs the
+corner's whole transistor deck on the codes and the sampling phase that this gives.
+
+Eye figures are noiseless, over one PRBS7 period at the slicer clock instants, and measured by the
+same code as the transistor lane's eye (``whipcord/eye.py``). The sampling phase is the centre of
+the model's eye. Noise (1 mV rms) and jitter (2 ps rms), seeded, enter only long runs. The model and
+the transistor lane agree within 3.9 % (tt), 0.1 % (ss) and 4.7 % (ff) on the smallest inner eye
+(bench ``lane``). The model's slicer has no memory, while the transistor slicers at ss carry up to
+about 6 mV of their recent decisions; the bench prints this as ``threshold_overlap_mv``. The
+kickback that the lane's own waveform shows at tt (-2.3 mV against the other phase's decision) is
+larger than the block runs give (-0.17 mV); the cause is not found, and the unit test that compares
+them is kept as an expected failure.
+
+Every deck of the bench runs with KLU and 1000 operating-point iterations, and with device bypass
+off: with bypass, the bias block's pnp operating point fails at ff, -40 C.
 
 Crossed corners
 ---------------

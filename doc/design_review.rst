@@ -192,7 +192,8 @@ Review of the first lane (R3) and of the revised plan (R4)
      - Peaking now 6.7 to 7.7 dB at every corner and crossing (``benches/ctle_ac.sp``). The sampling
        phase is the centre of the model's eye at each corner.
      - Benches ``model`` and ``lane`` print the pulse's cursors and the phase against the pulse's
-       peak (tt: 82.5 mV cursor, -5.0 mV post-cursor per level unit, phase 1 ps before the peak).
+       peak: per level unit 82.7, 84.8 and 77.7 mV with -5.3, -2.5 and -6.8 mV post-cursors at tt,
+       ss and ff; the eye's centre lies 30, -2 and 54 ps after the peak.
    * - R4-1
      - high
      - A tail at 10 x Rs/2 still moves the zero 10 %, and with the code step and the comparator's

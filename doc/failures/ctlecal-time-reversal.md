@@ -1,0 +1,11 @@
+# ctlecal: time reversal in the Icarus shim
+
+- Failed: in the first sign-off run, ctlecal at tt 125 C and ss -40 C stopped with "Error: time reversal
+  (2.24e-07->2.2396e-07) in Icarus Shim VPI!" at 224 ns (build/signoff/whipcord/spec/ctlecal of that run). The
+  same message had stood in every hand run at those two points, unread, because the bench then checked only
+  ngspice's standard output.
+- Cause: with 0.5 ns steps, ngspice rejected the step that ended on a clk125 edge after d_cosim had already run
+  Icarus to that edge, and asked again for a time 36 ps earlier. Icarus cannot go back.
+- Fix: the bench reads standard error too (every bench of whipcord/ngspice.py does), and the calibration run takes
+  0.2 ns steps at most: no reversal at either point, 2.0 CPU-minutes a run instead of 1.3
+  (build/run/integ/cosim, both decks rerun by hand).
