@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: netlist test lane model channel review clean lint logic
+.PHONY: netlist test lane model channel review clean lint logic layout-png extract
 
 netlist: $(NETLISTS)
 
@@ -31,8 +31,12 @@ lint:
 logic:
 	$(PYTHON) tb/run.py logic
 
-lane: netlist
-	$(PYTHON) benches/lane.py --corner $(CORNER) --plot doc/eye_$(CORNER).png
+# The drawn CTLE's capacitance-only extraction, as signoff simulates it (build/extracted/ctle.spice)
+extract: layout
+	signoff extract signoff/ctle.toml ctle
+
+lane: netlist extract
+	WHIPCORD_DRAWN=ctle $(PYTHON) benches/lane.py --corner $(CORNER) --plot doc/eye_$(CORNER).png
 
 channel:
 	$(PYTHON) benches/channel.py --plot doc/channel.png
@@ -45,3 +49,16 @@ model: netlist
 # replica known answers under mismatch
 review: netlist
 	for bench in dac_temp demux replica_known; do signoff sim signoff/whipcord.toml $$bench --corner $(CORNER) || exit 1; done
+
+# The drawn CTLE: Magic runs the layout script in batch; the GDS and Magic's scratch stay in build/layout/.
+.PHONY: layout
+layout:
+	@rm -f build/layout/ctle.gds
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ctle.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/ctle.gds || (tail -20 build/layout/magic.log; echo "build/layout/ctle.gds: not written"; exit 1)
+
+# The layout's picture in doc/ (a generated file), drawn from the built GDS by KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/png.py build/layout/ctle.gds doc/layout_ctle.png

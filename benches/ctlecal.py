@@ -23,7 +23,7 @@ from whipcord.ngspice import Bench  # noqa: E402
 CELLS = ["term", "bias", "ctle", "replica"]
 # the six DAC currents into diodes like the DACs' own inputs
 DAC_LOADS = "\n".join(f"xl{k} ibd{k} ibd{k} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1" for k in range(6))
-# Lower code of the replica's dither pair at tt, 27 C (ctlecal --corner tt, schematic): the untrimmed part's code
+# Lower code of the replica's dither pair at tt, 27 C (bench lane at tt on the extracted CTLE: ccode 15): the untrimmed part's code
 UNTRIMMED_CODE = 15
 CLOCK = 8e-9  # clk125 period
 FRAME = 16 * CLOCK  # one decision of rtl/cal.sv
@@ -115,8 +115,8 @@ set wr_singlescale
 set wr_vecnames
 stop when v(done) > {0.95 * vdd}
 stop when v(fail) > {0.95 * vdd}
-* 0.2 ns steps at most: a step rejected after Icarus has run to its end is a time reversal in the shim
-tran 0.2n {STOP}
+* 0.1 ns steps at most: a step rejected after Icarus has run to its end is a time reversal in the shim
+tran 0.1n {STOP}
 let tend = time[length(time) - 1]
 let tfrom = tend - 4 * {FRAME}
 meas tran replica_i avg i(vddr) from=$&tfrom to=$&tend
@@ -250,6 +250,9 @@ xctle inp inn outp outn c4 c3 c2 c1 c0 ibctle vdd 0 ctle
 * six slicer inputs at 15 fF a side and the lane's output wire
 clp outp 0 105f
 cln outn 0 105f
+* the CTLE's output wire across the slicers, 30 fF a side, as in whipcord_rx
+cwctlep outp 0 30f
+cwctlen outn 0 30f
 .control
 op
 {chr(10).join(lines)}

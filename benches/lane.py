@@ -111,8 +111,9 @@ xbias pd ok ibctle ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibcal vdd 0 bias
 xlcal ibcal ibcal 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 mult=13 m=13
 {chr(10).join(ccode_lines)}
 xctle padp padn outp outn c4 c3 c2 c1 c0 ibctle vdd 0 ctle
-cwoutp outp 0 15f
-cwoutn outn 0 15f
+* CTLE outputs to the six slicers' inputs in two groups, about 150 um of met2: 30 fF a side (estimate)
+Cwctlep outp 0 30f
+Cwctlen outn 0 30f
 cwibctle ibctle 0 20f
 cwibcal ibcal 0 20f
 * CLOCKS: 1 GHz through 50 ohm, 50 ps edges
@@ -268,8 +269,9 @@ xbias pd ok ibctle ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibcal vdd 0 bias
 xlcal ibcal ibcal 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 mult=13 m=13
 {chr(10).join(f"vc{bit} c{bit} 0 {vdd * ((ccode >> bit) & 1)}" for bit in range(5))}
 xctle padp padn outp outn c4 c3 c2 c1 c0 ibctle vdd 0 ctle
-cwoutp outp 0 15f
-cwoutn outn 0 15f
+* CTLE outputs to the six slicers' inputs in two groups, about 150 um of met2: 30 fF a side (estimate)
+Cwctlep outp 0 30f
+Cwctlen outn 0 30f
 cwibctle ibctle 0 20f
 * each CTLE output carries six slicer inputs, about 15 fF each
 cslp outp 0 90f
@@ -757,14 +759,18 @@ def plot_trace(table, path, corner):
 
 # LANE DECK
 
-def lane_deck(run, levels, stop, ccode, rcode, codes, clock_delay, record, clocks=True):
+def lane_deck(run, levels, stop, ccode, rcode, codes, clock_delay, record, clocks=True, ccode_drive=None, probes=()):
     """The corner's whole transistor deck: TX, coupling, channel, pads, the lane, clocks and codes.
 
     With clocks off both clock sources stay low, so the slicers rest in precharge and the dividers hold.
+    ccode_drive: lines that drive c4..c0 in place of the constant ccode (a code step); probes: more vectors
+    written after the usual ones.
     """
     vdd = run.vdd
     code_lines = sum((code_sources(vdd, name, code) for name, code in codes.items()), [])
     ccode_lines = [f"vc{bit} c{bit} 0 {vdd * ((ccode >> bit) & 1)}" for bit in range(5)]
+    if ccode_drive is not None:
+        ccode_lines = list(ccode_drive)
     rcode_lines = [f"vr{bit} r{bit} 0 {vdd * ((rcode >> bit) & 1)}" for bit in range(5)]
     thresholds = " ".join(f"{name}b{k}" for name in codes for k in range(6, -1, -1))
     data = " ".join(f"d{k}" for k in range(15, -1, -1))
@@ -796,7 +802,7 @@ xrx padp padn ck0 ck180 pd rst chg cmpclk c4 c3 c2 c1 c0 r4 r3 r2 r1 r0
 .option klu itl1=1000
 .control
 tran {STEP:.6g} {stop:.6g}
-wrdata {record} v(xrx.outp)-v(xrx.outn) v(xrx.ck0b) v(xrx.ck180b) v(ck0) i(vdd) v(clk250) {' '.join(f'v(d{k})' for k in range(15, -1, -1))} v(xrx.ibctle)
+wrdata {record} v(xrx.outp)-v(xrx.outn) v(xrx.ck0b) v(xrx.ck180b) v(ck0) i(vdd) v(clk250) {' '.join(f'v(d{k})' for k in range(15, -1, -1))} v(xrx.ibctle){''.join(f' {probe}' for probe in probes)}
 .endc"""
 
 
@@ -844,6 +850,11 @@ def eye_centre_offset(time, diff, instants, sent):
     widths = eye(time, diff, instants, sent)[3]
     left, right = opening(time, diff, instants, sent, int(np.argmin(widths)))
     return 0.5 * (left + right)
+
+
+def netlist_source(path):
+    """What the lane's cells are: Magic's extraction of the CTLE (its first line says so) or schematics only."""
+    return "CTLE extracted, other blocks schematic" if "extracted by magic" in Path(path).read_text().lower() else "schematic"
 
 
 def plot_eye(time, diff, sample_times, sent, path, title):
@@ -934,7 +945,7 @@ def main():
     np.savez_compressed(run.folder / "lane_eye.npz", instants=result["instants"], sent=result["sent"],
                         symbol=result["symbol"], samples=np.interp(result["instants"], result["time"], result["diff"]))
     plot_eye(result["time"], result["diff"], result["instants"], result["sent"], args.plot or run.folder / "eye.png",
-             f"eye at the slicer inputs, transistors (schematic), {run.corner}")
+             f"eye at the slicer inputs, {run.corner}\ntransistors: {netlist_source(run.netlist)}")
 
 
 if __name__ == "__main__":

@@ -9,14 +9,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from whipcord.header import header  # noqa: E402
+from whipcord.ngspice import cell_netlist  # noqa: E402
 
 LEVELS = ["slicer_phase", "demux", "whipcord_rx"]
 
 
 def netlists(only=None):
-    cells = sorted((ROOT / "build/netlist").glob("*.spice"))
+    """Every cell's netlist (a cell named in WHIPCORD_DRAWN from build/extracted, as signoff extract writes it)."""
+    cells = [cell_netlist(path.stem) for path in sorted((ROOT / "build/netlist").glob("*.spice"))]
     if only is not None:
-        cells = [ROOT / "build/netlist" / f"{name}.spice" for name in only]
+        cells = [cell_netlist(name) for name in only]
         missing = [str(path) for path in cells if not path.exists()]
         if missing:
             raise SystemExit(f"missing netlists: {', '.join(missing)}")

@@ -17,8 +17,9 @@ vc2 c2 0 {vdd}
 vc1 c1 0 {vdd}
 vc0 c0 0 {vdd}
 xctle padp padn outp outn c4 c3 c2 c1 c0 ibctle vdd 0 ctle
-cwoutp outp 0 15f
-cwoutn outn 0 15f
+* CTLE outputs to the six slicers' inputs in two groups, about 150 um of met2: 30 fF a side (estimate)
+Cwctlep outp 0 30f
+Cwctlen outn 0 30f
 * differential current into the CTLE outputs (3.6 mA per V at the node, scaled by the op below)
 .param ks=3.6m
 iinj outn outp pwl(0 0 1.1n 0 1.12n {ks*0.0125} 2.1n {ks*0.0125} 2.12n {ks*-0.0075} 3.1n {ks*-0.0075}

@@ -3,8 +3,9 @@ Design note
 
 whipcord-rx follows the specification's block list. This note records where the implementation
 departs from the specification or from its plan, and why. Figures quoted here name the run that
-made them. All are from schematic netlists with junction areas and estimated wire loads (no block is
-drawn yet), or from the link model where that is said.
+made them. The CTLE is drawn (``layout/ctle.tcl``) and every signoff bench simulates its
+capacitance-only extraction; the other blocks are schematic netlists with junction areas and
+estimated wire loads. Each figure says which, or that it comes from the link model.
 
 Replica RC calibration
 ----------------------
@@ -19,17 +20,24 @@ over process and temperature and no integrator is needed.
 We set the zero of the CTLE instead of a filter cut-off. The numbers are:
 
 - Rs = 2 Ru/7 (310 Ohm) between the CTLE's source nodes, with Ru = res_high_po W=1.41 L=3.5.
-- The CTLE bank is grounded, from each source node to vss: Cside = (25 + 2*code) Cm, with Cm a MIM
+- The CTLE bank is grounded, from each source node to vss: Cside = (17 + 2*code) Cm, with Cm a MIM
   square of 5.21 um (57.5 fF). For differential signals this equals a floating Cs = Cside/2 between
   the sources, and the differential zero is 1/(pi*Rs*Cside).
-- R1 = a*Rs with a = 7. C1 = (12 + code) Cm, a half copy of one side's bank (b = 2), with switches of
-  the same width per unit of capacitance. k = kIc/Ic = 15/7, so k*a/b = 7.5 against the ideal
-  pi*300 MHz*T = 7.54 for a grounded bank on each side.
-- C0 of the bank is twice the replica's 12 Cm plus one unit. That half step centres the error of
+- The bank is unit-decoded: 31 units of 2 Cm a side, unit i on when the code exceeds i, so that a
+  code step switches one unit on each side (design review DR-5 and R2-3). Each unit's switch is
+  driven by its own OAI21 of two row lines and one column line from a static predecoder of the
+  five code bits, as in a current-steering DAC.
+- R1 = a*Rs with a = 7. C1 = (8 + code) Cm, a half copy of one side's bank (b = 2), decoded the
+  same way unit for unit, with switches of the same width per unit of capacitance. k = kIc/Ic =
+  15/7, so k*a/b = 7.5 against the ideal pi*300 MHz*T = 7.54 for a grounded bank on each side.
+- C0 of the bank is twice the replica's 8 Cm plus one unit. That half step centres the error of
   ccode, which is the lower code of rcode's dither pair.
-- An 85 fF MIM on C1 stands for the CTLE's source-node junctions and wire, and for its bank switches'
-  on-resistance. The on-resistance adds Ron*Cbit to the zero's time constant (about 5 %) and a
-  current-charged C1 never sees it, so a fixed trim centres it.
+- C1 carries what the drawn bank carries per unit, as estimates from the CTLE's extraction: 2.8 fF
+  between the plates of each Cm beyond the kit's model, and 7.5 fF on each unit's bottom plate. A
+  181 fF MIM (CT) on C1 stands for the CTLE's fixed source-node load (its extraction: about 296 fF
+  a side, 148 fF at b = 2, less C1's own 42 fF) and for its bank switches' on-resistance. The
+  on-resistance adds Ron*Cunit to the zero's time constant (about 5 %) and a current-charged C1
+  never sees it, so a fixed trim centres it.
 
 We chose a grounded bank rather than a floating one because it matches the replica's grounded C1
 device for device, and because every switch then has its source at vss. It costs four times the MIM
@@ -42,9 +50,10 @@ StrongARM sees 0.8*(Vc-Vr) near 0 V at any temperature. Its input pair is 16 um^
 L=0.5 at double width: an L=1 latch gave 16 mV of offset at ss, -40 C. The random offset is 2.3 mV
 sigma over twelve mismatch samples (bench ``replica_known``).
 
-The calibrated zero lies within -3.0 to +2.4 % of 300 MHz at every corner, both temperature ends and
-every crossing. The corners are from ``signoff sim signoff/whipcord.toml ctlecal`` at each corner, the
-crossings from ``benches/ctlecal.py`` by hand (schematic):
+The calibrated zero lies within -4.6 to +3.1 % of 300 MHz at every corner, both temperature ends and
+every crossing, on the extracted CTLE. The corners are from ``signoff sim signoff/whipcord.toml
+ctlecal --corner tt,ss,ff``, the crossings from ``WHIPCORD_DRAWN=ctle python3 benches/ctlecal.py`` by
+hand (the CTLE's extraction, the other blocks schematic):
 
 .. list-table::
    :header-rows: 1
@@ -56,34 +65,34 @@ crossings from ``benches/ctlecal.py`` by hand (schematic):
      - Vc / Vr (mV)
      - Replica current (uA)
    * - tt, -40 C / 125 C
-     - 16 / 14
-     - 299.6 / 293.3
-     - 310.0 / 283.2
-     - 419 / 415, 442 / 439
-     - 303 / 299
+     - 15 / 13
+     - 299.5 / 291.1
+     - 299.5 / 272.9
+     - 424 / 415, 445 / 439
+     - 303 / 300
    * - ss, -40 C / 125 C
-     - 9 / 7
-     - 301.5 / 302.5
-     - 238.0 / 217.2
-     - 411 / 406, 446 / 434
-     - 264 / 262
+     - 8 / 6
+     - 303.5 / 302.8
+     - 234.4 / 213.2
+     - 416 / 406, 450 / 434
+     - 264 / 263
    * - ff, -40 C / 125 C
-     - 27 / 24
-     - 295.7 / 292.1
-     - 417.4 / 381.7
-     - 422 / 422, 445 / 443
-     - 356 / 351
+     - 26 / 23
+     - 296.4 / 290.6
+     - 394.4 / 359.9
+     - 429 / 422, 450 / 443
+     - 357 / 353
    * - ff, 125 C, 1.71 V
-     - 24
-     - 291.0
-     - 379.7
-     - 433 / 432
-     - 341
+     - 23
+     - 289.2
+     - 357.9
+     - 439 / 432
+     - 343
    * - tt, passives high / low
-     - 8 / 26
-     - 307.2 / 293.5
-     - 231.2 / 402.6
-     - 441 / 430, 429 / 425
+     - 7 / 26
+     - 309.2 / 286.3
+     - 227.9 / 379.6
+     - 446 / 430, 426 / 425
      - 271 / 354
 
 Every run reached cal_done after 28 decisions with both known answers right and no cal_fail. The
@@ -97,27 +106,27 @@ term by term:
      - Size
      - Source
    * - Code step (ccode is the lower code of the dither pair; half a step sits in C0)
-     - +-2.4 % at the ss end (code 7), +-1.8 % at tt, +-1.3 % at the ff end; -1.1 to +0.5 % in the runs
-     - 1/(C0 + 2 code + 2)
+     - +-3.2 % at the ss end (code 6), +-2.1 % at tt (code 14), +-1.4 % at the ff end (code 25)
+     - 1/(C0 + 2 code + 2), C0 = 17
    * - Tail shunt
      - +0.25 % (ff) to +0.83 % (ss); +0.4 % trimmed at tt
      - ``benches/ctle_ac.sp``, tail output resistance 120 to 396 x Rs/2
    * - Comparator offset at Vr
      - systematic at most 1.0 mV (0.25 %); random 2.3 mV sigma, +-1.6 % at 3 sigma
      - ``benches/replica_tb.sp``; bench ``replica_known``, 12 seeds
-   * - The replica's fixed load against the CTLE's (junctions, wire, switch on-resistance; trim)
-     - -2.1 to +2.1 %, centred
+   * - The replica's fixed load against the CTLE's (junctions, extracted wire, switch on-resistance; trim)
+     - about +-2.1 % on the schematic; not separated again on the extracted CTLE, where it is inside the measured totals
      - ctlecal runs less the code step
    * - The fit
      - +0.4 % for a 20 GHz third pole; inside the row above
      - ``tests/test_fit.py``
    * - Total
-     - measured -3.0 to +2.4 %; worst-case stack about +-6.6 %
+     - measured -4.6 to +3.1 % on the extracted CTLE; worst-case stack about +-7.4 %
      -
 
-The worst-case stack exceeds the plan's +-6 % aim by 0.6 % at the ss end of the range. The largest
-term that the replica cannot track is the bank switches' on-resistance, which grows with the
-switched share of the bank.
+The worst-case stack exceeds the plan's +-6 % aim by 1.4 % at the ss end of the range, where the
+code step is largest now that C0 is 17 Cm. The largest term that the replica cannot track is the
+bank switches' on-resistance, which grows with the switched share of the bank.
 
 The logic keeps two codes: rcode for the replica, which dithers freely, and ccode for the CTLE, the
 lower code of rcode's dither pair, moved only when that pair moves and at a word boundary.
@@ -141,6 +150,88 @@ temperature, because it holds gm*R and so goes as 1/(mu*R^2). That compressed th
 product I*Rs, and with it the linear range, is the same everywhere (compression 2.4 to 4.4 %,
 supply 2.04 to 2.84 mA). x then follows sqrt(mu*R), from 2.3 to 3.3, and the DC gain spans -3.2 to
 -4.0 dB. The constant-gm core stays in the bias block for its start-up.
+
+The drawn CTLE
+--------------
+
+The CTLE is the one block drawn, by one Magic script (``layout/ctle.tcl``, ``make layout``): the
+kit's own device generators place every device and every wire is an explicit rectangle. It is
+204.5 x 200.1 um (40,954 um^2, signoff's ``ctle.area_um2``), DRC-clean in the kit's KLayout deck and
+in Magic's full rules, and matches its schematic in LVS (``signoff run signoff/ctle.toml``).
+
+.. image:: layout_ctle.png
+
+Floorplan. The bank (204.5 x 93 um) lies under the core and sets the width. The core is one column
+about 108 um wide: the load resistors at the top, then the input pair, the degeneration resistors,
+the cascodes and the tails, with the vcas bias beside them; sp and sn come down to the bank's top
+corners on mirrored 2 um met4 wires.
+
+Matching.
+
+- Input pair: each device is four pieces of 4 fingers of 6.25 um, common centroid in two rows
+  (A B B A over B A A B), a two-finger dummy at each row end, in a substrate ring.
+- Loads RD1/RD2 and Rs (RSA/RSB): interleaved columns of the unit resistor with dummy stripes at the
+  array ends; the outn and outp columns are staggered by 0.55 um, which took the outp-outn coupling
+  from 40.6 to 19.7 fF.
+- Tails and cascodes: interdigitated A/B with dummy fingers at each end.
+- Bank: a 24 x 10 grid of MIM squares (pitch 8.3 x 8.0 um) with a ring of dummies (both plates to
+  vss). A unit cell is 2 x 2 MIMs, P on one diagonal and N on the other, so that the two sides of one
+  unit share a centroid. Four unit rows by eleven unit columns: eight switched columns, C0 in the two
+  edge columns (symmetric about the centre, so its centroid is the array's), dummies in the centre
+  column. Switches, unit gates and rails sit in a band under each unit row; the predecoder runs along
+  the bottom edge. Top plates meet on one met4 wire per gap between MIM rows, P and N gaps
+  alternating: a P and an N wire in every gap coupled sp to sn by 181 fF, alternate gaps by 48 fF.
+
+What the extraction moved (capacitance only, ``signoff extract signoff/ctle.toml ctle``):
+
+- Each source node carries about 296 fF of fixed load a side, counting its 57 fF to the other side
+  twice for the differential zero: 134 fF to vss (wire, taps, pair source and 48 fF of C0's fringe),
+  22 fF from the pair's source strips to the opposite drain, 11 fF to the tail, 16 fF to other nets.
+  The schematic's estimate was 82 fF. Magic also puts 2.8 fF between the plates of every MIM beyond
+  the kit's model (4.9 %), and an off unit's bottom plate carries about 15 fF, so a code step is
+  6.5 % smaller than on the schematic.
+- With the schematic's C0 of 25 Cm the code nearest 300 MHz fell from 15 to 10 at tt, 7 to 2 at ss
+  and 27 to 21 at ff (ctle bench, extracted against ``--schematic``). C0 is now 17 Cm (the replica's
+  8 Cm), which puts it at 14, 6 and 25.
+- The replica is not drawn, so its schematic carries the same terms as estimates from this
+  extraction (2.8 fF a Cm between the plates, 7.5 fF on each unit's bottom plate) and its trim CT grew
+  from 85 to 181 fF. The calibrated zero on the extracted CTLE is 290.6 to 303.5 MHz over the
+  corners at -40 and 125 C (``signoff sim signoff/whipcord.toml ctlecal --corner tt,ss,ff``).
+- The plan's 5 % budget for source-node parasitics is missed by far: from the extracted terms above
+  (296 fF fixed and about 15 fF for each unit off) they are about 18 % of Cside at the 300 MHz code
+  at tt and 33 % at ss. The replica copies them term by term, so the calibration
+  holds, but the wiring terms do not follow the MIM over process as the bank does; this stands in
+  ``signoff/pending``.
+
+.. list-table:: The CTLE alone at the code nearest 300 MHz (ctle bench: term and bias blocks in
+   front, six slicers and 30 fF of wire behind), schematic against extracted
+   :header-rows: 1
+
+   * - Corner
+     - Code (schematic C0 = 25, extracted C0 = 17)
+     - Zero (MHz)
+     - Boost at 1 GHz (dB)
+     - DC gain (dB)
+   * - tt
+     - 15 / 14
+     - 301.3 / 299.2
+     - 7.21 / 7.11
+     - -3.50 / -3.47
+   * - ss
+     - 7 / 6
+     - 303.1 / 302.8
+     - 6.66 / 6.38
+     - -3.80 / -3.76
+   * - ff
+     - 27 / 25
+     - 297.0 / 303.2
+     - 7.60 / 7.46
+     - -3.38 / -3.48
+
+Boost falls 0.28 dB at ss: with the smaller C0 a larger share of Cside sits behind the bank
+switches, whose on-resistance in series with each unit takes part of the unit's admittance at
+1 GHz. The row holds with 0.38 dB to spare; wider switches would give it back at the cost of more
+off-unit load. EYE_SS_TEXT
 
 Threshold DACs and slicers
 --------------------------
@@ -314,7 +405,12 @@ Crossed corners
 
 Each block's shortest bench was run once, by hand and outside CI, at the crossings that the
 specification's ranges allow: ss at -40 C, ff at 125 C and 1.71 V, and typical transistors with high
-and with low passives. All figures are from schematic netlists.
+and with low passives. The rows that say extracted were run again on the drawn CTLE's extraction
+after the bank was unit-decoded and its C0 lowered (``signoff sim signoff/ctle.toml ctle --at ...``
+for ss and ff, ``benches/run.py benches/ctle_boost.sp --passives`` with ``WHIPCORD_DRAWN=ctle`` for
+the passives, and ``benches/ctlecal.py`` the same way); the extraction is Magic's nominal one at
+every crossing, and the other blocks are schematic netlists. The other rows are from the schematic
+of the previous revision.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +445,30 @@ and with low passives. All figures are from schematic netlists.
      - 7.25
      - 7.27
      - 6 to 9
+   * - CTLE alone, extracted: code nearest 300 MHz; boost at 1 GHz, dB (bench ``ctle``)
+     - 8; 7.45
+     - 21; 6.38
+     - 8; 7.15
+     - 24; 7.11
+     - boost at least 6 (row ctle_boost)
+   * - CTLE alone, extracted: DC gain, dB (bench ``ctle``)
+     - -3.12
+     - **-4.21**
+     - -3.40
+     - -3.57
+     - -4 to -3
+   * - replica balance with the extracted CTLE (``benches/ctlecal.py``)
+     - 8.6
+     - 23.7
+     - 7.9
+     - 26.0
+     - 3 to 28
+   * - calibrated zero on the extracted CTLE, MHz (``benches/ctlecal.py``)
+     - 303.5
+     - 289.2
+     - 309.2
+     - 286.3
+     - 264 to 336
    * - CTLE tail voltage, V
      - 0.44
      - 0.59
@@ -416,7 +536,9 @@ and with low passives. All figures are from schematic netlists.
      - 7
      - at least 1.5
 
-What failed at the crossings: the CTLE's outer level at ss, -40 C (266 mV against the plan's 264 mV,
+On the extracted CTLE the DC gain at ff, 125 C, 1.71 V is -4.21 dB against the plan's -4 to -3 dB
+(listed in ``signoff/pending``); the boost, the replica's balance and the calibrated zero hold at
+every crossing. What failed at the crossings in the previous revision: the CTLE's outer level at ss, -40 C (266 mV against the plan's 264 mV,
 an estimate from the DC transfer), the slicer's 10 mV delay at ss, -40 C (307 ps against 300 ps, and
 343 ps at ss itself), and the gray cell's lsb delay (137 ps at ss, -40 C, 103 ps at the passive
 crossings, against 100 ps). These are budgets of the plan, not rows of the specification; they stand
@@ -434,4 +556,7 @@ These figures miss the plan's block budgets, which are not limits of the specifi
   of an offset above 10 mV.
 - Gray lsb delay 123 ps at ss against 100 ps.
 - The DAC reach under mismatch (see the slicer section).
-- The zero's worst-case error stack, about +-6.6 % against the +-6 % aim.
+- The zero's worst-case error stack, about +-7.4 % against the +-6 % aim (the code step at the ss end).
+- The drawn CTLE's source-node parasitics, about 18 % of Cside at tt and 33 % at ss against 5 % (see
+  the drawn CTLE); the replica carries them as estimates, and the calibrated zero holds.
+- The drawn CTLE's DC gain at the ff, 125 C, 1.71 V crossing, -4.21 dB against -4 to -3 dB.

@@ -58,8 +58,9 @@ in the project today; every such entry also stands in ``signoff/pending``.
      - Separate codes. rcode dithers freely. ccode is the lower code of rcode's dither pair, moved only
        when the pair moves, at a word boundary.
      - Bench ``logic``, cases balance_15_4 (10^4 decisions, 0 ccode changes) and
-       balance_ramp_14_6_to_18_4 (4 changes, one way). The lane stepping ccode 15 to 16 in mid-PRBS7
-       comes with the unit-switched bank: not built yet.
+       balance_ramp_14_6_to_18_4 (4 changes, one way). Bench ``ccode_step`` (rows ccode_step_errors
+       and ccode_step_bits): the lane at tt on transistors with the extracted, unit-decoded CTLE,
+       ccode stepped 15 to 16 at a word boundary in mid-PRBS7: CCSTEP.
    * - DR-6
      - medium
      - cal_done after five decisions; a search released while the bias starts ends at 0 or 31, and a
@@ -119,9 +120,11 @@ in the project today; every such entry also stands in ``signoff/pending``.
      - high
      - Moving ccode from 15 to 16 during traffic disconnects 15 units and connects a 16-unit
        capacitor holding an old voltage, a source-node step of about 95 mV that the CTLE amplifies.
-     - Decode the five bits into unit capacitors so that each step switches one unit.
-     - Not built yet: the bank is binary in this first lane. A transistor run with a code step in
-       traffic and the disturbance in the drift model are pending.
+     - Decode the five bits into unit capacitors so that each step switches one unit: 31 units of
+       2 Cm a side, each switched by its own OAI21 of two row lines and one column line from a static
+       predecoder, and the replica's C1 decoded the same way unit for unit.
+     - Bench ``ccode_step`` (DR-5): CCSTEP. The disturbance in the drift model comes with the drift
+       run, not built yet (``signoff/pending``).
    * - R2-4
      - medium
      - A DAC step 10 % low (reach 229 mV) with levels 10 % high and a 30 mV offset puts the outer
@@ -159,8 +162,9 @@ Review of the first lane (R3) and of the revised plan (R4)
    * - R3-2
      - high
      - The bank's range was nearly used up (codes 1 and 26 of 31), and a pinned code is cal_fail.
-     - C0 = 25 Cm and the unit recentred: the typical balance is 15.6, and every corner and crossing
-       balances between codes 7 and 27.
+     - C0 and the unit recentred; on the drawn CTLE, whose extraction added about 12 Cm to each
+       source node, C0 = 17 Cm: ccode 15 at tt, and every corner, temperature end and crossing
+       calibrates between codes 6 and 26.
      - Bench ``ctlecal`` prints the code at every corner and temperature end; bench ``model`` prints
        the replica's balance at the corner.
    * - R3-3
@@ -199,8 +203,9 @@ Review of the first lane (R3) and of the revised plan (R4)
      - A tail at 10 x Rs/2 still moves the zero 10 %, and with the code step and the comparator's
        offset ss lands near 347 MHz.
      - Tails at least 120 x Rs/2; the error budget listed term by term in the design note (measured
-       -3.0 to +2.4 %, worst-case stack about +-6.6 %).
-     - Bench ``ctlecal``; crossings in the design note. The stack's 0.6 % over the +-6 % aim stands
+       on the extracted CTLE -4.6 to +3.1 % over corners and crossings, worst-case stack about
+       +-7.4 % with C0 = 17 Cm).
+     - Bench ``ctlecal``; crossings in the design note. The stack's 1.4 % over the +-6 % aim stands
        in ``signoff/pending``.
    * - R4-2
      - high

@@ -36,9 +36,9 @@ xph1 outp outn ck180b
 xdemux m0 l0 m1 l1 ck0b ck180b d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk250 vdd vss demux
 
 * WIRE LOADS
-* CTLE outputs run about 150 um to the two slicer groups
-cwoutp outp vss 15f
-cwoutn outn vss 15f
+* CTLE outputs to the six slicers' inputs in two groups, about 150 um of met2: 30 fF a side (estimate)
+Cwctlep outp vss 30f
+Cwctlen outn vss 30f
 * bias lines, about 200 um each
 cwibctle ibctle vss 20f
 cwibcal ibcal vss 20f

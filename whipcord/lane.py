@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from whipcord.prbs import symbol_bits
+
 UI = 500e-12
 TX_OUTER = 0.4  # V differential into 100 ohm, level +3
 TX_EDGE = 60e-12
@@ -128,3 +130,33 @@ def symbols_from_words(word_bits):
     if word_bits.ndim != 2 or word_bits.shape[1] != 16:
         raise ValueError("words must have 16 bits")
     return word_bits.reshape(-1, 8, 2).reshape(-1, 2)
+
+
+def code_step(before, after, at, edge, vdd, width=5):
+    """PWL points (time, volts) of each bit of a code stepped from before to after, most significant bit first:
+    every bit moves on the same linear edge from at to at + edge, as the outputs of one clocked register do, and a
+    bit that keeps its value holds it."""
+    if not all(isinstance(code, int) and 0 <= code < 2 ** width for code in (before, after)):
+        raise ValueError(f"the codes must be whole numbers 0 to {2 ** width - 1}")
+    if before == after:
+        raise ValueError("a code step needs two different codes")
+    if not at > 0 or not edge > 0 or not vdd > 0:
+        raise ValueError("the step's time, edge and supply must be positive")
+    result = []
+    for bit in range(width - 1, -1, -1):
+        start, end = vdd * ((before >> bit) & 1), vdd * ((after >> bit) & 1)
+        result.append([(0.0, start), (at, start), (at + edge, end)])
+    return result
+
+
+def symbol_errors(received, reference_period, shift):
+    """Bit errors of each received (msb, lsb) pair against the reference period at a cyclic shift, as compare()
+    counts them: received symbol k against reference symbol (k + shift) mod period."""
+    received = np.asarray(received)
+    if received.ndim != 2 or received.shape[1] != 2 or not np.isin(received, (0, 1)).all():
+        raise ValueError("received must be (n, 2) bits")
+    reference = symbol_bits(reference_period)
+    if not len(reference):
+        raise ValueError("the reference period is empty")
+    index = (np.arange(len(received)) + shift) % len(reference)
+    return np.sum(received != reference[index], axis=1)

@@ -19,6 +19,16 @@ def failed_lines(output):
             or "source stepping failed" in line]
 
 
+def drawn():
+    """Cells that a hand run takes from their extraction: WHIPCORD_DRAWN="ctle" (signoff's runs choose for themselves)."""
+    return [name for name in os.environ.get("WHIPCORD_DRAWN", "").replace(",", " ").split() if name]
+
+
+def cell_netlist(cell):
+    """build/extracted/CELL.spice (from `signoff extract`) for a cell named in WHIPCORD_DRAWN, else its schematic."""
+    return ROOT / (f"build/extracted/{cell}.spice" if cell in drawn() else f"build/netlist/{cell}.spice")
+
+
 class Bench:
     """One corner's run folder, model header and cell netlist.
 
@@ -45,12 +55,14 @@ class Bench:
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header, self.netlist = self.folder / "header.spice", self.folder / "cells.spice"
             self.header.write_text(header(self.corner, temp, vdd, seed, mismatch, passives))
-            missing = [cell for cell in cells if not (ROOT / f"build/netlist/{cell}.spice").exists()]
+            paths = [cell_netlist(cell) for cell in cells]
+            missing = [str(path) for path in paths if not path.exists()]
             if missing:
-                raise SystemExit(f"no netlist for {', '.join(missing)}: run make netlist")
-            self.netlist.write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in cells))
+                raise SystemExit(f"no netlist {', '.join(missing)}: run make netlist (and signoff extract for a drawn cell)")
+            self.netlist.write_text("\n".join(path.read_text() for path in paths))
             self.vdd = CORNERS[self.corner]["vdd"] if vdd is None else vdd
-            self.made = f"benches/{name} by hand, corner {self.corner}" + "".join(f", {k} {v}" for k, v in crossing)
+            self.made = (f"benches/{name} by hand, corner {self.corner}" + "".join(f", {k} {v}" for k, v in crossing)
+                         + "".join(f", {cell} extracted" for cell in cells if cell in drawn()))
         self.folder.mkdir(parents=True, exist_ok=True)
         text = self.netlist.read_text().lower()
         missing = [cell for cell in cells if f".subckt {cell} " not in text]

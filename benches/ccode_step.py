@@ -1,0 +1,151 @@
+"""The lane with a CTLE code step in traffic, at one corner. As the lane bench: block runs on transistors give the
+link model's parameters and the logic trains on the model; then the corner's whole transistor deck carries PRBS7 on
+the trained threshold codes and rcode, while ccode steps from 15 to 16 in the middle of the run, and the bits are
+compared with those sent.
+
+The step: all five ccode bits move together on one linear edge (125 ps, 100 ps from 10 to 90 %) through 50 ohm,
+as the outputs of the logic's ccode register, at a word boundary: the slicers' sampling instant of symbol 80,
+the first of the sixth 16-symbol (32-bit) word. 15 to 16 is the step on which a binary bank switches every bit;
+the unit-decoded bank switches unit 15 on each side, and the run checks that its gate t[15] did switch.
+
+Prints errors and bits (over the whole compared run), the step's time, the words compared on either side of it,
+the eyes before and after it, and the unit gate's delay. Under signoff it reads $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST; by hand, `python3 benches/ccode_step.py --corner tt` builds both from the kit and build/netlist.
+Exits non-zero when a simulation fails or the step does not fall inside the compared run.
+"""
+
+import argparse
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from whipcord import lane  # noqa: E402
+from whipcord.eye import eye  # noqa: E402
+from whipcord.model import NAMES  # noqa: E402
+from whipcord.ngspice import Bench  # noqa: E402
+from whipcord.prbs import PERIOD, compare, pam4_symbols  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches/lane.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+STEP_CODES = (15, 16)
+STEP_SYMBOL = 80  # first symbol of the sixth 16-symbol word: 64 compared symbols before it, 72 after
+EDGE = 125e-12  # linear: 100 ps from 10 to 90 %
+DRIVER_OHMS = 50  # the register's output, as the logic's outputs in the ctlecal bench
+MIN_WORDS = 4  # 16-bit words compared on either side of the step, or the run proves nothing
+
+
+class Run(Bench):
+    """One corner's run folder, model header and cell netlist, and the command line that repeats the run."""
+
+    def __init__(self, args):
+        super().__init__("ccode_step", bench.CELLS, args.corner, None, None, None, args.dir)
+        self.command = f"python3 benches/ccode_step.py --corner {self.corner}"
+
+    def simulate(self, name, body, levels=True):
+        return super().simulate(name, body, [ROOT / path for path in bench.LEVELS] if levels else (),
+                                title=f"* whipcord-rx ccode step: {name}")
+
+
+def ccode_drive(vdd, at):
+    """c4..c0 from one register edge at time at, each through the register's output resistance."""
+    lines = []
+    for bit, points in zip(range(4, -1, -1), lane.code_step(*STEP_CODES, at, EDGE, vdd)):
+        lines += [bench.pwl_source(f"c{bit}s", f"c{bit}s", points), f"rc{bit} c{bit}s c{bit} {DRIVER_OHMS}"]
+    return lines
+
+
+def step_run(run, params, codes, rcode, bias):
+    """PRBS7 through the whole transistor lane with the ccode step; returns the figures."""
+    count = int((16 * 4e-9 + 12e-9) / lane.UI)  # as the lane bench: 152 symbols, 272 bits compared
+    levels = pam4_symbols(count)
+    stop = bench.START + count * lane.UI
+    delay = params.phase
+    clock_delay = bench.START + delay - params.clock_to_sample
+    at = bench.START + delay + STEP_SYMBOL * lane.UI
+    unit = f'"xrx.xctle.t[{min(STEP_CODES)}]"'
+    ordered = {name: codes[name] for name in NAMES}
+    deck = bench.lane_deck(run, levels, stop, STEP_CODES[0], rcode, ordered, clock_delay, "step.txt",
+                           ccode_drive=ccode_drive(run.vdd, at), probes=(unit,))
+    run.simulate("step", deck.replace(".option klu", f"{bench.nodeset(bias, 'xrx.')}\n.option klu", 1))
+    time, columns = run.table("step.txt", 24)
+    bench.bias_started(time, columns[:, 22], bias["ibctle"], "step")
+    diff, ck0b, ck180b, clk250 = columns[:, 0], columns[:, 1], columns[:, 2], columns[:, 5]
+    data, gate = columns[:, 6:22].T, columns[:, 23]
+
+    # the bank's unit switched: its gate low before the edge, high from 2 ns after it
+    half = run.vdd / 2
+    if np.interp(at, time, gate) > half or np.min(gate[time > at + 2e-9]) < half:
+        raise SystemExit(f"the CTLE's unit {min(STEP_CODES)} gate did not switch with the ccode step")
+    delay_unit = lane.crossings(time, gate, half, rising=STEP_CODES[1] > STEP_CODES[0])
+    delay_unit = delay_unit[delay_unit > at]
+
+    settle = bench.START + delay + 8e-9
+    word_bits, instants = lane.words(time, data, clk250, half, after=settle)
+    received = lane.symbols_from_words(word_bits)
+    errors, bits, shift = compare(received, pam4_symbols(PERIOD))
+    per_symbol = lane.symbol_errors(received, pam4_symbols(PERIOD), shift)
+    per_word = per_symbol.reshape(-1, 8).sum(axis=1)
+    # a word is taken after the step if its clock edge came after the step: its symbols may straddle it
+    after_step = instants > at
+    before, after = int(np.sum(~after_step)), int(np.sum(after_step))
+    if before < MIN_WORDS or after < MIN_WORDS:
+        raise SystemExit(f"the step at {1e9 * at:.2f} ns leaves {before} compared words before it and {after} after: "
+                         f"{MIN_WORDS} or more are needed on each side")
+
+    sample_times = np.sort(np.concatenate([lane.crossings(time, ck0b, half), lane.crossings(time, ck180b, half)]))
+    symbol = np.rint((sample_times - bench.START - delay) / lane.UI).astype(int)
+    keep = ((sample_times > bench.START + delay + 4e-9) & (symbol >= 0) & (symbol < count)
+            & (sample_times < time[-1] - 300e-12))
+    sample_times, symbol = sample_times[keep], symbol[keep]
+    sent = np.array([bench.LEVEL_INDEX[int(level)] for level in levels[symbol]])
+    eyes = {"": eye(time, diff, sample_times, sent)}
+    for name, mask in (("before_", sample_times < at), ("after_", sample_times >= at)):
+        eyes[name] = eye(time, diff, sample_times[mask], sent[mask])
+    return {"errors": errors, "bits": bits, "at": at, "shift": shift, "words_before": before, "words_after": after,
+            "errors_after": int(per_word[after_step].sum()), "eyes": eyes,
+            "unit_delay": float(delay_unit[0] - at) if len(delay_unit) else float("nan")}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir")
+    args = parser.parse_args()
+    run = Run(args)
+
+    # BLOCK RUNS -> MODEL, TRAINING ON THE MODEL (as the lane bench)
+    params, ccodes, bias = bench.link_params(run)
+    table, codes = bench.train(run, params)
+    rcode = int(table["rcode"])
+    for name in NAMES:
+        print(f"code_{name} = {codes[name]}")
+    print(f"ccode_trained = {int(table['ccode'])}")
+    print(f"rcode = {rcode}")
+    print(f"train_failures = {int(table['train_failures'])}")
+
+    # TRANSISTOR LANE WITH THE STEP
+    result = step_run(run, params, codes, rcode, bias)
+    print(f"ccode_before = {STEP_CODES[0]}")
+    print(f"ccode_after = {STEP_CODES[1]}")
+    bench.figure("step_time_ns", 1e9 * result["at"], 3)
+    print(f"step_symbol = {STEP_SYMBOL}")
+    bench.figure("unit_gate_delay_ps", 1e12 * result["unit_delay"], 1)
+    print(f"errors = {result['errors']}")
+    print(f"bits = {result['bits']}")
+    print(f"errors_after_step = {result['errors_after']}")
+    print(f"words_before_step = {result['words_before']}")
+    print(f"words_after_step = {result['words_after']}")
+    print(f"rotation = {result['shift'] % 16}")
+    for name, (height, width, heights, _) in result["eyes"].items():
+        bench.figure(f"eye_{name}height_mv", 1e3 * height)
+        bench.figure(f"eye_{name}width_ps", 1e12 * width, 1)
+
+
+if __name__ == "__main__":
+    main()

@@ -28,50 +28,80 @@ each design failure met so far in `doc/failures/`.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/whipcord.toml` in CI (the ctlecal rows from
-`signoff sim signoff/whipcord.toml ctlecal` at each corner, after its step fix), on schematic netlists
-with junction areas and estimated wire loads (no block is drawn yet), at the corners of the
-specification: tt (1.80 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V,
--40 C, low resistors and capacitors). Source names what produced the figure: transistors
-(schematic), the link model, or the logic (RTL in Icarus). The channel is the project's own model.
-Each PRBS7 run compares 272 bits, one 127-symbol period and more; a run this short proves no low
-error rate, and ngspice's devices are noiseless in transient.
+Every figure below is from one `signoff run signoff/whipcord.toml` of this revision (and the CTLE's
+own figures from `signoff run signoff/ctle.toml`), at the corners of the specification: tt (1.80 V,
+27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and
+capacitors). The CTLE is drawn: every bench simulates its capacitance-only extraction. The other
+blocks are schematic netlists with junction areas and estimated wire loads. Source names what
+produced the figure: transistors (extracted CTLE, other blocks schematic), the link model, or the
+logic (RTL in Icarus). The channel is the project's own model. Each PRBS7 run compares 272 bits,
+one 127-symbol period and more; a run this short proves no low error rate, and ngspice's devices are
+noiseless in transient.
 
 | figure | tt | ss | ff | bench, source |
 |---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 of 272 | 0 of 272 | 0 of 272 | lane, transistors |
-| smallest inner eye height at the slicer inputs | 108.1 mV | 123.2 mV | 89.8 mV | lane, transistors |
-| smallest inner eye width at the slicer inputs | 408 ps | 391 ps | 417 ps | lane, transistors |
-| the same eye on the link model | 103.9 mV, 415 ps | 123.4 mV, 404 ps | 85.6 mV, 421 ps | model, model |
-| model against transistors, smallest eye height | 3.9 % | 0.1 % | 4.7 % | lane, model and transistors |
-| outer levels at the slicer inputs | +238 / -242 mV | +243 / -246 mV | +225 / -229 mV | lane, transistors |
-| threshold codes t0 / t1 / t2 (both phases) | 30 / 63 / 96 | 28 / 64 / 99 | 32 / 64 / 94 | model, logic on the model |
+| PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | ccode_step, transistors |
+| smallest inner eye height at the slicer inputs | 111.0 mV | 124.9 mV | 88.1 mV | lane, transistors |
+| smallest inner eye width at the slicer inputs | 399 ps | 374 ps | 411 ps | lane, transistors |
+| the same eye on the link model | 105.4 mV, 407 ps | 124.3 mV, 387 ps | 83.9 mV, 416 ps | model, model |
+| model against transistors, smallest eye height | 5.0 % | 0.5 % | 4.7 % | lane, model and transistors |
+| outer levels at the slicer inputs | +242 / -246 mV | +242 / -245 mV | +223 / -227 mV | lane, transistors |
+| threshold codes t0 / t1 / t2 (both phases) | 29 / 64 / 97 | 27 / 64 / 99 | 32 / 64 / 95 | model, logic on the model |
 | slicers that failed training | 0 | 0 | 0 | model, logic on the model |
-| ccode (rcode) set by the calibration loop | 15 (16) | 7 (8) | 27 (28) | model, logic on the model |
-| sampling phase after launch, pulse peak | 760 ps, 730 ps | 773 ps, 775 ps | 749 ps, 695 ps | model, model |
-| pulse at the slicers per level unit: cursor, first post-cursor | 82.7, -5.3 mV | 84.8, -2.5 mV | 77.7, -6.8 mV | model, transistors |
+| ccode (rcode) set by the calibration loop | 15 (16) | 6 (7) | 26 (27) | model, logic on the model |
+| sampling phase after launch, pulse peak | 773 ps, 760 ps | 793 ps, 805 ps | 759 ps, 715 ps | model, model |
+| pulse at the slicers per level unit: cursor, first post-cursor | 84.4, -6.1 mV | 84.9, -2.2 mV | 77.1, -7.1 mV | model, transistors |
 | lane power, energy per bit | 14.3 mW, 3.58 pJ | 12.5 mW, 3.12 pJ | 16.5 mW, 4.12 pJ | lane, transistors |
-| CTLE zero after calibration, at -40 / 125 C | 299.6 / 293.3 MHz | 301.5 / 302.5 MHz | 295.7 / 292.1 MHz | ctlecal, transistors and cal RTL |
-| CTLE zero at the typical code held fixed, at -40 / 125 C | 310.0 / 283.2 MHz | 238.0 / 217.2 MHz | 417.4 / 381.7 MHz | ctlecal, transistors |
+| CTLE zero after calibration, at -40 / 125 C | 299.5 / 291.1 MHz | 303.5 / 302.8 MHz | 296.4 / 290.6 MHz | ctlecal, transistors and cal RTL |
+| CTLE zero at the typical code (15) held fixed, at -40 / 125 C | 299.5 / 272.9 MHz | 234.4 / 213.2 MHz | 394.4 / 359.9 MHz | ctlecal, transistors |
 | DAC step at 27 C, its largest change over -40 to 125 C | 3.97 mV, 0.61 % | 3.97 mV, 0.67 % | 3.98 mV, 0.57 % | dac_temp, transistors |
 | demux: bit errors after rotation from each start state; least setup, hold slack | 0; 312, 352 ps | 0; 267, 270 ps | 0; 290, 409 ps | demux, transistors |
 
 | figure | value | bench, source |
 |---|---|---|
-| slicer threshold error after the search, worst of 20 mismatch samples at tt | 4.54 mV | slicer, transistors |
-| raw slicer offset over those samples | 0.96 to 17.34 mV | slicer, transistors |
+| slicer threshold error after the search, worst of 20 mismatch samples at tt | 4.75 mV | slicer, transistors |
+| raw slicer offset over those samples | 0.51 to 17.31 mV | slicer, transistors |
 | replica known answers under mismatch, 12 samples at tt | 24 of 24 right | replica_known, transistors |
 | logic bench: cases, failures; unknown output bits after reset | 21, 0; 0 | logic, RTL with the link model |
 | channel SDD21 at 1 GHz, at 10 MHz | -8.00 dB, -0.35 dB | `benches/channel.py`, ngspice ac |
 | channel pulse against the IFFT of its SDD21 | 0.14 % of peak | `benches/channel.py` |
 
-The eyes at the slicer inputs at ss and ff (lane, transistors), the training of the threshold codes
-by the logic on the link model at tt (model), and the channel:
+The eyes at the slicer inputs at ss and ff (`make lane CORNER=ss`, by hand: transistors with the
+extracted CTLE, the same figures as the signoff run), the training of the threshold codes by the
+logic on the link model at tt (model, from the tt run of `make lane`), and the channel:
 
 ![eye at ss](doc/eye_ss.png)
 ![eye at ff](doc/eye_ff.png)
 ![training at tt](doc/training_tt.png)
 ![channel](doc/channel.png)
+
+### The drawn CTLE
+
+The CTLE is drawn by one Magic script, `layout/ctle.tcl` (`make layout` writes
+`build/layout/ctle.gds`): 204.5 x 200.1 um, 40,954 um^2, DRC-clean in the kit's KLayout deck and
+in Magic's full rules, LVS-matched to `xschem/ctle.sch`, with its layout fault caught
+(`signoff run signoff/ctle.toml`: SIGNOFF PASS). The bank is unit-decoded: 31 units of 2 Cm a
+side, one unit switched per code step. Every bench of `signoff/whipcord.toml` simulates its
+capacitance-only extraction.
+
+![CTLE layout](doc/layout_ctle.png)
+
+The CTLE alone at the code whose zero lies nearest 300 MHz (bench `ctle`: term and bias blocks in
+front, six slicers and 30 fF of wire behind). Schematic figures are `signoff sim signoff/ctle.toml
+ctle --schematic` with the schematic's C0 of 25 Cm; extracted figures are `signoff run
+signoff/ctle.toml` with C0 = 17 Cm, lowered after the extraction added about 12 Cm of wiring, fringe
+and off-unit load to each source node (see the design note).
+
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| code, zero | 14, 299.2 MHz | 6, 302.8 MHz | 25, 303.2 MHz | extracted |
+| | 15, 301.3 MHz | 7, 303.1 MHz | 27, 297.0 MHz | schematic |
+| boost: gain at 1 GHz less the DC gain (row ctle_boost, at least 6 dB) | 7.11 dB | 6.38 dB | 7.46 dB | extracted |
+| | 7.21 dB | 6.66 dB | 7.60 dB | schematic |
+| DC gain | -3.47 dB | -3.76 dB | -3.48 dB | extracted |
+| | -3.50 dB | -3.80 dB | -3.38 dB | schematic |
+| wiring capacitance of the whole cell | 2,868 fF | | | extracted |
 
 What is not built or not met yet is listed, with its reason, in `signoff/pending`.
 
@@ -81,7 +111,13 @@ The tests (netlists from the schematics, the logic's lint, then pytest):
 
     make test
 
-The lane at one corner, printing its figures and writing its eye (about 13 CPU-minutes):
+The drawn CTLE's GDS from its script, and its capacitance-only extraction:
+
+    make layout
+    make extract
+
+The lane at one corner on the extracted CTLE, printing its figures and writing its eye (about 20
+CPU-minutes):
 
     make lane CORNER=ss
 
@@ -90,16 +126,21 @@ the corner's parameters to `tests/cases/model_tt.json`, which the logic bench re
 runs the logic's reset test and self-checking bench, `make review CORNER=tt` the design review's
 benches through signoff, and `make channel` the channel's loss and pulse check. By hand, a crossing
 of the corners runs as `python3 benches/ctlecal.py --corner ss --temp -40` or
-`python3 benches/run.py benches/ctle_ac.sp --corner tt --passives high`.
+`python3 benches/run.py benches/ctle_ac.sp --corner tt --passives high`; with `WHIPCORD_DRAWN=ctle`
+in front, such a hand run takes the CTLE from `build/extracted/ctle.spice` (`make extract`) instead of
+its schematic. `make layout-png` draws `doc/layout_ctle.png` from the built GDS with KLayout's
+Python module (`$PYTHON_EXE`).
 
 ## Sign-off
 
 The project needs the machine's `signoff` command, which judges every row of the specification on
 the project's benches (`signoff run signoff/whipcord.toml`). Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
-CI (`.ci/run`) builds the netlists, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` on every core, and prints `signoff/pending` and its wall time.
+`signoff run signoff/ctle.toml` judges the drawn CTLE alone: DRC, LVS, its extraction, the
+ctle_boost row and the layout fault. CI (`.ci/run`) builds the netlists and the CTLE's GDS, runs
+`make test`, runs `signoff run` on both configurations in `signoff/` on every core, and prints
+`signoff/pending` and its wall time.
 
-The project also needs ngspice (with d_cosim and Icarus's ivlng), xschem, Icarus Verilog, Yosys with
-its slang front end and the SKY130 kit under `$PDK_ROOT`; `.ci/run` installs the Python packages it
+The project also needs ngspice (with d_cosim and Icarus's ivlng), xschem, Magic, Netgen, KLayout,
+Icarus Verilog, Yosys with its slang front end and the SKY130 kit under `$PDK_ROOT`; `.ci/run` installs the Python packages it
 uses (numpy, matplotlib, pytest and cocotb 2.x).

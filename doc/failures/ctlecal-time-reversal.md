@@ -9,3 +9,6 @@
 - Fix: the bench reads standard error too (every bench of whipcord/ngspice.py does), and the calibration run takes
   0.2 ns steps at most: no reversal at either point, 2.0 CPU-minutes a run instead of 1.3
   (build/run/integ/cosim, both decks rerun by hand).
+- Again: with the unit-decoded replica and its estimated loads, ctlecal at tt, -40 C stopped at the same 224 ns
+  with 0.2 ns steps (`signoff sim signoff/whipcord.toml ctlecal --corner tt`). Fix: 0.1 ns steps at most; the by-hand
+  rerun at tt, -40 C (`python3 benches/ctlecal.py --corner tt --temp -40`) gave no reversal, at 4.6 CPU-minutes.
