@@ -137,8 +137,9 @@ CTLE and termination
 The termination's res_high_po divider (two top and five bottom units, with MIM decoupling) sets the
 input common mode at 5/7 vdd, 1.22 V at ss and 1.35 V at ff. A low-Vt pair (W=100 L=0.15) then
 leaves at least 0.44 V across each cascoded tail at every corner and crossing. The tails' output
-resistance is at least 120 x Rs/2, so the tail shunts the zero by less than 1 %. The source nodes
-carry 2.0 to 4.9 % of Cside in parasitics.
+resistance is at least 120 x Rs/2, so the tail shunts the zero by less than 1 %. On the schematic
+the source nodes carried 2.0 to 4.9 % of Cside in parasitics; drawn, they carry far more (see the
+drawn CTLE).
 
 RD is 4 Ru/27, 1.037 times Rs/2, so the DC gain is 1.037*x/(1 + 1.2*x) with x = gm*Rs/2, a ratio
 of like resistor units to first order.
@@ -231,7 +232,11 @@ What the extraction moved (capacitance only, ``signoff extract signoff/ctle.toml
 Boost falls 0.28 dB at ss: with the smaller C0 a larger share of Cside sits behind the bank
 switches, whose on-resistance in series with each unit takes part of the unit's admittance at
 1 GHz. The row holds with 0.38 dB to spare; wider switches would give it back at the cost of more
-off-unit load. EYE_SS_TEXT
+off-unit load.
+
+In the lane at ss (bench ``lane``), the smallest inner eye at the slicer inputs is 124.9 mV and
+374 ps on the extracted CTLE, against 123.2 mV and 391 ps in the previous revision, whose CTLE was
+the binary-bank schematic with estimated wire loads; the eye's width shrank by 17 ps.
 
 Threshold DACs and slicers
 --------------------------
