@@ -9,8 +9,9 @@ the first of the sixth 16-symbol (32-bit) word. 15 to 16 is the step on which a 
 the unit-decoded bank switches unit 15 on each side, and the run checks that its gate t[15] did switch.
 
 Prints errors and bits (over the whole compared run), the step's time, the words compared on either side of it,
-the eyes before and after it, and the unit gate's delay. Under signoff it reads $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST; by hand, `python3 benches/ccode_step.py --corner tt` builds both from the kit and build/netlist.
+the eyes before and after it, and the unit gate's delay. Under signoff the lane bench at tt runs step_run beside its
+own PRBS7 run, on the same block runs and training, and prints these figures as ccode_step_...; by hand,
+`python3 benches/ccode_step.py --corner tt` runs it alone (add WHIPCORD_DRAWN=ctle for the extracted CTLE).
 Exits non-zero when a simulation fails or the step does not fall inside the compared run.
 """
 
@@ -130,21 +131,27 @@ def main():
     print(f"train_failures = {int(table['train_failures'])}")
 
     # TRANSISTOR LANE WITH THE STEP
-    result = step_run(run, params, codes, rcode, bias)
-    print(f"ccode_before = {STEP_CODES[0]}")
-    print(f"ccode_after = {STEP_CODES[1]}")
-    bench.figure("step_time_ns", 1e9 * result["at"], 3)
-    print(f"step_symbol = {STEP_SYMBOL}")
-    bench.figure("unit_gate_delay_ps", 1e12 * result["unit_delay"], 1)
-    print(f"errors = {result['errors']}")
-    print(f"bits = {result['bits']}")
-    print(f"errors_after_step = {result['errors_after']}")
-    print(f"words_before_step = {result['words_before']}")
-    print(f"words_after_step = {result['words_after']}")
-    print(f"rotation = {result['shift'] % 16}")
+    report(step_run(run, params, codes, rcode, bias))
+
+
+def report(result, prefix=""):
+    """The step run's figures, each name behind prefix (the lane bench prints them as ccode_step_...)."""
+    def show(name, text):
+        print(f"{prefix}{name} = {text}")
+    show("ccode_before", STEP_CODES[0])
+    show("ccode_after", STEP_CODES[1])
+    show("time_ns", f"{1e9 * result['at']:.3f}")
+    show("symbol", STEP_SYMBOL)
+    show("unit_gate_delay_ps", f"{1e12 * result['unit_delay']:.1f}")
+    show("errors", result["errors"])
+    show("bits", result["bits"])
+    show("errors_after_step", result["errors_after"])
+    show("words_before_step", result["words_before"])
+    show("words_after_step", result["words_after"])
+    show("rotation", result["shift"] % 16)
     for name, (height, width, heights, _) in result["eyes"].items():
-        bench.figure(f"eye_{name}height_mv", 1e3 * height)
-        bench.figure(f"eye_{name}width_ps", 1e12 * width, 1)
+        show(f"eye_{name}height_mv", f"{1e3 * height:.2f}")
+        show(f"eye_{name}width_ps", f"{1e12 * width:.1f}")
 
 
 if __name__ == "__main__":

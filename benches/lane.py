@@ -7,11 +7,13 @@ $SIGNOFF_NETLIST; by hand, `python3 benches/lane.py --corner tt` builds both fro
 """
 
 import argparse
+import importlib.util
 import json
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -56,6 +58,14 @@ class Run(Bench):
     def simulate(self, name, body, levels=True):
         return super().simulate(name, body, [ROOT / path for path in LEVELS] if levels else (),
                                 title=f"* whipcord-rx lane: {name}")
+
+
+def ccode_step_bench():
+    """benches/ccode_step.py, whose step_run the lane bench runs at tt."""
+    spec = importlib.util.spec_from_file_location("ccode_step_bench", ROOT / "benches/ccode_step.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def figure(name, value, digits=2):
@@ -927,8 +937,17 @@ def main():
                  f"eye at the slicer inputs, model, {run.corner}")
         return
 
-    # TRANSISTOR LANE
+    # TRANSISTOR LANE; at tt, beside it on a second core, the same lane with ccode stepped 15 to 16 in mid-run
+    # (design review DR-5, R2-3): the step run shares this bench's block runs and training
+    step = None
+    if run.corner == "tt":
+        step_bench = ccode_step_bench()
+        pool = ThreadPoolExecutor(max_workers=1)
+        step = pool.submit(step_bench.step_run, run, params, codes, rcode, bias)
     result = lane_run(run, params, codes, ccode, rcode, bias)
+    if step is not None:
+        step_bench.report(step.result(), "ccode_step_")
+        pool.shutdown()
     figure("eye_height_mv", 1e3 * result["height"])
     figure("eye_width_ps", 1e12 * result["width"], 1)
     for index in range(3):

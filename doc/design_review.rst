@@ -58,7 +58,7 @@ in the project today; every such entry also stands in ``signoff/pending``.
      - Separate codes. rcode dithers freely. ccode is the lower code of rcode's dither pair, moved only
        when the pair moves, at a word boundary.
      - Bench ``logic``, cases balance_15_4 (10^4 decisions, 0 ccode changes) and
-       balance_ramp_14_6_to_18_4 (4 changes, one way). Bench ``ccode_step`` (rows ccode_step_errors
+       balance_ramp_14_6_to_18_4 (4 changes, one way). Bench ``lane`` at tt (rows ccode_step_errors
        and ccode_step_bits): the lane at tt on transistors with the extracted, unit-decoded CTLE,
        ccode stepped 15 to 16 at a word boundary in mid-PRBS7: 0 errors in 272 bits.
    * - DR-6
@@ -123,7 +123,7 @@ in the project today; every such entry also stands in ``signoff/pending``.
      - Decode the five bits into unit capacitors so that each step switches one unit: 31 units of
        2 Cm a side, each switched by its own OAI21 of two row lines and one column line from a static
        predecoder, and the replica's C1 decoded the same way unit for unit.
-     - Bench ``ccode_step`` (DR-5): 0 errors in 272 bits at tt. The disturbance in the drift model comes with the drift
+     - Bench ``lane`` at tt, its second run (DR-5): 0 errors in 272 bits. The disturbance in the drift model comes with the drift
        run, not built yet (``signoff/pending``).
    * - R2-4
      - medium

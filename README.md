@@ -41,7 +41,7 @@ noiseless in transient.
 | figure | tt | ss | ff | bench, source |
 |---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 of 272 | 0 of 272 | 0 of 272 | lane, transistors |
-| PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | ccode_step, transistors |
+| PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (its second run, `benches/ccode_step.py`), transistors |
 | smallest inner eye height at the slicer inputs | 111.0 mV | 124.9 mV | 88.1 mV | lane, transistors |
 | smallest inner eye width at the slicer inputs | 399 ps | 374 ps | 411 ps | lane, transistors |
 | the same eye on the link model | 105.4 mV, 407 ps | 124.3 mV, 387 ps | 83.9 mV, 416 ps | model, model |
