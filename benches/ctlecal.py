@@ -247,10 +247,10 @@ vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
 xctle inp inn outp outn c4 c3 c2 c1 c0 ibctle vdd 0 ctle
-* six slicer inputs at 15 fF a side and the lane's output wire
-clp outp 0 105f
-cln outn 0 105f
-* the CTLE's output wire across the slicers, 30 fF a side, as in whipcord_rx
+* six slicer inputs at 15 fF a side
+clp outp 0 90f
+cln outn 0 90f
+* the CTLE's outputs to the six slicers' inputs, about 150 um of met2: 30 fF a side (estimate), as in whipcord_rx
 cwctlep outp 0 30f
 cwctlen outn 0 30f
 .control
