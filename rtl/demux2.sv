@@ -22,9 +22,20 @@ module demux2 (
     end
 
   // CLOCK DIVIDER
+  logic divided;
+
   always_ff @(posedge clk250 or negedge rst250_n)
-    if (!rst250_n) clk125 <= 1'b0;
-    else clk125 <= ~clk125;
+    if (!rst250_n) divided <= 1'b0;
+    else divided <= ~divided;
+
+  // The flow maps onto sky130hd with SKY130HD defined: clk125 then leaves the divider through a kept clock buffer,
+  // the root of clk125's tree, on whose output the timing constraints create the generated clock (one created on
+  // the divider flop's own output stops the clock tree builder). Simulation and lint read the plain assignment.
+`ifdef SKY130HD
+  sky130_fd_sc_hd__clkbuf_2 clk125_root (.A(divided), .X(clk125));
+`else
+  assign clk125 = divided;
+`endif
 
   // clk125 rises half a clk250 period after the falling-edge flops update
   always_ff @(posedge clk125 or negedge rst125_n)

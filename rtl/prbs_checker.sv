@@ -13,7 +13,7 @@ module prbs_checker #(
   input  logic                       restart,
   input  logic [WIDTH-1:0]           data,      // data[WIDTH-1] the first in time
   output logic                       locked,
-  output logic [WIDTH-1:0]           expected,  // reference for data while locked
+  output logic [WIDTH-1:0]           expected,  // registered: reference for data while locked
   output logic [ORDER-1:0]           history,   // last ORDER reference bits before data, [0] the newest
   output logic [$clog2(WIDTH+1)-1:0] errors,    // registered: errors of the last locked word
   output logic                       checked    // registered: the last word was compared
@@ -46,9 +46,15 @@ module prbs_checker #(
   assign clean = primed && predicted == data && data != '0;
 
   // REFERENCE
+  // expected is registered with history, from the history that each edge loads: the count of errors then starts
+  // at a register (the generator, the comparison and the count in one clk125 period missed 8 ns at the slow
+  // corner). expected is the generator's word of history at every cycle, as before.
+  logic [ORDER-1:0] history_next;
+  logic [WIDTH-1:0] expected_next;
+
   prbs_generator #(.ORDER(ORDER), .TAP(TAP), .WIDTH(WIDTH)) generator (
-    .history(history),
-    .bits(expected)
+    .history(history_next),
+    .bits(expected_next)
   );
 
   // LOCK
@@ -59,9 +65,23 @@ module prbs_checker #(
   // a lost word drops the lock one word later
   assign lost = checked && errors >= COUNT_BITS'(LOSS_BITS);
 
+  // seeded from the data until locked, then run on from its own reference
+  always_comb
+    if (restart) history_next = history;
+    else if (!locked) history_next = data[ORDER-1:0];
+    else history_next = expected[ORDER-1:0];
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history <= '0;
+      expected <= '0;   // the generator's word of the all-zero history
+    end else begin
+      history <= history_next;
+      expected <= expected_next;
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
       primed <= 1'b0;
       locked <= 1'b0;
       clean_count <= '0;
@@ -76,7 +96,6 @@ module prbs_checker #(
       errors <= '0;
       checked <= 1'b0;
     end else if (!locked) begin
-      history <= data[ORDER-1:0];
       primed <= 1'b1;
       errors <= '0;
       checked <= 1'b0;
@@ -84,7 +103,6 @@ module prbs_checker #(
       else if (clean_count == ($bits(clean_count))'(LOCK_WORDS - 1)) locked <= 1'b1;
       else clean_count <= clean_count + 1'b1;
     end else begin
-      history <= expected[ORDER-1:0];
       errors <= ones(data ^ expected);
       checked <= 1'b1;
       if (KEEP_LOCK || !lost) lost_count <= '0;
