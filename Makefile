@@ -62,3 +62,26 @@ layout:
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/ctle.gds doc/layout_ctle.png
+
+# The datasheet's results (doc/results.rst, generated) from one signoff run: RUN is that run's build/signoff or a
+# copy of it, COMMIT the commit that it built
+.PHONY: results bathtub
+RUN ?= build/signoff
+COMMIT ?= $(shell git rev-parse --short HEAD)
+results:
+	$(PYTHON) -m whipcord.datasheet --run $(RUN) --commit $(COMMIT)
+
+# The bathtub at ss (doc/bathtub_ss.png, generated) on the link model of a model bench run: MODEL is its model.json,
+# with train.json beside it
+MODEL ?= build/signoff/whipcord/spec/model/ss/model.json
+bathtub:
+	$(PYTHON) -m whipcord.bathtub $(MODEL) --run "signoff run of commit $(COMMIT), bench model at ss" --plot doc/bathtub_ss.png
+
+# The drift ramp at one corner on the model with both loops running (bench drift), on the extracted CTLE
+.PHONY: drift flow
+drift: netlist extract
+	WHIPCORD_DRAWN=ctle $(PYTHON) benches/drift.py --corner $(CORNER)
+
+# The logic through the stock OpenROAD flow on sky130hd, with its routed timing and power (build/flow/)
+flow:
+	SIGNOFF_DIR=build/flow bash flow/run.sh

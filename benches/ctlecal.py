@@ -6,6 +6,11 @@ code is fitted for its zero (whipcord/fit.py).
 Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST (cells term, bias, ctle, replica); by hand,
 `python3 benches/ctlecal.py --corner ss --temp -40` builds both from the kit and build/netlist.
 Exits non-zero when a simulation fails or cal_done never rises; cal_fail is printed as a figure.
+
+With --startup (bench `startup`, design review DR-6) the bias block is held powered down through the operating
+point and released 10 ns into the run, so that the logic leaves reset (22 ns) while the bias block is still
+starting and its currents are near zero. The run prints when bias ok rose, when the first charge period began,
+and how many decisions began before ok, then the zero at the code the logic set.
 """
 
 import argparse
@@ -30,9 +35,10 @@ FRAME = 16 * CLOCK  # one decision of rtl/cal.sv
 STOP = 70e-6  # past the RTL's time-out of 512 decisions, so that cal_done or cal_fail ends every run
 SOURCE_OHMS = 50  # logic outputs and bench sources
 EDGE = 50e-12
+PD_RELEASE = 10e-9  # --startup: the bias block's pd falls here, before rst_n rises at 22 ns
 # dout[14:0] of benches/cal_cosim.sv, most significant bit first, as d_cosim takes a vector
 OUTPUTS = ["fail", "done", "c4", "c3", "c2", "c1", "c0", "r4", "r3", "r2", "r1", "r0", "cmpclk", "chg", "rst"]
-RECORD = ["vc", "vr", "cmp", "chg", "cmpclk", "r4", "r3", "r2", "r1", "r0"]
+RECORD = ["vc", "vr", "cmp", "chg", "cmpclk", "r4", "r3", "r2", "r1", "r0", "ok"]
 PROBES = {"vc": "v(xrep.vc)", "vr": "v(xrep.vr)"}
 
 
@@ -54,11 +60,38 @@ def compile_logic(folder):
         raise SystemExit(f"iverilog failed on the calibration RTL: {done.stderr.strip()[-500:]}")
 
 
+def pd_source(vdd, startup):
+    """The bias block's power-down input: low throughout, or (startup) high through the operating point and
+    released at PD_RELEASE with a real edge, so that the bias block starts while the logic leaves reset."""
+    if not startup:
+        return "vpds pds 0 0"
+    return f"vpds pds 0 pwl(0 {vdd} {PD_RELEASE} {vdd} {PD_RELEASE + EDGE} 0)"
+
+
+def first_rise(time, values, level):
+    """The first upward crossing of level, or None where the trace never rises through it."""
+    rises = crossings(time, values, level, True)
+    return float(rises[0]) if len(rises) else None
+
+
+def start_figures(path, vdd):
+    """(ok rise, first chg rise, chg periods begun before ok) from the record of a --startup run."""
+    time, column = read_record(path)
+    ok, chg = column["ok"], column["chg"]
+    ok_rise = first_rise(time, ok, vdd / 2)
+    if ok_rise is None:
+        raise SystemExit("bias ok never rose in the start-up run")
+    chg_rises = crossings(time, chg, vdd / 2, True)
+    if not len(chg_rises):
+        raise SystemExit("the start-up run holds no charge period")
+    return ok_rise, float(chg_rises[0]), int(np.sum(chg_rises < ok_rise))
+
+
 def probe(name):
     return PROBES.get(name, f"v({name})")
 
 
-def calibration_deck(vdd):
+def calibration_deck(vdd, startup=False):
     outputs = " ".join(f"d{name}" for name in OUTPUTS)
     analog = " ".join(f"{name}s" for name in OUTPUTS)
     # every logic output reaches its load through the gate's source impedance
@@ -67,7 +100,7 @@ def calibration_deck(vdd):
     return f"""* BIAS AND REPLICA
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
-vpds pds 0 0
+{pd_source(vdd, startup)}
 rpd pds pd 1k
 xbias pd ok ibctle ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibcal vdd 0 bias
 * the other bias outputs into their consumers' diodes
@@ -108,8 +141,8 @@ cc0 c0 0 5f
 cdone done 0 5f
 cfail fail 0 5f
 
-* gear: trapezoidal integration rings on the replica's switched current nodes
-.option method=gear
+* gear: trapezoidal integration rings on the replica's switched current nodes; KLU: a third less time than sparse
+.option method=gear klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -171,9 +204,9 @@ def crossings(time, values, level, rising):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def decisions(path, vdd):
-    """Each comparator decision of the run: (rcode, chg periods, Vc, Vr, cmp). Vc, Vr and rcode are read
-    0.5 ns before cmpclk rises, cmp 0.5 ns before it falls; chg periods count chg's high time in the frame."""
+def read_record(path):
+    """(time, {name: column}) of a run's record as wrdata wrote it, with RECORD's columns in order; a missing,
+    short or garbled file fails."""
     try:
         with open(path) as handle:
             names = handle.readline().split()
@@ -186,8 +219,13 @@ def decisions(path, vdd):
         raise SystemExit(f"{path}: {data.shape} is not {1 + len(RECORD)} columns of a run")
     # ngspice writes a breakpoint's time twice; keep the later point of each pair
     data = data[np.append(np.diff(data[:, 0]) > 0, True)]
-    time = data[:, 0]
-    column = {name: data[:, 1 + index] for index, name in enumerate(RECORD)}
+    return data[:, 0], {name: data[:, 1 + index] for index, name in enumerate(RECORD)}
+
+
+def decisions(path, vdd):
+    """Each comparator decision of the run: (rcode, chg periods, Vc, Vr, cmp). Vc, Vr and rcode are read
+    0.5 ns before cmpclk rises, cmp 0.5 ns before it falls; chg periods count chg's high time in the frame."""
+    time, column = read_record(path)
     level = vdd / 2
     rises = crossings(time, column["cmpclk"], level, True)
     falls = crossings(time, column["cmpclk"], level, False)
@@ -273,12 +311,14 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--passives", choices=("high", "low"), help="cross the corner's transistors with these passives")
     parser.add_argument("--dir", help="run folder (default build/run/ctlecal-CORNER)")
+    parser.add_argument("--startup", action="store_true",
+                        help="release rst_n while the bias block starts (design review DR-6)")
     args = parser.parse_args()
     run = Run(args)
     compile_logic(run.folder)
 
     # CALIBRATION: the loop runs until cal_done or cal_fail rises
-    text = run.simulate("calibration", calibration_deck(run.vdd))
+    text = run.simulate("calibration", calibration_deck(run.vdd, args.startup))
     done, fail = bits(printed(text, "done_v") + printed(text, "fail_v"), run.vdd)
     print(f"cal_fail = {fail}")
     if not done:
@@ -300,6 +340,11 @@ def main():
     print(f"vc_mv = {vc * 1e3:.1f}")
     print(f"vr_mv = {vr * 1e3:.1f}")
     print(f"replica_current_ua = {printed(text, 'replica_current_ua')[0]:.1f}")
+    if args.startup:
+        ok_rise, first_chg, early = start_figures(run.folder / "record", run.vdd)
+        print(f"ok_rise_ns = {ok_rise * 1e9:.1f}")
+        print(f"first_chg_ns = {first_chg * 1e9:.1f}")
+        print(f"early_decisions = {early}")
 
     # CTLE ZERO at the logic's code, the untrimmed code and the replica's own code
     codes = [ccode, UNTRIMMED_CODE, replica_code]

@@ -37,6 +37,7 @@ REPLICA_CODES = (0, 6, 12, 18, 24, 31)
 SERVO_CODES = (32, 64, 96)  # t0, t1, t2 during the threshold runs
 NOMINAL_REF_GAIN = 1.25
 OVERLAP_V = 15e-3  # 0s above 1s allowed in a threshold's bracket (the slicers' memory), printed
+DAC_HOLD = 500e-9  # each code of the DAC transient: about 9 time constants of the reference nodes at tt
 
 
 class Run(Bench):
@@ -254,11 +255,12 @@ def replica_params(codes, vc, vr, decisions):
 def dc_run(run, ccode):
     """Every DAC's output at every code, fed by the bias block, then the CTLE's static transfer from the pads.
 
+    The six DACs, identical cells on identical bias outputs, share the codes: DAC k takes codes 22 k to 22 k + 21.
     The bias block needs gmin stepping at every point of a DC sweep (its Newton iteration does not converge from
-    the previous point), so the six DACs, identical cells on identical bias outputs, share the codes: DAC k
-    sweeps codes 22 k to 22 k + 21 in one 22-point sweep. The static transfer comes from a slow transient ramp
-    up and down, averaged at each input so that the CTLE's lag cancels. The slicers draw no current at DC, so
-    their gates are left out."""
+    the previous point), which cost 90 s at tt, so the codes are stepped in one transient instead, each held
+    DAC_HOLD for the 20 pF reference nodes to settle (the DC sweep's values within 0.5 uV at tt and 4.1 uV at
+    ss). The static transfer comes from a slow transient ramp up and down, averaged at each input so that the
+    CTLE's lag cancels. The slicers draw no current at DC, so their gates are left out."""
     vdd = run.vdd
     share = 22
     bit_lines = []
@@ -268,8 +270,11 @@ def dc_run(run, ccode):
                       for b in range(6, -1, -1)]
     dacs = [f"xdac{k} {' '.join(f'd{k}b{b}' for b in range(6, -1, -1))} refp{k} refn{k} ibd{k} vdd 0 thdac" for k in range(6)]
     ramp = [(0.0, -1.2), (2e-9, -1.2), (22e-9, 1.2), (24e-9, 1.2), (44e-9, -1.2)]
+    steps = [(0.0, 0.0)] + sum(([(k * DAC_HOLD, k - 1.0), (k * DAC_HOLD + 1e-9, float(k))] for k in range(1, share)), [])
+    samples = [(k + 1) * DAC_HOLD - 2e-9 for k in range(share)]
     body = f"""vdd vdd 0 {vdd}
-vcode code 0 0
+* a PWL voltage source: its breakpoints keep time points at the sampled instants
+vcode code 0 pwl({" ".join(f"{time:.6g} {code:g}" for time, code in steps)})
 {chr(10).join(bit_lines)}
 {pwl_source("drive", "drive", ramp)}
 {direct_drive()}
@@ -291,15 +296,14 @@ csln outn 0 90f
 .control
 op
 print all > bias_op.txt
-dc vcode 0 {share - 1} 1
-wrdata dac.txt {' '.join(f"v(refp{k})-v(refn{k})" for k in range(6))}
+tran 1n {share * DAC_HOLD:.6g} 0 10n
+{chr(10).join(f"let dac{k} = v(refp{k}) - v(refn{k})" for k in range(6))}
+{chr(10).join(f"meas tran dac{k}_{code} find dac{k} at={at:.6g}" for code, at in enumerate(samples) for k in range(6))}
 tran 100p 44n
 wrdata static.txt v(drive) v(padp)-v(padn) v(outp)-v(outn)
 .endc"""
-    run.simulate("dc", body, levels=False)
-    codes, dac = run.table("dac.txt", 6)
-    if len(codes) != share or not np.allclose(codes, np.arange(share)):
-        raise SystemExit(f"dac.txt does not hold the {share} sweep points")
+    text = run.simulate("dc", body, levels=False)
+    dac = np.array([[printed(text, f"dac{k}_{code}") for k in range(6)] for code in range(share)])
     table = np.concatenate([dac[:, k] for k in range(6)])[:128]
     time, columns = run.table("static.txt", 3)
     drive, pad, out = ramp_average(time, columns[:, 0], columns[:, 1], columns[:, 2], (2e-9, 22e-9), (24e-9, 44e-9))
@@ -386,6 +390,25 @@ def pulse_run(run, ccodes, bias):
         bias_started(time, columns[:, 1], bias["ibctle"], f"pulse{code}")
         pulses[code] = pulse_response(time, columns[:, 0], launch, grid)
     return grid, pulses
+
+
+def interpolated_pulses(pulses, codes):
+    """The pulse at each of codes: simulated where it was, else linear in the code between the nearest simulated
+    codes on either side (the bank's capacitance is linear in the code). A code outside the simulated span fails."""
+    known = sorted(pulses)
+    result = {}
+    for code in codes:
+        if code in pulses:
+            result[code] = np.asarray(pulses[code])
+            continue
+        below = [c for c in known if c < code]
+        above = [c for c in known if c > code]
+        if not below or not above:
+            raise SystemExit(f"no simulated pulse on both sides of code {code} (simulated: {known})")
+        low, high = below[-1], above[0]
+        weight = (code - low) / (high - low)
+        result[code] = (1 - weight) * np.asarray(pulses[low]) + weight * np.asarray(pulses[high])
+    return result
 
 
 def bias_started(time, ibctle, started, name):
@@ -635,9 +658,14 @@ def aperture(offsets, before):
 
 # MODEL
 
-def link_params(run):
-    """Block runs at the corner -> LinkParams, with the phase at the centre of the model's eye."""
-    replica, fit_error, bounds = replica_run(run)
+def link_params(run, replica=None, pulse_codes=None):
+    """Block runs at the corner -> LinkParams, with the phase at the centre of the model's eye. replica: the
+    replica run's (ReplicaParams, fit error, bounds) when it was made already; pulse_codes: the CTLE codes that
+    need a pulse (by default the balance's dither pair). Of a span of codes given, the pulse runs at its two ends
+    only and the codes between take the pulse interpolated linearly in the code: over codes 12 to 16 at tt, 42.5 C,
+    1.80 V (bench drift, point 1, all five simulated) the interpolation missed the simulated pulses of codes 13 to
+    15 by at most 0.064 mV, against 1.06 mV between adjacent codes and an 83 mV peak."""
+    replica, fit_error, bounds = replica or replica_run(run)
     balance = replica.balance()
     figure("replica_vr_mv", 1e3 * replica.vr, 1)
     figure("replica_vc_line_error_pct", 100 * fit_error)
@@ -652,6 +680,10 @@ def link_params(run):
         ccodes = [int(balance) - 1, int(balance)]
     elif balance - int(balance) > 0.9:
         ccodes = [int(balance), int(balance) + 1]
+    if pulse_codes is not None:
+        ccodes = sorted(set(int(code) for code in pulse_codes))
+        if int(balance) not in ccodes or not all(0 <= code <= 31 for code in ccodes):
+            raise SystemExit(f"the pulse codes {ccodes} must lie within 0..31 and hold the balance's code {int(balance)}")
 
     dac, drive, pad, out, bias = dc_run(run, int(balance))
     compression, gain = static_transfer(pad, out)
@@ -662,7 +694,9 @@ def link_params(run):
     figure("ctle_static_out_at_400mv_mv", 1e3 * outer[1], 1)
     figure("ctle_compression_at_400mv_pct", 100 * (1 - outer[1] / (gain * 0.4)))
 
-    time, pulses = pulse_run(run, ccodes, bias)
+    simulated = [ccodes[0], ccodes[-1]] if pulse_codes is not None and len(ccodes) > 2 else ccodes
+    time, pulses = pulse_run(run, simulated, bias)
+    pulses = interpolated_pulses(pulses, ccodes)
     slicers = slicer_run(run, dac, drive, out, int(balance), bias)
     if not 0.2 < slicers["ref_gain"] < 5:
         raise SystemExit(f"the slicers' thresholds at codes {SERVO_CODES} measure "

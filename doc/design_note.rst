@@ -369,6 +369,36 @@ Registers (synchronous on clk125; read data one cycle after the address; other a
      - R
      - 48-bit count of compared bits; reading BITS_LOW holds bits [47:32]
 
+The logic's flow
+----------------
+
+``flow/run.sh`` takes the RTL from source through the stock OpenROAD flow on sky130hd
+(``flow/config.mk``, ``flow/whipcord.sdc``), then times the routed design in OpenROAD, one Liberty
+corner a session with the SDC's 5 % derate (late 1.05, early 0.95), and reports its power at
+tt_025C_1v80 (bench ``flow``).
+
+- Corners. The kit has no sky130hd view at 1.71 V or 125 C. ss_100C_1v60 bounds the slow end (a
+  supply 110 mV lower slows a cell by 30 to 45 %, more than the missing 25 C of temperature moves
+  it), ff_n40C_1v95 the fast end. The flow repairs setup and hold at both (CORNERS = slow fast).
+- Clocks. clk250 (4 ns) comes with d; the first rank takes d on its falling edge, 2 ns after the
+  transistor demux launched it. clk125 = clk250 / 2 from a divider flop, which drives a kept
+  sky130hd clock buffer (``rtl/demux2.sv`` under SKY130HD, which only the flow defines); the
+  generated clock is created on that buffer's output, since one on the flop's own output stops the
+  clock tree builder. The SDC is read again once the tree is built, and timing repaired then.
+- Timing fixes. The PRBS checkers' reference word is now a register loaded with its history, so that
+  the error count starts at a register: the generator, the comparison and the 32-bit ones count in
+  one clk125 period had missed 8 ns at the slow corner by 0.24 ns (``doc/failures``). The checker
+  behaves the same cycle for cycle. Synthesis aims abc at 4 ns, and adders go through abc.
+- Power activity: d[15:0] at 0.5 transitions a clk250 period (PRBS data), cmp at 0.125 a clk125
+  period, other inputs static; energy a bit = power / 4 Gb/s.
+
+By hand, alone on this machine with four threads, the flow took 8.0 minutes of wall time (11.9 on
+two): route violations 0, setup slack 0.242 ns at the slow corner and 1.303 ns at the fast one, hold
+slack 0.330 and 0.107 ns, 0.289 pJ a bit; 4,874 cells after synthesis, 5,284 after routing beside
+1,488 tap cells, 48 % core utilisation. One antenna violation found after detailed routing makes the
+flow insert a diode and route again, about 150 s of that time. One extraction serves both corners
+(the flow's nominal rules), and both corners are repaired in one session, which over-repairs hold.
+
 Link model
 ----------
 
@@ -395,8 +425,8 @@ corner's whole transistor deck on the codes and the sampling phase that this giv
 Eye figures are noiseless, over one PRBS7 period at the slicer clock instants, and measured by the
 same code as the transistor lane's eye (``whipcord/eye.py``). The sampling phase is the centre of
 the model's eye. Noise (1 mV rms) and jitter (2 ps rms), seeded, enter only long runs. The model and
-the transistor lane agree within 3.9 % (tt), 0.1 % (ss) and 4.7 % (ff) on the smallest inner eye
-(bench ``lane``). The model's slicer has no memory, while the transistor slicers at ss carry up to
+the transistor lane agree within 5.0 % (tt), 0.5 % (ss) and 4.7 % (ff) on the smallest inner eye
+(bench ``lane``, signoff run of commit 52c689c). The model's slicer has no memory, while the transistor slicers at ss carry up to
 about 6 mV of their recent decisions; the bench prints this as ``threshold_overlap_mv``. The
 kickback that the lane's own waveform shows at tt (-2.3 mV against the other phase's decision) is
 larger than the block runs give (-0.17 mV); the cause is not found, and the unit test that compares
@@ -404,6 +434,54 @@ them is kept as an expected failure.
 
 Every deck of the bench runs with KLU and 1000 operating-point iterations, and with device bypass
 off: with bypass, the bias block's pnp operating point fails at ff, -40 C.
+
+The drift run
+-------------
+
+The specification's drift scenario runs on the model with both loops of the logic running (bench
+``drift``, ``benches/drift.py`` with ``whipcord/drift.py`` and ``tb/drift_bench.py``). At each corner's
+process and passives the junction temperature ramps from -40 to 125 C and the supply from 1.71 to
+1.89 V together, over the 25 ms that 1e8 bits take at 4 Gb/s.
+
+- Parameters. The block runs of the model bench (replica, DAC table and static transfer, pulses,
+  slicers) are made in the same bench run at three points: -40 C 1.71 V, 42.5 C 1.80 V and 125 C
+  1.89 V, three processes side by side. Every parameter, pulses included, is interpolated
+  piecewise linearly in the ramp fraction. The replica's balances at the three points give the CTLE
+  codes that the calibration can visit; pulses run at the two ends of that span (one code more each
+  side) and the codes between take the pulse interpolated linearly in the code, which missed the
+  simulated pulses by at most 0.064 mV at tt (``benches/lane.py``, ``interpolated_pulses``).
+- Training at the ramp's start (design review DR-2). The logic (RTL in Verilator) calibrates and
+  trains on the first point's model, then holds its six threshold codes for the whole ramp.
+- Both loops. The calibration keeps deciding on the interpolated replica comparator, with 1 mV rms
+  of comparator noise, about 196,000 decisions over the ramp; ccode from the RTL steps the model's
+  CTLE at the word boundary where it changes.
+- A code step (design review R2-3). The symbols that arrived before the step keep their own code's
+  pulse tails (the linear part of the switching transient); the charge that the switched unit brings
+  from its last switching is taken as the unit's share of the side capacitance times the whole
+  outer-to-outer swing, decaying with the zero's time constant and subtracted from every slicer's
+  margin with the worst sign (21 mV at tt, 32 mV at ss).
+- Replay (design review DR-9). The model computes blocks of 2^16 clk250 cycles in numpy, which the
+  bench replays into the RTL from a memory; Python wakes once a block and once a calibration
+  decision. The RTL's own PRBS31 checker counts errors and bits, and the model's own count of wrong
+  decisions over the same words must agree, or the bench fails.
+- Decisions carry 1 mV rms noise and 2 ps rms jitter, seeded. The rate estimate is the mean over the
+  ramp of each slicer's Q(margin / sigma) per bit: an estimate of the model, with that noise and
+  jitter assumed, not a measurement.
+
+The timed 1e6-bit run (DR-9) at tt, by hand, took 1194 CPU-seconds of block runs and 17 CPU-seconds
+of replay in Icarus; in Icarus the 1e8-bit replay would have taken 7 to 16 CPU-minutes, so the drift
+replays in Verilator (about 2 CPU-minutes for 1e8 bits), while the logic bench and the training of the
+model and lane benches stay on Icarus. By hand (``signoff sim signoff/whipcord.toml drift``), before
+the pulses were interpolated: tt 0 errors in 100,662,720 bits, ccode 15 to 13 in 10 changes, 1251
+CPU-seconds; ss 0 errors in 100,662,720 bits, ccode 8 to 6 in 14 changes, 1589 CPU-seconds. The
+signoff run's figures are in the datasheet.
+
+ccode is meant to change a few times over the ramp (architecture, calibration loop). It changes 10
+times at tt and 14 at ss, with 8 and 12 reversals: near each whole-code crossing of the balance the
+comparator's 1 mV noise moves rcode over three codes for thousands of decisions, and eight net
+reversals at a new pair are reached more than once. No step caused an error, but each takes part of a
+slicer's margin for a few symbols (the least noiseless margin over the ramp at ss, 23 mV, fell at a
+code step). This stands in ``signoff/pending`` and in the design review (R5-1).
 
 Crossed corners
 ---------------
@@ -426,7 +504,7 @@ of the previous revision.
      - tt, passives high
      - tt, passives low
      - Budget
-   * - term vcm, V (``term_rl.sp``)
+   * - term vcm, V (``term_rl.sp``, now ``rl.sp``)
      - 1.22
      - 1.22
      - 1.29

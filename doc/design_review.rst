@@ -34,7 +34,9 @@ in the project today; every such entry also stands in ``signoff/pending``.
        from the loads' own res_high_po unit. Constant-gm feeds the CTLE tail only.
      - Bench ``dac_temp`` (rows dac_step, dac_step_tempco): bias and thdac on transistors, the step at
        -40, 27 and 125 C at every corner, at most 0.67 % off its 27 C value. Bench ``ctlecal`` prints Vc
-       and Vr at both temperature ends. The drift run trained at the ramp's start is not built yet.
+       and Vr at both temperature ends. Bench ``drift`` (rows drift_errors, drift_bits) at every
+       corner: the logic trained on the model at -40 C 1.71 V holds its codes over the ramp to 125 C
+       1.89 V.
    * - DR-3
      - high
      - With outer levels of 350 mV the far error edge lies beyond the DAC's +-254 mV reach.
@@ -68,8 +70,11 @@ in the project today; every such entry also stands in ``signoff/pending``.
      - Start on bias ok, cal_done only after a reversal, a known-answer check every 256 decisions,
        time-out to cal_fail.
      - Bench ``logic``, cases cal_stuck0, cal_stuck1, cal_inverted, cal_random, cal_pinned and
-       cal_timeout: cal_fail within the time-out, training continues on the held code. The start-up
-       deck with rst_n released during the bias start is not built yet.
+       cal_timeout: cal_fail within the time-out, training continues on the held code. Bench
+       ``startup`` (rows startup_zero, startup_early_decisions) at every corner: bias block and replica
+       on transistors with the calibration RTL through d_cosim, the bias block's pd released 10 ns into
+       the run and rst_n at 22 ns, while the bias block starts; no charge period begins before bias ok,
+       and the zero at the code the logic sets is held to 264 to 336 MHz.
    * - DR-7
      - medium
      - Alignment before any threshold search fails when a middle slicer's raw offset exceeds half of
@@ -90,7 +95,9 @@ in the project today; every such entry also stands in ``signoff/pending``.
      - medium
      - 1e8 drift bits with cocotb waking every cycle take 17 to 24 CPU-minutes per corner.
      - The model computes blocks of 2^16 cycles in numpy; Python wakes per block and per decision.
-     - A 1e6-bit timed drift run. Not built yet.
+     - The 1e6-bit drift run at tt, timed by hand: 1194 CPU-s of block runs, 17 CPU-s of replay in
+       Icarus, so the 1e8-bit replay runs in Verilator (about 2 CPU-minutes). Bench ``drift`` prints
+       each corner's CPU seconds.
    * - DR-10
      - medium
      - Noise and jitter in the model shrink its eye 15 to 21 % against the noiseless transistor eye,
@@ -123,8 +130,9 @@ in the project today; every such entry also stands in ``signoff/pending``.
      - Decode the five bits into unit capacitors so that each step switches one unit: 31 units of
        2 Cm a side, each switched by its own OAI21 of two row lines and one column line from a static
        predecoder, and the replica's C1 decoded the same way unit for unit.
-     - Bench ``lane`` at tt, its second run (DR-5): 0 errors in 272 bits. The disturbance in the drift model comes with the drift
-       run, not built yet (``signoff/pending``).
+     - Bench ``lane`` at tt, its second run (DR-5): 0 errors in 272 bits. Bench ``drift``: each ccode
+       change steps the model's pulses at the word boundary and takes the switched unit's charge
+       sharing off every slicer's margin.
    * - R2-4
      - medium
      - A DAC step 10 % low (reach 229 mV) with levels 10 % high and a 30 mV offset puts the outer
@@ -230,3 +238,15 @@ Review of the first lane (R3) and of the revised plan (R4)
      - Row eye_agreement at every corner (bench ``lane``). The unit test against the lane's own
        waveform fails (the lane's waveform shows -2.3 mV against the decision, the block runs
        -0.17 mV): kept as an expected failure and listed in ``signoff/pending``.
+   * - R5-1
+     - low
+     - Found by the drift run, not by a review: near each whole-code crossing of the replica's
+       balance, 1 mV of comparator noise moves rcode over three codes for thousands of decisions, and
+       ccode, moved after a net eight reversals at a new pair, changes 10 times at tt and 14 at ss over
+       the ramp (8 and 12 reversals) where the plan expects a few changes. Each change costs a slicer
+       part of its margin for a few symbols.
+     - None yet: no change caused an error over 1e8 bits at any corner run, and the lane's ccode step
+       on transistors gives 0 errors. A longer confirmation or a hysteresis of one code in rtl/cal.sv
+       is the fix to weigh against the zero's error budget.
+     - Bench ``drift`` prints ccode_changes and ccode_reversals at every corner. Listed in
+       ``signoff/pending``.

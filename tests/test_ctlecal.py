@@ -77,3 +77,41 @@ def test_logic_levels():
     assert bench.code(bench.bits([1.79, 0.01, 1.7, 0.0, 1.8], VDD)) == 0b10101
     with pytest.raises(SystemExit):
         bench.bits([0.9], VDD)
+
+
+def startup_record(path, ok_at, frames=FRAMES):
+    """A start-up run's record: FRAMES as above, with bias ok rising at ok_at."""
+    record(frames, path)
+    lines = path.read_text().splitlines()
+    index = 1 + bench.RECORD.index("ok")
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        words[index] = f"{VDD if float(words[0]) >= ok_at else 0.0:.8e}"
+        rows.append(" ".join(words))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    return path
+
+
+def test_start_figures_count_charges_before_ok(tmp_path):
+    # chg rises at clock 5 of every frame that has a charge period: frames 1..4 (frame 0 holds none)
+    first = 1 * bench.FRAME + 5 * bench.CLOCK
+    ok_rise, first_chg, early = bench.start_figures(startup_record(tmp_path / "late", 0.5e-9), VDD)
+    assert ok_rise == pytest.approx(0.5e-9, abs=STEP)
+    assert first_chg == pytest.approx(first, abs=STEP)
+    assert early == 0
+    # ok after the second and third charge periods began: two decisions began early
+    ok_at = 3 * bench.FRAME + 2 * bench.CLOCK
+    ok_rise, first_chg, early = bench.start_figures(startup_record(tmp_path / "early", ok_at), VDD)
+    assert (early, ok_rise) == (2, pytest.approx(ok_at, abs=STEP))
+
+
+def test_start_figures_refuse_a_run_without_ok(tmp_path):
+    path = startup_record(tmp_path / "never", 1.0)
+    with pytest.raises(SystemExit):
+        bench.start_figures(path, VDD)
+    lines = path.read_text().splitlines()
+    (tmp_path / "names").write_text("\n".join([lines[0].replace("v(ok)", "v(cmp)", 1)] + lines[1:]))
+    for name in ("names", "missing"):
+        with pytest.raises(SystemExit):
+            bench.start_figures(tmp_path / name, VDD)

@@ -76,3 +76,33 @@ def test_words_on_falling_edges_and_symbol_order():
         words(time, bits[:15], clock, 0.9)
     with pytest.raises(ValueError):
         words(time, bits, np.zeros_like(time), 0.9)
+
+
+def _lane_bench():
+    from tests.test_model import bench
+    return bench()
+
+
+def test_pulses_between_simulated_codes_are_linear_in_the_code():
+    import numpy as np
+    import pytest
+    bench = _lane_bench()
+    low, high = np.array([0.0, 80e-3, 10e-3]), np.array([0.0, 84e-3, 6e-3])
+    pulses = bench.interpolated_pulses({12: low, 16: high}, [12, 13, 14, 15, 16])
+    assert sorted(pulses) == [12, 13, 14, 15, 16]
+    assert pulses[13] == pytest.approx([0.0, 81e-3, 9e-3])  # a quarter of the way, not half or the far end
+    assert pulses[15] == pytest.approx([0.0, 83e-3, 7e-3])
+    assert pulses[12] is not None and list(pulses[16]) == list(high)
+    # the same whichever order the simulated codes come in
+    again = bench.interpolated_pulses({16: high, 12: low}, [13])
+    assert again[13] == pytest.approx(pulses[13])
+
+
+def test_pulses_outside_the_simulated_span_fail():
+    import numpy as np
+    import pytest
+    bench = _lane_bench()
+    with pytest.raises(SystemExit):
+        bench.interpolated_pulses({12: np.zeros(3), 16: np.ones(3)}, [17])
+    with pytest.raises(SystemExit):
+        bench.interpolated_pulses({12: np.zeros(3)}, [11, 12])

@@ -121,6 +121,13 @@ CPU-minutes):
 
     make lane CORNER=ss
 
+The drift ramp at one corner on the link model with both loops running (about 15 CPU-minutes), and
+the logic through the stock OpenROAD flow with its routed timing and power (about 8 minutes on four
+threads):
+
+    make drift CORNER=ss
+    make flow
+
 `make model CORNER=tt` runs the block runs and the logic's training on the link model and writes
 the corner's parameters to `tests/cases/model_tt.json`, which the logic bench reads. `make logic`
 runs the logic's reset test and self-checking bench, `make review CORNER=tt` the design review's
@@ -129,7 +136,9 @@ of the corners runs as `python3 benches/ctlecal.py --corner ss --temp -40` or
 `python3 benches/run.py benches/ctle_ac.sp --corner tt --passives high`; with `WHIPCORD_DRAWN=ctle`
 in front, such a hand run takes the CTLE from `build/extracted/ctle.spice` (`make extract`) instead of
 its schematic. `make layout-png` draws `doc/layout_ctle.png` from the built GDS with KLayout's
-Python module (`$PYTHON_EXE`).
+Python module (`$PYTHON_EXE`). `make results RUN=build/signoff COMMIT=<sha>` writes the datasheet's
+results (`doc/results.rst`, generated) from one signoff run, and `make bathtub MODEL=.../model.json`
+draws the model's bathtub (`doc/bathtub_ss.png`) from a model bench run.
 
 ## Sign-off
 
