@@ -5,7 +5,8 @@ code is fitted for its zero (whipcord/fit.py).
 
 Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST (cells term, bias, ctle, replica); by hand,
 `python3 benches/ctlecal.py --corner ss --temp -40` builds both from the kit and build/netlist.
-Exits non-zero when a simulation fails or cal_done never rises; cal_fail is printed as a figure.
+Exits non-zero when a simulation fails or neither cal_done nor cal_fail rises. cal_fail is printed as a figure with
+a row of its own; after a failed calibration the zero is measured at the ccode that the logic holds.
 
 With --startup (bench `startup`, design review DR-6) the bias block is held powered down through the operating
 point and released 10 ns into the run, so that the logic leaves reset (22 ns) while the bias block is still
@@ -148,8 +149,10 @@ set wr_singlescale
 set wr_vecnames
 stop when v(done) > {0.95 * vdd}
 stop when v(fail) > {0.95 * vdd}
-* 0.1 ns steps at most: a step rejected after Icarus has run to its end is a time reversal in the shim
-tran 0.1n {STOP}
+* 0.2 ns steps at most: a step rejected after Icarus has run to its end is a time reversal in the shim. Met at
+* 0.2 ns with the sparse solver at tt -40 C; with KLU, 0.2 ns ran all nine corner and temperature points of ctlecal
+* and startup with the same codes and zeros as 0.1 ns, in about half the time
+tran 0.2n {STOP}
 let tend = time[length(time) - 1]
 let tfrom = tend - 4 * {FRAME}
 meas tran replica_i avg i(vddr) from=$&tfrom to=$&tend
@@ -321,24 +324,31 @@ def main():
     text = run.simulate("calibration", calibration_deck(run.vdd, args.startup))
     done, fail = bits(printed(text, "done_v") + printed(text, "fail_v"), run.vdd)
     print(f"cal_fail = {fail}")
-    if not done:
-        raise SystemExit(f"cal_done never rose (run ended at {printed(text, 'end_us')[0] * 1e6:.2f} us)")
+    if not done and not fail:
+        raise SystemExit(f"neither cal_done nor cal_fail rose (run ended at {printed(text, 'end_us')[0] * 1e6:.2f} us)")
     ccode = code(bits(printed(text, "ccode_bits_v"), run.vdd))
     record = decisions(run.folder / "record", run.vdd)
     normal = [(rcode, vc, vr, cmp) for rcode, periods, vc, vr, cmp in record if periods == 1]
     checks = [(periods, cmp) for rcode, periods, vc, vr, cmp in record if periods != 1]
     wrong = sum(cmp != (periods == 2) for periods, cmp in checks)
-    fraction, replica_code, vc, vr = balance(normal[-8:])
     print(f"cal_time_us = {printed(text, 'end_us')[0] * 1e6:.3f}")
     print(f"decisions = {len(normal)}")
     print(f"known_answers = {len(checks)}")
     print(f"known_answers_wrong = {wrong}")
     print(f"rcode = {normal[-1][0]}")
     print(f"ccode = {ccode}")
-    print(f"replica_code = {replica_code}")
-    print(f"replica_balance = {fraction:.3f}")
-    print(f"vc_mv = {vc * 1e3:.1f}")
-    print(f"vr_mv = {vr * 1e3:.1f}")
+    # a failed calibration holds ccode: the zero is then measured at that code, and cal_fail fails its own row
+    codes = [ccode, UNTRIMMED_CODE]
+    if done:
+        fraction, replica_code, vc, vr = balance(normal[-8:])
+        print(f"replica_code = {replica_code}")
+        print(f"replica_balance = {fraction:.3f}")
+        print(f"vc_mv = {vc * 1e3:.1f}")
+        print(f"vr_mv = {vr * 1e3:.1f}")
+        codes.append(replica_code)
+    else:
+        print(f"cal_fail rose at {printed(text, 'end_us')[0] * 1e6:.2f} us with rcode {normal[-1][0]}: no balance; "
+              f"the zero is measured at the ccode that the logic holds", file=sys.stderr)
     print(f"replica_current_ua = {printed(text, 'replica_current_ua')[0]:.1f}")
     if args.startup:
         ok_rise, first_chg, early = start_figures(run.folder / "record", run.vdd)
@@ -347,13 +357,13 @@ def main():
         print(f"early_decisions = {early}")
 
     # CTLE ZERO at the logic's code, the untrimmed code and the replica's own code
-    codes = [ccode, UNTRIMMED_CODE, replica_code]
     text = run.simulate("ctle_ac", ac_deck(run.vdd, codes))
     zeros = [zero(run.folder, index) for index in range(len(codes))]
     peak, gain = printed(text, "peak_0")
     print(f"zero_mhz = {zeros[0]:.2f}")
     print(f"zero_untrimmed_mhz = {zeros[1]:.2f}")
-    print(f"zero_replica_code_mhz = {zeros[2]:.2f}")
+    if done:
+        print(f"zero_replica_code_mhz = {zeros[2]:.2f}")
     print(f"peaking_db = {peak - gain:.2f}")
     print(f"dc_gain_db = {gain:.2f}")
 

@@ -396,6 +396,16 @@ On the link model (bench ``model`` in the signoff run of commit 52c689c), cal_do
 after the start of the run at every corner, and training ended at 406.2 us. The training trace at
 tt is among the figures.
 
+The results and the sign-off section below are generated from ``signoff run --release`` of commit
+cdad0b4, run once on a clean clone with the specification's lock beside it. What that run left
+standing is listed at the end of the sign-off section. Its one failure was the planted fault
+replica_c0_missing: at ff, where that fault drives the replica's code to 31, the calibration logic
+raised cal_fail and the start-up bench exited without a figure, and a run without a figure does not
+count as a catch. The ctlecal and start-up benches now measure the zero at the code that the logic
+holds after a failed calibration, and rows calibration_failures and startup_calibration_failures hold
+cal_fail; this change came after the release run and has been through CI only, not through another
+release run.
+
 .. include:: results.rst
 
 Figures
@@ -433,8 +443,10 @@ Every figure below names the run and what made it.
 
 .. figure:: drift_ss.png
 
-   The calibration over the drift ramp at ss, -40 to 125 C and 1.71 to 1.89 V with traffic
-   running, on the link model with the logic (bench ``drift``).
+   The calibration over the drift ramp at ss, -40 to 125 C and 1.71 to 1.89 V with PRBS31 traffic
+   running, on the link model with the logic (RTL in Verilator), the model's parameters from block runs
+   on transistors at the ramp's ends and middle. The file is the one that bench ``drift`` wrote at ss
+   in ``signoff run --release`` of commit cdad0b4.
 
 .. figure:: layout_ctle.png
 

@@ -471,10 +471,10 @@ process and passives the junction temperature ramps from -40 to 125 C and the su
 The timed 1e6-bit run (DR-9) at tt, by hand, took 1194 CPU-seconds of block runs and 17 CPU-seconds
 of replay in Icarus; in Icarus the 1e8-bit replay would have taken 7 to 16 CPU-minutes, so the drift
 replays in Verilator (about 2 CPU-minutes for 1e8 bits), while the logic bench and the training of the
-model and lane benches stay on Icarus. By hand (``signoff sim signoff/whipcord.toml drift``), before
-the pulses were interpolated: tt 0 errors in 100,662,720 bits, ccode 15 to 13 in 10 changes, 1251
-CPU-seconds; ss 0 errors in 100,662,720 bits, ccode 8 to 6 in 14 changes, 1589 CPU-seconds. The
-signoff run's figures are in the datasheet.
+model and lane benches stay on Icarus. In ``signoff run --release`` of commit cdad0b4, at tt, ss
+and ff: 0 errors in 100,662,720 bits each, the model's own count 0 each; ccode 15 to 13, 8 to 6 and
+26 to 23; 1253, 1242 and 1262 CPU-seconds under the run's load, against the architecture's 10
+CPU-minutes a corner (listed in ``signoff/pending``).
 
 ccode is meant to change a few times over the ramp (architecture, calibration loop). It changes 10
 times at tt and 14 at ss, with 8 and 12 reversals: near each whole-code crossing of the balance the

@@ -15,7 +15,7 @@ done
 mkdir -p "$SIGNOFF_DIR"
 run=$(cd "$SIGNOFF_DIR" && pwd)
 work="$run/orfs"
-cores=4   # the flow's threads (NUM_CORES): 8.0 min of wall time alone on this machine, 11.9 on two
+cores=$(nproc)   # the flow's threads (NUM_CORES): signoff starts this bench after the lane, model, drift, ctlecal, slicer and rl runs, so it runs mostly beside few others (alone on this machine: 8.0 min on four threads, 11.9 on two)
 started=$(date +%s)
 
 # THE FLOW: synthesis to the filled, routed and extracted design (6_final.odb and .spef); no GDS is streamed.

@@ -28,13 +28,13 @@ each design failure met so far in `doc/failures/`.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/whipcord.toml` of this revision (and the CTLE's
-own figures from `signoff run signoff/ctle.toml`), at the corners of the specification: tt (1.80 V,
+Every figure below is from one `signoff run --release` of both configurations at commit cdad0b4, on
+a clean clone (the CTLE's own figures from `signoff/ctle.toml`), at the corners of the specification: tt (1.80 V,
 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and
 capacitors). The CTLE is drawn: every bench simulates its capacitance-only extraction. The other
 blocks are schematic netlists with junction areas and estimated wire loads. Source names what
 produced the figure: transistors (extracted CTLE, other blocks schematic), the link model, or the
-logic (RTL in Icarus). The channel is the project's own model. Each PRBS7 run compares 272 bits,
+logic (RTL in Icarus or Verilator). The channel is the project's own model. Each PRBS7 run compares 272 bits,
 one 127-symbol period and more; a run this short proves no low error rate, and ngspice's devices are
 noiseless in transient.
 
@@ -44,8 +44,8 @@ noiseless in transient.
 | PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (its second run, `benches/ccode_step.py`), transistors |
 | smallest inner eye height at the slicer inputs | 111.0 mV | 124.9 mV | 88.1 mV | lane, transistors |
 | smallest inner eye width at the slicer inputs | 399 ps | 374 ps | 411 ps | lane, transistors |
-| the same eye on the link model | 105.4 mV, 407 ps | 124.3 mV, 387 ps | 83.9 mV, 416 ps | model, model |
-| model against transistors, smallest eye height | 5.0 % | 0.5 % | 4.7 % | lane, model and transistors |
+| the same eye on the link model | 105.4 mV, 407 ps | 124.3 mV, 387 ps | 84.2 mV, 416 ps | model, model |
+| model against transistors, smallest eye height | 5.0 % | 0.5 % | 4.4 % | lane, model and transistors |
 | outer levels at the slicer inputs | +242 / -246 mV | +242 / -245 mV | +223 / -227 mV | lane, transistors |
 | threshold codes t0 / t1 / t2 (both phases) | 29 / 64 / 97 | 27 / 64 / 99 | 32 / 64 / 95 | model, logic on the model |
 | slicers that failed training | 0 | 0 | 0 | model, logic on the model |
@@ -55,6 +55,11 @@ noiseless in transient.
 | lane power, energy per bit | 14.3 mW, 3.58 pJ | 12.5 mW, 3.12 pJ | 16.5 mW, 4.12 pJ | lane, transistors |
 | CTLE zero after calibration, at -40 / 125 C | 299.5 / 291.1 MHz | 303.5 / 302.8 MHz | 296.4 / 290.6 MHz | ctlecal, transistors and cal RTL |
 | CTLE zero at the typical code (15) held fixed, at -40 / 125 C | 299.5 / 272.9 MHz | 234.4 / 213.2 MHz | 394.4 / 359.9 MHz | ctlecal, transistors |
+| PRBS31 over the drift ramp (-40 to 125 C, 1.71 to 1.89 V, both loops running): errors of bits | 0 of 100,662,720 | 0 of 100,662,720 | 0 of 100,662,720 | drift, model and RTL |
+| drift: error-rate estimate (1 mV rms noise, 2 ps rms jitter assumed); least noiseless slicer margin | 3.7e-284; 37.1 mV | 3.0e-126; 23.1 mV | 1.7e-201; 30.5 mV | drift, model |
+| drift: ccode first to last, changes (reversals) | 15 to 13, 10 (8) | 8 to 6, 14 (12) | 26 to 23, 13 (10) | drift, model and RTL |
+| start-up: bias ok, first charge period, charges before ok; zero | 239, 424 ns, 0; 299.3 MHz | 366, 552 ns, 0; 302.8 MHz | 160, 352 ns, 0; 296.4 MHz | startup, transistors and cal RTL |
+| differential return loss at the pad, worst from 10 MHz to 1 GHz | -24.8 dB | -19.6 dB | -20.1 dB | rl, transistors |
 | DAC step at 27 C, its largest change over -40 to 125 C | 3.97 mV, 0.61 % | 3.97 mV, 0.67 % | 3.98 mV, 0.57 % | dac_temp, transistors |
 | demux: bit errors after rotation from each start state; least setup, hold slack | 0; 312, 352 ps | 0; 267, 270 ps | 0; 290, 409 ps | demux, transistors |
 
@@ -65,6 +70,8 @@ noiseless in transient.
 | replica known answers under mismatch, 12 samples at tt | 24 of 24 right | replica_known, transistors |
 | logic bench: cases, failures; unknown output bits after reset | 21, 0; 0 | logic, RTL with the link model |
 | channel SDD21 at 1 GHz, at 10 MHz | -8.00 dB, -0.35 dB | `benches/channel.py`, ngspice ac |
+| logic through the stock OpenROAD flow: route violations; setup, hold slack at ss_100C_1v60; at ff_n40C_1v95 (5 % derate) | 0; 0.242, 0.330 ns; 1.303, 0.107 ns | flow, routed logic |
+| energy per bit: analog lane at tt; logic at tt (routed netlist, word-rate activity); sum | 3.58 pJ; 0.29 pJ; 3.87 pJ | lane, flow |
 | channel pulse against the IFFT of its SDD21 | 0.14 % of peak | `benches/channel.py` |
 
 The eyes at the slicer inputs at ss and ff (`make lane CORNER=ss`, by hand: transistors with the
@@ -75,6 +82,17 @@ logic on the link model at tt (model, from the tt run of `make lane`), and the c
 ![eye at ff](doc/eye_ff.png)
 ![training at tt](doc/training_tt.png)
 ![channel](doc/channel.png)
+
+The bit-error rate against sampling phase on the link model at ss, an estimate with 1 mV rms noise
+and 2 ps rms jitter assumed (`make bathtub`, on bench model's run at ss in the signoff run of commit
+52c689c), and the calibration over the drift ramp at ss (bench drift, release run of cdad0b4):
+
+![bathtub at ss](doc/bathtub_ss.png)
+![drift at ss](doc/drift_ss.png)
+
+The datasheet, `doc/datasheet.rst`, holds the pins, registers, operating conditions, the
+calibration and training sequences with their time-outs, and every row at every corner of the
+release run, generated into `doc/results.rst` by `make results`.
 
 ### The drawn CTLE
 
