@@ -15,7 +15,7 @@ done
 mkdir -p "$SIGNOFF_DIR"
 run=$(cd "$SIGNOFF_DIR" && pwd)
 work="$run/orfs"
-cores=$(nproc)   # the flow's threads (NUM_CORES): signoff starts this bench after the lane, model, drift, ctlecal, slicer and rl runs, so it runs mostly beside few others (alone on this machine: 8.0 min on four threads, 11.9 on two)
+cores=4   # the flow's threads (NUM_CORES): 8.0 min of wall time alone on this machine on four, 11.9 on two, 9.5 in the release run beside other benches; not $(nproc), which gave 1 inside a signoff run
 started=$(date +%s)
 
 # THE FLOW: synthesis to the filled, routed and extracted design (6_final.odb and .spef); no GDS is streamed.
