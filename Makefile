@@ -4,7 +4,40 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 PYTHON ?= python3
 
+# xschem keeps its state in $HOME/.xschem (made by the netlist rule); with no HOME at all it goes under build/
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
+
 .PHONY: netlist test lane model channel review clean lint logic layout-png extract
+
+# WHAT EACH COMMAND NEEDS: the machine's tools, checked by name before anything runs (tools-NAME stops at the
+# first one missing), and the Python packages of requirements.txt, installed by pip, which leaves those already
+# at their version alone. `make deps` does both for the README's two commands, `make lane` and `make test`.
+TOOLS_test := xschem yosys iverilog vvp verilator ngspice
+TOOLS_lane := xschem magic signoff ngspice iverilog vvp
+TOOLS_flow := yosys openroad
+TOOLS_signoff := ngspice xschem magic netgen klayout iverilog vvp verilator yosys openroad signoff
+TOOL_CHECKS := tools-test tools-lane tools-flow tools-signoff
+KIT_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PIP_INSTALL := $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore
+
+.PHONY: deps python-packages $(TOOL_CHECKS)
+deps: tools-test tools-lane python-packages
+
+$(TOOL_CHECKS): tools-%:
+	@for tool in $(TOOLS_$*); do \
+		command -v $$tool > /dev/null || { echo "missing tool: $$tool (needed by make $*)"; exit 1; }; done
+	@test -n "$(PDK_ROOT)" -a -f "$(KIT_RC)" || \
+		{ echo "missing: the SKY130 kit at \$$PDK_ROOT (PDK_ROOT='$(PDK_ROOT)', no $(KIT_RC))"; exit 1; }
+	$(if $(filter flow signoff,$*),@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || \
+		{ echo "missing: the stock OpenROAD flow at \$$FLOW_HOME (FLOW_HOME='$(FLOW_HOME)')"; exit 1; })
+
+python-packages:
+	@command -v $(PYTHON) > /dev/null || { echo "missing tool: $(PYTHON) (Python 3 with pip)"; exit 1; }
+	@mkdir -p build
+	@$(PIP_INSTALL) -r requirements.txt > build/pip.log 2>&1 || \
+		{ cat build/pip.log; echo "pip could not install requirements.txt into $(PYTHON)"; exit 1; }
 
 netlist: $(NETLISTS)
 
@@ -19,7 +52,7 @@ bench-%: netlist
 clean:
 	rm -rf build
 
-test: netlist lint
+test: tools-test python-packages netlist lint
 	$(PYTHON) -m pytest -q tests
 
 # The logic: elaboration by yosys's slang front end, which stops on any error; the reset test and the cases.
@@ -35,7 +68,7 @@ logic:
 extract: layout
 	signoff extract signoff/ctle.toml ctle
 
-lane: netlist extract
+lane: tools-lane python-packages netlist extract
 	WHIPCORD_DRAWN=ctle $(PYTHON) benches/lane.py --corner $(CORNER) --plot doc/eye_$(CORNER).png
 
 channel:
@@ -83,5 +116,5 @@ drift: netlist extract
 	WHIPCORD_DRAWN=ctle $(PYTHON) benches/drift.py --corner $(CORNER)
 
 # The logic through the stock OpenROAD flow on sky130hd, with its routed timing and power (build/flow/)
-flow:
+flow: tools-flow
 	SIGNOFF_DIR=build/flow bash flow/run.sh

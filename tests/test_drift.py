@@ -1,7 +1,6 @@
 import importlib.util
 import json
 import math
-import shutil
 from dataclasses import replace
 from pathlib import Path
 
@@ -16,7 +15,6 @@ from whipcord.prbs import PERIOD
 
 ROOT = Path(__file__).resolve().parent.parent
 CODES = {"p0t0": 30, "p0t1": 64, "p0t2": 96, "p1t0": 30, "p1t1": 64, "p1t2": 96}
-simulator = pytest.mark.skipif(shutil.which("verilator") is None, reason="needs Verilator")
 
 
 def bench_module():
@@ -282,8 +280,9 @@ def test_a_count_window_unlike_the_replay_fails():
 # THE REPLAY INTO THE RTL
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """One build of the replay bench for the tests that follow, with 4096-word banks."""
+def built(tmp_path_factory, verilator):
+    """One build of the replay bench for the tests that follow, with 4096-word banks (Verilator: without it
+    these tests fail, naming it)."""
     from tb.drift_run import run
     folder = tmp_path_factory.mktemp("replay")
     table = {"points": [str(ROOT / "tests/cases/model_tt.json")] * 3, "blocks": 2, "bank_words": 4096, "seed": 1,
@@ -308,7 +307,6 @@ def word_in_stream(result, swap=False):
     return any(np.array_equal(bits[start:start + 32], word) for start in range(max(0, last - 16 * 24), last, 2))
 
 
-@simulator
 def test_replayed_words_reach_the_checker_in_order(built):
     result = built[1]
     assert result["finished"] and result["locked"]
@@ -316,14 +314,12 @@ def test_replayed_words_reach_the_checker_in_order(built):
     assert word_in_stream(result)
 
 
-@simulator
 def test_swapped_bit_order_fails(built, tmp_path):
     result = replay_run(built, tmp_path, "swapped", swap_bits=True)
     assert not word_in_stream(result)
     assert not result["locked"] or result["prbs31_errors"] > 0 or result["prbs31_bits"] == 0
 
 
-@simulator
 def test_a_planted_error_is_counted_once(built, tmp_path):
     result = replay_run(built, tmp_path, "planted", plant_errors=[4000, 8190 + 100])
     first, last = result["window"]
@@ -334,7 +330,6 @@ def test_a_planted_error_is_counted_once(built, tmp_path):
     assert bench.check_counts(result) is not None
 
 
-@simulator
 def test_ccode_steps_on_the_model_agree_with_the_rtl(built, tmp_path, base):
     """The model's own replay over a ramp whose replica balance falls from 15.5 to 12.5: the logic's ccode
     steps, the model recomputes the words from each step and both counts stay at zero."""
@@ -356,7 +351,6 @@ def test_ccode_steps_on_the_model_agree_with_the_rtl(built, tmp_path, base):
     assert result["prbs31_errors"] == result["model_errors"] == 0 and result["prbs31_bits"] > 16 * 15000
 
 
-@simulator
 def test_a_missing_point_file_fails(built, tmp_path):
     from tb.drift_run import run
     with pytest.raises(RuntimeError):

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -8,7 +7,8 @@ import pytest
 from tb.run import ROOT, reset_test
 from whipcord.prbs import PERIOD, prbs7_bits
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+# Icarus Verilog runs every test here: without it they fail, naming it
+pytestmark = pytest.mark.usefixtures("icarus")
 
 
 def bits_value(bits):

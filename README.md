@@ -125,19 +125,45 @@ What is not built or not met yet is listed, with its reason, in `signoff/pending
 
 ## Commands
 
-The tests (netlists from the schematics, the logic's lint, then pytest):
+On a fresh clone, the two commands:
 
+    make lane
     make test
 
-The drawn CTLE's GDS from its script, and its capacitance-only extraction:
+`make lane` runs the lane at the typical corner (`CORNER ?= tt`; `make lane CORNER=ss` for another) on the
+extracted CTLE: it builds the schematics' netlists, the CTLE's GDS from its Magic script and its
+capacitance-only extraction, runs the block runs, the logic's training on the link model and the transistor
+lane, prints the figures and writes the eye to `doc/eye_tt.png` and its run to `build/run/lane-tt/` (about 20
+CPU-minutes). `make test` builds the netlists, lints the logic and runs pytest on `tests/` (about 80
+CPU-seconds). Each first checks the machine's tools it uses, stopping at the first one missing with its name
+(`missing tool: verilator (needed by make test)`) or at a missing kit, then installs the Python packages the
+project imports, pinned in `requirements.txt` (numpy, matplotlib, pytest, cocotb 2.x), with `python3 -m pip`
+(`PYTHON=` names another interpreter); pip leaves a package already at its version alone. `make deps` runs the
+checks and the install alone. No test is skipped: a test whose tool is missing fails, naming the tool. An
+empty HOME will do: xschem's `$HOME/.xschem` is made on the way.
+
+The tools, on the PATH, that the project needs:
+
+| tool | used by |
+|---|---|
+| GNU make, Python 3 with pip | every command |
+| ngspice, with d_cosim and Icarus's ivlng | every bench; `make lane`, `make test` |
+| xschem | the schematics' netlists; `make lane`, `make test` |
+| Magic, with the kit's rc file | the CTLE's layout script and extraction; `make lane`, signoff |
+| Icarus Verilog (`iverilog`, `vvp`) | the logic's reset test, bench and training; `make lane`, `make test` |
+| Verilator | the drift replay of the logic; `make test`, `make drift`, signoff |
+| Yosys, with its built-in slang front end | the logic's lint, the flow's synthesis; `make test`, `make flow` |
+| `signoff` | the CTLE's extraction, and the judging of every row; `make lane`, signoff |
+| Netgen, KLayout (its Python module at `$PYTHON_EXE`) | LVS and DRC in signoff; `make layout-png` |
+| OpenROAD, with the stock OpenROAD flow at `$FLOW_HOME` | `make flow`, signoff's logic flow |
+| the SKY130 kit under `$PDK_ROOT` | every command |
+
+`make tools-signoff` checks the whole list, with `$PDK_ROOT` and `$FLOW_HOME`.
+
+The drawn CTLE's GDS from its script, and its capacitance-only extraction, alone:
 
     make layout
     make extract
-
-The lane at one corner on the extracted CTLE, printing its figures and writing its eye (about 20
-CPU-minutes):
-
-    make lane CORNER=ss
 
 The drift ramp at one corner on the link model with both loops running (about 15 CPU-minutes), and
 the logic through the stock OpenROAD flow with its routed timing and power (about 8 minutes on four
@@ -164,10 +190,9 @@ The project needs the machine's `signoff` command, which judges every row of the
 the project's benches (`signoff run signoff/whipcord.toml`). Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
 `signoff run signoff/ctle.toml` judges the drawn CTLE alone: DRC, LVS, its extraction, the
-ctle_boost row and the layout fault. CI (`.ci/run`) builds the netlists and the CTLE's GDS, runs
-`make test`, runs `signoff run` on both configurations in `signoff/` on every core, and prints
+ctle_boost row and the layout fault. CI (`.ci/run`) runs the two commands, `make test` and `make lane`,
+checks signoff's tools, runs `signoff run` on both configurations in `signoff/` on every core, and prints
 `signoff/pending` and its wall time.
 
-The project also needs ngspice (with d_cosim and Icarus's ivlng), xschem, Magic, Netgen, KLayout,
-Icarus Verilog, Yosys with its slang front end and the SKY130 kit under `$PDK_ROOT`; `.ci/run` installs the Python packages it
-uses (numpy, matplotlib, pytest and cocotb 2.x).
+The tools the project needs are listed under Commands; `make lane` and `make test` install the Python packages it
+imports (`requirements.txt`).
