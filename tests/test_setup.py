@@ -1,5 +1,7 @@
 """The README's commands and the tests stop on a missing tool or kit, naming it: they never skip. Each case runs
-the check in a subprocess whose PATH holds the machine's tools but one."""
+the check in a subprocess whose PATH is one folder of stand-ins for the project's tools, all but those left out,
+beside a stand-in kit and flow: the checks look for names and files, and a case's answer does not hang on what
+this machine has."""
 import os
 import re
 import shutil
@@ -15,18 +17,27 @@ TOOLS = ("xschem", "yosys", "iverilog", "vvp", "verilator", "ngspice", "magic", 
 
 
 def path_without(folder, *left_out):
-    """A PATH of one folder linking every tool of the project but those left out."""
+    """A PATH of one folder holding a stand-in for every tool of the project but those left out."""
     folder.mkdir(parents=True, exist_ok=True)
     for tool in TOOLS:
-        found = shutil.which(tool)
-        assert found, f"missing tool: {tool}"
         if tool not in left_out:
-            (folder / tool).symlink_to(found)
+            (folder / tool).write_text("#!/bin/sh\nexit 1\n")
+            (folder / tool).chmod(0o755)
     return str(folder)
 
 
+def stand_in_kit_and_flow(folder):
+    """The files the checks look for: the kit's Magic rc file and the flow's Makefile."""
+    rc = folder / "pdk/sky130A/libs.tech/magic/sky130A.magicrc"
+    rc.parent.mkdir(parents=True, exist_ok=True)
+    rc.write_text("")
+    (folder / "flow").mkdir(exist_ok=True)
+    (folder / "flow/Makefile").write_text("")
+    return {"PDK_ROOT": str(folder / "pdk"), "FLOW_HOME": str(folder / "flow")}
+
+
 def make(target, tmp_path, left_out=(), **variables):
-    env = {**os.environ, "PATH": path_without(tmp_path / "bin", *left_out)}
+    env = {**os.environ, **stand_in_kit_and_flow(tmp_path), "PATH": path_without(tmp_path / "bin", *left_out)}
     command = [shutil.which("make"), "--no-print-directory", "-C", str(ROOT), target,
                *(f"{name}={value}" for name, value in variables.items())]
     done = subprocess.run(command, capture_output=True, text=True, env=env)
@@ -90,3 +101,20 @@ def test_the_logic_tests_fail_without_icarus(tmp_path):
     assert code == 1, out
     assert "missing tool: iverilog" in out
     assert not re.search(r"\b(passed|skipped)\b", out), out
+
+
+SKIPS = re.compile(r"pytest\s*\.\s*(skip|importorskip)\b|mark\s*\.\s*skip(if)?\b")
+
+
+def test_no_test_skips():
+    """A test whose tool or package is missing fails; none is written to skip (this file names the forms only)."""
+    files = [path for path in sorted((ROOT / "tests").glob("*.py")) if path.name != Path(__file__).name]
+    found = [f"{path.name}:{number}" for path in files
+             for number, line in enumerate(path.read_text().splitlines(), 1) if SKIPS.search(line)]
+    assert found == []
+
+
+@pytest.mark.parametrize("line", ["pytestmark = pytest.mark.skipif(True, reason='x')", "@pytest.mark.skip",
+                                  "pytest.skip('no tool')", "np = pytest.importorskip('numpy')"])
+def test_every_form_of_skip_is_seen(line):
+    assert SKIPS.search(line)
