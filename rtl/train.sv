@@ -160,7 +160,9 @@ module train #(
   logic [7:0] best_length [2];
   logic [6:0] centre [2];
   logic found [2];
-  logic touches_end [2];
+  logic [7:0] best_last [2];
+  logic at_bottom [2];
+  logic at_top [2];
 
   for (genvar p = 0; p < 2; p++) begin : gen_phase
     logic good;
@@ -206,19 +208,60 @@ module train #(
 
     assign found[p] = best_length[p] != 8'd0;
     assign centre[p] = best_start[p] + 7'((best_length[p] - 8'd1) >> 1);
-    assign touches_end[p] = best_start[p] == 7'd0 || 8'(best_start[p]) + best_length[p] - 8'd1 == 8'(TOP);
+    assign best_last[p] = 8'(best_start[p]) + best_length[p] - 8'd1;
+    assign at_bottom[p] = found[p] && best_start[p] == 7'd0;
+    assign at_top[p] = found[p] && best_last[p] == 8'(TOP);
   end
+
+  // LARGEST FULL WINDOW
+  // The widest error-free window of the threshold sweeps so far (t1 first, then t2, then t0; both phases) that
+  // reached neither end code. A window that runs into an end of the DAC has lost its outer edge; it is read as
+  // starting at its inner edge and as wide as this one, an inner eye of about the same height.
+  logic [7:0] largest_full;
+  logic [7:0] full_length [2];
+  logic [7:0] seen;
+  logic [7:0] seen_half;
+
+  for (genvar p = 0; p < 2; p++) begin : gen_full
+    assign full_length[p] = found[p] && !at_bottom[p] && !at_top[p] ? best_length[p] : 8'd0;
+  end
+
+  always_comb begin
+    seen = largest_full;
+    if (full_length[0] > seen) seen = full_length[0];
+    if (full_length[1] > seen) seen = full_length[1];
+  end
+  assign seen_half = seen >> 1;
 
   // SEQUENCER
   logic [6:0] saved_swept [2];
   logic [6:0] saved_held [2];
-  logic [6:0] result [2];   // code a sweep leaves: the window's centre, or the code before the sweep
+  logic [6:0] result [2];   // code a sweep leaves
   logic window_ok [2];
+  logic [7:0] from_top [2];    // a window at code 127: its inner edge plus half the largest full window
+  logic [7:0] from_bottom [2]; // a window at code 0: its inner edge less that half
 
+  // The code a sweep leaves: the centre of a full window. A window at one end (train_fail raised) keeps a usable
+  // code: its inner edge moved by half the largest full window towards the end, or the end code where that lies
+  // beyond it or no full window was seen. No window, or one across every code, keeps the code before the sweep.
   for (genvar p = 0; p < 2; p++) begin : gen_result
-    assign window_ok[p] = found[p] && !touches_end[p];
-    assign result[p] = window_ok[p] ? centre[p] : saved_swept[p];
+    assign window_ok[p] = found[p] && !at_bottom[p] && !at_top[p];
+    logic [6:0] top_code, bottom_code;
+    assign from_top[p] = 8'(best_start[p]) + seen_half;
+    assign from_bottom[p] = best_last[p] - seen_half;
+    assign top_code = seen == 8'd0 || from_top[p] > 8'(TOP) ? TOP : from_top[p][6:0];
+    assign bottom_code = seen == 8'd0 || best_last[p] < seen_half ? 7'd0 : from_bottom[p][6:0];
+    assign result[p] = window_ok[p] ? centre[p]
+                     : at_top[p] && !at_bottom[p] ? top_code
+                     : at_bottom[p] && !at_top[p] ? bottom_code
+                     : saved_swept[p];
   end
+
+  // A code written through the register port before training is done ends the training: the codes of the sweep
+  // in progress go back to their values before it, the written code stands, and every slicer whose training had
+  // not finished gets its train_fail bit.
+  logic write_ends;
+  assign write_ends = code_write && code_index < 3'd6 && state != DONE;
 
   assign sweep_start = (state == WAIT_CAL && (cal_done || cal_fail || wait_count == 15'(CAL_WAIT_CYCLES - 1)))
                     || (state == ALIGN && align_done)
@@ -236,6 +279,7 @@ module train #(
       saved_swept[1] <= MIDDLE;
       saved_held[0] <= MIDDLE;
       saved_held[1] <= MIDDLE;
+      largest_full <= '0;
     end else begin
       align_start <= 1'b0;
 
@@ -281,6 +325,7 @@ module train #(
 
         SWEEP_MIDDLE, SWEEP_HIGH, SWEEP_LOW:
           if (step == FINISH) begin
+            largest_full <= seen;
             codes[kind] <= result[0];
             codes[3 + kind] <= result[1];
             if (!window_ok[0]) train_fail[kind] <= 1'b1;
@@ -325,6 +370,32 @@ module train #(
         default: ;
       endcase
 
+      if (write_ends) begin
+        state <= DONE;
+        train_done <= 1'b1;
+        case (state)
+          PLATEAU, SWEEP_MIDDLE: begin
+            codes[1] <= saved_swept[0];
+            codes[4] <= saved_swept[1];
+            train_fail <= 6'b111111;
+          end
+          SWEEP_HIGH: begin
+            codes[2] <= saved_swept[0];
+            codes[5] <= saved_swept[1];
+            codes[0] <= saved_held[0];
+            codes[3] <= saved_held[1];
+            train_fail <= train_fail | 6'b101101;
+          end
+          SWEEP_LOW: begin
+            codes[0] <= saved_swept[0];
+            codes[3] <= saved_swept[1];
+            codes[2] <= saved_held[0];
+            codes[5] <= saved_held[1];
+            train_fail <= train_fail | 6'b001001;
+          end
+          default: train_fail <= 6'b111111;
+        endcase
+      end
       if (code_write && code_index < 3'd6) codes[code_index] <= code_value;
     end
 

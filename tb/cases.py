@@ -5,7 +5,8 @@ from typing import Callable
 
 import numpy as np
 
-from tb.harness import changes, code_errors, ideal_windows, kick_spread, prbs_bits, symbol_words
+from tb.harness import (changes, code_errors, expected_codes, ideal_windows, kick_spread, prbs_bits,
+                        symbol_words)
 from whipcord.model import NAMES, NOISE_V, LinkParams
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -202,21 +203,145 @@ def traffic(words=3000, errors_at=(8000, 30001, 52002)):
     return run
 
 
+def zero_words(count):
+    return np.zeros(count, dtype=np.uint16)
+
+
+def training_on_zeros():
+    """Training with d held at zero: the bench plays zero words in place of the model's."""
+    async def run(dut, link):
+        from tb.logic_bench import train_session
+        return await train_session(dut, link, limit_ns=TRAIN_LIMIT_NS, source=zero_words)
+    return run
+
+
+def reset_during_training(at_code=40, hold_ns=100):
+    """Training, rst_n pulled low while the middle sweep holds p0t1 at a code, read during the reset, then the
+    whole training again from the release."""
+    async def run(dut, link):
+        from cocotb.triggers import Timer
+        from tb.logic_bench import STATUS, Session, code_reaches
+        session = Session(dut, link)
+        await session.start()
+        aligned = await session.until("align_done", TRAIN_LIMIT_NS)
+        reached = aligned and await code_reaches(dut, "p0t1", at_code)
+        dut.rst_n.value = 0
+        await Timer(hold_ns, "ns")
+        during = session.outcome()
+        dut.rst_n.value = 1
+        await session.until("train_done", TRAIN_LIMIT_NS)
+        session.record()
+        result = session.outcome()
+        result.update(rotation=(await session.read(STATUS)) >> 16 & 0xF, reached=reached,
+                      during_reset={key: during[key] for key in ("codes", "rcode", "ccode", *FLAGS)})
+        return session, result
+    return run
+
+
+def write_during_sweep(name="p0t2", at_code=40, value=77, limit_ns=1000):
+    """Training, and a code written through the register port while the t2 sweep holds p0t2 at a code (t0 held at
+    code 0); the codes read back through the port afterwards."""
+    async def run(dut, link):
+        from tb.logic_bench import CODE_ADDRESS, STATUS, Session, code_reaches, sim_ns
+        session = Session(dut, link)
+        await session.start()
+        aligned = await session.until("align_done", TRAIN_LIMIT_NS)
+        reached = aligned and await code_reaches(dut, "p0t2", at_code, lambda: int(dut.p0t0.value) == 0)
+        await session.write(CODE_ADDRESS[name], value)
+        written = sim_ns() - session.started
+        await session.until("train_done", limit_ns)
+        session.record()
+        result = session.outcome()
+        result.update(rotation=(await session.read(STATUS)) >> 16 & 0xF, reached=reached, written=(name, value),
+                      done_after_write_ns=result["events"].get("train_done", float("inf")) - written)
+        result["register_codes"] = {code: await session.read(CODE_ADDRESS[code]) for code in NAMES}
+        return session, result
+    return run
+
+
 # CHECKS
 
-def training_checks(params, link, result, expect_cal="done", tolerance=TOLERANCE):
-    """Flags, train failures and every code against the middle of its ideal window; returns (passed, figures,
-    notes)."""
+FLAGS = ("cal_done", "cal_fail", "align_done", "align_fail", "train_done", "train_fail")
+RESET_STATE = {"codes": dict.fromkeys(NAMES, 64), "rcode": 16, "ccode": 16, "cal_done": 0, "cal_fail": 0,
+               "align_done": 0, "align_fail": 0, "train_done": 0, "train_fail": [0] * 6}
+
+
+def flag_notes(result, expected):
+    """Notes for every field of result that differs from expected."""
+    return [f"{key} {result[key]}, expected {value}" for key, value in expected.items() if result[key] != value]
+
+
+def zeros_check(params, link, result):
+    """d held at zero: calibration done, no alignment, training ended with every slicer failed at its reset code."""
+    expected = {"cal_done": 1, "cal_fail": 0, "align_done": 0, "align_fail": 1, "train_done": 1,
+                "train_fail": [1] * 6, "codes": dict.fromkeys(NAMES, 64)}
+    notes = flag_notes(result, expected)
+    events = result["events"]
+    # the training ends on align_fail itself, not on its own wait
+    after = events.get("train_done", float("inf")) - events.get("align_fail", float("nan"))
+    if not after <= 100:
+        notes.append(f"train_done {after} ns after align_fail")
+    figures = {"train_failures": sum(result["train_fail"]), "align_fail": result["align_fail"],
+               "done_after_align_fail_ns": after, "train_us": round(events.get("train_done", float("nan")) / 1000, 1)}
+    return not notes, figures, notes
+
+
+def reset_check(params, link, result):
+    """Every code and flag at its reset value during the reset, then a whole training from the release."""
+    passed, figures, notes = training_checks(params, link, result)
+    if not result["reached"]:
+        notes.append("the middle sweep never reached its code before the reset")
+    notes += [f"during reset: {note}" for note in flag_notes(result["during_reset"], RESET_STATE)]
+    return not notes, figures, notes
+
+
+def write_check(params, link, result):
+    """Training ended by the write: t1 trained, t0 and t2 failed at their codes before the sweep, the written code
+    standing, the port reading the same codes."""
     notes = []
+    name, value = result["written"]
     windows = ideal_windows(link, result["ccode"])
-    # one wrong decision of the other phase moves an edge by the kickback's spread
+    codes = dict(result["codes"])
+    expected = {"cal_done": 1, "align_done": 1, "train_done": 1, "train_fail": [1, 0, 1, 1, 0, 1]}
+    notes += flag_notes(result, expected)
+    held = {"p0t0": 64, "p0t2": 64, "p1t0": 64, "p1t2": 64, name: value}
+    notes += [f"{code} {codes[code]}, expected {want}" for code, want in held.items() if codes[code] != want]
+    middles = {code: code_errors(codes, windows, code_tolerance(params)).get(code)
+               for code in ("p0t1", "p1t1")}
+    notes += [f"{code} code {wrong[0]}, ideal window middle {wrong[1]}" for code, wrong in middles.items() if wrong]
+    if not result["reached"]:
+        notes.append("the t2 sweep never reached its code")
+    if not result["done_after_write_ns"] <= 100:
+        notes.append(f"train_done {result['done_after_write_ns']} ns after the write")
+    if result["register_codes"] != codes:
+        notes.append(f"codes read {result['register_codes']}")
+    figures = {"train_failures": sum(result["train_fail"]), "done_after_write_ns": result["done_after_write_ns"],
+               **codes}
+    return not notes, figures, notes
+
+
+def code_tolerance(params, tolerance=TOLERANCE):
+    """Codes allowed from the expected code: the tolerance, and the kickback's spread, by which one wrong decision
+    of the other phase moves an edge."""
     slicer = params.slicers["p0t1"]
     step = slicer.ref_gain * (slicer.dac_v[64] - slicer.dac_v[63])
-    wrong = code_errors(result["codes"], windows, tolerance + kick_spread(params) / step)
-    distance = max((abs(result["codes"][name] - (w[0] + w[1]) / 2) for name, w in windows.items() if w),
-                   default=float("nan"))
+    return tolerance + kick_spread(params) / step
+
+
+def training_checks(params, link, result, expect_cal="done", tolerance=TOLERANCE):
+    """Flags, train failures and every code against the code expected from its ideal window (the middle of a full
+    window; for a window at an end of the DAC, train_fail and the code of tb.harness.expected_codes); returns
+    (passed, figures, notes)."""
+    notes = []
+    windows = ideal_windows(link, result["ccode"])
+    expected = expected_codes(windows)
+    wrong = code_errors(result["codes"], windows, code_tolerance(params, tolerance))
+    distance = max((abs(result["codes"][name] - target) for name, (target, _) in expected.items()
+                    if target is not None), default=float("nan"))
+    fail_expected = [expected[name][1] for name in NAMES]
     figures = {
         "train_failures": sum(result["train_fail"]),
+        "train_failures_expected": sum(fail_expected),
         "worst_code_distance": round(distance, 1),
         "ccode": result["ccode"],
         "rotation": result.get("rotation", -1),
@@ -227,17 +352,19 @@ def training_checks(params, link, result, expect_cal="done", tolerance=TOLERANCE
         notes.append("training did not finish")
     if not result["align_done"]:
         notes.append("no alignment")
-    if any(result["train_fail"]):
-        notes.append(f"train_fail {result['train_fail']}")
-    for name, (code, middle) in wrong.items():
+    if result["train_fail"] != fail_expected:
+        notes.append(f"train_fail {result['train_fail']}, expected {fail_expected}")
+    for name, (code, target) in wrong.items():
         window = windows[name]
         if window is None:
             notes.append(f"{name} code {code}, no error-free code on the model")
+        elif target is None:
+            notes.append(f"{name} code {code}, the model's error-free codes span the whole DAC")
         elif window[0] == 0 or window[1] == 127:
-            notes.append(f"{name} code {code}, the model's error-free codes {window[0]} to {window[1]} reach the "
-                         "end of the DAC")
+            notes.append(f"{name} code {code}, expected {target} from the model's error-free codes {window[0]} to "
+                         f"{window[1]}, which reach the end of the DAC")
         else:
-            notes.append(f"{name} code {code}, ideal window middle {middle}")
+            notes.append(f"{name} code {code}, ideal window middle {target}")
     if expect_cal == "done":
         balance = params.replica.balance()
         if not result["cal_done"] or result["cal_fail"]:
@@ -387,6 +514,12 @@ def all_cases():
         Case("start_state_random", synthetic(eye_mv=110, start_state=START_STATE), training(release_ps=RELEASE_PS),
              start_check),
         Case("traffic_after_training", lambda: corner_params("tt"), traffic(), traffic_check),
+        # design review R6-6: cases whose flags must come up as expected
+        Case("end_windows_outer_420mv_eye_110mv", synthetic(outer_mv=420, eye_mv=110), training(), train_check()),
+        Case("traffic_after_end_windows", synthetic(outer_mv=420, eye_mv=110), traffic(), traffic_check),
+        Case("d_held_at_zero", synthetic(eye_mv=110), training_on_zeros(), zeros_check),
+        Case("reset_during_training", synthetic(eye_mv=110), reset_during_training(), reset_check),
+        Case("code_written_during_sweep", synthetic(eye_mv=110), write_during_sweep(), write_check),
     ]
 
 

@@ -68,15 +68,44 @@ def ideal_windows(link, ccode):
     return {name: longest_run(error_free_codes(inputs[name], link.params.slicers[name], name[2:])) for name in NAMES}
 
 
-def code_errors(codes, windows, tolerance):
-    """Slicers whose code lies more than tolerance codes from the middle of its ideal window, or that have
-    no window at all: {name: (code, middle or None)}."""
-    wrong = {}
+TOP_CODE = 127
+SWEEP_ORDER = ("t1", "t2", "t0")  # the order of the logic's threshold sweeps
+
+
+def expected_codes(windows):
+    """{name: (code, train_fail)} that the training must leave for the ideal windows {name: (first, last) or None}.
+
+    A full window gives its middle and no failure. A window that reaches code 0 or 127 fails, and gives its inner
+    edge moved towards that end by half the widest full window of the sweeps so far (t1, then t2, then t0, both
+    phases), or the end code where that lies beyond it or no full window was seen. No window, or one across every
+    code, fails with no code expected (None)."""
+    width = {name: w[1] - w[0] + 1 for name, w in windows.items() if w is not None and w[0] > 0 and w[1] < TOP_CODE}
+    expected = {}
     for name in NAMES:
         window = windows[name]
-        middle = None if window is None else (window[0] + window[1]) / 2
-        if middle is None or abs(codes[name] - middle) > tolerance:
-            wrong[name] = (codes[name], middle)
+        if window is None or (window[0] == 0 and window[1] == TOP_CODE):
+            expected[name] = (None, 1)
+            continue
+        first, last = window
+        if first > 0 and last < TOP_CODE:
+            expected[name] = ((first + last) / 2, 0)
+            continue
+        before = SWEEP_ORDER[:SWEEP_ORDER.index(name[2:]) + 1]
+        half = max((value for other, value in width.items() if other[2:] in before), default=0) // 2
+        if last == TOP_CODE:
+            expected[name] = (TOP_CODE if half == 0 else min(TOP_CODE, first + half), 1)
+        else:
+            expected[name] = (0 if half == 0 else max(0, last - half), 1)
+    return expected
+
+
+def code_errors(codes, windows, tolerance):
+    """Slicers whose code lies more than tolerance codes from the code that expected_codes gives for its ideal
+    window, or that have none: {name: (code, expected or None)}."""
+    wrong = {}
+    for name, (target, _) in expected_codes(windows).items():
+        if target is None or abs(codes[name] - target) > tolerance:
+            wrong[name] = (codes[name], target)
     return wrong
 
 

@@ -195,11 +195,25 @@ def sim_ns():
     return get_sim_time("ns")
 
 
+async def code_reaches(dut, name, value, condition=lambda: True, changes=1024):
+    """Wait until the code output NAME reads value while condition() holds, over at most a number of its changes;
+    returns whether it did."""
+    signal = getattr(dut, name)
+    for _ in range(changes):
+        if int(signal.value) == value and condition():
+            return True
+        await ValueChange(signal)
+        # the other outputs of the same clock edge
+        await Timer(1, "ns")
+    return False
+
+
 # TRAINING RUN
 
-async def train_session(dut, link, limit_ns=3_000_000, **start):
-    """Reset, calibration, alignment and training on the link; returns the session and its outcome."""
-    session = Session(dut, link)
+async def train_session(dut, link, limit_ns=3_000_000, source=None, **start):
+    """Reset, calibration, alignment and training on the link (or on the words of source); returns the session
+    and its outcome."""
+    session = Session(dut, link, source=source)
     await session.start(**start)
     await session.until("train_done", limit_ns)
     session.record()

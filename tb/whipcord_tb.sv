@@ -32,7 +32,11 @@ module whipcord_tb #(
   // The bench writes block (word 0 in the top 16 bits) and sets playing; request toggles once the last word
   // of a block is launched, and the bench writes the next block before the following rising edge.
   logic [BLOCK*16-1:0] block = '0;
+  // zero until the first block: a block equal to the one before wakes no process, and an unwritten word would
+  // play unknown bits into the logic
   logic [15:0] words [BLOCK];
+
+  initial for (int k = 0; k < BLOCK; k++) words[k] = '0;
   logic playing = 1'b0;
   logic request = 1'b0;
   int unsigned index = 0;

@@ -3,7 +3,8 @@ import json
 import numpy as np
 import pytest
 
-from tb.harness import (block_bits, changes, check_output, code_errors, error_free_codes, ideal_windows,
+from tb.harness import (block_bits, changes, check_output, code_errors, error_free_codes, expected_codes,
+                        ideal_windows,
                         kick_spread, longest_run, prbs_bits, slicer_inputs, symbol_words, thermometer,
                         write_output)
 from whipcord.model import NAMES, Link, LinkParams, SlicerParams
@@ -113,6 +114,46 @@ def test_code_errors_flags_distance_and_missing_window():
     windows["p0t0"] = None
     wrong = code_errors(codes, windows, 2)
     assert set(wrong) == {"p1t2", "p0t0"} and wrong["p1t2"] == (70, 64.0)
+
+
+def test_expected_codes_full_windows_give_their_middles():
+    windows = {"p0t0": (20, 40), "p0t1": (50, 77), "p0t2": (90, 110), "p1t0": (21, 41), "p1t1": (52, 76),
+               "p1t2": (91, 111)}
+    expected = expected_codes(windows)
+    assert expected["p0t1"] == (63.5, 0) and expected["p1t2"] == (101.0, 0)
+    assert all(fail == 0 for _, fail in expected.values())
+
+
+def test_expected_codes_end_windows_step_in_by_half_the_widest_full_window_seen():
+    # t1 windows 28 and 25 codes wide: t2 at the top steps 14 in from its inner edge, t0 at the bottom 14 out
+    windows = {"p0t0": (0, 18), "p0t1": (50, 77), "p0t2": (107, 127), "p1t0": (0, 30), "p1t1": (52, 76),
+               "p1t2": (120, 127)}
+    expected = expected_codes(windows)
+    assert expected["p0t2"] == (121, 1)
+    assert expected["p1t2"] == (127, 1)   # 120 + 14 lies beyond the end
+    assert expected["p0t0"] == (4, 1)
+    assert expected["p1t0"] == (16, 1)
+    assert expected["p0t1"] == (63.5, 0)
+
+
+def test_expected_codes_take_the_widest_window_of_earlier_sweeps_only():
+    # a wide full t0 window comes after the t2 sweep and must not widen t2's step; it does widen t0's own
+    windows = {"p0t0": (2, 61), "p0t1": (50, 59), "p0t2": (100, 127), "p1t0": (0, 20), "p1t1": (50, 59),
+               "p1t2": (100, 127)}
+    expected = expected_codes(windows)
+    assert expected["p0t2"] == (105, 1)
+    assert expected["p1t0"] == (0, 1)    # 20 - 30 lies beyond the end
+    windows["p0t0"] = (2, 11)
+    assert expected_codes(windows)["p1t0"] == (15, 1)
+
+
+def test_expected_codes_without_a_full_window_give_the_end_code():
+    windows = dict.fromkeys(("p0t1", "p1t1"), (0, 70))
+    windows.update(p0t0=None, p1t0=(0, 127), p0t2=(110, 127), p1t2=(0, 5))
+    expected = expected_codes(windows)
+    assert expected["p0t2"] == (127, 1) and expected["p1t2"] == (0, 1) and expected["p0t1"] == (0, 1)
+    assert expected["p0t0"] == (None, 1) and expected["p1t0"] == (None, 1)
+    assert set(code_errors(dict.fromkeys(NAMES, 64), windows, 2)) >= {"p0t0", "p1t0"}
 
 
 def output_table():
