@@ -3,6 +3,7 @@ import contextlib
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -65,20 +66,47 @@ def simulate(runner, folder, testcase, env):
 
 # RESET TEST
 
-def reset_test(folder):
-    """Icarus alone: the reset testbench prints its unknown output bits."""
+RESET_FIGURES = ("reset_checks", "reset_probes", "reset_unknown_output_bits", "reset_unknown_state_bits",
+                 "reset_unknown_bits")
+
+
+def reset_figures(text):
+    """The reset testbench's figures {name: count} and its unknown registers {name: bits}; a figure missing, or
+    a total that is not the sum of its parts, fails."""
+    figures = {}
+    for name in RESET_FIGURES:
+        found = re.findall(rf"^{name} = (\d+)$", text, re.M)
+        if len(found) != 1:
+            raise SystemExit(f"reset test printed {len(found)} lines of {name}:\n{text[-2000:]}")
+        figures[name] = int(found[0])
+    if figures["reset_unknown_bits"] != figures["reset_unknown_output_bits"] + figures["reset_unknown_state_bits"]:
+        raise SystemExit("reset test: reset_unknown_bits is not the sum of its output and state bits")
+    if not figures["reset_checks"] or not figures["reset_probes"]:
+        raise SystemExit("reset test: no checks or no probes ran")
+    states = {name: int(bits) for name, bits in re.findall(r"^unknown_state (\S+) (\d+)$", text, re.M)}
+    if sum(states.values()) != figures["reset_unknown_state_bits"]:
+        raise SystemExit("reset test: the unknown registers listed do not add up to reset_unknown_state_bits")
+    return figures, states
+
+
+def reset_test(folder, root=None, details=False):
+    """Icarus alone: the reset testbench's unknown output and state bits after reset (reset_unknown_bits), on the
+    project or on a copy of it at root. details: (figures, unknown registers) in place of the count."""
     need_icarus()
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tb" / "reset_tb.sv"),
-                               *map(str, RTL)], capture_output=True, text=True)
+    base = ROOT if root is None else Path(root)
+    sources = RTL if root is None else sorted((base / "rtl").glob("*.sv"))
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(base / "tb" / "reset_tb.sv"),
+                               *map(str, sources)], capture_output=True, text=True)
     if compiled.returncode:
         raise SystemExit(f"reset test does not compile:\n{compiled.stderr}")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
-    found = re.search(r"^reset_unknown_bits = (\d+)$", run.stdout, re.M)
-    if run.returncode or not found:
+    if run.returncode:
         raise SystemExit(f"reset test failed to run:\n{run.stdout}{run.stderr}")
-    return int(found.group(1))
+    figures, states = reset_figures(run.stdout)
+    return (figures, states) if details else figures["reset_unknown_bits"]
 
 
 # CASES
@@ -189,12 +217,24 @@ def main():
         raise SystemExit(f"no such case: {', '.join(unknown)}")
     # failed cases are figures; only a simulation that did not run exits non-zero
     if args.command in ("reset", "logic"):
-        print(f"reset_unknown_bits = {reset_test(RUN / 'reset')}")
+        figures, states = reset_test(RUN / "reset", details=True)
+        for name, bits in states.items():
+            print(f"unknown after reset: {name}, {bits} bits", file=sys.stderr)
+        for name, value in figures.items():
+            print(f"{name} = {value}")
     if args.command in ("cases", "logic"):
         rows = run_cases(names, RUN)
         print_cases(rows)
         if any(row["notes"] == ["no result"] for row in rows):
             sys.exit("a simulation ended without results")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+def cpu_seconds():
+    """CPU time of this process and of its finished children (the simulators and their worker processes), user
+    and system."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
