@@ -35,7 +35,9 @@ module train #(
   localparam logic [7:0] BAND_HIGH = 8'd158;
 
   typedef enum logic [2:0] {WAIT_CAL, PLATEAU, ALIGN, SWEEP_MIDDLE, SWEEP_HIGH, SWEEP_LOW, DONE} state_t;
-  typedef enum logic [2:0] {SETTLE, COUNT, DRAIN, EVALUATE, FINISH} step_t;
+  // after the last code, EDGES and WIDEST register the window's ends and the widest full window, one clock each,
+  // before FINISH sets the codes from them
+  typedef enum logic [2:0] {SETTLE, COUNT, DRAIN, EVALUATE, EDGES, WIDEST, FINISH} step_t;
   localparam logic [1:0] ONES = 2'd0;          // msb ones, for the plateau
   localparam logic [1:0] MSB_ERRORS = 2'd1;
   localparam logic [1:0] UPPER_ERRORS = 2'd2;  // lsb errors of reference symbols +1 and +3
@@ -127,11 +129,15 @@ module train #(
         DRAIN:
           step <= EVALUATE;
         EVALUATE:
-          if (last_code) step <= FINISH;
+          if (last_code) step <= EDGES;
           else begin
             sweep_code <= sweep_code + 7'd1;
             step <= SETTLE;
           end
+        EDGES:
+          step <= WIDEST;
+        WIDEST:
+          step <= FINISH;
         default: ;
       endcase
     end
@@ -208,9 +214,18 @@ module train #(
 
     assign found[p] = best_length[p] != 8'd0;
     assign centre[p] = best_start[p] + 7'((best_length[p] - 8'd1) >> 1);
-    assign best_last[p] = 8'(best_start[p]) + best_length[p] - 8'd1;
-    assign at_bottom[p] = found[p] && best_start[p] == 7'd0;
-    assign at_top[p] = found[p] && best_last[p] == 8'(TOP);
+
+    // the window's last code and ends, registered at EDGES
+    always_ff @(posedge clk or negedge rst_n)
+      if (!rst_n) begin
+        best_last[p] <= '0;
+        at_bottom[p] <= 1'b0;
+        at_top[p] <= 1'b0;
+      end else if (step == EDGES) begin
+        best_last[p] <= 8'(best_start[p]) + best_length[p] - 8'd1;
+        at_bottom[p] <= found[p] && best_start[p] == 7'd0;
+        at_top[p] <= found[p] && 8'(best_start[p]) + best_length[p] - 8'd1 == 8'(TOP);
+      end
   end
 
   // LARGEST FULL WINDOW
@@ -219,7 +234,8 @@ module train #(
   // starting at its inner edge and as wide as this one, an inner eye of about the same height.
   logic [7:0] largest_full;
   logic [7:0] full_length [2];
-  logic [7:0] seen;
+  logic [7:0] widest;
+  logic [7:0] seen;        // registered at WIDEST
   logic [7:0] seen_half;
 
   for (genvar p = 0; p < 2; p++) begin : gen_full
@@ -227,10 +243,14 @@ module train #(
   end
 
   always_comb begin
-    seen = largest_full;
-    if (full_length[0] > seen) seen = full_length[0];
-    if (full_length[1] > seen) seen = full_length[1];
+    widest = largest_full;
+    if (full_length[0] > widest) widest = full_length[0];
+    if (full_length[1] > widest) widest = full_length[1];
   end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) seen <= '0;
+    else if (step == WIDEST) seen <= widest;
   assign seen_half = seen >> 1;
 
   // SEQUENCER

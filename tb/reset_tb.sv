@@ -102,7 +102,9 @@ module reset_tb;
     probe("train.run_length", {dut.training.run_length[0], dut.training.run_length[1]});
     probe("train.best_start", {dut.training.best_start[0], dut.training.best_start[1]});
     probe("train.best_length", {dut.training.best_length[0], dut.training.best_length[1]});
-    probe("train.largest_full", dut.training.largest_full);
+    probe("train.largest_full", {dut.training.largest_full, dut.training.seen});
+    probe("train.edges", {dut.training.best_last[0], dut.training.best_last[1], dut.training.at_bottom[0],
+                          dut.training.at_bottom[1], dut.training.at_top[0], dut.training.at_top[1]});
     probe("train.saved_swept", {dut.training.saved_swept[0], dut.training.saved_swept[1]});
     probe("train.saved_held", {dut.training.saved_held[0], dut.training.saved_held[1]});
     // aligner and its checker

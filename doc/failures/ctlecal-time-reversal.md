@@ -12,3 +12,7 @@
 - Again: with the unit-decoded replica and its estimated loads, ctlecal at tt, -40 C stopped at the same 224 ns
   with 0.2 ns steps (`signoff sim signoff/whipcord.toml ctlecal --corner tt`). Fix: 0.1 ns steps at most; the by-hand
   rerun at tt, -40 C (`python3 benches/ctlecal.py --corner tt --temp -40`) gave no reversal, at 4.6 CPU-minutes.
+- Again, on a trial of 0.5 ns steps to halve the bench's CPU: at tt -40 C the run took 104 s of CPU for the
+  calibration against 197 s at 0.2 ns, with the same decisions, codes and printed figures (Vc within 0.08 mV at
+  every decision); at ss 125 C (`signoff sim signoff/whipcord.toml ctlecal --corner ss --at temp=125`) it stopped
+  with the same time reversal at 224 ns. The step stays at 0.2 ns.
