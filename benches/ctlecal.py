@@ -12,9 +12,15 @@ With --startup (bench `startup`, design review DR-6) the bias block is held powe
 point and released 10 ns into the run, so that the logic leaves reset (22 ns) while the bias block is still
 starting and its currents are near zero. The run prints when bias ok rose, when the first charge period began,
 and how many decisions began before ok, then the zero at the code the logic set.
+
+With --rst-skew NS (design review R6-5) the calibration runs a second time with the rst line reaching its bridge
+NS later than the other logic outputs, and the run prints that run's ccode, balance and zero beside the first, with
+the change of Vc at the search's first code. Every run prints its CPU time (cpu_s: this process and its finished
+children, ngspice with Icarus inside it).
 """
 
 import argparse
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -33,6 +39,11 @@ DAC_LOADS = "\n".join(f"xl{k} ibd{k} ibd{k} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 
 UNTRIMMED_CODE = 15
 CLOCK = 8e-9  # clk125 period
 FRAME = 16 * CLOCK  # one decision of rtl/cal.sv
+# The calibration run's largest time step. A step rejected after Icarus has run to its end is a time reversal in
+# the shim, so the step is bounded (failure note: time reversal in the Icarus shim). 0.5 ns on KLU gave the same
+# decisions, codes and printed figures as 0.2 ns at tt -40 C (Vc within 0.08 mV at every decision) in half the
+# CPU time, but stopped on a time reversal at 224 ns at ss 125 C; 0.2 ns has run every point of both benches.
+STEP_MAX = 0.2e-9
 STOP = 70e-6  # past the RTL's time-out of 512 decisions, so that cal_done or cal_fail ends every run
 SOURCE_OHMS = 50  # logic outputs and bench sources
 EDGE = 50e-12
@@ -92,12 +103,23 @@ def probe(name):
     return PROBES.get(name, f"v({name})")
 
 
-def calibration_deck(vdd, startup=False):
+def rst_delay_lines(delay_ns):
+    """The digital rst line into its bridge, behind a buffer of delay_ns on both edges (design review R6-5: the
+    outputs of one clock edge reach the replica at different times), or straight through."""
+    if not delay_ns:
+        return ""
+    return (f"* rst reaches its bridge {delay_ns} ns after the other logic outputs\n"
+            f"arstdelay drst drstlate rst_delay\n"
+            f".model rst_delay d_buffer rise_delay={delay_ns}n fall_delay={delay_ns}n input_load=0")
+
+
+def calibration_deck(vdd, startup=False, rst_delay_ns=0.0, record="record"):
     outputs = " ".join(f"d{name}" for name in OUTPUTS)
+    bridged = " ".join("drstlate" if name == "rst" and rst_delay_ns else f"d{name}" for name in OUTPUTS)
     analog = " ".join(f"{name}s" for name in OUTPUTS)
     # every logic output reaches its load through the gate's source impedance
     series = "\n".join(f"r{name} {name}s {name} {SOURCE_OHMS}" for name in OUTPUTS)
-    record = " ".join(probe(name) for name in RECORD)
+    probes = " ".join(probe(name) for name in RECORD)
     return f"""* BIAS AND REPLICA
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
@@ -130,7 +152,8 @@ aadc [cmp ok rstn] [dcmp dok drstn] bridge_in
 acal [dcmp dok drstn dclk] [{outputs}] logic
 * clock to output of the logic's flip-flops
 .model logic d_cosim simulation="ivlng" sim_args=["cal.vvp"] delay=100p
-adac [{outputs}] [{analog}] bridge_out
+{rst_delay_lines(rst_delay_ns)}
+adac [{bridged}] [{analog}] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={EDGE} t_fall={EDGE}
 {series}
 * the ccode and status lines: one flip-flop input each
@@ -149,10 +172,10 @@ set wr_singlescale
 set wr_vecnames
 stop when v(done) > {0.95 * vdd}
 stop when v(fail) > {0.95 * vdd}
-* 0.2 ns steps at most: a step rejected after Icarus has run to its end is a time reversal in the shim. Met at
-* 0.2 ns with the sparse solver at tt -40 C; with KLU, 0.2 ns ran all nine corner and temperature points of ctlecal
-* and startup with the same codes and zeros as 0.1 ns, in about half the time
-tran 0.2n {STOP}
+* steps of STEP_MAX at most (see the bench's source): a step rejected after Icarus has run to its end is a time
+* reversal in the shim
+tran {STEP_MAX * 1e9:g}n {STOP}
+rusage all
 let tend = time[length(time) - 1]
 let tfrom = tend - 4 * {FRAME}
 meas tran replica_i avg i(vddr) from=$&tfrom to=$&tend
@@ -170,8 +193,15 @@ let c0_v = v(c0)[last]
 echo done_v = $&done_v
 echo fail_v = $&fail_v
 echo ccode_bits_v = $&c4_v $&c3_v $&c2_v $&c1_v $&c0_v
-wrdata record {record}
+wrdata {record} {probes}
 .endc"""
+
+
+def cpu_seconds():
+    """CPU time of this process and of its finished children (ngspice with Icarus inside it, iverilog), user and
+    system."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def printed(text, name):
@@ -307,6 +337,37 @@ def zero(folder, index):
         raise SystemExit(f"no zero from ac_{index}: {error}") from None
 
 
+def calibrate(run, startup, rst_delay_ns=0.0, name="calibration", record="record"):
+    """One calibration run until cal_done or cal_fail: its flags, codes, decisions and figures."""
+    text = run.simulate(name, calibration_deck(run.vdd, startup, rst_delay_ns, record))
+    done, fail = bits(printed(text, "done_v") + printed(text, "fail_v"), run.vdd)
+    end_us = printed(text, "end_us")[0] * 1e6
+    if not done and not fail:
+        raise SystemExit(f"{name}: neither cal_done nor cal_fail rose (run ended at {end_us:.2f} us)")
+    rows = decisions(run.folder / record, run.vdd)
+    normal = [(rcode, vc, vr, cmp) for rcode, periods, vc, vr, cmp in rows if periods == 1]
+    checks = [(periods, cmp) for rcode, periods, vc, vr, cmp in rows if periods != 1]
+    if not normal:
+        raise SystemExit(f"{name}: no decision after one charge period")
+    return {"done": done, "cal_fail": fail, "cal_time_us": round(end_us, 3), "decisions": len(normal),
+            "known_answers": len(checks), "known_answers_wrong": sum(cmp != (periods == 2) for periods, cmp in checks),
+            "rcode": normal[-1][0], "ccode": code(bits(printed(text, "ccode_bits_v"), run.vdd)), "normal": normal,
+            "replica_current_ua": printed(text, "replica_current_ua")[0]}
+
+
+def first_code_shift(normal, other):
+    """Vc of the second run against the first's at the first code both decided at (the search starts at the same
+    code), in per cent: the charge lost or gained, which moves the calibrated zero by as much."""
+    codes = [rcode for rcode, *_ in normal]
+    common = [rcode for rcode in codes if rcode in {c for c, *_ in other}]
+    if not common:
+        raise SystemExit("the two calibrations share no code")
+    first = common[0]
+    vc = np.mean([vc for rcode, vc, _, _ in normal if rcode == first])
+    vc_other = np.mean([vc for rcode, vc, _, _ in other if rcode == first])
+    return 100 * (vc_other / vc - 1)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -316,27 +377,19 @@ def main():
     parser.add_argument("--dir", help="run folder (default build/run/ctlecal-CORNER)")
     parser.add_argument("--startup", action="store_true",
                         help="release rst_n while the bias block starts (design review DR-6)")
+    parser.add_argument("--rst-skew", type=float, default=0.0, metavar="NS",
+                        help="calibrate again with rst NS late against the other logic outputs, and compare the zeros "
+                             "(design review R6-5)")
     args = parser.parse_args()
     run = Run(args)
     compile_logic(run.folder)
 
     # CALIBRATION: the loop runs until cal_done or cal_fail rises
-    text = run.simulate("calibration", calibration_deck(run.vdd, args.startup))
-    done, fail = bits(printed(text, "done_v") + printed(text, "fail_v"), run.vdd)
-    print(f"cal_fail = {fail}")
-    if not done and not fail:
-        raise SystemExit(f"neither cal_done nor cal_fail rose (run ended at {printed(text, 'end_us')[0] * 1e6:.2f} us)")
-    ccode = code(bits(printed(text, "ccode_bits_v"), run.vdd))
-    record = decisions(run.folder / "record", run.vdd)
-    normal = [(rcode, vc, vr, cmp) for rcode, periods, vc, vr, cmp in record if periods == 1]
-    checks = [(periods, cmp) for rcode, periods, vc, vr, cmp in record if periods != 1]
-    wrong = sum(cmp != (periods == 2) for periods, cmp in checks)
-    print(f"cal_time_us = {printed(text, 'end_us')[0] * 1e6:.3f}")
-    print(f"decisions = {len(normal)}")
-    print(f"known_answers = {len(checks)}")
-    print(f"known_answers_wrong = {wrong}")
-    print(f"rcode = {normal[-1][0]}")
-    print(f"ccode = {ccode}")
+    result = calibrate(run, args.startup)
+    print(f"calibration_cpu_s = {cpu_seconds():.1f}")
+    for name in ("cal_fail", "cal_time_us", "decisions", "known_answers", "known_answers_wrong", "rcode", "ccode"):
+        print(f"{name} = {result[name]}")
+    done, ccode, normal = result["done"], result["ccode"], result["normal"]
     # a failed calibration holds ccode: the zero is then measured at that code, and cal_fail fails its own row
     codes = [ccode, UNTRIMMED_CODE]
     if done:
@@ -347,25 +400,41 @@ def main():
         print(f"vr_mv = {vr * 1e3:.1f}")
         codes.append(replica_code)
     else:
-        print(f"cal_fail rose at {printed(text, 'end_us')[0] * 1e6:.2f} us with rcode {normal[-1][0]}: no balance; "
+        print(f"cal_fail rose at {result['cal_time_us']:.2f} us with rcode {result['rcode']}: no balance; "
               f"the zero is measured at the ccode that the logic holds", file=sys.stderr)
-    print(f"replica_current_ua = {printed(text, 'replica_current_ua')[0]:.1f}")
+    print(f"replica_current_ua = {result['replica_current_ua']:.1f}")
     if args.startup:
         ok_rise, first_chg, early = start_figures(run.folder / "record", run.vdd)
         print(f"ok_rise_ns = {ok_rise * 1e9:.1f}")
         print(f"first_chg_ns = {first_chg * 1e9:.1f}")
         print(f"early_decisions = {early}")
+    late = None
+    if args.rst_skew:
+        # the same calibration with rst reaching the replica later than the other outputs (design review R6-5)
+        late = calibrate(run, args.startup, args.rst_skew, "calibration_rst_late", "record_rst_late")
+        if not late["done"]:
+            raise SystemExit(f"the calibration with rst {args.rst_skew} ns late did not finish "
+                             f"(cal_fail {late['cal_fail']})")
+        print(f"ccode_rst_late = {late['ccode']}")
+        print(f"replica_balance_rst_late = {balance(late['normal'][-8:])[0]:.3f}")
+        print(f"vc_first_code_shift_pct = {first_code_shift(normal, late['normal']):.2f}")
+        codes.append(late["ccode"])
 
-    # CTLE ZERO at the logic's code, the untrimmed code and the replica's own code
-    text = run.simulate("ctle_ac", ac_deck(run.vdd, codes))
-    zeros = [zero(run.folder, index) for index in range(len(codes))]
+    # CTLE ZERO at the logic's code, the untrimmed code and the replica's own code, each code simulated once
+    distinct = list(dict.fromkeys(codes))
+    text = run.simulate("ctle_ac", ac_deck(run.vdd, distinct))
+    zeros = [zero(run.folder, distinct.index(value)) for value in codes]
     peak, gain = printed(text, "peak_0")
     print(f"zero_mhz = {zeros[0]:.2f}")
     print(f"zero_untrimmed_mhz = {zeros[1]:.2f}")
     if done:
         print(f"zero_replica_code_mhz = {zeros[2]:.2f}")
+    if late is not None:
+        print(f"zero_rst_late_mhz = {zeros[-1]:.2f}")
+        print(f"zero_rst_late_shift_pct = {100 * (zeros[-1] / zeros[0] - 1):.2f}")
     print(f"peaking_db = {peak - gain:.2f}")
     print(f"dc_gain_db = {gain:.2f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

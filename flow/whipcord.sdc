@@ -52,9 +52,12 @@ set_max_delay 8.0 -ignore_clock_latency -from [get_ports {bias_ok rst_n}]
 set_false_path -hold -from [get_ports {bias_ok rst_n}]
 
 # OUTPUTS
-# cal_rst, cal_chg, cal_cmpclk: the replica's switch and comparator clocks. A quarter period, so that each phase
-# of the calibration frame starts within its first quarter (chg's width is one period from one flop).
-set_output_delay {*}$outside -max 2.0 [get_ports {cal_rst cal_chg cal_cmpclk}]
+# cal_rst, cal_chg, cal_cmpclk: the replica's switch and comparator clocks. Each reaches its port within the first
+# quarter period of its clock edge (2 ns of 8; the other 6 ns stand outside), so that each phase of the calibration
+# frame starts within its first quarter; chg's width is one period from one flop. rst's release and chg's rise
+# leave on one edge: this budget bounds their skew to the quarter period only, not to the tens of ps that set the
+# charge lost while both switches conduct (design review R6-5).
+set_output_delay {*}$outside -max 6.0 [get_ports {cal_rst cal_chg cal_cmpclk}]
 set_output_delay {*}$outside -min 0.0 [get_ports {cal_rst cal_chg cal_cmpclk}]
 # rcode, ccode, the six threshold DAC codes: the CTLE bank, replica and DACs settle within the word after a code
 # change; half a period for the wire and the switch drivers, so the bits of one code change together.

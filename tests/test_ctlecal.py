@@ -115,3 +115,22 @@ def test_start_figures_refuse_a_run_without_ok(tmp_path):
     for name in ("names", "missing"):
         with pytest.raises(SystemExit):
             bench.start_figures(tmp_path / name, VDD)
+
+
+def test_first_code_shift_compares_vc_at_the_first_shared_code():
+    normal = [(16, 0.400, 0.41, 0), (16, 0.400, 0.41, 0), (8, 0.52, 0.41, 1), (12, 0.46, 0.41, 1)]
+    lower = [(16, 0.396, 0.41, 0), (8, 0.515, 0.41, 1), (11, 0.47, 0.41, 1)]
+    assert bench.first_code_shift(normal, lower) == pytest.approx(-1.0)
+    assert bench.first_code_shift(lower, normal) == pytest.approx(100 * (0.400 / 0.396 - 1))
+    with pytest.raises(SystemExit):
+        bench.first_code_shift(normal, [(20, 0.3, 0.41, 0)])
+
+
+def test_the_rst_delay_goes_into_the_deck_only_when_asked():
+    plain = bench.calibration_deck(VDD)
+    late = bench.calibration_deck(VDD, rst_delay_ns=0.2, record="record_rst_late")
+    assert "drstlate" not in plain and "wrdata record " in plain
+    assert "rise_delay=0.2n fall_delay=0.2n" in late and "wrdata record_rst_late " in late
+    # rst alone goes through the buffer, as the last of the bridged outputs
+    bridged = next(line for line in late.splitlines() if line.startswith("adac "))
+    assert bridged.split("]")[0].split()[-1] == "drstlate" and bridged.count("drstlate") == 1
