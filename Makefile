@@ -85,3 +85,10 @@ drift: netlist extract
 # The logic through the stock OpenROAD flow on sky130hd, with its routed timing and power (build/flow/)
 flow:
 	SIGNOFF_DIR=build/flow bash flow/run.sh
+
+# The board coupling's baseline wander (bench wander): its ac run, then one transient of a +3 run held 4.2 us after
+# balanced data through TX, coupling, channel, term and the extracted CTLE, against the link model's coupling term
+# (about 5 CPU-minutes at tt)
+.PHONY: wander
+wander: netlist extract
+	WHIPCORD_DRAWN=ctle $(PYTHON) benches/wander.py --corner $(CORNER)

@@ -9,6 +9,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from whipcord.lane import COUPLING_F  # noqa: E402
 from whipcord.s21 import pulse_error  # noqa: E402
 
 WIDTH, EDGE, START = 500e-12, 60e-12, 1e-9
@@ -27,8 +28,13 @@ def main():
     parser.add_argument("--plot", help="write the channel-loss PNG here")
     args = parser.parse_args()
     folder = Path(args.dir)
-    done = subprocess.run([sys.executable, str(ROOT / "benches/run.py"), str(ROOT / "benches/channel.sp"), "--cells", "", "--dir", str(folder)],
-                          capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    # the deck with its board coupling set from the one value that every deck with the coupling takes
+    lines = (ROOT / "benches/channel.sp").read_text().split("\n")
+    deck = folder / "channel.sp"
+    deck.write_text("\n".join([lines[0], f".param coupling={COUPLING_F:.6g}", *lines[1:]]))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/run.py"), str(deck), "--cells", "", "--dir", str(folder)],
+                          capture_output=True, text=True, cwd=ROOT)
     if done.returncode:
         raise SystemExit(f"channel simulation failed: {done.stderr.strip()}")
     for line in done.stdout.splitlines():

@@ -1,4 +1,5 @@
 * channel SDD21 and pulse, 50 ohm per side, pads and board coupling
+* coupling: each side's board coupling capacitor, set by benches/channel.py from whipcord.lane.COUPLING_F
 .include spice/channel.spice
 .param width=500p edge=60p start=1n
 vsp sp 0 dc 0 ac 0.5 pwl(0 0 {start} 0 {start+edge} 0.5 {start+width} 0.5 {start+width+edge} 0)
@@ -7,8 +8,8 @@ rsp sp txp 50
 rsn sn txn 50
 ctxp txp 0 200f
 ctxn txn 0 200f
-ccp txp chp 10n
-ccn txn chn 10n
+ccp txp chp {coupling}
+ccn txn chn {coupling}
 xch chp chn rxp rxn channel
 rlp rxp 0 50
 rln rxn 0 50

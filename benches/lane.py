@@ -160,8 +160,8 @@ rtxp txsp txp 50
 rtxn txsn txn 50
 ctxp txp 0 200f
 ctxn txn 0 200f
-ccp txp chp 10n
-ccn txn chn 10n
+ccp txp chp {lane.COUPLING_F:.6g}
+ccn txn chn {lane.COUPLING_F:.6g}
 xchannel chp chn padp padn channel"""
 
 

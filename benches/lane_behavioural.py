@@ -10,7 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from whipcord.lane import UI, pulse_cursor, pwl_text, tx_pwl  # noqa: E402
+from whipcord.lane import COUPLING_F, UI, pulse_cursor, pwl_text, tx_pwl  # noqa: E402
 from whipcord.prbs import PERIOD, compare, pam4_symbols, symbol_bits  # noqa: E402
 from whipcord.eye import eye  # noqa: E402
 
@@ -29,8 +29,8 @@ rsp sp txp 50
 rsn sn txn 50
 ctxp txp 0 200f
 ctxn txn 0 200f
-ccp txp chp 10n
-ccn txn chn 10n
+ccp txp chp {COUPLING_F:.6g}
+ccn txn chn {COUPLING_F:.6g}
 xch chp chn rxp rxn channel
 rtp rxp cm 50
 rtn rxn cm 50

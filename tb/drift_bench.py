@@ -12,7 +12,7 @@ from cocotb.triggers import FallingEdge, First, Lock, RisingEdge, Timer, ValueCh
 
 from tb.logic_bench import BITS_HIGH, BITS_LOW, CONTROL, ERRORS, STATUS, train_session
 from whipcord.drift import BLOCK_WORDS, WORD_SYMBOLS, Ramp, conditions, hex_text, prbs31_extend, weights
-from whipcord.model import Link, LinkParams
+from whipcord.model import Link, LinkParams, periodic_baseline
 from whipcord.prbs import PERIOD
 
 LOCK_LIMIT_NS = 20_000
@@ -104,14 +104,17 @@ class Replay:
         errors = np.zeros(self.bank_words, np.int32)
         margin = np.full(self.bank_words, np.inf)
         log_q = np.full(self.bank_words, -np.inf)
+        wander = np.zeros(self.bank_words)
         for _, result in self.segments[block]:
             start = result.first - first
             errors[start:] = result.errors[:self.bank_words - start]
             margin[start:] = result.margin[:self.bank_words - start]
             log_q[start:] = result.log_q[:self.bank_words - start]
+            if getattr(result, "wander", None) is not None:
+                wander[start:] = result.wander[:self.bank_words - start]
         self.folded[block] = errors
         del self.segments[block]
-        return errors, margin, log_q
+        return errors, margin, log_q, wander
 
 
 async def read_register(dut, address, launched):
@@ -149,6 +152,12 @@ async def drift(dut):
     ramp_words = ramp_blocks * bank_words
     plant = [int(word) for word in config.get("plant_errors", [])]
     known_answer = bool(config.get("known_answer")) or bool(plant)
+    # the link model's decisions carry the board coupling's wander: points without it are refused (the known
+    # answer replays the PRBS31 words themselves and uses no model)
+    if not known_answer and any(point.coupling_tau_s == 0 for point in points):
+        out.write_text(json.dumps({"finished": False, "reason": "a ramp point has no board coupling "
+                                   "(coupling_tau_s 0): the drift needs the coupling's wander"}) + "\n")
+        return
 
     # TRAINING AT THE RAMP'S START, AS tb/run.py train
     release = random.Random(seed).randrange(0, 4000)
@@ -174,7 +183,9 @@ async def drift(dut):
                 noise_v=float(config.get("noise_v", 1e-3)), jitter_s=float(config.get("jitter_s", 2e-12)),
                 step_disturbance=bool(config.get("step_disturbance", True)))
     history = link.symbols[(first_symbol - Ramp.HISTORY + np.arange(Ramp.HISTORY)) % PERIOD].astype(np.int8)
-    state = ramp.start(first_symbol, history, ccode)
+    # the coupling's baseline over the first replay symbol's slot: the training's PRBS7 steady state
+    state = ramp.start(first_symbol, history, ccode, baseline=float(
+        periodic_baseline(link.symbols, points[0].coupling_tau_s)[first_symbol % PERIOD]))
     if link.last is not None:
         state.last = np.asarray(link.last, dtype=np.int8)
     total_words = (ramp_blocks + 1) * bank_words
@@ -265,15 +276,16 @@ async def drift(dut):
 
     # BLOCKS
     trace = []
-    totals = {"margin": math.inf, "log_q": -math.inf, "decisions": 0}
+    totals = {"margin": math.inf, "log_q": -math.inf, "decisions": 0, "wander": 0.0}
     played = 0
     while played < ramp_blocks:
         await ValueChange(dut.bank_done)
         async with lock:
-            errors, margin, log_q = replay.fold(played)
+            errors, margin, log_q, wander = replay.fold(played)
         peak = float(log_q.max())
         block_log_q = peak + math.log(float(np.exp(log_q - peak).sum())) if np.isfinite(peak) else -math.inf
         totals["margin"] = min(totals["margin"], float(margin.min()))
+        totals["wander"] = max(totals["wander"], float(wander.max()))
         totals["log_q"] = np.logaddexp(totals["log_q"], block_log_q)
         totals["decisions"] += 3 * WORD_SYMBOLS * bank_words
         # the trace in sixteenths of a block, each row at its stretch's end
@@ -283,7 +295,8 @@ async def drift(dut):
             temperature, supply = conditions(end / ramp_words)
             part = slice(index * stretch, (index + 1) * stretch)
             trace.append({"block": played, "time_ns": end * WORD_NS, "temperature_c": temperature, "vdd": supply,
-                          "margin_mv": 1e3 * float(margin[part].min()), "model_errors": int(errors[part].sum())})
+                          "margin_mv": 1e3 * float(margin[part].min()), "model_errors": int(errors[part].sum()),
+                          "wander_mv": 1e3 * float(wander[part].max())})
         played += 1
         if played + 1 <= ramp_blocks:
             async with lock:
@@ -317,7 +330,7 @@ async def drift(dut):
         "ccode_changes": changes, "ccode_first": ccode, "ccode_last": int(dut.ccode.value),
         "rcode_min": decisions["rcode_min"], "rcode_max": decisions["rcode_max"],
         "calibration_decisions": decisions["count"],
-        "margin_min_v": totals["margin"], "log_q": float(totals["log_q"]), "slicer_decisions": totals["decisions"],
+        "margin_min_v": totals["margin"], "peak_wander_v": totals["wander"], "log_q": float(totals["log_q"]), "slicer_decisions": totals["decisions"],
         "blocks": trace, "decisions_trace": decisions["trace"], "ramp_words": ramp_words,
         "source_delay_s": source_delay, "reruns": replay.reruns,
         "model_cpu_s": replay.model_seconds, "cpu_s": time.process_time() - cpu_started,

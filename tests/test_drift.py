@@ -219,6 +219,74 @@ def test_the_code_step_disturbance_and_its_size(base):
     assert stepped.margin[2:] == pytest.approx(quiet.margin[2:])
 
 
+# THE BOARD COUPLING'S WANDER
+
+TAU, GAIN = 10.3e-6, 0.085  # about the coupling's ac run at tt
+
+
+@pytest.fixture(scope="module")
+def coupled(base):
+    return replace(base, coupling_tau_s=TAU, coupling_gain_v=GAIN).check()
+
+
+def held_bits(level_bits, words):
+    """Bits of a run of one level (its msb, lsb pair repeated), two symbols after included."""
+    return np.tile(np.array(level_bits, np.uint8), 8 * words + 2)
+
+
+def test_a_held_level_droops_by_the_coupling_time_constant(coupled):
+    code = int(coupled.replica.balance())
+    ramp = Ramp([coupled] * 3, CODES, coupled.phase - coupled.clock_to_sample, 10 ** 6, 1, noise_v=0.0, jitter_s=0.0)
+    history = np.full(Ramp.HISTORY, 3, np.int8)
+    words = 2500  # 20,000 symbols, 10 us: about one time constant
+    result, after = ramp.run(ramp.start(1, history, code), words, code, held_bits((1, 0), words))
+    # +3 is msb 1, lsb 0 (Gray): the baseline rises from 0 toward 3 with tau
+    m = np.arange(len(result.baseline))
+    assert result.baseline == pytest.approx(3 * (1 - np.exp(-m * UI / TAU)), rel=1e-9, abs=1e-12)
+    assert after.baseline == pytest.approx(result.baseline[8 * words])
+    last = 3 * GAIN * (1 - np.exp(-(8 * words + 1) * UI / TAU))
+    assert result.wander[-1] == pytest.approx(last, rel=2e-3)
+    assert result.wander[0] < 1e-4 and np.all(np.diff(result.wander) >= 0)
+    # the outer level sinks toward t2: the least margin falls by about the wander times the compression's slope
+    plain = Ramp([replace(coupled, coupling_tau_s=0.0, coupling_gain_v=0.0).check()] * 3, CODES, ramp.source_delay,
+                 10 ** 6, 1, noise_v=0.0, jitter_s=0.0)
+    flat, _ = plain.run(plain.start(1, history, code), words, code, held_bits((1, 0), words))
+    assert np.all(flat.wander == 0)
+    drop = flat.margin[-1] - result.margin[-1]
+    assert 0.7 * last < drop < 1.05 * last
+
+
+def test_a_held_minus_three_droops_the_other_way(coupled):
+    code = int(coupled.replica.balance())
+    ramp = Ramp([coupled] * 3, CODES, coupled.phase - coupled.clock_to_sample, 10 ** 6, 1, noise_v=0.0, jitter_s=0.0)
+    result, _ = ramp.run(ramp.start(1, np.full(Ramp.HISTORY, -3, np.int8), code), 500, code, held_bits((0, 0), 500))
+    assert result.baseline[-1] == pytest.approx(-3 * (1 - np.exp(-(len(result.baseline) - 1) * UI / TAU)), rel=1e-9)
+
+
+def test_the_baseline_carries_from_run_to_run_and_into_a_rerun(coupled):
+    code = int(coupled.replica.balance())
+    ramp = Ramp([coupled] * 3, CODES, coupled.phase - coupled.clock_to_sample, 4 * 2048, 1, noise_v=0.0, jitter_s=0.0)
+    history = Link(coupled).symbols[(1 - Ramp.HISTORY + np.arange(Ramp.HISTORY)) % PERIOD].astype(np.int8)
+    state = ramp.start(1, history, code, baseline=0.5)
+    bits = prbs31_extend(np.ones(31, np.uint8), 16 * 1024 + 4)
+    whole, _ = ramp.run(state, 1024, code, bits)
+    first, between = ramp.run(state, 400, code, bits[:16 * 400 + 4])
+    rest, _ = ramp.run(between, 624, code, bits[16 * 400:])
+    assert between.baseline == pytest.approx(whole.baseline[8 * 400], abs=1e-15)
+    assert np.allclose(rest.baseline, whole.baseline[8 * 400:], atol=1e-12)
+    assert np.array_equal(rest.words, whole.words[400:])
+    assert ramp.state_at(state, whole, 400).baseline == pytest.approx(between.baseline, abs=1e-15)
+    # the start's baseline decays: 0.5 level units fall by exp(-UI / tau) a symbol
+    assert whole.baseline[0] == 0.5 and abs(whole.baseline[1] - 0.5) < 1e-3
+
+
+def test_points_with_and_without_the_coupling_do_not_mix(base, coupled):
+    with pytest.raises(ValueError, match="coupling"):
+        Ramp([base, coupled, coupled], CODES, 0.5e-9, 100, 1)
+    mixed = interpolate([coupled, replace(coupled, coupling_tau_s=2 * TAU).check(), coupled], 0.25)
+    assert mixed.coupling_tau_s == pytest.approx(1.5 * TAU) and mixed.coupling_gain_v == pytest.approx(GAIN)
+
+
 # GARBLED OR MISSING BLOCK-RUN DATA
 
 def test_missing_or_garbled_points_fail(base, tmp_path):
@@ -343,7 +411,8 @@ def test_ccode_steps_on_the_model_agree_with_the_rtl(built, tmp_path, base):
     pulse = base.pulses[min(base.pulses)]
     paths = []
     for index, balance in enumerate((15.5, 14.5, 12.5)):
-        point = replace(base, pulses={code: list(pulse) for code in range(11, 18)}).check()
+        point = replace(base, pulses={code: list(pulse) for code in range(11, 18)}, coupling_tau_s=TAU,
+                        coupling_gain_v=GAIN).check()
         point.replica.offset_v = offset_for_balance(point.replica, balance)
         paths.append(tmp_path / f"point{index}.json")
         point.save(paths[-1])
@@ -354,6 +423,14 @@ def test_ccode_steps_on_the_model_agree_with_the_rtl(built, tmp_path, base):
     assert result["ccode_last"] < result["ccode_first"]
     assert all(change["step_v"] > 0 for change in result["ccode_changes"])
     assert result["prbs31_errors"] == result["model_errors"] == 0 and result["prbs31_bits"] > 16 * 15000
+
+
+@simulator
+def test_points_without_the_coupling_are_refused(built, tmp_path):
+    from tb.drift_run import run
+    result = run({"points": [str(ROOT / "tests/cases/model_tt.json")] * 3, "blocks": 1, "bank_words": 4096,
+                  "seed": 1}, tmp_path / "uncoupled", built=built[0])
+    assert not result["finished"] and "coupling" in result["reason"]
 
 
 @simulator

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from whipcord.lane import COUPLING_F
+
 Z_REF = 50.0  # ohm per side
 TARGET_DB = -8.0  # SDD21 at 1 GHz, pads included
 F_TARGET = 1e9
@@ -27,7 +29,7 @@ class Ladder:
     dielectric: float = 1.0  # scale of the dielectric branches
     c_pad_tx: float = 200e-15
     c_pad_rx: float = 200e-15
-    c_couple: float = 10e-9  # board AC coupling, each side
+    c_couple: float = COUPLING_F  # board AC coupling, each side
 
     @property
     def l_section(self):

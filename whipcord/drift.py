@@ -5,9 +5,14 @@ At ramp fraction f (0 at -40 C 1.71 V, 1/2 at 42.5 C 1.80 V, 1 at 125 C 1.89 V) 
 x(f) = sum_i w_i(f) x_i over the three points, with hat weights w_i. Symbol n, launched at n UI and sampled
 at t_n = source delay + clock_to_sample(f) + aperture(f) + jitter_n after its launch, gives
 
-    L(n)  = sum_i w_i sum_k a_(n-k) p_i,c(n-k)(t_n + k UI)           (c(m): the ccode when symbol m arrived)
+    L(n)  = sum_i w_i sum_k a_(n-k) p_i,c(n-k)(t_n + k UI) - G_lf(f) b(n + floor(t_n / UI))
+    b(m + 1) = b(m) + (1 - exp(-UI / tau(f))) (a_m - b(m))            (c(m): the ccode when symbol m arrived)
     v(n)  = sum_i w_i g_i(L(n)) + sum_(s' of the other phase) kick_s'[d_s'(n-1)] + noise_n - step_n
     d_s(n) = v(n) > offset(f) + ref_gain(f) dac_s(f)[code_s]
+
+G_lf b is the board coupling's baseline wander (whipcord.model): b, the coupling's low-pass of every level sent,
+runs over the whole PRBS31 stream from the training's PRBS7 steady state, carried from run to run; tau is taken
+at each run's first word (it moves by 1e-4 of itself within a block).
 
 The jitter enters to first order, through the pulse's slope on its own grid. A ccode change at a word
 boundary switches the pulse of the symbols that arrive from then on; the symbols before it keep their own
@@ -25,7 +30,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from whipcord.model import JITTER_S, NAMES, NOISE_V, UI, LinkParams
+from whipcord.model import JITTER_S, NAMES, NOISE_V, UI, LinkParams, baseline
 from whipcord.prbs import GRAY_LEVEL
 
 RAMP = ((-40.0, 1.71), (42.5, 1.80), (125.0, 1.89))  # temperature (C), supply (V) at fractions 0, 1/2, 1
@@ -90,6 +95,8 @@ def interpolate(points, fraction):
                      vr=float(mix([r.vr for r in replicas], fraction)),
                      offset_v=float(mix([r.offset_v for r in replicas], fraction))),
         start_state=first.start_state, phase=float(mix([p.phase for p in points], fraction)),
+        coupling_tau_s=float(mix([p.coupling_tau_s for p in points], fraction)),
+        coupling_gain_v=float(mix([p.coupling_gain_v for p in points], fraction)),
         source=f"interpolated at ramp fraction {float(fraction):.4f} of: " + " | ".join(p.source for p in points)).check()
 
 
@@ -107,6 +114,8 @@ def checked_points(points):
             raise ValueError(f"point {index} has pulses at ccodes {sorted(p.pulses)}, point 0 at {sorted(first.pulses)}")
         if p.start_state != first.start_state:
             raise ValueError("the points differ in the divider's start state")
+        if (p.coupling_tau_s == 0) != (first.coupling_tau_s == 0):
+            raise ValueError(f"point {index} and point 0 differ in whether the link has its board coupling")
     return points
 
 
@@ -184,6 +193,7 @@ class State:
     step_symbol: int = -10 ** 9  # first symbol after the last code step
     step_v: float = 0.0  # its disturbance's amplitude
     code: int = -1  # ccode in force
+    baseline: float = 0.0  # the coupling's baseline b over the first symbol's slot, level units
 
 
 @dataclass
@@ -198,6 +208,8 @@ class Result:
     decided: np.ndarray = field(repr=False)
     margin: np.ndarray = field(repr=False)  # least noiseless slicer margin in each word
     log_q: np.ndarray = field(repr=False)   # ln of the sum of its slicers' Q(margin / sigma) in each word
+    baseline: np.ndarray = field(default=None, repr=False)  # b over each slot from the run's first, and after
+    wander: np.ndarray = field(default=None, repr=False)  # largest |G_lf b| at the slicers' decisions in each word
 
 
 class Ramp:
@@ -248,6 +260,8 @@ class Ramp:
         self.replica_vr = np.array([p.replica.vr for p in self.points])
         self.replica_offset = np.array([p.replica.offset_v for p in self.points])
         self.replica_lists = (self.replica_vc.tolist(), self.replica_vr.tolist(), self.replica_offset.tolist())
+        self.coupling_tau = np.array([p.coupling_tau_s for p in self.points])
+        self.coupling_gain = np.array([p.coupling_gain_v for p in self.points])
         self.comparator_rng = np.random.default_rng([self.seed, 31])
 
     # PARAMETERS ALONG THE RAMP
@@ -289,15 +303,16 @@ class Ramp:
 
     # STATES
 
-    def start(self, symbol, levels, ccode):
+    def start(self, symbol, levels, ccode, baseline=0.0):
         """The state before replay word 0: symbol is the absolute index of its oldest symbol, levels the
-        HISTORY symbols sent before it (the training's PRBS7), all at ccode."""
+        HISTORY symbols sent before it (the training's PRBS7), all at ccode; baseline: the coupling's b over that
+        symbol's slot (the training's periodic steady state)."""
         levels = np.asarray(levels, dtype=np.int8)
         if len(levels) != self.HISTORY or not np.isin(levels, (-3, -1, 1, 3)).all():
             raise ValueError(f"the start needs the {self.HISTORY} levels sent before it")
         index = self.index_of(ccode)
         return State(word=0, symbol=int(symbol), levels=levels, codes=np.full(self.HISTORY, index, dtype=np.int16),
-                     last=thermometer(levels[-1:])[0], code=int(ccode))
+                     last=thermometer(levels[-1:])[0], code=int(ccode), baseline=float(baseline))
 
     def index_of(self, ccode):
         if ccode not in self.code_index:
@@ -315,7 +330,7 @@ class Ramp:
         last = state.last if n == 0 else result.decided[n - 1]
         code = state.code if n == 0 else self.ccodes[int(result.codes[n - 1])]
         return State(word=word, symbol=state.symbol + n, levels=levels, codes=codes, last=last.copy(),
-                     step_symbol=state.step_symbol, step_v=state.step_v, code=code)
+                     step_symbol=state.step_symbol, step_v=state.step_v, code=code, baseline=float(result.baseline[n]))
 
     # A RUN OF WORDS
 
@@ -362,6 +377,15 @@ class Ramp:
         other_kick = other_kick.reshape(symbols, 3, 2)
         delays = delays.reshape(symbols, 3)
 
+        # the coupling's baseline over each slot from the run's first symbol (its two after included), and its
+        # wander at each slicer position's decision instant
+        tau = float(w_word[0] @ self.coupling_tau)
+        b = baseline(sent, tau, state.baseline)
+        slot = np.arange(symbols)[:, None] + np.floor(delays / UI).astype(np.int64)
+        if slot.min() < 0 or slot.max() >= len(b):
+            raise ValueError("a decision instant lies beyond the run's two symbols after")
+        wander = (w @ self.coupling_gain)[:, None] * b[slot]  # (N, 3)
+
         # slicer inputs: noiseless value and slope per slicer position, from its own aperture
         jitter = rng.normal(0.0, self.jitter_s, symbols) if self.jitter_s else np.zeros(symbols)
         noise = rng.normal(0.0, self.noise_v, symbols) if self.noise_v else np.zeros(symbols)
@@ -372,6 +396,7 @@ class Ramp:
                     array[:, s] = array[:, 0]
                 continue
             linear, slope = self.linear(levels, codes, w, delays[:, s])
+            linear = linear - wander[:, s]
             noiseless[:, s], gains[:, s] = self.compressed(linear, w)
             jittered[:, s] = self.compressed(linear + jitter * slope, w)[0]
             slopes[:, s] = slope
@@ -408,11 +433,12 @@ class Ramp:
 
         result = Result(first=state.word, words=words, errors=errors, levels=sent[:symbols],
                         codes=codes[self.HISTORY:self.HISTORY + symbols], decided=decided,
-                        margin=margin.reshape(count, 3 * WORD_SYMBOLS).min(axis=1), log_q=word_log_q)
+                        margin=margin.reshape(count, 3 * WORD_SYMBOLS).min(axis=1), log_q=word_log_q,
+                        baseline=b, wander=np.abs(wander).reshape(count, 3 * WORD_SYMBOLS).max(axis=1))
         after = State(word=state.word + count, symbol=state.symbol + symbols,
                       levels=levels[symbols:symbols + self.HISTORY].astype(np.int8),
                       codes=codes[symbols:symbols + self.HISTORY], last=decided[-1].copy(),
-                      step_symbol=step_symbol, step_v=step_v, code=int(ccode))
+                      step_symbol=step_symbol, step_v=step_v, code=int(ccode), baseline=float(b[symbols]))
         return result, after
 
     def linear(self, levels, codes, w, delay):

@@ -7,6 +7,11 @@ from whipcord.prbs import symbol_bits
 UI = 500e-12
 TX_OUTER = 0.4  # V differential into 100 ohm, level +3
 TX_EDGE = 60e-12
+# Board coupling, each side, as the datasheet requires (X7R 0402, as on a PCIe board): the loop of 2 x (50 ohm TX +
+# channel + 49.3 ohm term) through C/2 makes about a 10 us high-pass, which moves the baseline at the slicers by
+# about 8 mV peak on PRBS31 at ss. 10 nF made it 1 us and 31.5 mV (design review R6-1). Every deck with the
+# coupling takes this value.
+COUPLING_F = 100e-9
 
 
 def tx_pwl(levels, start, ui=UI, edge=TX_EDGE, outer=TX_OUTER):

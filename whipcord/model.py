@@ -1,18 +1,26 @@
 """Link model of the lane, symbol by symbol, from block runs at one corner.
 
-Symbol n (level a_n of -3, -1, +1, +3) is launched at n UI. At a slicer of phase n mod 2, deciding at
-phase + aperture after the launch,
+Symbol n (level a_n of -3, -1, +1, +3) is launched at n UI. A slicer of phase n mod 2 is clocked at phase
+(its clock crossing) after the launch and decides one aperture later, at t_n = phase + aperture:
 
-    v_lin(n) = sum_k a_(n-k) p(phase + aperture + k UI)              (pulse p per level unit, at the CTLE's code)
+    v_lin(n) = sum_k a_(n-k) p(t_n + k UI) - G_lf b(n + floor(t_n / UI))   (pulse p per level unit, at the CTLE's code)
+    b(m + 1) = b(m) + (1 - exp(-UI / tau)) (a_m - b(m))                  (the board coupling's baseline)
     v(n)     = g(v_lin(n)) + sum_(s' of the other phase) kick_s'[d_s'(n-1)] + noise
     d_s(n)   = v(n) - offset_s > ref_gain_s dac_v_s[code_s]
 
-with g the CTLE's static compression (linear output -> output). msb = d_t1 and lsb = d_t0 xor d_t2; eight
+with g the CTLE's static compression (linear output -> output). The board coupling is a first-order high-pass
+G_lf s tau / (1 + s tau) (coupling_tau_s, coupling_gain_v: its time constant and low-frequency gain per level
+unit, from an ac run, whipcord.coupling); the pulse p, cut a few ns after launch, is the link without it, and b(m)
+is the coupling's low-pass of the levels launched before slot m (m UI to m + 1 UI after symbol 0's launch), held
+over the slot. On the periodic PRBS7 stream b is its periodic steady state, about the period's mean level; a
+coupling time constant of 0 is a DC-coupled link (no term). msb = d_t1 and lsb = d_t0 xor d_t2; eight
 symbols make a d word, the oldest in d15/d14 and a phase-1 symbol at divider start state 0. The replica
 decides cmp = 1 (C1 too small) when periods vc_per_period[rcode] + offset > vr.
 
-Eye figures are noiseless: the waveform g(sum_m a_m p(t - m UI)) plus each instant's kickback, over one
-PRBS7 period, measured at the slicer clock instants by whipcord.eye.
+Eye figures are noiseless: the waveform g(sum_m a_m p(t - m UI) - G_lf b) plus each instant's kickback, over one
+PRBS7 period, the wander included, measured by whipcord.eye at the decision instants (clock crossing plus the
+phase's aperture), where the slicers decide; the eye centre is searched for the decision instant, so the clock
+crossing lies one aperture before the centre (design review R6-4).
 """
 
 import functools
@@ -144,7 +152,9 @@ class LinkParams:
     slicers: dict = field(default_factory=lambda: {name: SlicerParams() for name in NAMES})
     replica: ReplicaParams = field(default_factory=ReplicaParams)
     start_state: int = 0
-    phase: float = 0.0  # slicer clock crossing after launch
+    phase: float = 0.0  # slicer clock crossing after launch; the slicers decide one aperture later
+    coupling_tau_s: float = 0.0  # board coupling's high-pass time constant; 0: DC-coupled, no coupling term
+    coupling_gain_v: float = 0.0  # its low-frequency gain at the slicer inputs, V per level unit (small-signal)
     source: str = ""  # what made these parameters
 
     # CHECKS
@@ -205,9 +215,23 @@ class LinkParams:
         self.phase = _number(self.phase, "phase")
         if not 0 <= self.phase < time[-1] - self.ui:
             raise ValueError(f"phase {self.phase} lies outside the pulse")
+        self.coupling_tau_s = _number(self.coupling_tau_s, "coupling_tau_s")
+        self.coupling_gain_v = _number(self.coupling_gain_v, "coupling_gain_v")
+        if self.coupling_tau_s == 0:
+            if self.coupling_gain_v != 0:
+                raise ValueError("a DC-coupled link (coupling_tau_s 0) has no coupling gain")
+        elif not 100 * self.ui <= self.coupling_tau_s <= 1.0:
+            raise ValueError(f"coupling_tau_s {self.coupling_tau_s} is no board coupling: the baseline is held over a "
+                             f"UI, so tau must lie between 100 UI and 1 s")
+        elif not 0 < self.coupling_gain_v < 1.0:
+            raise ValueError(f"coupling_gain_v {self.coupling_gain_v} is not a gain of a few tens of mV per level unit")
         if not isinstance(self.source, str):
             raise ValueError("source must be text")
         return self
+
+    def aperture(self, phase):
+        """The mean aperture of one phase's three slicers: the decision instant of its symbols is phase + this."""
+        return float(np.mean([self.slicers[f"p{phase}t{s}"].aperture_s for s in range(3)]))
 
     # FILES
 
@@ -259,7 +283,8 @@ class LinkParams:
         unknown = set(offsets_mv) - set(NAMES)
         if unknown:
             raise ValueError(f"no slicer {sorted(unknown)}")
-        time, cursor, residual, phase = _channel_shape()
+        time, cursor, residual, peak = _channel_shape()
+        phase = peak - aperture_ps * 1e-12  # the clock crossing, one aperture before the decision at the cursor
         cursor_v = outer_mv * 1e-3 / 3
 
         def build(scale, codes=(0,)):
@@ -318,6 +343,38 @@ def _channel_shape(step=5e-12, length=5e-9):
     return time, cursor, residual, phase
 
 
+# THE BOARD COUPLING
+
+def baseline(levels, tau, start=0.0, ui=UI):
+    """b(m) for m = 0 .. len(levels): the coupling's low-pass of the levels launched before slot m,
+
+        b(m + 1) = b(m) + (1 - exp(-UI / tau)) (a_m - b(m)),   b(0) = start
+
+    in level units; the wander at the slicer inputs is G_lf b. tau 0: DC-coupled, b = 0."""
+    levels = np.asarray(levels, float)
+    if levels.ndim != 1:
+        raise ValueError("the levels must be a flat sequence")
+    if tau == 0:
+        return np.zeros(len(levels) + 1)
+    if not tau > 0:
+        raise ValueError(f"the coupling's time constant {tau} is not positive")
+    from scipy.signal import lfilter
+    keep = math.exp(-ui / tau)
+    after, _ = lfilter([1 - keep], [1, -keep], levels, zi=[keep * float(start)])
+    return np.concatenate([[float(start)], after])
+
+
+def periodic_baseline(levels, tau, ui=UI):
+    """b(m), m = 0 .. len(levels) - 1, of the levels repeated without end: the periodic steady state, whose b(0)
+    returns after one period, b(0) = keep^P b(0) + b_P(from 0)."""
+    levels = np.asarray(levels, float)
+    if tau == 0:
+        return np.zeros(len(levels))
+    from_zero = baseline(levels, tau, 0.0, ui)[-1]
+    start = from_zero / (1 - math.exp(-len(levels) * ui / tau))
+    return baseline(levels, tau, start, ui)[:-1]
+
+
 # THE LINK
 
 class Link:
@@ -334,6 +391,8 @@ class Link:
         self.time = np.array(self.params.pulse_time)
         self.step = self.time[1] - self.time[0]
         self.compression = (np.array(params.compression["linear_v"]), np.array(params.compression["output_v"]))
+        # the coupling's baseline on the periodic stream, slot by slot, and its wander at the slicer inputs
+        self.wander = self.params.coupling_gain_v * periodic_baseline(self.symbols, self.params.coupling_tau_s)
         self._tables = {}
 
     # EQUATIONS
@@ -359,16 +418,18 @@ class Link:
         return ks, np.interp(delay + ks * UI, self.time, response)
 
     def linear_values(self, ccode, delay, first, count, jitter=None):
-        """sum_k a_(n-k) p(delay + k UI + jitter_n) for symbols n = first .. first + count - 1."""
+        """sum_k a_(n-k) p(delay + k UI + jitter_n) - G_lf b(n + floor(delay / UI)) for symbols
+        n = first .. first + count - 1."""
         n = np.arange(first, first + count)
+        wander = self.wander[(n + math.floor(delay / UI)) % PERIOD]
         if jitter is None:
             ks, values = self.cursors(ccode, delay)
-            return sum(value * self.symbols[(n - k) % PERIOD] for k, value in zip(ks, values))
+            return sum(value * self.symbols[(n - k) % PERIOD] for k, value in zip(ks, values)) - wander
         response = self.pulse(ccode)
         ks = np.arange(math.ceil((self.time[0] - delay) / UI) - 1, math.floor((self.time[-1] - delay) / UI) + 2)
         instants = delay + jitter[:, None] + ks[None, :] * UI
         values = np.interp(instants, self.time, response, left=0.0, right=0.0)
-        return np.sum(values * self.symbols[(n[:, None] - ks[None, :]) % PERIOD], axis=1)
+        return np.sum(values * self.symbols[(n[:, None] - ks[None, :]) % PERIOD], axis=1) - wander
 
     def _slicer_values(self, ccode, first, count):
         """Compressed input of each slicer (6, count) before kickback and noise."""
@@ -474,8 +535,9 @@ class Link:
     # EYE
 
     def waveform(self, ccode, phase=None, codes=None, periods=3):
-        """The noiseless slicer-input waveform over whole PRBS7 periods, its clock instants in the middle
-        period and the level index sent at each: (time, volts, instants, levels)."""
+        """The noiseless slicer-input waveform over whole PRBS7 periods, the coupling's wander in, its decision
+        instants (the clock crossing at phase, plus the phase's aperture) in the middle period and the level index
+        sent at each: (time, volts, instants, levels)."""
         phase = self.params.phase if phase is None else phase
         response = self.pulse(ccode)
         per_ui = UI / self.step
@@ -490,11 +552,12 @@ class Link:
         padded[:len(response)] = response
         period = sum(np.roll(self.symbols, k)[:, None] * padded[k * per_ui:(k + 1) * per_ui][None, :]
                      for k in range(segments))
+        period = period - self.wander[:, None]  # the baseline held over each slot
         linear = np.tile(period.ravel(), periods)
         volts = self.compress(linear)
         time = np.arange(len(linear)) * self.step
         middle = np.arange(PERIOD, 2 * PERIOD)
-        instants = middle * UI + phase
+        instants = middle * UI + phase + np.where(middle % 2 == 0, self.params.aperture(0), self.params.aperture(1))
         if codes is None:
             previous = self.symbols[(middle - 1) % PERIOD]
             before = np.stack([previous > -2, previous > 0, previous > 2], axis=1).astype(np.int8)
@@ -513,13 +576,15 @@ class Link:
         return time, volts, instants, levels
 
     def eye(self, ccode, phase=None, codes=None):
-        """(height_v, width_s, heights, widths) of the inner eyes at the slicer clock instants, noiseless."""
+        """(height_v, width_s, heights, widths) of the inner eyes at the decision instants, noiseless; phase is the
+        clock crossing."""
         time, volts, instants, levels = self.waveform(ccode, phase, codes)
         return measure_eye(time, volts, instants, levels)
 
     def eye_centre(self, ccode, codes=None, span=(200e-12, 1600e-12), step=5e-12):
-        """The sampling phase at the centre of the smallest inner eye's opening, searched from the middle of the
-        phases whose smallest eye is highest. Returns (phase, height, width)."""
+        """The clock crossing whose decision instant (crossing plus aperture) lies at the centre of the smallest
+        inner eye's opening, searched from the middle of the phases whose smallest eye is highest. Returns
+        (phase, height, width): the clock crossing after launch, and the eye at the decision instants."""
         phases = np.arange(span[0], min(span[1], self.time[-1] - 2 * UI), step)
         scores = np.array([self.eye_height(ccode, phase) for phase in phases])
         if scores.max() <= 0:
@@ -547,3 +612,13 @@ class Link:
     def eye_height(self, ccode, phase):
         time, volts, instants, levels = self.waveform(ccode, phase)
         return min(measure_heights(time, volts, instants, levels))
+
+    def timing(self, ccode, codes=None):
+        """The decision instant and the eye centre after launch at the parameters' phase (design review R6-4):
+        (decision instant, eye centre), the decision instant the clock crossing plus the mean aperture, the eye
+        centre the middle of the smallest inner eye's opening around the decision instants."""
+        time, volts, instants, levels = self.waveform(ccode, self.params.phase, codes)
+        widths = measure_eye(time, volts, instants, levels)[3]
+        left, right = opening(time, volts, instants, levels, int(np.argmin(widths)))
+        decision = self.params.phase + 0.5 * (self.params.aperture(0) + self.params.aperture(1))
+        return decision, decision + 0.5 * (left + right)
