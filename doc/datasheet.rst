@@ -307,16 +307,25 @@ typical transistors with high and with low passives), run by hand.
    * - Input
      - Differential, AC-coupled, into 100 Ohm on die. Common mode 5/7 vdd from the termination:
        1.22 V at ss, 1.29 V at tt and 1.35 V at ff.
+   * - Board coupling
+     - 100 nF or more on each side (X7R, 0402), in series between the transmitter and the channel or pads.
+       With a 50 Ohm transmitter the loop 2 x (50 + channel + 49.3) Ohm through C / 2 makes a high-pass of
+       about 10 us (10.33 us and 85.4 mV per level unit at the slicer inputs at tt: ac run of the bench
+       transmitter, 100 nF, channel, term and the extracted CTLE, ``benches/wander.py``), whose baseline
+       wander on PRBS31 the drift run carries (see Results). 10 nF a side moved the baseline at the slicers by
+       31.5 mV peak at ss (the design review, finding R6-1), more than the drift's least margin there.
    * - ck0, ck180
      - 1 GHz square waves from 0 to vdd, 180 degrees apart, 50 ps edges (10 to 90 %), each through
        50 Ohm. The sampling instant is the ck0 or ck180 crossing at the slicers plus the slicer's
-       aperture. The benches place it at the centre of the link model's eye (see Results).
+       aperture. The benches place this decision instant, not the crossing, at the centre of the link
+       model's eye, so the crossing lies one aperture before the centre (see Results).
    * - clk250
      - Output, 250 MHz, forwarded with d. The logic takes d on its falling edge, 2 ns after launch.
    * - clk125
      - 125 MHz, clk250 divided by two in the logic. T of the calibration is one clk125 period, 8 ns.
    * - Transmitter the lane was shown with
-     - The benches' own: 800 mVppd, 50 Ohm a side, 60 ps edges, 200 fF at its pads, board coupling.
+     - The benches' own: 800 mVppd, 50 Ohm a side, 60 ps edges, 200 fF at its pads, board coupling of
+       100 nF a side.
    * - Channel the lane was shown with
      - The project's own RLGC model (skin and dielectric loss) with 200 fF of pad and ESD capacitance a
        side at the receiver: SDD21 -8.0 dB at 1 GHz with the pads. No compliance with any standard

@@ -399,6 +399,27 @@ def test_eye_centre_is_the_middle_of_the_opening(start):
     assert phase == pytest.approx(start + UI / 2, abs=5e-12) and height == pytest.approx(2 * CURSOR)
 
 
+
+@pytest.mark.parametrize("aperture", [0.0, 66e-12, -40e-12])
+def test_the_decision_instant_not_the_clock_sits_at_the_eye_centre(aperture):
+    """The slicers decide one aperture after their clock crossing: the centre search returns the crossing one
+    aperture before the eye's centre, and timing() gives the decision instant at the centre."""
+    time = np.arange(0, 3e-9, STEP)
+    start = 300e-12
+    pulse = np.where((time >= start) & (time < start + UI), CURSOR, 0.0)
+    params = flat(pulses={7: list(pulse)})
+    for slicer in params.slicers.values():
+        slicer.aperture_s = aperture
+    link = Link(params.check())
+    phase, height, width = link.eye_centre(7, span=(100e-12, 1200e-12))
+    assert phase == pytest.approx(start + UI / 2 - aperture, abs=5e-12)
+    decision, centre = Link(replace(params, phase=phase).check()).timing(7)
+    assert decision == pytest.approx(phase + aperture, abs=1e-15)
+    assert centre == pytest.approx(start + UI / 2, abs=3e-12)
+    # clocked at the old centre, the decisions land one aperture right of it
+    decision, centre = Link(replace(params, phase=start + UI / 2).check()).timing(7)
+    assert decision - centre == pytest.approx(aperture, abs=3e-12)
+
 def test_threshold_bracket():
     lane = bench()
     assert lane.bracket([0.098, 0.1012, 0.0995, 0.1003], [0, 1, 0, 1]) == pytest.approx((0.0999, 0.0008))

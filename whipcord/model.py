@@ -619,6 +619,13 @@ class Link:
         centre the middle of the smallest inner eye's opening around the decision instants."""
         time, volts, instants, levels = self.waveform(ccode, self.params.phase, codes)
         widths = measure_eye(time, volts, instants, levels)[3]
-        left, right = opening(time, volts, instants, levels, int(np.argmin(widths)))
+        index = int(np.argmin(widths))
+        # the opening is read within half a UI of the instants: centre again until it stands still
+        offset = 0.0
+        for _ in range(6):
+            left, right = opening(time, volts, instants + offset, levels, index)
+            offset += 0.5 * (left + right)
+            if abs(left + right) < 1e-12:
+                break
         decision = self.params.phase + 0.5 * (self.params.aperture(0) + self.params.aperture(1))
-        return decision, decision + 0.5 * (left + right)
+        return decision, decision + offset
