@@ -1,7 +1,20 @@
-"""Slicer and threshold DAC under mismatch, with the logic's threshold search emulated against noiseless PAM4 clouds.
+"""Slicer and threshold DAC under mismatch: the logic's threshold search run on the transistor slicers and DACs.
 
-By hand `python3 benches/slicer.py --corner tt --seed 3` (mismatch on); under signoff it reads $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, one mismatch sample a run.
+One ngspice session a mismatch sample. First circuit: the CTLE at rest at its middle code, for its output impedance
+and common mode, and one threshold DAC alone, for its reference node's time constant (ac). Second circuit: one phase's
+three slicers and DACs, the bias block and the clock buffer, driven through that output impedance (R || C a side to
+the CTLE's common mode) by a current that sets the PAM4 level at the slicer inputs.
+
+The search is the training logic's step 4 (architecture, "Training and alignment"): t1 swept with t0 and t2 held at
+64, then t2 with t0 held at 0 and t1 at its new code, then t0 with t2 held at 127. Each code near a predicted window
+edge is decided by simulation: after an operating point at the codes, one clock on the far cloud edge on the other
+side (every slicer decides the other way), then one clock on the cloud edge under test; msb (t1) or lsb (t0, t2) is
+read from the Gray decoder and compared with the reference symbol's bit, as the logic counts errors. The code is set
+midway between the two edges; the threshold at the three chosen codes is then measured (flip points) against the
+ideal midpoints of the eyes.
+
+By hand `python3 benches/slicer.py --corner tt --seed 3` (mismatch on; WHIPCORD_DRAWN=ctle for the extracted CTLE);
+under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one mismatch sample a run.
 """
 
 import argparse
@@ -9,6 +22,7 @@ import atexit
 import itertools
 import math
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -20,38 +34,53 @@ from whipcord import slicer as measure  # noqa: E402
 CELLS = ["term", "bias", "ctle", "clkbuf", "slicer", "thdac", "gray"]
 LEVEL = ROOT / "spice/slicer_phase.spice"
 ROLES = ("t0", "t1", "t2")
-OUTER = {"nominal": 0.240, "high": 0.264, "low": 0.216}   # outer levels at the slicer inputs, V
+ORDER = ("t1", "t2", "t0")  # the logic's sweeps
+OUTER = 0.240            # outer level at the slicer inputs, V (the plan's; the lane measures 223 to 246 mV)
 REF_GAIN = 1.25          # reference pair against signal pair, by design
 STEP = 0.004             # DAC step, V
 SIGMA_BUDGET = 0.010     # raw offset sigma of the plan, V
 REACH_SHARE = 0.9        # the DAC voltage a far edge may need, as a share of the reach
 OTHER_PHASE_LOAD = 3 * 7.9e-15   # the other phase's slicers, reset input capacitance at tt (estimate)
-FIRST_EDGE = 0.6e-9      # clock source's first rising edge; one period of 1 ns
-SETTLE = 0.35e-9         # after an edge: the decision is read and the next input set
+FIRST_EDGE = 0.1e-9      # clock source's first rising edge; one period of 1 ns
+SWITCH = 0.5e-9          # the input moves from the previous symbol to the test symbol this long after an edge
+READ = 0.6e-9            # msb and lsb are read this long after the test edge (slicer and Gray take <= 0.47 ns at ss)
+SETTLE = 0.35e-9         # after a probe's edge: the latch differential is read and the next input set
 FALL = 0.4               # common-mode fall of the latch at which its differential is read, V
 LINEAR = 0.35            # |differential| below which it is taken as linear in the input, V
 NOMINAL_GAIN = -5.0      # differential per input volt before a slicer's own is measured
-MAX_PROBES = 8           # per slicer and code
-MAX_SETS = 8             # code sets per run
+MAX_PROBES = 8           # per slicer and code set, for a flip point
+MAX_DECISIONS = 12       # per window edge (a prediction 12 codes off needs 9)
+Z_LOW, Z_HIGH = 1e7, 1e9       # frequencies of the CTLE's output resistance and capacitance
+TAU_LOW, TAU_HIGH = 1e3, 1e8   # the same for the DAC's reference node
+
+
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # NGSPICE SESSION
 
 class Session:
-    """One interactive ngspice (pipe mode) on the bench deck; every command is checked for errors."""
+    """One interactive ngspice (pipe mode); every command is checked for errors."""
 
-    def __init__(self, deck, folder):
+    def __init__(self, deck, folder, name):
         self.folder = folder
         (folder / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
                                            f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-        (folder / "slicer.sp").write_text(deck)
+        (folder / f"{name}.sp").write_text(deck)
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
         self.log = open(folder / "slicer.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", "slicer.sp"], cwd=folder, env=environment, text=True,
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, env=environment, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         atexit.register(self.close)
         self.marks = itertools.count()
         self.command("echo ready")
+
+    def load(self, deck, name):
+        """A second circuit in the same session; it becomes the current one."""
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.command(f"source {name}.sp")
 
     def command(self, text, paused=False, measuring=False):
         """Send commands; return their output. A stop condition's pause is allowed only when paused is set,
@@ -76,7 +105,7 @@ class Session:
             if measuring and ("measure" in word or "out of interval" in word):
                 continue
             if (word.startswith(("error", "fatal")) or "aborted" in word or "timestep too small" in word
-                    or (word.startswith("doanalyses") and not stopped)):
+                    or "source stepping failed" in word or (word.startswith("doanalyses") and not stopped)):
                 raise SystemExit(f"ngspice failed: {line.strip()}; see {self.folder}/slicer.log")
         return output
 
@@ -84,7 +113,7 @@ class Session:
         for line in self.command(f"print {expression}").splitlines():
             words = line.split("=")
             if len(words) == 2 and not line.startswith("ngspice"):
-                number = float(words[1].split()[0])
+                number = float(words[1].split()[0].rstrip(","))
                 if not math.isfinite(number):
                     raise SystemExit(f"{expression} is not finite")
                 return number
@@ -98,6 +127,11 @@ class Session:
             return None
         return self.value(name)
 
+    def cpu(self):
+        """CPU seconds of the running ngspice so far (Linux /proc), for the bench's progress lines."""
+        fields = (Path("/proc") / str(self.process.pid) / "stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         if self.process.poll() is None:
             try:
@@ -107,10 +141,39 @@ class Session:
             except (OSError, subprocess.TimeoutExpired):
                 self.process.kill()
                 self.process.wait()
-        self.log.close()
+        if not self.log.closed:
+            self.log.close()
 
 
-# DECK
+# DECKS
+
+BIAS = ["vdd vdd 0 {vdd}", "vpd pd 0 0",
+        "xbias pd ok ibctle ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibcal vdd 0 bias",
+        "* the replica's and the other phase's bias inputs",
+        "xlcal ibcal ibcal 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1",
+        "xl3 ibd3 ibd3 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 m=27",
+        "xl4 ibd4 ibd4 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 m=27",
+        "xl5 ibd5 ibd5 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 m=27"]
+
+
+def impedance_deck(includes):
+    """The CTLE at rest at its middle code with its input terminated, and one DAC alone at code 64 (its own bias
+    output), each with an ac current source at its output."""
+    return "\n".join([
+        "* whipcord-rx slicer bench: the CTLE's output impedance and the DAC's reference node", *includes,
+        ".option klu", *BIAS,
+        "xl1 ibd1 ibd1 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 m=27",
+        "xl2 ibd2 ibd2 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 m=27",
+        "xterm padp padn vcm vdd 0 term",
+        "vc4 c4 0 0", "vc3 c3 0 {vdd}", "vc2 c2 0 {vdd}", "vc1 c1 0 {vdd}", "vc0 c0 0 {vdd}",
+        "xctle padp padn outp outn c4 c3 c2 c1 c0 ibctle vdd 0 ctle",
+        "iz outn outp dc 0 ac 1",
+        "vhi hi 0 {vdd}", "vlo lo 0 0",
+        "xdac hi lo lo lo lo lo lo rzp rzn ibd0 vdd 0 thdac",
+        "* the reference line and one slicer's reference gate (estimate, 8 fF)",
+        "crzp rzp 0 11f", "crzn rzn 0 11f",
+        "izr 0 rzp dc 0 ac 0"]) + "\n.end\n"
+
 
 def bit_sources(role):
     lines = [f"vc{role} c{role} 0 dc 0"]
@@ -120,25 +183,23 @@ def bit_sources(role):
     return lines
 
 
-def deck(includes):
+def phase_deck(includes, side_r, side_c, common):
     bits = lambda role: " ".join(f"{role}b{bit}" for bit in range(6, -1, -1))
-    lines = ["* whipcord-rx slicer bench", *includes, f".include {LEVEL}", ".option klu",
-             "vdd vdd 0 {vdd}", "vpd pd 0 0",
-             "xbias pd ok ibctle ibd0 ibd1 ibd2 ibd3 ibd4 ibd5 ibcal vdd 0 bias",
-             "* the replica's and the other phase's bias inputs",
-             "xlcal ibcal ibcal 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1",
-             "xl3 ibd3 ibd3 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 m=27",
-             "xl4 ibd4 ibd4 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 m=27",
-             "xl5 ibd5 ibd5 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 m=27",
-             "* CTLE at rest at its middle code; the signal enters as a current at its outputs, so the slicers",
-             "* see the CTLE's own output impedance and common mode, and a level settles in tens of ps",
-             "xterm padp padn vcm vdd 0 term",
-             "vc4 c4 0 0", "vc3 c3 0 {vdd}", "vc2 c2 0 {vdd}", "vc1 c1 0 {vdd}", "vc0 c0 0 {vdd}",
-             "xctle padp padn outp outn c4 c3 c2 c1 c0 ibctle vdd 0 ctle",
-             "iinj outn outp dc 0",
-             "* the other phase's slicers in reset",
+    lines = ["* whipcord-rx slicer bench: one phase's slicers and DACs on the CTLE's output impedance", *includes,
+             f".include {LEVEL}", ".option klu", *BIAS,
+             "* the CTLE's tail mirror input, as its load on the bias block",
+             "xlctle ibctle ibctle 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5",
+             "* the CTLE at rest, as its output impedance measured in this run's first circuit: R || C a side",
+             f"rop outp vo {side_r:.6g}", f"ron outn vo {side_r:.6g}",
+             f"cop outp 0 {side_c:.6g}", f"con outn 0 {side_c:.6g}", f"vvo vo 0 {common:.6g}",
+             "* the signal: a differential current into the CTLE outputs; its level is lp before the switch and lt",
+             "* after it, in volts at the node (the current is the level over the differential resistance)",
+             "vlp lp 0 dc 0", "vlt lt 0 dc 0",
+             f"vsw sw 0 pwl(0 0 {FIRST_EDGE + SWITCH:.6g} 0 {FIRST_EDGE + SWITCH + 20e-12:.6g} 1)",
+             f"binj outn outp i = (v(lp) + (v(lt) - v(lp)) * v(sw)) / {2 * side_r:.6g}",
              "* CTLE outputs to the six slicers' inputs in two groups, about 150 um of met2: 30 fF a side (estimate)",
              "Cwctlep outp 0 30f", "Cwctlen outn 0 30f",
+             "* the other phase's slicers in reset",
              f"cph1p outp 0 {OTHER_PHASE_LOAD:.3g}", f"cph1n outn 0 {OTHER_PHASE_LOAD:.3g}",
              "* clock: 1 GHz, 50 ps edges, 50 Ohm, through the clock buffer",
              f"vck cks 0 pulse(0 {{vdd}} {FIRST_EDGE:.4g} 50p 50p 450p 1n)", "rck cks ck 50",
@@ -165,42 +226,117 @@ def includes(args):
         return ([f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"], folder,
                 float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", "?"))
     from whipcord.header import CORNERS, header
+    from whipcord.ngspice import cell_netlist
+    if args.corner not in CORNERS:
+        raise SystemExit(f"no corner {args.corner} in the locked limits file")
     folder = Path(args.dir or ROOT / f"build/run/slicer/{args.corner}-seed{args.seed}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    missing = [cell for cell in CELLS if not (ROOT / f"build/netlist/{cell}.spice").exists()]
+    paths = [cell_netlist(cell) for cell in CELLS]
+    missing = [str(path) for path in paths if not path.exists()]
     if missing:
-        raise SystemExit(f"no netlist for {', '.join(missing)}: run make netlist")
+        raise SystemExit(f"no netlist {', '.join(missing)}: run make netlist (and signoff extract for a drawn cell)")
     (folder / "header.spice").write_text(header(args.corner, args.temp, args.vdd, seed=args.seed,
                                                 mismatch=not args.no_mismatch, passives=args.passives))
-    (folder / "cells.spice").write_text("\n".join((ROOT / f"build/netlist/{cell}.spice").read_text() for cell in CELLS))
+    (folder / "cells.spice").write_text("\n".join(path.read_text() for path in paths))
     vdd = args.vdd or CORNERS[args.corner]["vdd"]
     return [f".include {folder / 'header.spice'}", f".include {folder / 'cells.spice'}"], folder, vdd, args.corner
 
 
-# PROBING
+# THE FIRST CIRCUIT: OUTPUT IMPEDANCES
+
+def impedances(session):
+    """(side R, side C, common mode) of the CTLE's outputs and the DAC reference node's time constant (s)."""
+    session.command("op")
+    common = session.value("(v(outp)+v(outn))/2")
+    session.command(f"ac dec 1 {TAU_LOW:g} 1e10")
+    frequencies = [TAU_LOW * 10 ** k for k in range(8)]
+    index = {f: round(math.log10(f / TAU_LOW)) for f in (Z_LOW, Z_HIGH, TAU_LOW, TAU_HIGH)}
+    if round(session.value("length(frequency)")) != len(frequencies):
+        raise SystemExit("the ac run did not give one point a decade")
+    differential = [complex(session.value(f"real(v(outp)[{index[f]}]-v(outn)[{index[f]}])"),
+                            session.value(f"imag(v(outp)[{index[f]}]-v(outn)[{index[f]}])")) for f in (Z_LOW, Z_HIGH)]
+    r_diff, c_diff = measure.parallel_rc(differential[0], differential[1], Z_HIGH)
+    session.command("alter @iz[acmag]=0\nalter @izr[acmag]=1")
+    session.command(f"ac dec 1 {TAU_LOW:g} 1e10")
+    node = [complex(session.value(f"real(v(rzp)[{index[f]}])"), session.value(f"imag(v(rzp)[{index[f]}])"))
+            for f in (TAU_LOW, TAU_HIGH)]
+    r_ref, c_ref = measure.parallel_rc(node[0], node[1], TAU_HIGH)
+    session.command("destroy all")
+    # a differential R || C is two side impedances in series: each side R/2 and 2C
+    return r_diff / 2, 2 * c_diff, common, r_ref * c_ref, r_ref, c_ref
+
+
+# THE SECOND CIRCUIT: PROBES AND DECISIONS
 
 class Bench:
-    """The phase's three slicers at a set of codes; probes of their thresholds one clock period apart.
+    """The phase's three slicers at a set of codes.
 
-    A threshold is the input at the clock's crossing for which the latch's differential, read once the latch's
-    common mode has fallen FALL after the edge, is zero: that differential is linear in the input over some tens
-    of millivolts, so two probes or one at a known gain find it. The input is changed between periods inside one
-    transient (stop, alter, resume): an operating point for every probe would cost 1.5 s each."""
+    run(): probes of each slicer's flip point one clock period apart: the input at the clock's crossing for which
+    the latch's differential, read once its common mode has fallen FALL after the edge, is zero (that differential is
+    linear in the input over some tens of millivolts, so two probes or one at a known gain find it).
+    decide(): one decision of the Gray outputs at a cloud edge, after one clock on a symbol of the other side."""
 
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
         self.gain = {role: None for role in ROLES}
-        self.impedance = 300.0   # differential, until a slicer has been probed
-        self.impedances = []
-        self.last = {}           # role -> (injected current, input at its clock edge) of its latest probe
-        self.common = None
+        self.kick = {"sample": 0.0, "peak": 0.0, "side": 0.0}   # reference node kick, V
+
+    def set_codes(self, codes):
+        for role in ROLES:
+            self.session.command(f"alter vc{role} dc={codes[role]}")
+
+    def dac_outputs(self):
+        """Each DAC's output (refp - refn) and common mode at the run's first point (the operating point)."""
+        value = self.session.value
+        return ({role: value(f"v(xph.ref{index}p)[0]-v(xph.ref{index}n)[0]") for index, role in enumerate(ROLES)},
+                {role: value(f"(v(xph.ref{index}p)[0]+v(xph.ref{index}n)[0])/2") for index, role in enumerate(ROLES)})
+
+    def record_kick(self, role, edge):
+        """The swept slicer's reference nodes against their operating point: differential at the clock crossing,
+        peak differential and peak of either side over the run."""
+        index = ROLES.index(role)
+        session = self.session
+        session.command(f"let kd = (v(xph.ref{index}p)-v(xph.ref{index}n)) - (v(xph.ref{index}p)[0]-v(xph.ref{index}n)[0])"
+                        f"\nlet kp = v(xph.ref{index}p) - v(xph.ref{index}p)[0]"
+                        f"\nlet kn = v(xph.ref{index}n) - v(xph.ref{index}n)[0]")
+        at = session.measure(f"kat find kd at={edge:.6g}")
+        if at is None:
+            raise SystemExit(f"{role}: no reference node value at {edge:.3g} s")
+        peak = max(abs(session.value("maximum(kd)")), abs(session.value("minimum(kd)")))
+        side = max(abs(session.value(f"{word}(k{s})")) for word in ("maximum", "minimum") for s in "pn")
+        self.kick["sample"] = max(self.kick["sample"], abs(at))
+        self.kick["peak"] = max(self.kick["peak"], peak)
+        self.kick["side"] = max(self.kick["side"], side)
+
+    def decide(self, codes, role, test):
+        """Set the codes, run one clock on test["previous"] and one on test["level"]; True if the Gray bit read
+        after the second equals test["wanted"]. Returns (clean, DAC outputs at the codes)."""
+        session = self.session
+        self.set_codes(codes)
+        session.command(f"alter vlp dc={test['previous']:.6g}\nalter vlt dc={test['level']:.6g}")
+        session.command("delete all")
+        session.command(f"tran 20p {FIRST_EDGE + 1e-9 + READ + 0.25e-9:.6g}")
+        half = self.vdd / 2
+        first = session.measure(f"ck1 when v(ckb)={half:.6g} rise=1")
+        edge = session.measure(f"ck2 when v(ckb)={half:.6g} rise=2")
+        if first is None or edge is None or not FIRST_EDGE < first < FIRST_EDGE + SWITCH < edge:
+            raise SystemExit(f"{role}: the clock edges {first}, {edge} do not straddle the input's switch")
+        bit = session.measure(f"bit find v({test['bit']}) at={edge + READ:.6g}")
+        held = [session.measure(f"q{index} find v(xph.q{index}) at={edge + READ:.6g}") for index in range(3)]
+        if bit is None or None in held:
+            raise SystemExit(f"{role}: no decision read at {edge + READ:.3g} s")
+        if min(abs(v - half) for v in [bit, *held]) < 0.3 * half:
+            raise SystemExit(f"{role}: a Gray output or slicer is not settled {READ:.2g} s after the edge")
+        outputs, _ = self.dac_outputs()
+        self.record_kick(role, edge)
+        session.command("destroy all")
+        return (bit > half) == bool(test["wanted"]), outputs
 
     def run(self, codes, predictions):
         """Set the codes, then probe each slicer until its flip point is known. predictions: role -> V.
         Returns ({role: threshold V}, {role: DAC output V}, {role: DAC common mode V})."""
         session = self.session
-        for role in ROLES:
-            session.command(f"alter vc{role} dc={codes[role]}")
+        self.set_codes(codes)
         probes = {role: [] for role in ROLES}
         done = {}
         queue = list(ROLES)
@@ -210,22 +346,15 @@ class Bench:
                 break
             role = queue.pop(0)
             target = self.next_input(probes[role], predictions[role], role)
-            current = self.current_for(target, role)
-            session.command(f"alter iinj dc={current:.6g}")
+            session.command(f"alter vlp dc={target:.6g}\nalter vlt dc={target:.6g}")
             session.command("delete all")
-            session.command(f"stop when time > {FIRST_EDGE + edge_index * 1e-9 + SETTLE:.6g}")
+            session.command(f"stop when time > {FIRST_EDGE + (edge_index - 1) * 1e-9 + SETTLE:.6g}")
             if outputs is None:
-                # the first edge is a warm-up from the operating point, which also gives the DAC outputs
                 session.command(f"tran 20p {FIRST_EDGE + 1e-9 * (MAX_PROBES * len(ROLES) + 2):.6g}", paused=True)
-                outputs = {role: session.value(f"v(xph.ref{index}p)[0]-v(xph.ref{index}n)[0]") for index, role in enumerate(ROLES)}
-                commons = {role: session.value(f"(v(xph.ref{index}p)[0]+v(xph.ref{index}n)[0])/2") for index, role in enumerate(ROLES)}
-                self.common = session.value("(v(outp)[0]+v(outn)[0])/2")
+                outputs, commons = self.dac_outputs()
             else:
                 session.command("resume", paused=True)
             vin, differential = self.read(edge_index, role)
-            self.last[role] = (current, vin)
-            if abs(current) > 1e-6:
-                self.impedances.append(vin / current)
             probes[role].append((vin, differential))
             flip = self.flip(probes[role], role)
             if flip is None:
@@ -236,14 +365,6 @@ class Bench:
             raise SystemExit(f"no flip point for {', '.join(queue)} after {MAX_PROBES} probes each at codes {codes}")
         session.command("destroy all")
         return done, outputs, commons
-
-    def current_for(self, target, role):
-        """Injected current for an input at the slicer's clock edge: scaled from this slicer's latest probe,
-        whose input differs little from the next (the CTLE's output is not linear over the full range)."""
-        if role in self.last and abs(self.last[role][1]) > 1e-3:
-            current, vin = self.last[role]
-            return current * target / vin
-        return target / self.impedance
 
     def next_input(self, probes, prediction, role):
         if not probes:
@@ -278,8 +399,8 @@ class Bench:
         slicer = f"xph.xs{ROLES.index(role)}"
         session.command(f"let fallen = (v({slicer}.x)+v({slicer}.y))/2\nlet differential = v({slicer}.x)-v({slicer}.y)"
                         f"\nlet node = v(outp)-v(outn)")
-        after = FIRST_EDGE + (edge_index - 0.5) * 1e-9
-        edge = session.measure(f"edge when v(ckb)={self.vdd / 2:.6g} rise=1 td={after:.6g}")
+        after = FIRST_EDGE + (edge_index - 1.5) * 1e-9
+        edge = session.measure(f"edge when v(ckb)={self.vdd / 2:.6g} rise=1 td={max(after, 0):.6g}")
         if edge is None:
             raise SystemExit(f"no clock edge after {after:.3g} s")
         vin = session.measure(f"vin find node at={edge:.6g}")
@@ -292,26 +413,32 @@ class Bench:
         return vin, differential
 
 
-# SEARCH
+# THE SEARCH
 
-def predict(points, code, slope):
-    """Threshold at a code from measured (code, V): the least-squares line through them, or a line of the given
-    slope through one point. A line, not the segments between points: the binary DAC's steps differ by up to a
-    third of a step, and the window's edges lie ten codes or more beyond the measured codes."""
-    if len({c for c, _ in points}) >= 2:
-        gain, intercept = measure.line_through(points)
-        return intercept + gain * code
-    (known, value), = points[:1]
-    return value + (code - known) * slope
-
-
-def midways(points, role, slope):
-    """The code the logic would set for each outer level, from the thresholds measured so far."""
-    result = {}
-    for name, outer in OUTER.items():
-        window = measure.error_window(role, lambda code: predict(points, code, slope), outer)
-        result[name] = (window, measure.midway(window))
-    return result
+def sweep(bench, role, held, start, slope, dac, reach):
+    """The logic's sweep of one slicer, each code near an edge decided by simulation. start: (code, threshold V)
+    measured; slope: V a code. Returns the window's (lower, upper) edges (None where none) and the decisions."""
+    tests = measure.edge_tests(role, OUTER)
+    edges, log = {}, []
+    for side in ("lower", "upper"):
+        test = tests[side]
+        predicted = measure.predict_edge(side, test["level"], start[0], start[1], slope)
+        decided = {}
+        for _ in range(MAX_DECISIONS + 1):
+            state, code = measure.edge_walk(decided, side, predicted)
+            if state != "decide":
+                break
+            codes = dict(held, **{role: code})
+            decided[code], outputs = bench.decide(codes, role, test)
+            dac[role][code] = outputs[role]
+            for other, value in held.items():
+                reach.setdefault((other, value), outputs[other])
+        else:
+            raise SystemExit(f"{role} {side} edge: not bracketed after {MAX_DECISIONS} decisions: {decided}")
+        edges[side] = code
+        log.append(f"{role} {side} edge (level {1e3 * test['level']:.1f} mV, predicted {predicted}): "
+                   + ", ".join(f"{c} {'clean' if ok else 'errs'}" for c, ok in sorted(decided.items())))
+    return edges, log
 
 
 def main():
@@ -326,99 +453,95 @@ def main():
     args = parser.parse_args()
 
     lines, folder, vdd, corner = includes(args)
-    session = Session(deck(lines), folder)
+    session = Session(impedance_deck(lines), folder, "impedance")
+    side_r, side_c, common, tau, ref_r, ref_c = impedances(session)
+    print(f"impedances: {session.cpu():.1f} CPU-s", file=sys.stderr)
+    session.load(phase_deck(lines, side_r, side_c, common), "slicer")
+    print(f"second circuit loaded: {session.cpu():.1f} CPU-s", file=sys.stderr)
     bench = Bench(session, vdd)
 
-    # first codes: each slicer at its nominal place, then the codes the search would set
-    slope = REF_GAIN * STEP
-    codes = {"t0": 31, "t1": 64, "t2": 96}
-    points = {role: [] for role in ROLES}
-    dac = {role: {} for role in ROLES}
-    dac_common = []
-    measured = set()
-    for _ in range(MAX_SETS):
-        predictions = {role: (predict(points[role], codes[role], slope) if points[role]
-                              else REF_GAIN * STEP * (codes[role] - 63.5)) for role in ROLES}
-        flips, outputs, commons = bench.run(codes, predictions)
-        print(f"codes {codes}: thresholds " + ", ".join(f"{role} {1e3 * flips[role]:.2f} mV" for role in ROLES)
-              + f", predicted " + ", ".join(f"{1e3 * predictions[role]:.2f}" for role in ROLES), file=sys.stderr)
-        dac_common += list(commons.values())
-        for role in ROLES:
-            if (role, codes[role]) not in measured:
-                points[role].append((codes[role], flips[role]))
-                dac[role][codes[role]] = outputs[role]
-                measured.add((role, codes[role]))
-        wanted = {role: [] for role in ROLES}
-        for role in ROLES:
-            for name, (window, code) in midways(points[role], role, slope).items():
-                if code is not None and (role, code) not in measured and code not in wanted[role]:
-                    wanted[role].append(code)
-            if role != "t1" and len(points[role]) < 2 and not wanted[role]:
-                # the gain ratio needs a second code
-                wanted[role].append(codes[role] + (4 if role == "t0" else -4))
-        if not any(wanted.values()):
-            break
-        codes = {role: (wanted[role][0] if wanted[role] else codes[role]) for role in ROLES}
-    else:
-        raise SystemExit(f"the midway codes still moved after {MAX_SETS} code sets")
+    # 1. thresholds at the nominal codes: the raw offset, and where each window's edges are expected
+    nominal = {"t0": 31, "t1": 64, "t2": 96}
+    first = {role: REF_GAIN * STEP * (nominal[role] - 63.5) for role in ROLES}
+    flips, outputs, commons = bench.run(nominal, first)
+    print("nominal codes " + ", ".join(f"{role} {nominal[role]}: {1e3 * flips[role]:.2f} mV" for role in ROLES),
+          file=sys.stderr)
+    print(f"nominal codes probed: {session.cpu():.1f} CPU-s", file=sys.stderr)
+    dac = {role: {nominal[role]: outputs[role]} for role in ROLES}
+    dac_common = list(commons.values())
+    dac_step = (outputs["t2"] - outputs["t0"]) / (nominal["t2"] - nominal["t0"])
+    slope = REF_GAIN * dac_step
 
-    # RESULTS
-    worst, failures = 0.0, 0
-    gains = {}
+    # 2. the logic's sweeps, in its order, with the other slicers held as it holds them
+    trained, edges, failures = {}, {}, 0
+    reach = {}
+    for role in ORDER:
+        held = {other: code for other, code in measure.HELD[role].items()}
+        held.update({other: trained[other] for other in trained if other not in held})
+        held.update({other: 64 for other in ROLES if other != role and other not in held})
+        edges[role], log = sweep(bench, role, held, (nominal[role], flips[role]), slope, dac, reach)
+        for line in log:
+            print(line, file=sys.stderr)
+        code = measure.midway(measure.window_from_edges(edges[role]["lower"], edges[role]["upper"]))
+        if code is None:
+            failures += 1
+            code = 64   # train_fail: the logic keeps the code it held before the sweep
+        trained[role] = code
+
+    print(f"sweeps: {session.cpu():.1f} CPU-s", file=sys.stderr)
+
+    # 3. the thresholds at the chosen codes against the ideal midpoints
+    predictions = {role: flips[role] + slope * (trained[role] - nominal[role]) for role in ROLES}
+    final, outputs, commons = bench.run(trained, predictions)
+    dac_common += list(commons.values())
+    errors = {role: final[role] - measure.ideal_threshold(role, OUTER) for role in ROLES}
     for role in ROLES:
-        values = sorted(points[role])
-        if role != "t1":
-            codes_seen = sorted(dac[role])
-            pairs = [(dac[role][code], value) for code, value in values]
-            gains[role] = measure.line_through(pairs)[0] if len({p for p, _ in pairs}) > 1 else float("nan")
-        for name, outer in OUTER.items():
-            window, code = midways(points[role], role, slope)[name]
-            if code is None:
-                failures += 1
-                error = abs(predict(points[role], 64, slope) - measure.ideal_threshold(role, outer))
-            else:
-                error = abs(dict(values)[code] - measure.ideal_threshold(role, outer))
-                print(f"code_{role}_{name} = {code}")
-            worst = max(worst, error)
-    offset = dict(points["t1"]).get(64)
-    if offset is None:
-        raise SystemExit("the middle slicer was not measured at code 64")
-    offset -= REF_GAIN * STEP * 0.5
-    finite = [gain for gain in gains.values() if math.isfinite(gain)]
-    if not finite:
-        raise SystemExit("no outer slicer was measured at two codes: no gain ratio")
-    ratio_min = min(finite)
+        dac[role][trained[role]] = outputs[role]
 
-    # DAC reach: the outer slicers' DACs at their end codes
-    for role, code in (("t0", 0), ("t1", 64), ("t2", 127)):
-        session.command(f"alter vc{role} dc={code}")
-    session.command("alter iinj dc=0")
-    # a short transient for its operating point: an op straight after a paused transient fails in ngspice
-    session.command("delete all")
-    session.command("tran 20p 0.1n")
-    reach = min(-session.value("v(xph.ref0p)[0]-v(xph.ref0n)[0]"), session.value("v(xph.ref2p)[0]-v(xph.ref2n)[0]"))
+    # DAC reach: the held outer slicers' DACs at their end codes
+    if ("t0", 0) not in reach or ("t2", 127) not in reach:
+        raise SystemExit("the sweeps did not hold t0 at code 0 and t2 at code 127")
+    reach_v = min(-reach[("t0", 0)], reach[("t2", 127)])
+    gains = {}
+    for role in ("t0", "t2"):
+        if trained[role] != nominal[role]:
+            gains[role] = (final[role] - flips[role]) / (dac[role][trained[role]] - dac[role][nominal[role]])
     session.close()
-    far = (1 - measure.SPREAD) * OUTER["high"]
-    needed = (far + 3 * SIGMA_BUDGET) / ratio_min
-    own = []
-    for role, sign in (("t0", -1), ("t2", 1)):
-        slope_v, intercept = measure.line_through([(dac[role][c], v) for c, v in points[role]])
-        own.append(abs((sign * far - intercept) / slope_v))
 
-    print(f"threshold_error_mv = {1e3 * worst:.2f}")
+    for role in ORDER:
+        print(f"edge_{role}_lower = {edges[role]['lower'] if edges[role]['lower'] is not None else -1}")
+        print(f"edge_{role}_upper = {edges[role]['upper'] if edges[role]['upper'] is not None else -1}")
+        print(f"code_{role} = {trained[role]}")
+        print(f"threshold_{role}_mv = {1e3 * final[role]:.2f}")
+        print(f"error_{role}_mv = {1e3 * errors[role]:.2f}")
+    offset = flips["t1"] - REF_GAIN * STEP * 0.5
+    print(f"threshold_error_mv = {1e3 * max(abs(e) for e in errors.values()):.2f}")
     print(f"train_failures = {failures}")
     print(f"raw_offset_mv = {1e3 * abs(offset):.2f}")
     print(f"offset_mv = {1e3 * offset:.2f}")
     for role, gain in gains.items():
         print(f"ref_gain_{role} = {gain:.4f}")
-    print(f"ref_gain = {sum(finite) / len(finite):.4f}")
-    print(f"dac_reach_mv = {1e3 * reach:.1f}")
-    print(f"dac_needed_mv = {1e3 * needed:.1f}")
-    print(f"reach_margin_mv = {1e3 * (REACH_SHARE * reach - needed):.1f}")
-    print(f"dac_needed_sample_mv = {1e3 * max(own):.1f}")
-    print(f"ctle_common_mode_v = {bench.common:.4f}")
-    print(f"ctle_impedance_diff_ohm = {sorted(bench.impedances)[len(bench.impedances) // 2]:.1f}")
-    print(f"dac_common_mode_error_mv = {1e3 * max(abs(c - bench.common) for c in dac_common):.2f}")
+    print(f"dac_step_mv = {1e3 * dac_step:.3f}")
+    print(f"dac_reach_mv = {1e3 * reach_v:.1f}")
+    if gains:
+        far = (1 - measure.SPREAD) * OUTER * 1.1
+        needed = (far + 3 * SIGMA_BUDGET) / min(gains.values())
+        print(f"dac_needed_mv = {1e3 * needed:.1f}")
+        print(f"reach_margin_mv = {1e3 * (REACH_SHARE * reach_v - needed):.1f}")
+    print(f"ctle_common_mode_v = {common:.4f}")
+    print(f"ctle_impedance_diff_ohm = {2 * side_r:.1f}")
+    print(f"ctle_output_c_ff = {1e15 * side_c:.1f}")
+    print(f"dac_common_mode_error_mv = {1e3 * max(abs(c - common) for c in dac_common):.2f}")
+    # the reference nodes' kick, and its share of the threshold (the reference pair's gain over the signal pair's)
+    print(f"ref_kick_mv = {1e3 * bench.kick['peak']:.3f}")
+    print(f"ref_kick_side_mv = {1e3 * bench.kick['side']:.3f}")
+    print(f"ref_kick_at_sample_mv = {1e3 * bench.kick['sample']:.3f}")
+    # its bound on the threshold: the whole differential peak standing at the reference pair while it decides
+    print(f"ref_kick_threshold_mv = {1e3 * REF_GAIN * bench.kick['peak']:.3f}")
+    print(f"dac_ref_r_kohm = {1e-3 * ref_r:.2f}")
+    print(f"dac_ref_c_pf = {1e12 * ref_c:.2f}")
+    print(f"dac_tau_ns = {1e9 * tau:.2f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

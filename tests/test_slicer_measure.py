@@ -111,3 +111,128 @@ def test_flip_point_rejects_bad_input():
         slicer.flip_point([(0.001, 0.01), (0.001, 0.02)])
     with pytest.raises(ValueError):
         slicer.flip_point([(0.001, 0.01), (0.002, 0.01)])
+
+
+def test_edge_tests_levels_bits_and_memory():
+    tests = slicer.edge_tests("t2", 0.24)
+    # lower: the top of the +1 cloud, lsb 1 (symbol +1 = 11), after the top of the +3 cloud
+    assert tests["lower"]["level"] == pytest.approx(0.104) and tests["lower"]["wanted"] == 1
+    assert tests["lower"]["previous"] == pytest.approx(0.264) and tests["lower"]["bit"] == "lsb"
+    # upper: the bottom of the +3 cloud, lsb 0 (symbol +3 = 10), after the bottom of the -3 cloud
+    assert tests["upper"]["level"] == pytest.approx(0.216) and tests["upper"]["wanted"] == 0
+    assert tests["upper"]["previous"] == pytest.approx(-0.264)
+    low = slicer.edge_tests("t0", 0.24)
+    assert low["lower"]["level"] == pytest.approx(-0.216) and low["lower"]["wanted"] == 0
+    assert low["upper"]["level"] == pytest.approx(-0.104) and low["upper"]["wanted"] == 1
+    middle = slicer.edge_tests("t1", 0.24)
+    assert middle["lower"]["bit"] == "msb" and middle["lower"]["wanted"] == 0 and middle["upper"]["wanted"] == 1
+    assert middle["lower"]["level"] == pytest.approx(-0.056) and middle["upper"]["level"] == pytest.approx(0.056)
+    # each test's previous symbol lies on the far side of the slicer's threshold from the test level
+    for role in ("t0", "t1", "t2"):
+        ideal = slicer.ideal_threshold(role, 0.24)
+        for test in slicer.edge_tests(role, 0.24).values():
+            assert (test["level"] - ideal) * (test["previous"] - ideal) < 0
+
+
+def test_held_codes_as_the_logic_holds_them():
+    assert slicer.HELD["t2"] == {"t0": 0}
+    assert slicer.HELD["t0"] == {"t2": 127}
+    assert slicer.HELD["t1"] == {"t0": 64, "t2": 64}
+
+
+def test_predict_edge_known_answer():
+    # 5 mV a code, 160 mV at code 95: the +1 top (104 mV) is first reached at code 84 (105 mV)
+    assert slicer.predict_edge("lower", 0.104, 95, 0.160, 0.005) == 84
+    # the +3 bottom (216 mV): code 106 reads 215 mV, below it; 107 reads 220 mV
+    assert slicer.predict_edge("upper", 0.216, 95, 0.160, 0.005) == 106
+    # a factor of two in the slope halves the distance
+    assert slicer.predict_edge("upper", 0.216, 95, 0.160, 0.010) == 100
+    # an offset of +20 mV moves both edges four codes down
+    assert slicer.predict_edge("lower", 0.104, 95, 0.180, 0.005) == 80
+    assert slicer.predict_edge("upper", 0.216, 95, 0.180, 0.005) == 102
+    # clamped to the code range
+    assert slicer.predict_edge("upper", 0.5, 95, 0.160, 0.005) == 127
+    with pytest.raises(ValueError):
+        slicer.predict_edge("lower", 0.104, 95, 0.160, -0.005)
+    with pytest.raises(ValueError):
+        slicer.predict_edge("middle", 0.104, 95, 0.160, 0.005)
+    with pytest.raises(ValueError):
+        slicer.predict_edge("lower", math.nan, 95, 0.160, 0.005)
+
+
+def walk(side, start, clean_of):
+    """Drive edge_walk against a known clean/err map; return the outcome and the codes decided."""
+    decided = {}
+    for _ in range(20):
+        state, code = slicer.edge_walk(decided, side, start)
+        if state != "decide":
+            return state, code, sorted(decided)
+        decided[code] = clean_of(code)
+    raise AssertionError("the walk did not end")
+
+
+def test_edge_walk_known_answers():
+    window = lambda code: 84 <= code <= 106
+    # predicted right: two decisions bracket each edge
+    assert walk("lower", 84, window) == ("edge", 84, [83, 84])
+    assert walk("upper", 106, window) == ("edge", 106, [106, 107])
+    # predicted two codes inside or outside: the walk goes the right way
+    assert walk("lower", 86, window)[:2] == ("edge", 84)
+    assert walk("lower", 81, window)[:2] == ("edge", 84)
+    assert walk("upper", 104, window)[:2] == ("edge", 106)
+    assert walk("upper", 109, window)[:2] == ("edge", 106)
+    # a window reaching the ends: edge 0 or 127, which midway turns into a failure
+    assert walk("lower", 3, lambda code: code <= 40)[:2] == ("edge", 0)
+    assert walk("upper", 124, lambda code: code >= 20)[:2] == ("edge", 127)
+    assert slicer.midway(slicer.window_from_edges(0, 40)) is None
+    # no clean code at all
+    assert walk("lower", 120, lambda code: False)[:2] == ("none", None)
+    assert walk("upper", 5, lambda code: False)[:2] == ("none", None)
+
+
+def test_edge_walk_non_monotonic_step():
+    # a code that errs inside the clean run next to the edge ends the run there, as the logic's count would
+    clean = lambda code: 84 <= code <= 106 and code != 86
+    assert walk("lower", 88, clean)[:2] == ("edge", 87)
+
+
+def test_edge_walk_rejects_garbage():
+    with pytest.raises(ValueError):
+        slicer.edge_walk({130: True}, "lower", 84)
+    with pytest.raises(ValueError):
+        slicer.edge_walk({}, "up", 84)
+
+
+def test_window_from_edges():
+    assert slicer.window_from_edges(84, 106) == (84, 106)
+    assert slicer.midway(slicer.window_from_edges(84, 106)) == 95
+    assert slicer.window_from_edges(None, 106) is None
+    assert slicer.window_from_edges(90, 80) is None
+
+
+def test_parallel_rc_known_answer():
+    r, c, f = 153.0, 290e-15, 1e9
+    z = lambda freq: 1 / (1 / r + 2j * math.pi * freq * c)
+    resistance, capacitance = slicer.parallel_rc(z(1e7), z(f), f)
+    assert resistance == pytest.approx(r, rel=2e-3)
+    assert capacitance == pytest.approx(c, rel=1e-6)
+    # a factor of two in the frequency halves the capacitance read
+    assert slicer.parallel_rc(z(1e7), z(f), 2 * f)[1] == pytest.approx(c / 2, rel=1e-6)
+    with pytest.raises(ValueError):
+        slicer.parallel_rc(complex(math.nan, 0), z(f), f)
+    with pytest.raises(ValueError):
+        slicer.parallel_rc(-50, z(f), f)
+    with pytest.raises(ValueError):
+        slicer.parallel_rc(z(1e7), complex(10, 100), f)   # inductive: no capacitance
+
+
+def test_edge_walk_far_prediction_steps_out_then_halves():
+    window = lambda code: 84 <= code <= 106
+    state, edge, codes = walk("lower", 96, window)
+    assert (state, edge) == ("edge", 84)
+    assert len(codes) <= 9 and 80 in codes   # 96, 95, 94, 92, 88, 80, then halving
+    state, edge, codes = walk("upper", 95, window)
+    assert (state, edge) == ("edge", 106) and len(codes) <= 9
+    # far on the erring side
+    assert walk("upper", 120, window)[:2] == ("edge", 106)
+    assert walk("lower", 60, window)[:2] == ("edge", 84)

@@ -103,3 +103,99 @@ def flip_point(probes, gain=None):
     if slope == 0:
         raise ValueError(f"the probes {probes} do not move the decision variable")
     return -intercept / slope, slope
+
+
+# THE LOGIC'S SEARCH ON DECIDED CODES
+
+GRAY = {-3: (0, 0), -1: (0, 1), 1: (1, 1), 3: (1, 0)}  # (msb, lsb) of each PAM4 level, as the Gray decoder gives them
+HELD = {"t1": {"t0": 64, "t2": 64}, "t2": {"t0": 0}, "t0": {"t2": CODES - 1}}  # codes the logic holds while one sweeps
+
+
+def edge_tests(slicer, outer, spread=SPREAD):
+    """The two decisions that bound a slicer's error-free window, as the logic counts them.
+
+    "lower": the top of the cloud below the slicer; a code whose threshold lies under it errs, so it bounds the
+    window from below. "upper": the bottom of the cloud above; a code whose threshold lies at or over it errs.
+    Each test is a dict: level (V at the slicer input), previous (V, the symbol decided one clock before it, the
+    far cloud edge on the other side, so that every slicer decided the other way and its memory works against
+    the test), bit ("msb" for t1, "lsb" for t0 and t2) and wanted (that bit of the cloud's reference symbol)."""
+    cloud = clouds(outer, spread)
+    below, above = {"t0": (-3, -1), "t1": (-1, 1), "t2": (1, 3)}[slicer]
+    bit = "msb" if slicer == "t1" else "lsb"
+    index = 0 if bit == "msb" else 1
+    extreme = cloud[3][1]
+    return {"lower": {"level": cloud[below][1], "previous": extreme, "bit": bit, "wanted": GRAY[below][index]},
+            "upper": {"level": cloud[above][0], "previous": -extreme, "bit": bit, "wanted": GRAY[above][index]}}
+
+
+def predict_edge(side, level, code, threshold, slope, codes=CODES):
+    """The edge code expected from one measured threshold (V at code) and the threshold's slope (V a code, > 0).
+
+    lower: the first code whose threshold is at or above level; upper: the last code whose threshold is below it.
+    Clamped to 0..codes-1."""
+    if not (math.isfinite(level) and math.isfinite(threshold) and math.isfinite(slope)) or slope <= 0:
+        raise ValueError(f"no edge prediction from threshold {threshold} and slope {slope}")
+    if side not in ("lower", "upper"):
+        raise ValueError(f"side is lower or upper, not {side}")
+    first_above = math.ceil(code + (level - threshold) / slope - 1e-9)
+    edge = first_above if side == "lower" else first_above - 1
+    return min(max(edge, 0), codes - 1)
+
+
+def edge_walk(decided, side, start, codes=CODES):
+    """One step of the search for a window edge over codes decided by simulation. decided: {code: clean}.
+
+    lower: the edge is a clean code whose neighbour below errs (or code 0, clean); upper: a clean code whose
+    neighbour above errs (or the top code, clean). The predicted code start is decided first; from there the
+    search steps outward (from the clean side) or inward (from the erring side) by 1, 1, 2, 4 ... codes, then
+    halves the gap between the nearest erring and clean codes. Returns ("decide", code) for the next code to
+    simulate, ("edge", code) once the edge is bracketed, or ("none", None) when the search reaches the end of
+    the range without a clean code."""
+    if side not in ("lower", "upper"):
+        raise ValueError(f"side is lower or upper, not {side}")
+    if any(not 0 <= code < codes for code in decided):
+        raise ValueError(f"decided codes {sorted(decided)} lie outside 0..{codes - 1}")
+    if not decided:
+        return "decide", min(max(start, 0), codes - 1)
+    out = -1 if side == "lower" else 1          # from the window toward the erring codes
+    end = 0 if side == "lower" else codes - 1
+    clean = sorted((code for code, ok in decided.items() if ok), key=lambda code: out * code)
+    if clean:
+        # the clean code farthest out, and the nearest erring code beyond it
+        edge = clean[-1]
+        beyond = [code for code, ok in decided.items() if not ok and out * (code - edge) > 0]
+        if edge == end:
+            return "edge", edge
+        if not beyond:
+            step = max(1, abs(edge - start))
+            return "decide", min(max(edge + out * step, 0), codes - 1)
+        nearest = min(beyond, key=lambda code: abs(code - edge))
+        if abs(nearest - edge) == 1:
+            return "edge", edge
+        return "decide", (nearest + edge) // 2 if out < 0 else (nearest + edge + 1) // 2
+    # every code so far errs: step inward
+    inner = max(decided, key=lambda code: -out * code)
+    if inner == codes - 1 - end:
+        return "none", None
+    step = max(1, abs(inner - start))
+    return "decide", min(max(inner - out * step, 0), codes - 1)
+
+
+def window_from_edges(lower, upper):
+    """The logic's window from its two edges (None where an edge was not found or the edges cross)."""
+    if lower is None or upper is None or lower > upper:
+        return None
+    return lower, upper
+
+
+def parallel_rc(z_low, z_high, frequency):
+    """R and C of a one-port taken as R || C: R from its impedance at a low frequency, C from the imaginary part of
+    its admittance at frequency (Hz). Complex impedances in ohms; returns (ohms, farads)."""
+    values = (complex(z_low), complex(z_high))
+    if not all(math.isfinite(z.real) and math.isfinite(z.imag) for z in values) or not frequency > 0:
+        raise ValueError(f"impedances {values} at {frequency} Hz are not usable")
+    resistance = values[0].real
+    capacitance = (1 / values[1]).imag / (2 * math.pi * frequency)
+    if not resistance > 0 or not capacitance > 0:
+        raise ValueError(f"no R || C from {values}: R {resistance}, C {capacitance}")
+    return resistance, capacitance

@@ -8,7 +8,9 @@ T {refp - refn = (code - 63.5) 4 mV; a high bit steers its units' current out of
 T {step = 4 Iu RL = 4 (RL/Rx)(1/27) V_BG: like resistors, so flat over temperature} -700 -870 0 0 0.3 0.3 {}
 T {common mode: vdd - RL (66 + 127) Iu = vdd - 0.19 V, the CTLE output common mode} -700 -840 0 0 0.3 0.3 {}
 T {RL: 2.5 Ru from vdd, ratio to Rx sets the step} -400 -620 0 0 0.2 0.2 {}
-T {20 pF: a 20 fC kick moves it 1 mV} -560 -180 0 0 0.2 0.2 {}
+T {CDP, CDN 2 x 30x30 um MIM, 3.7 pF a side: the slicer kicks each reference node 5 mV a side, 0.9 mV differential at its peak} -560 -205 0 0 0.2 0.2 {}
+T {(bench slicer, tt): 1.1 mV at the input through the 1.25 reference gain, under a tenth of the 12 mV threshold budget} -560 -190 0 0 0.2 0.2 {}
+T {with the 2.7 kOhm of RL the node settles in 10 ns, 51 time constants in the training's 512 ns a code} -560 -175 0 0 0.2 0.2 {}
 T {Cw1, Cw2: route to the slicer, 50 um, 5 fF} -700 -140 0 0 0.2 0.2 {}
 T {27 units: 10 uA in} 40 360 0 0 0.2 0.2 {}
 T {Units W=0.5 L=8: Vov 0.2 V for matching, low lambda; 0.37 uA each} 40 385 0 0 0.2 0.2 {}
@@ -60,10 +62,10 @@ C {sky130_fd_pr/res_high_po.sym} -200 -360 0 0 {name=RN3 W=1.41 L=3.5 model=res_
 C {lab_pin.sym} -200 -390 0 0 {name=l16 lab=rn2}
 C {lab_pin.sym} -200 -330 0 0 {name=l17 lab=refn}
 C {lab_pin.sym} -220 -360 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -240 0 0 {name=CDP model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -240 0 0 {name=CDP model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} -500 -270 0 0 {name=l19 lab=refp}
 C {lab_pin.sym} -500 -210 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -240 0 0 {name=CDN model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -240 0 0 {name=CDN model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {lab_pin.sym} -100 -270 0 0 {name=l21 lab=refn}
 C {lab_pin.sym} -100 -210 0 0 {name=l22 lab=vss}
 C {capa.sym} -600 -240 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
