@@ -2,61 +2,72 @@ demux: the divider chain started from each of its four states, bits in order aft
 * Pattern: 32 symbols repeating, S = 2 3 0 3 2 3 0 3 0 1 1 0 1 3 2 2, then the same complemented (symbol k = msb lsb:
 * phase 0 for even k at ck0 edge k/2, phase 1 for odd k at the ck180 edge k/2). The complemented half toggles every
 * stage-2 stream; the pairs (S[r], S[r+8]) differ for r = 0..7, so any swap of two word positions shows as errors.
-* Each source changes 350 ps after its own clock edge (at the demux pin), holds until 1150 ps and carries the
-* complement of the next bit in between, so a capture outside the window errs.
+* Each decision source (msb, lsb of a phase, at the demux pin) takes its bit tv after its own buffered clock edge and
+* holds it until tc after the next edge; in between it carries the complement of the next bit, so a capture outside
+* the window errs. tv and tc are the corner's latest valid and earliest change of the slicers and Gray decoder
+* behind the clock buffer (benches/demux_drive.sp, run first by benches/demux_states.py, which sets them here).
+* Clocks: 1 GHz, 50 ps edges, 50 ohm, through clkbuf, each loaded by its phase's three slicers (cload, also set
+* by demux_states.py) and the demux.
 * The state is set by .ic on both dividers' s3; s1, s2 select it (state = s1 + 2 s2).
-.param s1=0 s2=0 te0=0.55n
+.param s1=0 s2=0 te0=0.55n te1=1.05n tv=0.35n tc=0.15n cload=80f
 
 Vdd vdd 0 {vdd}
 * the demux's own supply, for its power
 Vdmx vdmx 0 {vdd}
 
-* clocks: 1 GHz, 50 ohm, 50 ps edges; an inverter pair per phase as the clock buffer's estimate, loaded by three
-* slicer clock inputs and their wire (60 fF)
-.subckt bufinv a y vdd vss wp=2 wn=1
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nrd={0.29/wp} nrs={0.29/wp} sa=0 sb=0 sd=0 mult=1 m=1
-XMn y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nrd={0.29/wn} nrs={0.29/wn} sa=0 sb=0 sd=0 mult=1 m=1
-.ends
+* clocks: 1 GHz, 50 ohm, 50 ps edges, through the clock buffer
 Vc0 c0s 0 PULSE(0 {vdd} 0.5n 50p 50p 450p 1n)
 Rc0 c0s c0a 50
-Xb0a c0a c0b vdd 0 bufinv wp=4 wn=2
-Xb0b c0b ck0 vdd 0 bufinv wp=16 wn=8
-Cs0 ck0 0 60f
+Xck0 c0a ck0 vdd 0 clkbuf
 Vc1 c1s 0 PULSE(0 {vdd} 1.0n 50p 50p 450p 1n)
 Rc1 c1s c1a 50
-Xb1a c1a c1b vdd 0 bufinv wp=4 wn=2
-Xb1b c1b ck180 vdd 0 bufinv wp=16 wn=8
-Cs1 ck180 0 60f
+Xck1 c1a ck180 vdd 0 clkbuf
+* the clock buffers' other load: each phase's three slicers, as the charge they draw on a rising clock edge
+* (measured in demux_drive.sp at the corner) over vdd
+Cl0 ck0 0 {cload}
+Cl1 ck180 0 {cload}
 
-* decisions: PWL through 1 kohm, 30 ps edges, timed from the first buffered ck0 edge te0 (measured below)
-Vm0 m0s 0 PWL(0n 0 0.15n 0 0.18n 0 0.32n 0 0.35n {vdd} 1.15n {vdd} 1.18n {vdd} 1.32n {vdd} 1.35n 0 2.15n 0 2.18n 0 2.32n 0
-+ 2.35n {vdd} 3.15n {vdd} 3.18n {vdd} 3.32n {vdd} 3.35n 0 4.15n 0 4.18n {vdd} 4.32n {vdd} 4.35n 0 5.15n 0
-+ 5.18n {vdd} 5.32n {vdd} 5.35n 0 6.15n 0 6.18n {vdd} 6.32n {vdd} 6.35n 0 7.15n 0 7.18n 0 7.32n 0 7.35n {vdd}
-+ 8.15n {vdd} 8.18n {vdd} 8.32n {vdd} 8.35n 0 9.15n 0 9.18n 0 9.32n 0 9.35n {vdd} 10.15n {vdd} 10.18n {vdd}
-+ 10.32n {vdd} 10.35n 0 11.15n 0 11.18n 0 11.32n 0 11.35n {vdd} 12.15n {vdd} 12.18n 0 12.32n 0 12.35n {vdd}
-+ 13.15n {vdd} 13.18n 0 13.32n 0 13.35n {vdd} 14.15n {vdd} 14.18n 0 14.32n 0 14.35n {vdd} 15.15n {vdd}
-+ 15.18n {vdd} 15.32n {vdd} 15.35n 0 16n 0) r=0 td={te0}
-Vl0 l0s 0 PWL(0n {vdd} 0.15n {vdd} 0.18n {vdd} 0.32n {vdd} 0.35n 0 1.15n 0 1.18n {vdd} 1.32n {vdd} 1.35n 0 2.15n 0
-+ 2.18n {vdd} 2.32n {vdd} 2.35n 0 3.15n 0 3.18n {vdd} 3.32n {vdd} 3.35n 0 4.15n 0 4.18n {vdd} 4.32n {vdd}
-+ 4.35n 0 5.15n 0 5.18n 0 5.32n 0 5.35n {vdd} 6.15n {vdd} 6.18n 0 6.32n 0 6.35n {vdd} 7.15n {vdd} 7.18n {vdd}
-+ 7.32n {vdd} 7.35n 0 8.15n 0 8.18n 0 8.32n 0 8.35n {vdd} 9.15n {vdd} 9.18n 0 9.32n 0 9.35n {vdd} 10.15n {vdd}
-+ 10.18n 0 10.32n 0 10.35n {vdd} 11.15n {vdd} 11.18n 0 11.32n 0 11.35n {vdd} 12.15n {vdd} 12.18n 0 12.32n 0
-+ 12.35n {vdd} 13.15n {vdd} 13.18n {vdd} 13.32n {vdd} 13.35n 0 14.15n 0 14.18n {vdd} 14.32n {vdd} 14.35n 0
-+ 15.15n 0 15.18n 0 15.32n 0 15.35n {vdd} 16n {vdd}) r=0 td={te0}
-Vm1 m1s 0 PWL(0n 0 0.15n 0 0.18n 0 0.32n 0 0.35n {vdd} 1.15n {vdd} 1.18n 0 1.32n 0 1.35n {vdd} 2.15n {vdd} 2.18n 0 2.32n 0
-+ 2.35n {vdd} 3.15n {vdd} 3.18n 0 3.32n 0 3.35n {vdd} 4.15n {vdd} 4.18n {vdd} 4.32n {vdd} 4.35n 0 5.15n 0
-+ 5.18n {vdd} 5.32n {vdd} 5.35n 0 6.15n 0 6.18n 0 6.32n 0 6.35n {vdd} 7.15n {vdd} 7.18n 0 7.32n 0 7.35n {vdd}
-+ 8.15n {vdd} 8.18n {vdd} 8.32n {vdd} 8.35n 0 9.15n 0 9.18n {vdd} 9.32n {vdd} 9.35n 0 10.15n 0 10.18n {vdd}
-+ 10.32n {vdd} 10.35n 0 11.15n 0 11.18n {vdd} 11.32n {vdd} 11.35n 0 12.15n 0 12.18n 0 12.32n 0 12.35n {vdd}
-+ 13.15n {vdd} 13.18n 0 13.32n 0 13.35n {vdd} 14.15n {vdd} 14.18n {vdd} 14.32n {vdd} 14.35n 0 15.15n 0
-+ 15.18n {vdd} 15.32n {vdd} 15.35n 0 16n 0) r=0 td={te0+0.5n}
-Vl1 l1s 0 PWL(0n {vdd} 0.15n {vdd} 0.18n 0 0.32n 0 0.35n {vdd} 1.15n {vdd} 1.18n 0 1.32n 0 1.35n {vdd} 2.15n {vdd} 2.18n 0
-+ 2.32n 0 2.35n {vdd} 3.15n {vdd} 3.18n 0 3.32n 0 3.35n {vdd} 4.15n {vdd} 4.18n 0 4.32n 0 4.35n {vdd}
-+ 5.15n {vdd} 5.18n {vdd} 5.32n {vdd} 5.35n 0 6.15n 0 6.18n 0 6.32n 0 6.35n {vdd} 7.15n {vdd} 7.18n {vdd}
-+ 7.32n {vdd} 7.35n 0 8.15n 0 8.18n {vdd} 8.32n {vdd} 8.35n 0 9.15n 0 9.18n {vdd} 9.32n {vdd} 9.35n 0 10.15n 0
-+ 10.18n {vdd} 10.32n {vdd} 10.35n 0 11.15n 0 11.18n {vdd} 11.32n {vdd} 11.35n 0 12.15n 0 12.18n {vdd}
-+ 12.32n {vdd} 12.35n 0 13.15n 0 13.18n 0 13.32n 0 13.35n {vdd} 14.15n {vdd} 14.18n {vdd} 14.32n {vdd} 14.35n 0
-+ 15.15n 0 15.18n 0 15.32n 0 15.35n {vdd} 16n {vdd}) r=0 td={te0+0.5n}
+* decisions: PWL through 1 kohm, 30 ps edges, timed from each phase's first buffered clock edge (measured below)
+Vm0 m0s 0 PWL(0 0 {tc} 0 {tc+30e-12} 0 {tv-30e-12} 0 {tv} {vdd} {1e-9+tc} {vdd} {1e-9+tc+30e-12} {vdd} {1e-9+tv-30e-12} {vdd} 
++ {1e-9+tv} 0 {2e-9+tc} 0 {2e-9+tc+30e-12} 0 {2e-9+tv-30e-12} 0 {2e-9+tv} {vdd} {3e-9+tc} {vdd} {3e-9+tc+30e-12} {vdd} 
++ {3e-9+tv-30e-12} {vdd} {3e-9+tv} 0 {4e-9+tc} 0 {4e-9+tc+30e-12} {vdd} {4e-9+tv-30e-12} {vdd} {4e-9+tv} 0 {5e-9+tc} 0 
++ {5e-9+tc+30e-12} {vdd} {5e-9+tv-30e-12} {vdd} {5e-9+tv} 0 {6e-9+tc} 0 {6e-9+tc+30e-12} {vdd} {6e-9+tv-30e-12} {vdd} {6e-9+tv} 0 
++ {7e-9+tc} 0 {7e-9+tc+30e-12} 0 {7e-9+tv-30e-12} 0 {7e-9+tv} {vdd} {8e-9+tc} {vdd} {8e-9+tc+30e-12} {vdd} {8e-9+tv-30e-12} {vdd} 
++ {8e-9+tv} 0 {9e-9+tc} 0 {9e-9+tc+30e-12} 0 {9e-9+tv-30e-12} 0 {9e-9+tv} {vdd} {10e-9+tc} {vdd} {10e-9+tc+30e-12} {vdd} 
++ {10e-9+tv-30e-12} {vdd} {10e-9+tv} 0 {11e-9+tc} 0 {11e-9+tc+30e-12} 0 {11e-9+tv-30e-12} 0 {11e-9+tv} {vdd} {12e-9+tc} {vdd} 
++ {12e-9+tc+30e-12} 0 {12e-9+tv-30e-12} 0 {12e-9+tv} {vdd} {13e-9+tc} {vdd} {13e-9+tc+30e-12} 0 {13e-9+tv-30e-12} 0 {13e-9+tv} {vdd} 
++ {14e-9+tc} {vdd} {14e-9+tc+30e-12} 0 {14e-9+tv-30e-12} 0 {14e-9+tv} {vdd} {15e-9+tc} {vdd} {15e-9+tc+30e-12} {vdd} 
++ {15e-9+tv-30e-12} {vdd} {15e-9+tv} 0 16n 0) r=0 td={te0}
+Vl0 l0s 0 PWL(0 {vdd} {tc} {vdd} {tc+30e-12} {vdd} {tv-30e-12} {vdd} {tv} 0 {1e-9+tc} 0 {1e-9+tc+30e-12} {vdd} 
++ {1e-9+tv-30e-12} {vdd} {1e-9+tv} 0 {2e-9+tc} 0 {2e-9+tc+30e-12} {vdd} {2e-9+tv-30e-12} {vdd} {2e-9+tv} 0 {3e-9+tc} 0 
++ {3e-9+tc+30e-12} {vdd} {3e-9+tv-30e-12} {vdd} {3e-9+tv} 0 {4e-9+tc} 0 {4e-9+tc+30e-12} {vdd} {4e-9+tv-30e-12} {vdd} {4e-9+tv} 0 
++ {5e-9+tc} 0 {5e-9+tc+30e-12} 0 {5e-9+tv-30e-12} 0 {5e-9+tv} {vdd} {6e-9+tc} {vdd} {6e-9+tc+30e-12} 0 {6e-9+tv-30e-12} 0 {6e-9+tv} {vdd} 
++ {7e-9+tc} {vdd} {7e-9+tc+30e-12} {vdd} {7e-9+tv-30e-12} {vdd} {7e-9+tv} 0 {8e-9+tc} 0 {8e-9+tc+30e-12} 0 {8e-9+tv-30e-12} 0 
++ {8e-9+tv} {vdd} {9e-9+tc} {vdd} {9e-9+tc+30e-12} 0 {9e-9+tv-30e-12} 0 {9e-9+tv} {vdd} {10e-9+tc} {vdd} {10e-9+tc+30e-12} 0 
++ {10e-9+tv-30e-12} 0 {10e-9+tv} {vdd} {11e-9+tc} {vdd} {11e-9+tc+30e-12} 0 {11e-9+tv-30e-12} 0 {11e-9+tv} {vdd} {12e-9+tc} {vdd} 
++ {12e-9+tc+30e-12} 0 {12e-9+tv-30e-12} 0 {12e-9+tv} {vdd} {13e-9+tc} {vdd} {13e-9+tc+30e-12} {vdd} {13e-9+tv-30e-12} {vdd} {13e-9+tv} 0 
++ {14e-9+tc} 0 {14e-9+tc+30e-12} {vdd} {14e-9+tv-30e-12} {vdd} {14e-9+tv} 0 {15e-9+tc} 0 {15e-9+tc+30e-12} 0 {15e-9+tv-30e-12} 0 
++ {15e-9+tv} {vdd} 16n {vdd}) r=0 td={te0}
+Vm1 m1s 0 PWL(0 0 {tc} 0 {tc+30e-12} 0 {tv-30e-12} 0 {tv} {vdd} {1e-9+tc} {vdd} {1e-9+tc+30e-12} 0 {1e-9+tv-30e-12} 0 
++ {1e-9+tv} {vdd} {2e-9+tc} {vdd} {2e-9+tc+30e-12} 0 {2e-9+tv-30e-12} 0 {2e-9+tv} {vdd} {3e-9+tc} {vdd} {3e-9+tc+30e-12} 0 
++ {3e-9+tv-30e-12} 0 {3e-9+tv} {vdd} {4e-9+tc} {vdd} {4e-9+tc+30e-12} {vdd} {4e-9+tv-30e-12} {vdd} {4e-9+tv} 0 {5e-9+tc} 0 
++ {5e-9+tc+30e-12} {vdd} {5e-9+tv-30e-12} {vdd} {5e-9+tv} 0 {6e-9+tc} 0 {6e-9+tc+30e-12} 0 {6e-9+tv-30e-12} 0 {6e-9+tv} {vdd} 
++ {7e-9+tc} {vdd} {7e-9+tc+30e-12} 0 {7e-9+tv-30e-12} 0 {7e-9+tv} {vdd} {8e-9+tc} {vdd} {8e-9+tc+30e-12} {vdd} {8e-9+tv-30e-12} {vdd} 
++ {8e-9+tv} 0 {9e-9+tc} 0 {9e-9+tc+30e-12} {vdd} {9e-9+tv-30e-12} {vdd} {9e-9+tv} 0 {10e-9+tc} 0 {10e-9+tc+30e-12} {vdd} 
++ {10e-9+tv-30e-12} {vdd} {10e-9+tv} 0 {11e-9+tc} 0 {11e-9+tc+30e-12} {vdd} {11e-9+tv-30e-12} {vdd} {11e-9+tv} 0 {12e-9+tc} 0 
++ {12e-9+tc+30e-12} 0 {12e-9+tv-30e-12} 0 {12e-9+tv} {vdd} {13e-9+tc} {vdd} {13e-9+tc+30e-12} 0 {13e-9+tv-30e-12} 0 {13e-9+tv} {vdd} 
++ {14e-9+tc} {vdd} {14e-9+tc+30e-12} {vdd} {14e-9+tv-30e-12} {vdd} {14e-9+tv} 0 {15e-9+tc} 0 {15e-9+tc+30e-12} {vdd} 
++ {15e-9+tv-30e-12} {vdd} {15e-9+tv} 0 16n 0) r=0 td={te1}
+Vl1 l1s 0 PWL(0 {vdd} {tc} {vdd} {tc+30e-12} 0 {tv-30e-12} 0 {tv} {vdd} {1e-9+tc} {vdd} {1e-9+tc+30e-12} 0 {1e-9+tv-30e-12} 0 
++ {1e-9+tv} {vdd} {2e-9+tc} {vdd} {2e-9+tc+30e-12} 0 {2e-9+tv-30e-12} 0 {2e-9+tv} {vdd} {3e-9+tc} {vdd} {3e-9+tc+30e-12} 0 
++ {3e-9+tv-30e-12} 0 {3e-9+tv} {vdd} {4e-9+tc} {vdd} {4e-9+tc+30e-12} 0 {4e-9+tv-30e-12} 0 {4e-9+tv} {vdd} {5e-9+tc} {vdd} 
++ {5e-9+tc+30e-12} {vdd} {5e-9+tv-30e-12} {vdd} {5e-9+tv} 0 {6e-9+tc} 0 {6e-9+tc+30e-12} 0 {6e-9+tv-30e-12} 0 {6e-9+tv} {vdd} 
++ {7e-9+tc} {vdd} {7e-9+tc+30e-12} {vdd} {7e-9+tv-30e-12} {vdd} {7e-9+tv} 0 {8e-9+tc} 0 {8e-9+tc+30e-12} {vdd} {8e-9+tv-30e-12} {vdd} 
++ {8e-9+tv} 0 {9e-9+tc} 0 {9e-9+tc+30e-12} {vdd} {9e-9+tv-30e-12} {vdd} {9e-9+tv} 0 {10e-9+tc} 0 {10e-9+tc+30e-12} {vdd} 
++ {10e-9+tv-30e-12} {vdd} {10e-9+tv} 0 {11e-9+tc} 0 {11e-9+tc+30e-12} {vdd} {11e-9+tv-30e-12} {vdd} {11e-9+tv} 0 {12e-9+tc} 0 
++ {12e-9+tc+30e-12} {vdd} {12e-9+tv-30e-12} {vdd} {12e-9+tv} 0 {13e-9+tc} 0 {13e-9+tc+30e-12} 0 {13e-9+tv-30e-12} 0 {13e-9+tv} {vdd} 
++ {14e-9+tc} {vdd} {14e-9+tc+30e-12} {vdd} {14e-9+tv-30e-12} {vdd} {14e-9+tv} 0 {15e-9+tc} 0 {15e-9+tc+30e-12} 0 {15e-9+tv-30e-12} 0 
++ {15e-9+tv} {vdd} 16n {vdd}) r=0 td={te1}
 Rm0 m0s m0 1k
 Rl0 l0s l0 1k
 Rm1 m1s m1 1k
@@ -86,12 +97,15 @@ Cclk clk250 0 20f
 
 .control
 * the buffered ck0 edge that times the data
-tran 10p 1.2n
+tran 10p 1.6n
 let vs = v(vdd)[0]
 set vs = "$&vs"
 meas tran te when v(ck0)=$vs/2 rise=1
+meas tran te180 when v(ck180)=$vs/2 rise=1
 alterparam te0 = $&te
+alterparam te1 = $&te180
 echo ck0_edge_ps $&te
+echo ck180_edge_ps $&te180
 foreach b2 0 1
   foreach b1 0 1
     let st = $b1 + 2 * $b2
