@@ -11,7 +11,8 @@ edge is decided by simulation: after an operating point at the codes, one clock 
 side (every slicer decides the other way), then one clock on the cloud edge under test; msb (t1) or lsb (t0, t2) is
 read from the Gray decoder and compared with the reference symbol's bit, as the logic counts errors. The code is set
 midway between the two edges; the threshold at the three chosen codes is then measured (flip points) against the
-ideal midpoints of the eyes.
+ideal midpoints of the eyes. The outer levels are the plan's 240 mV; the far edges of t2 and t0 are also found with
+them 10 % high, where a window reaching code 127 or 0 is the DAC's reach running out.
 
 By hand `python3 benches/slicer.py --corner tt --seed 3` (mismatch on; WHIPCORD_DRAWN=ctle for the extracted CTLE);
 under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one mismatch sample a run.
@@ -36,9 +37,9 @@ LEVEL = ROOT / "spice/slicer_phase.spice"
 ROLES = ("t0", "t1", "t2")
 ORDER = ("t1", "t2", "t0")  # the logic's sweeps
 OUTER = 0.240            # outer level at the slicer inputs, V (the plan's; the lane measures 223 to 246 mV)
+HIGH = 1.1               # outer levels 10 % high, for the far edges' reach
 REF_GAIN = 1.25          # reference pair against signal pair, by design
 STEP = 0.004             # DAC step, V
-SIGMA_BUDGET = 0.010     # raw offset sigma of the plan, V
 REACH_SHARE = 0.9        # the DAC voltage a far edge may need, as a share of the reach
 OTHER_PHASE_LOAD = 3 * 7.9e-15   # the other phase's slicers, reset input capacitance at tt (estimate)
 FIRST_EDGE = 0.1e-9      # clock source's first rising edge; one period of 1 ns
@@ -415,6 +416,25 @@ class Bench:
 
 # THE SEARCH
 
+def find_edge(bench, role, held, side, test, predicted, dac, reach):
+    """One window edge of a slicer's sweep, each code on the way decided by simulation. Returns (edge code or None,
+    a line that lists the decisions)."""
+    decided = {}
+    for _ in range(MAX_DECISIONS + 1):
+        state, code = measure.edge_walk(decided, side, predicted)
+        if state != "decide":
+            break
+        codes = dict(held, **{role: code})
+        decided[code], outputs = bench.decide(codes, role, test)
+        dac[role][code] = outputs[role]
+        for other, value in held.items():
+            reach.setdefault((other, value), outputs[other])
+    else:
+        raise SystemExit(f"{role} {side} edge: not bracketed after {MAX_DECISIONS} decisions: {decided}")
+    return code, (f"{role} {side} edge (level {1e3 * test['level']:.1f} mV, predicted {predicted}): "
+                  + ", ".join(f"{c} {'clean' if ok else 'errs'}" for c, ok in sorted(decided.items())))
+
+
 def sweep(bench, role, held, start, slope, dac, reach):
     """The logic's sweep of one slicer, each code near an edge decided by simulation. start: (code, threshold V)
     measured; slope: V a code. Returns the window's (lower, upper) edges (None where none) and the decisions."""
@@ -423,21 +443,8 @@ def sweep(bench, role, held, start, slope, dac, reach):
     for side in ("lower", "upper"):
         test = tests[side]
         predicted = measure.predict_edge(side, test["level"], start[0], start[1], slope)
-        decided = {}
-        for _ in range(MAX_DECISIONS + 1):
-            state, code = measure.edge_walk(decided, side, predicted)
-            if state != "decide":
-                break
-            codes = dict(held, **{role: code})
-            decided[code], outputs = bench.decide(codes, role, test)
-            dac[role][code] = outputs[role]
-            for other, value in held.items():
-                reach.setdefault((other, value), outputs[other])
-        else:
-            raise SystemExit(f"{role} {side} edge: not bracketed after {MAX_DECISIONS} decisions: {decided}")
-        edges[side] = code
-        log.append(f"{role} {side} edge (level {1e3 * test['level']:.1f} mV, predicted {predicted}): "
-                   + ", ".join(f"{c} {'clean' if ok else 'errs'}" for c, ok in sorted(decided.items())))
+        edges[side], line = find_edge(bench, role, held, side, test, predicted, dac, reach)
+        log.append(line)
     return edges, log
 
 
@@ -473,7 +480,7 @@ def main():
     slope = REF_GAIN * dac_step
 
     # 2. the logic's sweeps, in its order, with the other slicers held as it holds them
-    trained, edges, failures = {}, {}, 0
+    trained, edges, holds, failures = {}, {}, {}, 0
     reach = {}
     for role in ORDER:
         held = {other: code for other, code in measure.HELD[role].items()}
@@ -487,6 +494,19 @@ def main():
             failures += 1
             code = 64   # train_fail: the logic keeps the code it held before the sweep
         trained[role] = code
+        holds[role] = held
+
+    # the far edges of the outer slicers with the outer levels 10 % high, held as in their sweeps: a window that
+    # reaches code 0 or 127 there is the DAC's reach running out (design review DR-3)
+    far_edges, reach_failures = {}, 0
+    for role, side in (("t2", "upper"), ("t0", "lower")):
+        test = measure.edge_tests(role, OUTER * HIGH)[side]
+        nominal_level = measure.edge_tests(role, OUTER)[side]["level"]
+        predicted = min(max(edges[role][side] + round((test["level"] - nominal_level) / slope), 0), 127)
+        far_edges[role], line = find_edge(bench, role, holds[role], side, test, predicted, dac, reach)
+        print(line + " (outer levels 10 % high)", file=sys.stderr)
+        if far_edges[role] is None or far_edges[role] in (0, 127):
+            reach_failures += 1
 
     print(f"sweeps: {session.cpu():.1f} CPU-s", file=sys.stderr)
 
@@ -502,10 +522,6 @@ def main():
     if ("t0", 0) not in reach or ("t2", 127) not in reach:
         raise SystemExit("the sweeps did not hold t0 at code 0 and t2 at code 127")
     reach_v = min(-reach[("t0", 0)], reach[("t2", 127)])
-    gains = {}
-    for role in ("t0", "t2"):
-        if trained[role] != nominal[role]:
-            gains[role] = (final[role] - flips[role]) / (dac[role][trained[role]] - dac[role][nominal[role]])
     session.close()
 
     for role in ORDER:
@@ -515,19 +531,21 @@ def main():
         print(f"threshold_{role}_mv = {1e3 * final[role]:.2f}")
         print(f"error_{role}_mv = {1e3 * errors[role]:.2f}")
     offset = flips["t1"] - REF_GAIN * STEP * 0.5
+    for role in ("t2", "t0"):
+        side = "upper" if role == "t2" else "lower"
+        print(f"edge_{role}_{side}_high = {far_edges[role] if far_edges[role] is not None else -1}")
+    print(f"reach_failures_high = {reach_failures}")
     print(f"threshold_error_mv = {1e3 * max(abs(e) for e in errors.values()):.2f}")
     print(f"train_failures = {failures}")
     print(f"raw_offset_mv = {1e3 * abs(offset):.2f}")
     print(f"offset_mv = {1e3 * offset:.2f}")
-    for role, gain in gains.items():
-        print(f"ref_gain_{role} = {gain:.4f}")
     print(f"dac_step_mv = {1e3 * dac_step:.3f}")
     print(f"dac_reach_mv = {1e3 * reach_v:.1f}")
-    if gains:
-        far = (1 - measure.SPREAD) * OUTER * 1.1
-        needed = (far + 3 * SIGMA_BUDGET) / min(gains.values())
-        print(f"dac_needed_mv = {1e3 * needed:.1f}")
-        print(f"reach_margin_mv = {1e3 * (REACH_SHARE * reach_v - needed):.1f}")
+    # the DAC voltage that each far edge needs with the outer levels 10 % high: the DAC's output at that edge code
+    needs = [abs(dac[role][code]) for role, code in far_edges.items() if code is not None]
+    if needs:
+        print(f"dac_needed_sample_mv = {1e3 * max(needs):.1f}")
+        print(f"reach_margin_sample_mv = {1e3 * (REACH_SHARE * reach_v - max(needs)):.1f}")
     print(f"ctle_common_mode_v = {common:.4f}")
     print(f"ctle_impedance_diff_ohm = {2 * side_r:.1f}")
     print(f"ctle_output_c_ff = {1e15 * side_c:.1f}")

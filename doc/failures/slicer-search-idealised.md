@@ -1,0 +1,16 @@
+# slicer: the threshold search was idealised
+
+- Failed: row threshold_error measured thresholds at a few codes, fitted a line through them and found the error-free
+  window on that line against synthetic clouds (design review, finding R6-3). The window moved with any offset and
+  its edges were never simulated, so DAC non-linearity, slicer memory and the kick at the edges never entered; the
+  row could fail only for a non-linearity above about 7 mV.
+- Fix: bench slicer runs the training logic's step 4 on one phase's transistor slicers and DACs with the sample's
+  mismatch: t1 with t0 and t2 held at 64, then t2 with t0 at 0, then t0 with t2 at 127. Each code near a predicted
+  edge is decided by simulation (one clock on the far symbol on the other side, then one on the cloud edge; the Gray
+  output compared with the reference symbol's bit), the code is set midway between the edges and its threshold
+  measured against the eye's midpoint. The signal enters through the CTLE's own output impedance, measured by ac in
+  the same session. Seed 1 at tt: edges 53/75, 83/103, 21/42, codes 64, 93, 31, worst error 5.63 mV (41 CPU-s).
+- A DAC with its top bit's source drawn 112 units of 128 (tests/faults/thdac_carry_dnl.patch, a DNL of about
+  -8 LSB at the 63/64 carry) gives 20.27 mV at seed 1 (t1 at code 64), against 0.22 mV without it.
+- Found on the way: a walk by one code from the predicted edge ran out of decisions under that fault (the edge lay
+  8 codes from its prediction); the search now steps out 1, 1, 2, 4 ... codes, then halves the gap.
