@@ -44,7 +44,8 @@ REACH_SHARE = 0.9        # the DAC voltage a far edge may need, as a share of th
 OTHER_PHASE_LOAD = 3 * 7.9e-15   # the other phase's slicers, reset input capacitance at tt (estimate)
 FIRST_EDGE = 0.1e-9      # clock source's first rising edge; one period of 1 ns
 SWITCH = 0.5e-9          # the input moves from the previous symbol to the test symbol this long after an edge
-READ = 0.6e-9            # msb and lsb are read this long after the test edge (slicer and Gray take <= 0.47 ns at ss)
+READ = 0.6e-9            # msb and lsb are read this long after the test edge: slicer and Gray take 0.5 ns at ss for
+                         # 10 mV (bench demux); the demux captures 0.65 ns or more after the edge
 SETTLE = 0.35e-9         # after a probe's edge: the latch differential is read and the next input set
 FALL = 0.4               # common-mode fall of the latch at which its differential is read, V
 LINEAR = 0.35            # |differential| below which it is taken as linear in the input, V
@@ -281,6 +282,7 @@ class Bench:
         self.session, self.vdd = session, vdd
         self.gain = {role: None for role in ROLES}
         self.kick = {"sample": 0.0, "peak": 0.0, "side": 0.0}   # reference node kick, V
+        self.late = 0            # decisions not settled READ after their edge
 
     def set_codes(self, codes):
         for role in ROLES:
@@ -323,15 +325,20 @@ class Bench:
         if first is None or edge is None or not FIRST_EDGE < first < FIRST_EDGE + SWITCH < edge:
             raise SystemExit(f"{role}: the clock edges {first}, {edge} do not straddle the input's switch")
         bit = session.measure(f"bit find v({test['bit']}) at={edge + READ:.6g}")
-        held = [session.measure(f"q{index} find v(xph.q{index}) at={edge + READ:.6g}") for index in range(3)]
-        if bit is None or None in held:
+        qs = {other: session.measure(f"q{index} find v(xph.q{index}) at={edge + READ:.6g}")
+              for index, other in enumerate(ROLES)}
+        if bit is None or None in qs.values():
             raise SystemExit(f"{role}: no decision read at {edge + READ:.3g} s")
-        if min(abs(v - half) for v in [bit, *held]) < 0.3 * half:
-            raise SystemExit(f"{role}: a Gray output or slicer is not settled {READ:.2g} s after the edge")
+        if any(abs(v - half) < 0.3 * half for other, v in qs.items() if other != role):
+            raise SystemExit(f"{role}: a held slicer is not settled {READ:.2g} s after the edge")
+        # a decision still unsettled when the demux would capture it counts as an error, as the logic would see it
+        late = abs(bit - half) < 0.3 * half or abs(qs[role] - half) < 0.3 * half
+        if late:
+            self.late += 1
         outputs, _ = self.dac_outputs()
         self.record_kick(role, edge)
         session.command("destroy all")
-        return (bit > half) == bool(test["wanted"]), outputs
+        return not late and (bit > half) == bool(test["wanted"]), outputs
 
     def run(self, codes, predictions):
         """Set the codes, then probe each slicer until its flip point is known. predictions: role -> V.
@@ -537,6 +544,7 @@ def main():
     print(f"reach_failures_high = {reach_failures}")
     print(f"threshold_error_mv = {1e3 * max(abs(e) for e in errors.values()):.2f}")
     print(f"train_failures = {failures}")
+    print(f"late_decisions = {bench.late}")
     print(f"raw_offset_mv = {1e3 * abs(offset):.2f}")
     print(f"offset_mv = {1e3 * offset:.2f}")
     print(f"dac_step_mv = {1e3 * dac_step:.3f}")

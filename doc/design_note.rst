@@ -284,7 +284,11 @@ One TSPC divider chain on ck0 makes 500 and 250 MHz. Phase-1 data is captured on
 500 MHz edges and phase-0 data on the 500 MHz clock retimed by a flip-flop on ck180, so no second
 free-running divider can shift one phase against the other. The word holds eight consecutive symbols
 with the oldest in d15/d14, which is a phase-1 decision. The chain's four start states rotate the
-word by 0, 6, 4 or 2 symbols (bench ``demux``, every corner).
+word by 0, 6, 4 or 2 symbols (bench ``demux``, every corner). Bench ``demux`` times its decision
+sources from one phase's slicers and Gray decoder behind clkbuf at the corner: msb or lsb valid 369,
+498 and 280 ps after the buffered edge at tt, ss and ff, and changing 293, 381 and 227 ps after it; with
+clkbuf on both clocks the least setup slack is 286, 185 and 347 ps and the least hold slack 502, 444 and
+491 ps (by hand, schematic).
 
 The logic
 ---------
