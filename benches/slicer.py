@@ -346,7 +346,7 @@ class Bench:
         session = self.session
         self.set_codes(codes)
         probes = {role: [] for role in ROLES}
-        done = {}
+        done, shift = {}, {}
         queue = list(ROLES)
         outputs = commons = None
         for edge_index in range(1, MAX_PROBES * len(ROLES) + 1):
@@ -354,7 +354,10 @@ class Bench:
                 break
             role = queue.pop(0)
             target = self.next_input(probes[role], predictions[role], role)
-            session.command(f"alter vlp dc={target:.6g}\nalter vlt dc={target:.6g}")
+            # the node at the clock's crossing sits off the level set (the slicers' own kick and the last
+            # symbol's tail): the level is set so that the input lands on the target, from this slicer's last probe
+            level = target - shift.get(role, 0.0)
+            session.command(f"alter vlp dc={level:.6g}\nalter vlt dc={level:.6g}")
             session.command("delete all")
             session.command(f"stop when time > {FIRST_EDGE + (edge_index - 1) * 1e-9 + SETTLE:.6g}")
             if outputs is None:
@@ -363,6 +366,7 @@ class Bench:
             else:
                 session.command("resume", paused=True)
             vin, differential = self.read(edge_index, role)
+            shift[role] = vin - level
             probes[role].append((vin, differential))
             flip = self.flip(probes[role], role)
             if flip is None:
@@ -375,26 +379,35 @@ class Bench:
         return done, outputs, commons
 
     def next_input(self, probes, prediction, role):
+        """The next probe: inside the bracket of the nearest probes on each side of the flip (the latch's
+        differential is positive below it), by interpolation; with one side only, a step toward the flip at the
+        slicer's gain, 2 to 20 mV long."""
         if not probes:
             return prediction
-        usable = [(v, d) for v, d in probes if abs(d) < LINEAR]
-        if len(usable) >= 2 and usable[-1][0] != usable[-2][0]:
-            return measure.flip_point(usable[-2:])[0]
-        if usable:
-            return measure.flip_point(usable[-1:], gain=self.gain[role] or NOMINAL_GAIN)[0]
-        # saturated: step 20 mV toward the flip (the differential falls as the input rises)
+        bracket = measure.bracket(probes)
+        if bracket is not None:
+            (low, d_low), (high, d_high) = bracket
+            if high <= low:
+                return (low + high) / 2
+            guess = low + (high - low) * d_low / (d_low - d_high)
+            return min(max(guess, low + 0.1 * (high - low)), high - 0.1 * (high - low))
         v, d = probes[-1]
-        return v + (0.02 if d > 0 else -0.02)
+        step = -d / (self.gain[role] or NOMINAL_GAIN) if abs(d) < LINEAR else math.copysign(0.02, d)
+        return v + math.copysign(min(max(abs(step), 0.002), 0.02), d)
 
     def flip(self, probes, role):
-        """The flip point once two linear probes fit it with one of them within 3 mV, or once a single probe
-        lies within 1 mV of it at this slicer's measured gain."""
-        usable = [(v, d) for v, d in probes if abs(d) < LINEAR]
-        if len(usable) >= 2 and usable[-1][0] != usable[-2][0]:
-            flip, gain = measure.flip_point(usable[-2:])
-            if gain < 0 and min(abs(v - flip) for v, _ in usable[-2:]) < 0.003:
+        """The flip point once probes on both sides of it lie within 3 mV of each other (linear, interpolated),
+        or once a single probe lies within 1 mV of it at this slicer's measured gain."""
+        bracket = measure.bracket(probes)
+        if bracket is not None:
+            (low, d_low), (high, d_high) = bracket
+            if abs(high - low) < 0.003 and max(abs(d_low), abs(d_high)) < LINEAR:
+                if high <= low:
+                    return (low + high) / 2
+                flip, gain = measure.flip_point([(low, d_low), (high, d_high)])
                 self.gain[role] = gain
                 return flip
+        usable = [(v, d) for v, d in probes if abs(d) < LINEAR]
         if usable and self.gain[role] is not None:
             flip, _ = measure.flip_point(usable[-1:], gain=self.gain[role])
             if abs(usable[-1][0] - flip) < 0.001:
@@ -484,7 +497,11 @@ def main():
     dac = {role: {nominal[role]: outputs[role]} for role in ROLES}
     dac_common = list(commons.values())
     dac_step = (outputs["t2"] - outputs["t0"]) / (nominal["t2"] - nominal["t0"])
-    slope = REF_GAIN * dac_step
+    # thresholds a code, from the outer slicers 65 codes apart: the reference gain at the corner (1.25 by design
+    # moves 12 % at ff) with their two offsets spread over the span
+    slope = (flips["t2"] - flips["t0"]) / (nominal["t2"] - nominal["t0"])
+    if not 0.5 * REF_GAIN * STEP < slope < 2 * REF_GAIN * STEP:
+        raise SystemExit(f"thresholds {flips} at codes {nominal} give {1e3 * slope:.2f} mV a code")
 
     # 2. the logic's sweeps, in its order, with the other slicers held as it holds them
     trained, edges, holds, failures = {}, {}, {}, 0

@@ -42,9 +42,10 @@ in the project today; every such entry also stands in ``signoff/pending``.
      - With outer levels of 350 mV the far error edge lies beyond the DAC's +-254 mV reach.
      - Outer levels at the slicers +-240 mV +-10 % (CTLE DC gain -4 to -3 dB), outer thresholds about
        +-160 mV. A window that reaches code 0 or 127 is train_fail, not a centre.
-     - Bench ``slicer``: the search emulated at nominal and at +-10 % outer levels on 20 mismatch
-       samples, with the reach budget at every corner. Bench ``logic``, cases levels_high_offsets_30mv
-       and levels_low_offsets_30mv.
+     - Bench ``slicer``: the training logic's search on the transistor slicers and DACs at the nominal
+       outer levels on 20 mismatch samples at tt, ss and ff, the far edges also decided with the levels
+       10 % high (figure reach_failures_high). Bench ``logic``, cases levels_high_offsets_30mv and
+       levels_low_offsets_30mv.
    * - DR-4
      - high
      - A second free-running divider on ck180 starts independently and shifts phase 0 against

@@ -236,3 +236,17 @@ def test_edge_walk_far_prediction_steps_out_then_halves():
     # far on the erring side
     assert walk("upper", 120, window)[:2] == ("edge", 106)
     assert walk("lower", 60, window)[:2] == ("edge", 84)
+
+
+def test_bracket_nearest_each_side_in_any_order():
+    probes = [(-0.170, 0.05), (-0.150, -0.04), (-0.162, 0.01), (-0.158, -0.02)]
+    assert slicer.bracket(probes) == ((-0.162, 0.01), (-0.158, -0.02))
+    assert slicer.bracket(list(reversed(probes))) == ((-0.162, 0.01), (-0.158, -0.02))
+    # a positive differential means below the flip: swapping the signs swaps the sides
+    swapped = [(v, -d) for v, d in probes]
+    assert slicer.bracket(swapped) == ((-0.150, 0.04), (-0.170, -0.05))
+    # one side only
+    assert slicer.bracket([(-0.162, 0.029), (-0.155, 0.031)]) is None
+    assert slicer.bracket([]) is None
+    with pytest.raises(ValueError):
+        slicer.bracket([(math.nan, 0.01), (0.0, -0.01)])

@@ -199,3 +199,18 @@ def parallel_rc(z_low, z_high, frequency):
     if not resistance > 0 or not capacitance > 0:
         raise ValueError(f"no R || C from {values}: R {resistance}, C {capacitance}")
     return resistance, capacitance
+
+
+def bracket(probes):
+    """The nearest probes on each side of a slicer's flip point from probes [(input V, latch differential V)]: the
+    differential is positive below the flip. Returns ((highest input with a positive differential, its value),
+    (lowest input with a negative or zero one, its value)), or None until both sides hold a probe. With decision
+    memory the two may cross (the first input above the second)."""
+    probes = [(float(v), float(d)) for v, d in probes]
+    if not all(math.isfinite(v) and math.isfinite(d) for v, d in probes):
+        raise ValueError(f"probes must be finite: {probes}")
+    below = [(v, d) for v, d in probes if d > 0]
+    above = [(v, d) for v, d in probes if d <= 0]
+    if not below or not above:
+        return None
+    return max(below), min(above)
