@@ -14,3 +14,12 @@
   -8 LSB at the 63/64 carry) gives 20.27 mV at seed 1 (t1 at code 64), against 0.22 mV without it.
 - Found on the way: a walk by one code from the predicted edge ran out of decisions under that fault (the edge lay
   8 codes from its prediction); the search now steps out 1, 1, 2, 4 ... codes, then halves the gap.
+- Found on the way, at ss sample 14: a decision on a cloud edge that lay within a fraction of a millivolt of the
+  threshold was not settled 0.6 ns after the edge, and the bench stopped. Such a decision is now an error, as the
+  logic would count it when the demux captures a bit that is not yet valid (figure late_decisions).
+- Found on the way, at ff samples 3 and 9: the flip-point search ran out of probes. Two probes on the same side of
+  t0's threshold read nearly the same latch differential, so the line through them sent every next probe to the same
+  far input; and the node at the clock's crossing landed 1.3 mV off the level set, so interpolated probes never came
+  within 3 mV of the other side. The search now keeps the nearest probe on each side, interpolates between them, and
+  sets each level so that the input lands on its target (from that slicer's previous probe). The edges are now
+  predicted from the outer slicers' own slope (4.39 mV a code at ff sample 3, against 4.98 from the design's 1.25).
