@@ -245,9 +245,10 @@ Each DAC steers 254 units of its V_BG/R_x current between two 2.5 Ru loads to vd
 step. Each side also sinks 66 fixed units, so its common mode is vdd - 0.19 V. The CTLE's output
 drop is also V_BG times a ratio of Ru units, so the two common modes agree within +-0.9 mV at every
 corner and crossing. The reference nodes carry 3.7 pF a side (two 30x30 um MIM), sized from the
-slicers' kick on them (bench ``slicer``, tt): 0.9 mV differential at its peak, whose bound at the input,
-1.25 times that, stays under a tenth of the 12 mV threshold budget. With the loads' 2.7 kOhm the time
-constant is 10 ns at tt and 13 ns at ss, against the training's 512 ns a code. Over
+slicers' kick on them (bench ``slicer``, 20 mismatch samples a corner): about 1 mV differential at its
+peak, whose bound at the input, 1.25 times that, is 1.2 to 1.4 mV at tt, 1.0 to 1.2 at ss and 1.4 to 1.6
+at ff, about a tenth of the 12 mV threshold budget. With the loads' 2.7 kOhm the time constant is 10 ns
+at tt and 13 ns at ss, against the training's 512 ns a code. Over
 temperature the step moves at most 0.67 % at any corner (bench ``dac_temp``).
 
 Each slicer is a StrongARM with two input pairs on one tail. The signal pair has ten fingers of

@@ -9,8 +9,8 @@ T {step = 4 Iu RL = 4 (RL/Rx)(1/27) V_BG: like resistors, so flat over temperatu
 T {common mode: vdd - RL (66 + 127) Iu = vdd - 0.19 V, the CTLE output common mode} -700 -840 0 0 0.3 0.3 {}
 T {RL: 2.5 Ru from vdd, ratio to Rx sets the step} -400 -620 0 0 0.2 0.2 {}
 T {CDP, CDN 2 x 30x30 um MIM, 3.7 pF a side: the slicer kicks each reference node 5 mV a side, 0.9 mV differential at its peak} -560 -205 0 0 0.2 0.2 {}
-T {(bench slicer, tt): 1.1 mV at the input through the 1.25 reference gain, under a tenth of the 12 mV threshold budget} -560 -190 0 0 0.2 0.2 {}
-T {with the 2.7 kOhm of RL the node settles in 10 ns, 51 time constants in the training's 512 ns a code} -560 -175 0 0 0.2 0.2 {}
+T {(bench slicer, tt): 1.2 to 1.4 mV at the input through the 1.25 reference gain (ss 1.0 to 1.2, ff 1.4 to 1.6), about a tenth of the 12 mV budget} -560 -190 0 0 0.2 0.2 {}
+T {with the 2.7 kOhm of RL the time constant is 10 ns at tt, 13 ns at ss: 38 or more in the training's 512 ns a code} -560 -175 0 0 0.2 0.2 {}
 T {Cw1, Cw2: route to the slicer, 50 um, 5 fF} -700 -140 0 0 0.2 0.2 {}
 T {27 units: 10 uA in} 40 360 0 0 0.2 0.2 {}
 T {Units W=0.5 L=8: Vov 0.2 V for matching, low lambda; 0.37 uA each} 40 385 0 0 0.2 0.2 {}

@@ -9,9 +9,11 @@
   edge is decided by simulation (one clock on the far symbol on the other side, then one on the cloud edge; the Gray
   output compared with the reference symbol's bit), the code is set midway between the edges and its threshold
   measured against the eye's midpoint. The signal enters through the CTLE's own output impedance, measured by ac in
-  the same session. Seed 1 at tt: edges 53/75, 83/103, 21/42, codes 64, 93, 31, worst error 5.63 mV (41 CPU-s).
+  the same session. Over 20 mismatch samples (signoff sim): 1.22 to 7.57 mV at tt, 0.89 to 7.60 mV at ss, 1.57 to
+  9.07 mV at ff against the 12 mV limit (the idealised search gave 4.75 mV at worst at tt); no window reached
+  code 0 or 127 with the outer levels 10 % high.
 - A DAC with its top bit's source drawn 112 units of 128 (tests/faults/thdac_carry_dnl.patch, a DNL of about
-  -8 LSB at the 63/64 carry) gives 20.27 mV at seed 1 (t1 at code 64), against 0.22 mV without it.
+  -8 LSB at the 63/64 carry) gives 20.27 mV at tt seed 1 (t1 at code 64), against 4.63 mV without it.
 - Found on the way: a walk by one code from the predicted edge ran out of decisions under that fault (the edge lay
   8 codes from its prediction); the search now steps out 1, 1, 2, 4 ... codes, then halves the gap.
 - Found on the way, at ss sample 14: a decision on a cloud edge that lay within a fraction of a millivolt of the
