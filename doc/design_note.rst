@@ -244,7 +244,11 @@ Threshold DACs and slicers
 Each DAC steers 254 units of its V_BG/R_x current between two 2.5 Ru loads to vdd, for a 3.97 mV
 step. Each side also sinks 66 fixed units, so its common mode is vdd - 0.19 V. The CTLE's output
 drop is also V_BG times a ratio of Ru units, so the two common modes agree within +-0.9 mV at every
-corner and crossing. The reference nodes carry 20 pF, and a code step settles in 125 ns. Over
+corner and crossing. The reference nodes carry 3.7 pF a side (two 30x30 um MIM), sized from the
+slicers' kick on them (bench ``slicer``, 20 mismatch samples a corner): about 1 mV differential at its
+peak, whose bound at the input, 1.25 times that, is 1.2 to 1.4 mV at tt, 1.0 to 1.2 at ss and 1.4 to 1.6
+at ff, about a tenth of the 12 mV threshold budget. With the loads' 2.7 kOhm the time constant is 10 ns
+at tt and 13 ns at ss, against the training's 512 ns a code. Over
 temperature the step moves at most 0.67 % at any corner (bench ``dac_temp``).
 
 Each slicer is a StrongARM with two input pairs on one tail. The signal pair has ten fingers of
@@ -281,7 +285,11 @@ One TSPC divider chain on ck0 makes 500 and 250 MHz. Phase-1 data is captured on
 500 MHz edges and phase-0 data on the 500 MHz clock retimed by a flip-flop on ck180, so no second
 free-running divider can shift one phase against the other. The word holds eight consecutive symbols
 with the oldest in d15/d14, which is a phase-1 decision. The chain's four start states rotate the
-word by 0, 6, 4 or 2 symbols (bench ``demux``, every corner).
+word by 0, 6, 4 or 2 symbols (bench ``demux``, every corner). Bench ``demux`` times its decision
+sources from one phase's slicers and Gray decoder behind clkbuf at the corner: msb or lsb valid 369,
+498 and 280 ps after the buffered edge at tt, ss and ff, and changing 293, 381 and 227 ps after it; with
+clkbuf on both clocks the least setup slack is 286, 185 and 347 ps and the least hold slack 502, 444 and
+491 ps (by hand, schematic).
 
 The logic
 ---------
