@@ -9,108 +9,31 @@ the first of the sixth 16-symbol (32-bit) word. 15 to 16 is the step on which a 
 the unit-decoded bank switches unit 15 on each side, and the run checks that its gate t[15] did switch.
 
 Prints errors and bits (over the whole compared run), the step's time, the words compared on either side of it,
-the eyes before and after it, and the unit gate's delay. Under signoff the lane bench at tt runs step_run beside its
-own PRBS7 run, on the same block runs and training, and prints these figures as ccode_step_...; by hand,
+the eyes before and after it, and the unit gate's delay (whipcord/ccode_step.py). Under signoff the lane bench at tt
+runs step_run beside its own PRBS7 run, on the same block runs and training, and prints these figures as
+ccode_step_...; by hand,
 `python3 benches/ccode_step.py --corner tt` runs it alone (add WHIPCORD_DRAWN=ctle for the extracted CTLE).
 Exits non-zero when a simulation fails or the step does not fall inside the compared run.
 """
 
 import argparse
-import importlib.util
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from whipcord import lane  # noqa: E402
-from whipcord.eye import eye  # noqa: E402
+from whipcord.blocks import CELLS, Corner, link_params, train  # noqa: E402
+from whipcord.ccode_step import report, step_run  # noqa: E402
 from whipcord.model import NAMES  # noqa: E402
-from whipcord.ngspice import Bench  # noqa: E402
-from whipcord.prbs import PERIOD, compare, pam4_symbols  # noqa: E402
-
-_spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches/lane.py")
-bench = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(bench)
-
-STEP_CODES = (15, 16)
-STEP_SYMBOL = 80  # first symbol of the sixth 16-symbol word: 64 compared symbols before it, 72 after
-EDGE = 125e-12  # linear: 100 ps from 10 to 90 %
-DRIVER_OHMS = 50  # the register's output, as the logic's outputs in the ctlecal bench
-MIN_WORDS = 4  # 16-bit words compared on either side of the step, or the run proves nothing
 
 
-class Run(Bench):
+class Run(Corner):
     """One corner's run folder, model header and cell netlist, and the command line that repeats the run."""
+    title = "* whipcord-rx ccode step"
 
     def __init__(self, args):
-        super().__init__("ccode_step", bench.CELLS, args.corner, None, None, None, args.dir)
+        super().__init__("ccode_step", CELLS, args.corner, None, None, None, args.dir)
         self.command = f"python3 benches/ccode_step.py --corner {self.corner}"
-
-    def simulate(self, name, body, levels=True):
-        return super().simulate(name, body, [ROOT / path for path in bench.LEVELS] if levels else (),
-                                title=f"* whipcord-rx ccode step: {name}")
-
-
-def ccode_drive(vdd, at):
-    """c4..c0 from one register edge at time at, each through the register's output resistance."""
-    lines = []
-    for bit, points in zip(range(4, -1, -1), lane.code_step(*STEP_CODES, at, EDGE, vdd)):
-        lines += [bench.pwl_source(f"c{bit}s", f"c{bit}s", points), f"rc{bit} c{bit}s c{bit} {DRIVER_OHMS}"]
-    return lines
-
-
-def step_run(run, params, codes, rcode, bias):
-    """PRBS7 through the whole transistor lane with the ccode step; returns the figures."""
-    count = int((16 * 4e-9 + 12e-9) / lane.UI)  # as the lane bench: 152 symbols, 272 bits compared
-    levels = pam4_symbols(count)
-    stop = bench.START + count * lane.UI
-    delay = params.phase
-    clock_delay = bench.START + delay - params.clock_to_sample
-    at = bench.START + delay + STEP_SYMBOL * lane.UI
-    unit = f'"xrx.xctle.t[{min(STEP_CODES)}]"'
-    ordered = {name: codes[name] for name in NAMES}
-    deck = bench.lane_deck(run, levels, stop, STEP_CODES[0], rcode, ordered, clock_delay, "step.txt",
-                           ccode_drive=ccode_drive(run.vdd, at), probes=(unit,))
-    run.simulate("step", deck.replace(".option klu", f"{bench.nodeset(bias, 'xrx.')}\n.option klu", 1))
-    time, columns = run.table("step.txt", 24)
-    bench.bias_started(time, columns[:, 22], bias["ibctle"], "step")
-    diff, ck0b, ck180b, clk250 = columns[:, 0], columns[:, 1], columns[:, 2], columns[:, 5]
-    data, gate = columns[:, 6:22].T, columns[:, 23]
-
-    # the bank's unit switched: its gate low before the edge, high from 2 ns after it
-    half = run.vdd / 2
-    if np.interp(at, time, gate) > half or np.min(gate[time > at + 2e-9]) < half:
-        raise SystemExit(f"the CTLE's unit {min(STEP_CODES)} gate did not switch with the ccode step")
-    delay_unit = lane.crossings(time, gate, half, rising=STEP_CODES[1] > STEP_CODES[0])
-    delay_unit = delay_unit[delay_unit > at]
-
-    settle = bench.START + delay + 8e-9
-    word_bits, instants = lane.words(time, data, clk250, half, after=settle)
-    received = lane.symbols_from_words(word_bits)
-    errors, bits, shift = compare(received, pam4_symbols(PERIOD))
-    per_symbol = lane.symbol_errors(received, pam4_symbols(PERIOD), shift)
-    per_word = per_symbol.reshape(-1, 8).sum(axis=1)
-    # a word is taken after the step if its clock edge came after the step: its symbols may straddle it
-    after_step = instants > at
-    before, after = int(np.sum(~after_step)), int(np.sum(after_step))
-    if before < MIN_WORDS or after < MIN_WORDS:
-        raise SystemExit(f"the step at {1e9 * at:.2f} ns leaves {before} compared words before it and {after} after: "
-                         f"{MIN_WORDS} or more are needed on each side")
-
-    sample_times = np.sort(np.concatenate([lane.crossings(time, ck0b, half), lane.crossings(time, ck180b, half)]))
-    symbol = np.rint((sample_times - bench.START - delay) / lane.UI).astype(int)
-    keep = ((sample_times > bench.START + delay + 4e-9) & (symbol >= 0) & (symbol < count)
-            & (sample_times < time[-1] - 300e-12))
-    sample_times, symbol = sample_times[keep], symbol[keep]
-    sent = np.array([bench.LEVEL_INDEX[int(level)] for level in levels[symbol]])
-    eyes = {"": eye(time, diff, sample_times, sent)}
-    for name, mask in (("before_", sample_times < at), ("after_", sample_times >= at)):
-        eyes[name] = eye(time, diff, sample_times[mask], sent[mask])
-    return {"errors": errors, "bits": bits, "at": at, "shift": shift, "words_before": before, "words_after": after,
-            "errors_after": int(per_word[after_step].sum()), "eyes": eyes,
-            "unit_delay": float(delay_unit[0] - at) if len(delay_unit) else float("nan")}
 
 
 def main():
@@ -121,8 +44,8 @@ def main():
     run = Run(args)
 
     # BLOCK RUNS -> MODEL, TRAINING ON THE MODEL (as the lane bench)
-    params, ccodes, bias = bench.link_params(run)
-    table, codes = bench.train(run, params)
+    params, ccodes, bias = link_params(run)
+    table, codes = train(run, params)
     rcode = int(table["rcode"])
     for name in NAMES:
         print(f"code_{name} = {codes[name]}")
@@ -132,26 +55,6 @@ def main():
 
     # TRANSISTOR LANE WITH THE STEP
     report(step_run(run, params, codes, rcode, bias))
-
-
-def report(result, prefix=""):
-    """The step run's figures, each name behind prefix (the lane bench prints them as ccode_step_...)."""
-    def show(name, text):
-        print(f"{prefix}{name} = {text}")
-    show("ccode_before", STEP_CODES[0])
-    show("ccode_after", STEP_CODES[1])
-    show("time_ns", f"{1e9 * result['at']:.3f}")
-    show("symbol", STEP_SYMBOL)
-    show("unit_gate_delay_ps", f"{1e12 * result['unit_delay']:.1f}")
-    show("errors", result["errors"])
-    show("bits", result["bits"])
-    show("errors_after_step", result["errors_after"])
-    show("words_before_step", result["words_before"])
-    show("words_after_step", result["words_after"])
-    show("rotation", result["shift"] % 16)
-    for name, (height, width, heights, _) in result["eyes"].items():
-        show(f"eye_{name}height_mv", f"{1e3 * height:.2f}")
-        show(f"eye_{name}width_ps", f"{1e12 * width:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """The drift run at one corner: PRBS31 through the link model while the junction temperature ramps from -40 to
 125 C and the supply from 1.71 to 1.89 V together, both loops of the logic running.
 
-Block runs on transistors (those of benches/lane.py) at the corner's process and passives give the model at the
+Block runs on transistors (whipcord/blocks.py, as in the lane bench) at the corner's process and passives give the model at the
 ramp's start, middle and end (-40 C 1.71 V, 42.5 C 1.80 V, 125 C 1.89 V), one point after another (signoff counts
 the bench as one job among its cores): first the replica runs, whose balances give the CTLE codes that the
 calibration can visit, then the DC, pulse (at the two ends of those codes, one more each side, the codes between
@@ -34,7 +34,6 @@ minutes).
 
 import argparse
 import contextlib
-import importlib.util
 import io
 import json
 import math
@@ -50,15 +49,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from whipcord import blocks  # noqa: E402
 from whipcord.drift import BANK_C0, BANK_UNIT, RAMP  # noqa: E402
 from whipcord.model import JITTER_S, NAMES, NOISE_V, Link, LinkParams, ReplicaParams  # noqa: E402
-from whipcord.ngspice import Bench  # noqa: E402
 
 EDGE_WORDS = 4  # as tb/drift_bench.py: the counters' window is known to this many d words at either edge
-
-_spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches/lane.py")
-lane = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(lane)
 
 BLOCKS = 96  # ramp blocks: 96 x 2^16 d words, 1.0066e8 bits, less the checker's lock
 SEED = 1
@@ -66,7 +61,7 @@ SEED = 1
 POINT_JOBS = 1
 
 
-class Point(Bench):
+class Point(blocks.Corner):
     """One point of the ramp: the corner's process and passives at the point's temperature and supply."""
 
     def __init__(self, corner, index, folder):
@@ -74,7 +69,7 @@ class Point(Bench):
         self.index = index
         name = f"point{index}"
         if "SIGNOFF_HEADER" in os.environ:
-            super().__init__("drift", lane.CELLS, corner)
+            super().__init__("drift", blocks.CELLS, corner)
             text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp}", text)
             text, supplies = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text)
@@ -87,12 +82,9 @@ class Point(Bench):
             self.vdd = vdd
             self.made = f"signoff, corner {self.corner} at {temp:g} C, {vdd:g} V"
         else:
-            super().__init__("drift", lane.CELLS, corner, temp=temp, vdd=vdd, folder=Path(folder) / name)
+            super().__init__("drift", blocks.CELLS, corner, temp=temp, vdd=vdd, folder=Path(folder) / name)
         self.command = f"python3 benches/drift.py --corner {self.corner}"
-
-    def simulate(self, name, body, levels=True):
-        return super().simulate(name, body, [ROOT / path for path in lane.LEVELS] if levels else (),
-                                title=f"* whipcord-rx drift, point {self.index}: {name}")
+        self.title = f"* whipcord-rx drift, point {index}"
 
 
 # BLOCK RUNS, ONE PROCESS A POINT
@@ -109,7 +101,7 @@ def captured(work, *arguments):
 
 def replica_point(corner, index, folder):
     point = Point(corner, index, folder)
-    replica, error, bounds = lane.replica_run(point)
+    replica, error, bounds = blocks.replica_run(point)
     return {"replica": {"vc_per_period": list(replica.vc_per_period), "vr": replica.vr,
                         "offset_v": replica.offset_v}, "fit_error": error, "bounds": list(bounds)}
 
@@ -119,7 +111,7 @@ def model_point(corner, index, folder, replica, codes):
     params = ReplicaParams(**replica["replica"])
     params.check()
     made = (params, replica["fit_error"], tuple(replica["bounds"]))
-    params, _, _ = lane.link_params(point, made, codes)
+    params, _, _ = blocks.link_params(point, made, codes)
     path = point.folder / "model.json"
     params.save(path)
     return str(path)

@@ -232,11 +232,8 @@ def test_unreadable_file_and_bad_calls_fail(tmp_path):
 # PARAMETER MEASUREMENTS OF THE LANE BENCH
 
 def bench():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("lane_bench", Path(__file__).resolve().parent.parent / "benches/lane.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    from whipcord import blocks
+    return blocks
 
 
 def test_replica_fit_places_the_balance():
