@@ -22,6 +22,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from whipcord import cpu  # noqa: E402
 from whipcord.blocks import CELLS, Corner, link_params, train  # noqa: E402
 from whipcord.ccode_step import report, step_run  # noqa: E402
 from whipcord.model import NAMES  # noqa: E402
@@ -41,6 +42,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     args = parser.parse_args()
+    cpu.report_at_exit()
     run = Run(args)
 
     # BLOCK RUNS -> MODEL, TRAINING ON THE MODEL (as the lane bench)

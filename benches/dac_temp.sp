@@ -36,5 +36,7 @@ let dev = abs(steps - steps[1]) / steps[1] * 100
 let dac_step_tempco_pct = vecmax(dev)
 echo "dac_step_mv = $&dac_step_mv"
 echo "dac_step_tempco_pct = $&dac_step_tempco_pct"
+* the analyses' CPU seconds, for the CI's CPU table (Total analysis time)
+rusage time
 .endc
 .end

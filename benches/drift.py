@@ -49,7 +49,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from whipcord import blocks  # noqa: E402
+from whipcord import blocks, cpu  # noqa: E402
 from whipcord.drift import BANK_C0, BANK_UNIT, RAMP  # noqa: E402
 from whipcord.model import JITTER_S, NAMES, NOISE_V, Link, LinkParams, ReplicaParams  # noqa: E402
 
@@ -167,6 +167,8 @@ def point_figures(points, texts, codes, source_delay):
             if name not in table:
                 raise SystemExit(f"point {index}'s block runs printed no {name}")
             show(prefix + name, table[name], 4 if name in ("ref_gain", "dac_step_mv") else 2)
+        for name in sorted(name for name in table if name.startswith("deck_") and name.endswith("_cpu_s")):
+            show(prefix + name, table[name], 1)
         ccode = int(math.floor(params.replica.balance()))
         phase = source_delay + params.clock_to_sample
         height, width, _, _ = Link(params).eye(ccode, phase, codes)
@@ -238,6 +240,7 @@ def main():
     parser.add_argument("--blocks", type=int, default=BLOCKS, help="ramp blocks of 2^16 d words (1 for the timed run)")
     parser.add_argument("--plot", help="write the trace to this PNG (default: drift.png in the run folder)")
     args = parser.parse_args()
+    cpu.report_at_exit()  # cpu_s: the bench's own CPU and its children's (block runs, replay)
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -261,7 +264,7 @@ def main():
     show("pulse_codes_last", codes[-1])
     models = in_processes(model_point, [(corner, index, str(folder), replicas[index][0], codes) for index in range(3)])
     paths = [path for path, _ in models]
-    texts = [text for _, text in models]
+    texts = [replica_text + text for (_, replica_text), (_, text) in zip(replicas, models)]
     points = [LinkParams.load(path) for path in paths]
     block_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     show("block_runs_wall_s", time.time() - blocks_started, 1)
@@ -314,8 +317,6 @@ def main():
     show("replay_simulator_cpu_s", result["cpu_s"], 1)
     show("replay_cpu_s", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), 1)
     show("block_runs_cpu_s", block_cpu.ru_utime + block_cpu.ru_stime, 1)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    show("bench_cpu_s", own.ru_utime + own.ru_stime + after.ru_utime + after.ru_stime, 1)
 
     made = f"corner {corner}" + (", signoff" if "SIGNOFF_DIR" in os.environ else ", by hand")
     plot(result, args.plot or folder / "drift.png",

@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from whipcord import ccode_step, lane  # noqa: E402
+from whipcord import ccode_step, cpu, lane  # noqa: E402
 from whipcord.blocks import (CELLS, LEVEL_INDEX, START, Corner, bias_started, figure, lane_deck,  # noqa: E402
                              link_params, nodeset, train)
 from whipcord.eye import eye, opening  # noqa: E402
@@ -160,6 +160,7 @@ def main():
     parser.add_argument("--trace", help="write the training's codes against time to this PNG (default: training.png "
                                         "in the run folder)")
     args = parser.parse_args()
+    cpu.report_at_exit()  # cpu_s: the bench's own CPU and its children's (ngspice, the training)
     run = Run(args, model_only=args.model_only)
 
     # BLOCK RUNS -> MODEL

@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from whipcord.header import header  # noqa: E402
+from whipcord import cpu  # noqa: E402
 from whipcord.ngspice import run_deck  # noqa: E402
 
 CODE = 15  # lower code of the typical dither pair (balance 15.6 at tt)
@@ -189,6 +190,7 @@ def one_sample():
 
 
 def main():
+    cpu.report_at_exit()
     if "SIGNOFF_HEADER" in os.environ:
         one_sample()
         return

@@ -117,5 +117,7 @@ let rl_1ghz_db = sdd11_db[length(sdd11_db) - 1]
 echo return_loss_db = $&return_loss_db
 echo rl_1ghz_db = $&rl_1ghz_db
 * ---- end SDD11
+* the analyses' CPU seconds, for the CI's CPU table (Total analysis time)
+rusage time
 .endc
 .end

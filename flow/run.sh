@@ -62,6 +62,12 @@ done
 python3 "$root/flow/figures.py" --route-log "$logs/5_2_route.log" --drc "$reports/5_route_drc.rpt" \
   --slow "$run/sta_slow.rpt" --fast "$run/sta_fast.rpt" --typical "$run/sta_typical.rpt"
 
+# The run's CPU time: the shell's own and its waited-for children's (make, yosys, openroad, python), from bash's
+# times, whose two lines read "XmY.YYYs XmY.YYYs" (user, system)
+times > "$run/times.txt"  # in this shell: a pipe's subshell would see none of the children
+awk '{ for (i = 1; i <= 2; i++) { split($i, t, "m"); sub("s", "", t[2]); total += 60 * t[1] + t[2] } }
+     END { if (NR != 2) exit 1; printf "cpu_s = %.1f\n", total }' "$run/times.txt"
+
 # For the record (stderr): the design's size and the run's wall time
 sed -n '/^== area/,/^== cells/p' "$run/sta_slow.rpt" | grep -i "design area" >&2 || true
 sed -n '/^== cells/,$p' "$run/sta_slow.rpt" >&2

@@ -188,6 +188,9 @@ def main():
     if unknown:
         raise SystemExit(f"no such case: {', '.join(unknown)}")
     # failed cases are figures; only a simulation that did not run exits non-zero
+    if args.command == "logic":
+        from whipcord import cpu
+        cpu.report_at_exit()
     if args.command in ("reset", "logic"):
         print(f"reset_unknown_bits = {reset_test(RUN / 'reset')}")
     if args.command in ("cases", "logic"):

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from whipcord import lane
+from whipcord import lane, ngspice
 from whipcord.model import NAMES, Link, LinkParams, ReplicaParams, SlicerParams
 from whipcord.ngspice import ROOT, Bench, printed
 
@@ -41,8 +41,12 @@ class Corner(Bench):
     title = None  # the decks' title line before ": NAME"; default "* whipcord-rx BENCH"
 
     def simulate(self, name, body, levels=True):
-        return super().simulate(name, body, [ROOT / path for path in LEVELS] if levels else (),
+        """Run the deck NAME and print its ngspice CPU seconds as deck_NAME_cpu_s."""
+        text = super().simulate(name, body, [ROOT / path for path in LEVELS] if levels else (),
                                 title=f"{self.title or '* whipcord-rx ' + self.name}: {name}")
+        seconds = [cpu for folder, deck, cpu in ngspice.CPU if folder == str(self.folder) and deck == name]
+        figure(f"deck_{name}_cpu_s", seconds[-1], 1)
+        return text
 
 
 def figure(name, value, digits=2):
@@ -646,6 +650,12 @@ def link_params(run, replica=None, pulse_codes=None):
     figure("replica_vr_mv", 1e3 * replica.vr, 1)
     figure("replica_vc_line_error_pct", 100 * fit_error)
     figure("replica_offset_mv", 1e3 * replica.offset_v)
+    # the offset is known only within the bracket that the decisions leave (design review R6-11): its ends as
+    # well, an end that no decision bounds counted as open and not printed
+    for end, volts in zip(("low", "high"), bounds):
+        if np.isfinite(volts):
+            figure(f"replica_offset_{end}_mv", 1e3 * volts)
+    print(f"replica_offset_open_ends = {sum(1 for volts in bounds if not np.isfinite(volts))}")
     if balance is None or not 0 <= balance < 31:
         raise SystemExit(f"the replica balances at no code 0..31 (Vc from {1e3 * replica.vc_per_period[0]:.0f} to "
                          f"{1e3 * replica.vc_per_period[31]:.0f} mV against Vr {1e3 * replica.vr:.0f} mV)")

@@ -92,20 +92,36 @@ class Bench:
         return data[keep, 0], data[keep, 1::2]
 
 
+CPU = []  # (run folder, deck name, CPU seconds) of every ngspice run of this process, in the order they ended
+
+
 def run_deck(folder, name, text):
-    """Write NAME.sp into the folder and run it in batch mode; raises RuntimeError on a failed run."""
+    """Write NAME.sp into the folder and run it in batch mode; raises RuntimeError on a failed run. The run's CPU
+    seconds (its own rusage from wait4, user and system) go into CPU and the log's last line."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    bad = failed_lines(done.stdout + done.stderr)
-    if done.returncode or bad:
-        reason = (bad or [done.stderr.strip()[-300:] or f"exit {done.returncode}"])[0]
+    # output into files, not pipes, so that wait4 can reap the run and return its own rusage (thread-safe,
+    # unlike a difference of RUSAGE_CHILDREN while another thread runs ngspice)
+    with open(folder / f"{name}.stdout", "w+") as out, open(folder / f"{name}.stderr", "w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = out.read(), err.read()
+    (folder / f"{name}.stdout").unlink()
+    (folder / f"{name}.stderr").unlink()
+    seconds = usage.ru_utime + usage.ru_stime
+    CPU.append((str(folder), name, seconds))
+    (folder / f"{name}.log").write_text(stdout + stderr + f"\n* ngspice CPU seconds (wait4): {seconds:.2f}\n")
+    bad = failed_lines(stdout + stderr)
+    if process.returncode or bad:
+        reason = (bad or [stderr.strip()[-300:] or f"exit {process.returncode}"])[0]
         raise RuntimeError(f"ngspice failed in {name}: {reason}; see {folder}/{name}.log")
-    return done.stdout
+    return stdout
 
 
 def printed(text, name):
