@@ -638,6 +638,22 @@ def aperture(offsets, before):
 
 # MODEL
 
+def replica_figures(replica, fit_error, bounds):
+    """The replica run's figures. Its offset is known only within the bracket that the comparator's decisions
+    leave, and replica_offset_mv is the value nearest zero inside it, often 0 (design review R6-11): the
+    bracket's ends are printed too, an end that no decision bounds counted as open and left out."""
+    figure("replica_vr_mv", 1e3 * replica.vr, 1)
+    figure("replica_vc_line_error_pct", 100 * fit_error)
+    figure("replica_offset_mv", 1e3 * replica.offset_v)
+    low, high = bounds
+    if not low < high:
+        raise ValueError(f"the replica's offset bracket {low} to {high} is empty")
+    for end, volts in (("low", low), ("high", high)):
+        if np.isfinite(volts):
+            figure(f"replica_offset_{end}_mv", 1e3 * volts)
+    print(f"replica_offset_open_ends = {int(not np.isfinite(low)) + int(not np.isfinite(high))}")
+
+
 def link_params(run, replica=None, pulse_codes=None):
     """Block runs at the corner -> LinkParams, with the phase at the centre of the model's eye. replica: the
     replica run's (ReplicaParams, fit error, bounds) when it was made already; pulse_codes: the CTLE codes that
@@ -647,15 +663,7 @@ def link_params(run, replica=None, pulse_codes=None):
     15 by at most 0.064 mV, against 1.06 mV between adjacent codes and an 83 mV peak."""
     replica, fit_error, bounds = replica or replica_run(run)
     balance = replica.balance()
-    figure("replica_vr_mv", 1e3 * replica.vr, 1)
-    figure("replica_vc_line_error_pct", 100 * fit_error)
-    figure("replica_offset_mv", 1e3 * replica.offset_v)
-    # the offset is known only within the bracket that the decisions leave (design review R6-11): its ends as
-    # well, an end that no decision bounds counted as open and not printed
-    for end, volts in zip(("low", "high"), bounds):
-        if np.isfinite(volts):
-            figure(f"replica_offset_{end}_mv", 1e3 * volts)
-    print(f"replica_offset_open_ends = {sum(1 for volts in bounds if not np.isfinite(volts))}")
+    replica_figures(replica, fit_error, bounds)
     if balance is None or not 0 <= balance < 31:
         raise SystemExit(f"the replica balances at no code 0..31 (Vc from {1e3 * replica.vc_per_period[0]:.0f} to "
                          f"{1e3 * replica.vc_per_period[31]:.0f} mV against Vr {1e3 * replica.vr:.0f} mV)")
