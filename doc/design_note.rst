@@ -404,7 +404,7 @@ Link model
 
 The link model (``whipcord/model.py``) decides every symbol from the equations below, with every
 parameter taken from transistor block runs made in the same bench run at the same corner
-(``benches/lane.py``):
+(``whipcord/blocks.py``, called by ``benches/lane.py`` and ``benches/drift.py``):
 
 - a slicer's input is the sum, over the symbols around it, of the pulse per level unit at the CTLE
   code times each symbol's level, passed through the CTLE's static transfer (compression), plus the
@@ -449,7 +449,7 @@ process and passives the junction temperature ramps from -40 to 125 C and the su
   piecewise linearly in the ramp fraction. The replica's balances at the three points give the CTLE
   codes that the calibration can visit; pulses run at the two ends of that span (one code more each
   side) and the codes between take the pulse interpolated linearly in the code, which missed the
-  simulated pulses by at most 0.064 mV at tt (``benches/lane.py``, ``interpolated_pulses``).
+  simulated pulses by at most 0.064 mV at tt (``whipcord/blocks.py``, ``interpolated_pulses``).
 - Training at the ramp's start (design review DR-2). The logic (RTL in Verilator) calibrates and
   trains on the first point's model, then holds its six threshold codes for the whole ramp.
 - Both loops. The calibration keeps deciding on the interpolated replica comparator, with 1 mV rms
