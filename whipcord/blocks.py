@@ -25,6 +25,12 @@ LEVELS = ["spice/slicer_phase.spice", "spice/demux.spice", "spice/whipcord_rx.sp
 START = 1e-9  # first TX edge
 LEVEL_INDEX = {-3: 0, -1: 1, 1: 2, 3: 3}
 STEP = 5e-12  # transient step and the pulse's grid
+# The lane deck's largest time step. Every transient here is bound by its largest step, never by the truncation
+# error: at 5 ps the lane took 15,408 points of 5.000 ps for 77 ns. At 7.5 ps (10,277 points, a third less CPU)
+# its figures at tt moved by at most 0.17 mV in the eye heights, 1 ps in the widths and 0.2 mV in the outer
+# levels, within what half a 5 ps step of the sampling instants moves them (0.20 to 0.31 mV, 0.4 mV): the
+# design note, section "The CI's cost". At 10 ps the outer levels moved 0.5 mV, beyond that.
+LANE_MAX_STEP = 7.5e-12
 PULSE_LENGTH = 5e-9  # pulse window after the launch
 FRAME = 48e-9  # replica cycle: rst 8 ns, chg 8 ns, 16 ns to cmpclk, cmpclk 16 ns
 REPLICA_CODES = (0, 6, 12, 18, 24, 31)
@@ -806,6 +812,6 @@ xrx padp padn ck0 ck180 pd rst chg cmpclk c4 c3 c2 c1 c0 r4 r3 r2 r1 r0
 * and leaves the block unstarted
 .option klu itl1=1000
 .control
-tran {STEP:.6g} {stop:.6g}
+tran {STEP:.6g} {stop:.6g} 0 {LANE_MAX_STEP:.6g}
 wrdata {record} v(xrx.outp)-v(xrx.outn) v(xrx.ck0b) v(xrx.ck180b) v(ck0) i(vdd) v(clk250) {' '.join(f'v(d{k})' for k in range(15, -1, -1))} v(xrx.ibctle){''.join(f' {probe}' for probe in probes)}
 .endc"""
