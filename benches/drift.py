@@ -29,7 +29,10 @@ training; the replay of one block on that run's three point models in Verilator 
 run is 96 blocks, 1.0066e8 bits less the checker's lock: the model takes about 0.75 s a block and the
 simulation 0.25 s, about 2 CPU-minutes for the replay (`signoff sim signoff/whipcord.toml drift --corner tt`:
 113 CPU-s for the replay, 1137 for the block runs, 8.5 minutes of wall time; at ss 139 and 1448 CPU-s, 10.8
-minutes).
+minutes). With each deck's own CPU printed (`signoff sim signoff/whipcord.toml drift --corner tt`, commit b613239,
+other runs beside it at a load of 5 to 9 on 8 cores): cpu_s 1283, block runs 1161 CPU-s, of which the slicer runs
+took 200, 195 and 207 CPU-s at the three points, DC 80, 60 and 49, the two pulses 81, 69 and 65, the replica 42,
+47 and 55; replay 120 CPU-s; 22.3 minutes of wall time.
 """
 
 import argparse

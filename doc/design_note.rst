@@ -628,6 +628,101 @@ crossings, against 100 ps). These are budgets of the plan, not rows of the speci
 in ``signoff/pending``. The capture in the demux at 0.6 ns still leaves margin for 466 ps of slicer
 and gray delay at ss.
 
+The CI's cost
+-------------
+
+Every command bench prints its CPU time as ``cpu_s`` (its own process and every child it waited for,
+``whipcord/cpu.py``), and each ngspice deck of the block runs and the lane its own as
+``deck_NAME_cpu_s`` (wait4 on that run). The decks ``rl`` and ``dac_temp`` end with ``rusage time``, whose
+``Total analysis time (seconds)`` line (the analyses alone) stands for theirs. ``.ci/run`` prints every
+run's time after the signoff runs, with the sum and the wall time (``whipcord/cputable.py``); a bench
+that printed none is listed with ``?`` and fails the CI.
+
+Where the CPU goes. Every transient of the block runs and of the lane is bound by its largest time
+step, never by the truncation error: the lane at 5 ps took 15,408 points of exactly 5.000 ps for its
+77 ns, the slicer run 5,199 of 10.0 ps, each pulse 1,208 of 5.0 ps. Runs below are ``signoff sim ...
+--corner tt`` with other runs beside them on the machine (a load of 5 to 9 on its 8 cores), so their
+CPU seconds carry some of that load; the point counts do not.
+
+- Lane at tt, commit 79c2f94 (before): 2383 CPU-s and 23.8 minutes of wall time for the whole ``signoff
+  sim`` (``/usr/bin/time``). Block runs about 6.4 minutes of wall time (replica 1.0, DC 1.3, pulses
+  0.8, slicers 3.2, training 0.2), then the PRBS7 run and the ccode step run side by side for 17.3
+  minutes, about 1000 CPU-s each.
+- Drift at tt, commit b613239 (the block runs as before, each deck's CPU printed): ``cpu_s`` 1283;
+  block runs 1161 CPU-s (slicers 200, 195 and 207 at the three points; DC 80, 60, 49; the two pulses
+  81, 69, 65; replica 42, 47, 55), replay 120; 22.3 minutes of wall time.
+
+The cut made: the lane deck's largest step, 7.5 ps in place of 5 ps (``LANE_MAX_STEP`` in
+``whipcord/blocks.py``), a third fewer time points in the PRBS7 and ccode step runs at every corner.
+The bench's resolution for its waveform figures is taken as what half a 5 ps step of the sampling
+instants moves them in the run before the cut: 0.20 to 0.31 mV in the three eye heights, 0.3 to
+0.4 mV in the outer levels; the widths come from a 1 ps scan. The PRBS7 transient alone, rerun on the
+before run's model, training and bias point (the same deck, only the step changed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (lane, tt)
+     - 5 ps (before)
+     - 7.5 ps (made)
+     - 10 ps (not made)
+   * - time points
+     - 15,408
+     - 10,277
+     - 7,717
+   * - prbs7 errors / bits
+     - 0 / 272
+     - 0 / 272
+     - 0 / 272
+   * - eye heights (mV)
+     - 111.01, 119.56, 112.52
+     - 111.07, 119.45, 112.35
+     - 110.92, 119.33, 112.32
+   * - eye widths (ps)
+     - 401, 399, 399
+     - 402, 400, 399
+     - 402, 401, 399
+   * - outer levels (mV)
+     - 242.2, -245.5
+     - 242.0, -245.4
+     - 241.7, -245.0
+   * - eye agreement with the model (%)
+     - 5.03
+     - 5.09
+     - 4.96
+   * - eye centre offset, sample instant error (ps)
+     - 9.5, 0.3
+     - 8.5, 0.4
+     - 8.5, 0.5
+   * - power (mW), energy (pJ/bit)
+     - 14.31, 3.578
+     - 14.31, 3.578
+     - 14.31, 3.579
+   * - CPU-s of the deck
+     - about 1000
+     - 560.7
+     - 525.0
+
+At 10 ps the outer levels moved 0.5 mV, beyond the resolution, so 7.5 ps was taken. The whole lane
+bench after the cut: LANE_AFTER.
+
+Cuts tried and not made, each beyond its bench's resolution:
+
+- The slicer run's largest step at 20 ps in place of 10 ps (113 against about 195 CPU-s, on the before
+  run's DC table and bias point): the thresholds moved 1.0 to 1.6 mV, the reference gain from 1.1925
+  to 1.1836, the threshold overlap from 0.05 to 0.44 mV, and every position's kickback changed sign,
+  against a servo whose last step is about 0.3 mV.
+- The replica run on KLU (28.0 against 36.4 CPU-s): Vc moved by up to 0.84 mV (code 24) and the
+  balance from 15.056 to 15.039 codes; KLU takes other time points on this deck.
+
+Time-outs (``minutes`` in ``signoff/whipcord.toml``) are four times these wall times at tt, scaled by
+1.27 for ss (the drift bench's earlier runs, 10.8 minutes at ss against 8.5 at tt), with the figures
+beside each entry. The fault ``thdac_half_load`` (the DAC's load resistors at half length) is caught
+by bench ``dac_temp``'s row dac_step at every corner, on a patched copy (``signoff sim ... dac_temp``):
+2.497, 2.490 and 2.507 mV at tt, ss and ff against 3.6 to 4.4 mV (the product: 3.974 mV at tt), in
+about a second of analysis a corner; the fault now reruns the model bench's training row at three
+corners.
+
 Known departures from the plan's budgets
 ----------------------------------------
 

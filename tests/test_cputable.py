@@ -28,7 +28,7 @@ def project(tmp_path):
     write(out / "spec/lane/tt/command.log", "eye_height_mv = 40.0\ncpu_s = 1.0\ncpu_s = 612.5\n")
     write(out / "spec/lane/ss/command.log", "cpu_s = 700.25\n")
     write(out / "spec/rl/tt/run.log", "Total analysis time (seconds) = 3.5\nrl_db = -20\nTotal analysis time (seconds) = 7.25\n")
-    write(out / "faults/thdac_half_load/spec/lane/ff/command.log", "cpu_s = 30\n")
+    write(out / "faults/thdac_half_load/run/spec/lane/ff/command.log", "cpu_s = 30\n")
     return config, out
 
 

@@ -1,7 +1,7 @@
 """The CI's CPU table: every bench run's CPU seconds, read from the logs that signoff keeps of each run, with the
 sum in CPU-minutes and the CI's wall time.
 
-signoff writes each run of a bench into OUT/spec/BENCH/POINT/ (a fault's reruns into OUT/faults/FAULT/.../spec/
+signoff writes each run of a bench into OUT/spec/BENCH/POINT/ (a fault's reruns into OUT/faults/FAULT/run/spec/
 BENCH/POINT/): a command bench's output is command.log, a deck's ngspice output run.log and its post script's
 post.log. A command bench prints its CPU time as `cpu_s = N` (whipcord/cpu.py); a plain deck asks ngspice with
 `rusage time` at the end of its .control block, which prints `Total analysis time (seconds) = N` (the analyses
