@@ -704,7 +704,12 @@ before run's model, training and bias point (the same deck, only the step change
      - 525.0
 
 At 10 ps the outer levels moved 0.5 mV, beyond the resolution, so 7.5 ps was taken. The whole lane
-bench after the cut: LANE_AFTER.
+bench after the cut (``signoff sim signoff/whipcord.toml lane --corner tt``, commit d3985a4): ``cpu_s``
+1464 and 15.8 minutes of wall time against 2383 CPU-s and 23.8 minutes before (the PRBS7 deck 574 CPU-s,
+the ccode step deck 598). Its block-run figures and training are the same to the last printed digit
+(76 of its 91 figures before are unchanged; the replica's offset bracket, -43.72 to +35.07 mV, is new);
+the ccode step run's eye heights moved by at most 0.17 mV (112.14 to 111.97 mV) and its width by 1 ps,
+and it too compares 272 bits with 0 errors.
 
 Cuts tried and not made, each beyond its bench's resolution:
 
