@@ -641,7 +641,8 @@ that printed none is listed with ``?`` and fails the CI.
 Where the CPU goes. Every transient of the block runs and of the lane is bound by its largest time
 step, never by the truncation error: the lane at 5 ps took 15,408 points of exactly 5.000 ps for its
 77 ns, the slicer run 5,199 of 10.0 ps, each pulse 1,208 of 5.0 ps. Runs below are ``signoff sim ...
---corner tt`` with other runs beside them on the machine (a load of 5 to 9 on its 8 cores), so their
+--corner tt`` on the extracted CTLE and the other blocks' schematics, with other runs beside them on
+the machine (a load of 5 to 9 on its 8 cores), so their
 CPU seconds carry some of that load; the point counts do not.
 
 - Lane at tt, commit 79c2f94 (before): 2383 CPU-s and 23.8 minutes of wall time for the whole ``signoff
@@ -720,9 +721,11 @@ Cuts tried and not made, each beyond its bench's resolution:
 - The replica run on KLU (28.0 against 36.4 CPU-s): Vc moved by up to 0.84 mV (code 24) and the
   balance from 15.056 to 15.039 codes; KLU takes other time points on this deck.
 
-Time-outs (``minutes`` in ``signoff/whipcord.toml``) are four times these wall times at tt, scaled by
-1.27 for ss (the drift bench's earlier runs, 10.8 minutes at ss against 8.5 at tt), with the figures
-beside each entry. The fault ``thdac_half_load`` (the DAC's load resistors at half length) is caught
+The lane bench at ss after the cut (commit 0139165): ``cpu_s`` 865 and 14.5 minutes of wall time, one
+PRBS7 run (580 CPU-s), 0 errors in 272 bits. Time-outs (``minutes`` in ``signoff/whipcord.toml``) are four
+times the longest of these wall times: model 30 and lane 65 minutes from tt and ss, drift 115 from tt
+scaled by 1.27 for ss (the drift bench's earlier runs, 10.8 minutes at ss against 8.5 at tt), with the
+figures beside each entry. ff was not timed. The fault ``thdac_half_load`` (the DAC's load resistors at half length) is caught
 by bench ``dac_temp``'s row dac_step at every corner, on a patched copy (``signoff sim ... dac_temp``):
 2.497, 2.490 and 2.507 mV at tt, ss and ff against 3.6 to 4.4 mV (the product: 3.974 mV at tt), in
 about a second of analysis a corner; the fault now reruns the model bench's training row at three
