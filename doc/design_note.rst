@@ -723,9 +723,9 @@ Cuts tried and not made, each beyond its bench's resolution:
 
 The lane bench at ss after the cut (commit 0139165): ``cpu_s`` 865 and 14.5 minutes of wall time, one
 PRBS7 run (580 CPU-s), 0 errors in 272 bits. Time-outs (``minutes`` in ``signoff/whipcord.toml``) are four
-times the longest of these wall times: model 30 and lane 65 minutes from tt and ss, drift 115 from tt
-scaled by 1.27 for ss (the drift bench's earlier runs, 10.8 minutes at ss against 8.5 at tt), with the
-figures beside each entry. The model bench at ff (commit 623b5a3): ``cpu_s`` 333, 5.7 minutes. The fault ``thdac_half_load`` (the DAC's load resistors at half length) is caught
+times the longest of these wall times: model 30 and lane 65 minutes from tt and ss, drift 90 from tt
+(at ss, commit 623b5a3: ``cpu_s`` 1177, 19.8 minutes, 0 errors in 100,662,720 bits), with the figures
+beside each entry. The model bench at ff (commit 623b5a3): ``cpu_s`` 333, 5.7 minutes. The fault ``thdac_half_load`` (the DAC's load resistors at half length) is caught
 by bench ``dac_temp``'s row dac_step at every corner, on a patched copy (``signoff sim ... dac_temp``):
 2.497, 2.490 and 2.507 mV at tt, ss and ff against 3.6 to 4.4 mV (the product: 3.974 mV at tt), in
 about a second of analysis a corner; the fault now reruns the model bench's training row at three
