@@ -8,5 +8,5 @@
   corners and the faults' reruns at once, and every transient of the block runs and the lane is bound by its largest
   time step (the lane at tt: 15,408 points of exactly 5 ps).
 - Fix: every bench prints cpu_s and each deck deck_NAME_cpu_s; the CI prints the table. Each bench's minutes is four
-  the longest of its wall times at tt and ss (drift 90, lane 65, model 30). The lane's largest step is 7.5 ps, a
+  the longest of its measured wall times (drift 90, lane 70, model 30). The lane's largest step is 7.5 ps, a
   third fewer points, within the bench's resolution (design note, "The CI's cost").
