@@ -1,7 +1,7 @@
 """The drift run at one corner: PRBS31 through the link model while the junction temperature ramps from -40 to
 125 C and the supply from 1.71 to 1.89 V together, both loops of the logic running.
 
-Block runs on transistors (those of benches/lane.py) at the corner's process and passives give the model at the
+Block runs on transistors (whipcord/blocks.py, as in the lane bench) at the corner's process and passives give the model at the
 ramp's start, middle and end (-40 C 1.71 V, 42.5 C 1.80 V, 125 C 1.89 V), one point after another (signoff counts
 the bench as one job among its cores): first the replica runs, whose balances give the CTLE codes that the
 calibration can visit, then the DC, pulse (at the two ends of those codes, one more each side, the codes between
@@ -29,12 +29,14 @@ training; the replay of one block on that run's three point models in Verilator 
 run is 96 blocks, 1.0066e8 bits less the checker's lock: the model takes about 0.75 s a block and the
 simulation 0.25 s, about 2 CPU-minutes for the replay (`signoff sim signoff/whipcord.toml drift --corner tt`:
 113 CPU-s for the replay, 1137 for the block runs, 8.5 minutes of wall time; at ss 139 and 1448 CPU-s, 10.8
-minutes).
+minutes). With each deck's own CPU printed (`signoff sim signoff/whipcord.toml drift --corner tt`, commit b613239,
+other runs beside it at a load of 5 to 9 on 8 cores): cpu_s 1283, block runs 1161 CPU-s, of which the slicer runs
+took 200, 195 and 207 CPU-s at the three points, DC 80, 60 and 49, the two pulses 81, 69 and 65, the replica 42,
+47 and 55; replay 120 CPU-s; 22.3 minutes of wall time.
 """
 
 import argparse
 import contextlib
-import importlib.util
 import io
 import json
 import math
@@ -50,15 +52,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from whipcord import blocks, cpu  # noqa: E402
 from whipcord.drift import BANK_C0, BANK_UNIT, RAMP  # noqa: E402
 from whipcord.model import JITTER_S, NAMES, NOISE_V, Link, LinkParams, ReplicaParams  # noqa: E402
-from whipcord.ngspice import Bench  # noqa: E402
 
 EDGE_WORDS = 4  # as tb/drift_bench.py: the counters' window is known to this many d words at either edge
-
-_spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches/lane.py")
-lane = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(lane)
 
 BLOCKS = 96  # ramp blocks: 96 x 2^16 d words, 1.0066e8 bits, less the checker's lock
 SEED = 1
@@ -66,7 +64,7 @@ SEED = 1
 POINT_JOBS = 1
 
 
-class Point(Bench):
+class Point(blocks.Corner):
     """One point of the ramp: the corner's process and passives at the point's temperature and supply."""
 
     def __init__(self, corner, index, folder):
@@ -74,7 +72,7 @@ class Point(Bench):
         self.index = index
         name = f"point{index}"
         if "SIGNOFF_HEADER" in os.environ:
-            super().__init__("drift", lane.CELLS, corner)
+            super().__init__("drift", blocks.CELLS, corner)
             text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp}", text)
             text, supplies = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text)
@@ -87,12 +85,9 @@ class Point(Bench):
             self.vdd = vdd
             self.made = f"signoff, corner {self.corner} at {temp:g} C, {vdd:g} V"
         else:
-            super().__init__("drift", lane.CELLS, corner, temp=temp, vdd=vdd, folder=Path(folder) / name)
+            super().__init__("drift", blocks.CELLS, corner, temp=temp, vdd=vdd, folder=Path(folder) / name)
         self.command = f"python3 benches/drift.py --corner {self.corner}"
-
-    def simulate(self, name, body, levels=True):
-        return super().simulate(name, body, [ROOT / path for path in lane.LEVELS] if levels else (),
-                                title=f"* whipcord-rx drift, point {self.index}: {name}")
+        self.title = f"* whipcord-rx drift, point {index}"
 
 
 # BLOCK RUNS, ONE PROCESS A POINT
@@ -109,7 +104,7 @@ def captured(work, *arguments):
 
 def replica_point(corner, index, folder):
     point = Point(corner, index, folder)
-    replica, error, bounds = lane.replica_run(point)
+    replica, error, bounds = blocks.replica_run(point)
     return {"replica": {"vc_per_period": list(replica.vc_per_period), "vr": replica.vr,
                         "offset_v": replica.offset_v}, "fit_error": error, "bounds": list(bounds)}
 
@@ -119,7 +114,7 @@ def model_point(corner, index, folder, replica, codes):
     params = ReplicaParams(**replica["replica"])
     params.check()
     made = (params, replica["fit_error"], tuple(replica["bounds"]))
-    params, _, _ = lane.link_params(point, made, codes)
+    params, _, _ = blocks.link_params(point, made, codes)
     path = point.folder / "model.json"
     params.save(path)
     return str(path)
@@ -175,6 +170,8 @@ def point_figures(points, texts, codes, source_delay):
             if name not in table:
                 raise SystemExit(f"point {index}'s block runs printed no {name}")
             show(prefix + name, table[name], 4 if name in ("ref_gain", "dac_step_mv") else 2)
+        for name in sorted(name for name in table if name.startswith("deck_") and name.endswith("_cpu_s")):
+            show(prefix + name, table[name], 1)
         ccode = int(math.floor(params.replica.balance()))
         phase = source_delay + params.clock_to_sample
         height, width, _, _ = Link(params).eye(ccode, phase, codes)
@@ -246,6 +243,7 @@ def main():
     parser.add_argument("--blocks", type=int, default=BLOCKS, help="ramp blocks of 2^16 d words (1 for the timed run)")
     parser.add_argument("--plot", help="write the trace to this PNG (default: drift.png in the run folder)")
     args = parser.parse_args()
+    cpu.report_at_exit()  # cpu_s: the bench's own CPU and its children's (block runs, replay)
     corner = os.environ.get("SIGNOFF_CORNER", args.corner)
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -269,7 +267,7 @@ def main():
     show("pulse_codes_last", codes[-1])
     models = in_processes(model_point, [(corner, index, str(folder), replicas[index][0], codes) for index in range(3)])
     paths = [path for path, _ in models]
-    texts = [text for _, text in models]
+    texts = [replica_text + text for (_, replica_text), (_, text) in zip(replicas, models)]
     points = [LinkParams.load(path) for path in paths]
     block_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     show("block_runs_wall_s", time.time() - blocks_started, 1)
@@ -301,6 +299,7 @@ def main():
     print(f"ber_estimate = {rate:.3g}")
     show("ber_estimate_log10", log_rate, 1)
     show("margin_min_mv", 1e3 * result["margin_min_v"])
+    show("peak_wander_mv", 1e3 * result["peak_wander_v"])
     changes = result["ccode_changes"]
     show("ccode_changes", len(changes))
     show("ccode_first", int(result["ccode_first"]))
@@ -322,8 +321,6 @@ def main():
     show("replay_simulator_cpu_s", result["cpu_s"], 1)
     show("replay_cpu_s", (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime), 1)
     show("block_runs_cpu_s", block_cpu.ru_utime + block_cpu.ru_stime, 1)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    show("bench_cpu_s", own.ru_utime + own.ru_stime + after.ru_utime + after.ru_stime, 1)
 
     made = f"corner {corner}" + (", signoff" if "SIGNOFF_DIR" in os.environ else ", by hand")
     plot(result, args.plot or folder / "drift.png",

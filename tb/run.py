@@ -216,6 +216,9 @@ def main():
     if unknown:
         raise SystemExit(f"no such case: {', '.join(unknown)}")
     # failed cases are figures; only a simulation that did not run exits non-zero
+    if args.command == "logic":
+        from whipcord import cpu
+        cpu.report_at_exit()
     if args.command in ("reset", "logic"):
         figures, states = reset_test(RUN / "reset", details=True)
         for name, bits in states.items():
