@@ -117,5 +117,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   wrdata ac_code_$c hh
   destroy
 end
+* the analyses' CPU seconds, for the CI's CPU table (Total analysis time)
+rusage time
 .endc
 .end
