@@ -9,7 +9,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-.PHONY: netlist test lane model channel review clean lint logic layout-png extract
+.PHONY: netlist test lane model model-case channel review clean lint logic layout-png extract
 
 # WHAT EACH COMMAND NEEDS: the machine's tools, checked by name before anything runs (tools-NAME stops at the
 # first one missing), and the Python packages of requirements.txt, installed by pip, which leaves those already
@@ -74,8 +74,15 @@ lane: tools-lane python-packages netlist extract
 channel:
 	$(PYTHON) benches/channel.py --plot doc/channel.png
 
+# The main job: the lane's link model at the corner (CORNER ?= tt) from block runs on transistors with the extracted
+# CTLE, the logic's calibration and training on it, its eye and codes (bench model, by hand; about 6 CPU-minutes)
+model: tools-lane python-packages netlist extract
+	@mkdir -p build/model
+	WHIPCORD_DRAWN=ctle $(PYTHON) benches/lane.py --model-only --corner $(CORNER) --dir build/model/$(CORNER) \
+		--plot build/model/eye_model_$(CORNER).png --trace build/model/training_$(CORNER).png
+
 # The corner's link parameters for the logic bench's corner cases (a generated file, its command inside)
-model: netlist
+model-case: netlist
 	$(PYTHON) benches/lane.py --model-only --corner $(CORNER) --export tests/cases/model_$(CORNER).json
 
 # The design review's benches at one corner, judged by signoff: DAC step over temperature, demux start states,

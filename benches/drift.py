@@ -60,8 +60,10 @@ EDGE_WORDS = 4  # as tb/drift_bench.py: the counters' window is known to this ma
 
 BLOCKS = 96  # ramp blocks: 96 x 2^16 d words, 1.0066e8 bits, less the checker's lock
 SEED = 1
-# Block runs of the three points one at a time: under signoff the bench is one job among the cores it is given
-POINT_JOBS = 1
+# Block runs of the three points side by side, one process (one ngspice run) each: the bench's CPU is the same,
+# and its wall time, the longest of the CI's benches when the points ran one after another (about 20 minutes a
+# corner under load), falls to about a third
+POINT_JOBS = 3
 
 
 class Point(blocks.Corner):
@@ -121,7 +123,7 @@ def model_point(corner, index, folder, replica, codes):
 
 
 def in_processes(work, jobs):
-    """Each job in a worker process, one after another (POINT_JOBS); a failed one stops the bench with its message."""
+    """Each job in a worker process, POINT_JOBS at once; a failed one stops the bench with its message."""
     context = multiprocessing.get_context("fork")
     with context.Pool(POINT_JOBS) as pool:
         results = pool.starmap(captured, [(work, *job) for job in jobs])
