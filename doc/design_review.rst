@@ -251,3 +251,155 @@ Review of the first lane (R3) and of the revised plan (R4)
        is the fix to weigh against the zero's error budget.
      - Bench ``drift`` prints ccode_changes and ccode_reversals at every corner. Listed in
        ``signoff/pending``.
+
+Review of the specification as built (R6) and of the release-2 plan (R7)
+-------------------------------------------------------------------------
+
+The specification as built was reviewed from its netlists, benches, model, RTL, SDC and documents, with a
+clean-clone CI run and a few short runs (R6-1 to R6-12); the plan of release 2 was read by one reviewer
+who had no part in it (R7-1 to R7-5). The runs named below are by hand at one corner unless a signoff
+run is named; a figure of the release run is in the datasheet's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 30 28 30
+
+   * - Id
+     - Sev.
+     - Failing case
+     - Fix
+     - Test or run
+   * - R6-1
+     - high
+     - The board coupling (10 nF a side, about 1 us) is a high-pass that moves the baseline at the
+       slicers by up to 31.5 mV peak on PRBS31 at ss; the model and the drift treated the link as
+       DC-coupled.
+     - 100 nF a side, the value the datasheet requires, in every deck (``whipcord/lane.py``
+       COUPLING_F). An ac run of TX, coupling, channel, term and CTLE at the corner gives the time
+       constant and low-frequency gain (``whipcord/coupling.py``: 10.33, 11.23 and 9.56 us; 85.4,
+       89.8 and 77.7 mV per level unit at tt, ss and ff). The link model carries it as a first-order
+       high-pass of its own on the symbol stream; the drift applies it over the whole PRBS31 stream.
+     - Benches ``model``, ``lane`` and ``drift`` print the coupling's figures; bench ``drift`` prints
+       peak_wander_mv (7.61 mV at ss by hand, 0 errors in 100,662,720 bits, least margin 17.46 mV).
+       ``make wander``: a 4.2 us +3 run at tt on transistors droops 75.77 mV at 4 us against the
+       model's 75.76 mV; ``tests/test_wander.py`` holds that run's figures.
+   * - R6-2
+     - high
+     - The documents cited a release run whose whipcord configuration had failed, disagreed with each
+       other, and showed eyes older than the lane.
+     - One ``signoff run --release`` of both configurations; README, datasheet results and PNGs from
+       it, naming it.
+     - The release report in the datasheet's sign-off section (``doc/results.rst``, generated);
+       ``tests/test_datasheet.py`` fails on a figure missing from the run.
+   * - R6-3
+     - medium
+     - Row threshold_error measured an idealised search on a fitted line against synthetic clouds:
+       DNL, slicer memory and kickback at the edges never entered.
+     - Bench ``slicer`` runs the logic's search order and held codes on the transistor slicers and
+       DACs with mismatch, the PAM4 clouds driven through the CTLE's measured output impedance; each
+       candidate edge code is decided by simulation, the code set midway, its threshold measured.
+     - Rows threshold_error (20 samples at tt) and threshold_error_corners (20 at ss and ff). By hand:
+       worst 7.57, 7.60 and 9.07 mV at tt, ss and ff. Fault ``thdac_carry_dnl`` (bit 6's source at
+       112 units of 128, about -8 LSB at the 63/64 carry): 20.27 mV at tt, sample 1.
+   * - R6-4
+     - medium
+     - The model's eye centre was taken at the clock crossing, while the slicers decide one aperture
+       (66 ps at ss) later.
+     - The model reads its eye at the decision instants (clock crossing plus aperture) and centres
+       those; the lane reads its transistor eye at the same instants.
+     - Benches ``model`` and ``lane`` print decision_instant_ps and eye_centre_ps at every corner
+       (model at ss by hand: 792.9 and 793.4 ps; lane at ss: 793.4 and 804.4 ps).
+   * - R6-5
+     - medium
+     - cal_rst falls and cal_chg rises on one clk125 edge: chg arriving before rst releases would
+       lose charge and move the zero up, one way only.
+     - Not made: with rst released one period early, the replica's comparator plates meet C1 in the
+       idle period (tt, -40 C: Vc at code 16 from 411.2 to 438.5 mV, zero 299.5 to 281.9 MHz). The fix
+       belongs in the replica (its discharge switch interlocked with chg, or a sample input). The SDC
+       now holds the calibration outputs within 2 ns of their edge, as its comment meant.
+     - ``benches/ctlecal.py --rst-skew 0.2`` (``make ctlecal-rst-skew``): with rst 0.2 ns late the
+       zero stays 299.49 MHz (0.00 %) at tt, -40 C, the balance 15.721 against 15.595. Listed in
+       ``signoff/pending``.
+   * - R6-6
+     - medium
+     - A window touching code 0 or 127 returned the slicer to code 64, killing the link though a
+       usable window existed; no logic-bench case expected a failure.
+     - The partial window's inner edge plus half the widest full window seen, or the end code, with
+       train_fail raised; a code written before train_done ends the training with its flags.
+     - Bench ``logic``: cases end_windows_outer_420mv_eye_110mv, traffic_after_end_windows (0 errors
+       in 95,776 bits), d_held_at_zero (align_fail, train_fail 0x3F), reset_during_training,
+       code_written_during_sweep; each shown by hand to catch its fault on a copy.
+   * - R6-7
+     - medium
+     - The reset test checked output bits only: with a state machine's reset deleted, Icarus read
+       every output known while the state stayed unknown.
+     - The reset test probes 51 state and counter registers (calibration, training, aligner,
+       checkers, demux, synchronisers, registers) and counts them in reset_unknown_bits.
+     - ``tests/test_reset_faults.py`` applies ``tests/faults/logic_{cal,train,aligner}_state_reset_missing.patch``
+       to copies: the reset test fails on each.
+   * - R6-8
+     - medium
+     - The demux bench's data changed 350 ps after the clock at every corner, with stand-in clock
+       inverters: its ss setup slack was about 116 ps optimistic.
+     - Bench ``demux`` first measures three slicers and the Gray decoder behind clkbuf (latest valid,
+       earliest change), then drives the demux from those times through clkbuf.
+     - Bench ``demux`` at every corner, row demux_start_states; by hand, least setup and hold slack
+       286/502, 185/444 and 347/491 ps at tt, ss and ff.
+   * - R6-9
+     - medium
+     - 19.8 pF of MIM on each DAC reference node (238 pF in all) for a kick never measured.
+     - Bench ``slicer`` measures the kick: with 3.7 pF a side its bound at the input is 1.0 to 1.6 mV
+       over 20 samples at each corner, about a tenth of the threshold budget; 43 pF in all; time
+       constant 10 ns at tt, 13 ns at ss.
+     - Bench ``slicer`` prints ref_kick figures and dac_tau_ns; rows threshold_error and the eyes.
+   * - R6-10
+     - medium
+     - ``make test`` failed on a fresh clone; the drift tests skipped without Verilator.
+     - Two commands, ``make model`` (the main job at CORNER ?= tt) and ``make test``, each checking its
+       tools by name and installing ``requirements.txt``; no test skips.
+     - ``.ci/run`` runs those two first; ``tests/test_setup.py`` (a missing tool fails, Verilator's
+       absence fails pytest, no test file skips).
+   * - R6-11
+     - low
+     - replica_offset_mv printed 0.00, its bracket clipped.
+     - The bracket's ends are printed.
+     - Benches ``model`` and ``lane``: replica_offset_low_mv, replica_offset_high_mv (-43.72 and +35.07
+       mV at tt).
+   * - R6-12
+     - high
+     - CI did not hold on a clean clone: 4105 s and SIGNOFF FAIL on the drift's time-out under load.
+     - Block runs in one module (``whipcord/blocks.py``); the lane deck's largest step 7.5 ps (figures
+       side by side in the design note); the drift's three points side by side; the DAC-load fault
+       caught by row dac_step; the main job on the model; every bench prints its CPU time; time-outs
+       from measured wall times.
+     - ``.ci/run`` prints the table of CPU times with its wall time (``whipcord/cputable.py``).
+   * - R7-1
+     - high
+     - A one-UI jump of the 1 GHz clock is an inversion: a runt into the divider chain, an extra
+       decision and a short clk250 cycle.
+     - A phase rotator: a delay-locked line over one period with an interpolator, 128 codes with no
+       end.
+     - Bench ``rotator``, rows rotator_step, rotator_monotonic, rotator_glitch at every corner; not
+       met yet (``doc/attempts/``), listed in ``signoff/pending``.
+   * - R7-2
+     - high
+     - With an open-loop line the fine scan needs codes beyond its ends for about half the skews.
+     - The rotator's scan runs modulo 128.
+     - Row phase_error (phase training); not built yet, listed in ``signoff/pending``.
+   * - R7-3
+     - medium
+     - An on-chip UI measurement reads its flop's offset and goes stale along the drift.
+     - No UI measurement: 64 rotator codes are one UI by the loop's lock.
+     - Row rotator_step; the drift with the skew ramp (not built yet).
+   * - R7-4
+     - medium
+     - The plan's budgets were smaller than what it adds.
+     - Four skews a corner in CI, the sixteen-skew sweep as a make target, the coupling from an ac run,
+       one drift bench for both scenarios.
+     - Every bench prints its CPU time in the CI log.
+   * - R7-5
+     - medium
+     - A termination row of -20 dB passes at ff -40 C by 0.03 dB on the resistor spread; a slicer row
+       of 400 ps would let slicer and Gray reach 490 ps.
+     - Termination row -18 dB; the slicer row from the valid-time budget when the drawings are filed.
+     - The drawn blocks' configurations (not filed yet).
