@@ -1,6 +1,5 @@
 """The board coupling: the high-pass fit of the ac run, the model's baseline and its wander term."""
 
-import importlib.util
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -91,10 +90,8 @@ def test_the_run_file_is_read_and_checked(tmp_path):
 # ONE COUPLING VALUE IN EVERY DECK
 
 def test_every_deck_with_the_coupling_takes_the_one_value():
-    spec = importlib.util.spec_from_file_location("lane_bench_coupling", ROOT / "benches/lane.py")
-    lane = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(lane)
-    tx = lane.transmitter([1, 0], 1e-9)
+    from whipcord import blocks
+    tx = blocks.transmitter([1, 0], 1e-9)
     assert f"ccp txp chp {COUPLING_F:.6g}" in tx and f"ccn txn chn {COUPLING_F:.6g}" in tx
     # the ac run's TX is the lane's, but for its source
     assert tx.splitlines()[1:] == transmitter().splitlines()[1:]
