@@ -132,3 +132,9 @@ flow: tools-flow
 .PHONY: wander
 wander: netlist extract
 	WHIPCORD_DRAWN=ctle $(PYTHON) benches/wander.py --corner $(CORNER)
+
+# Design review R6-5: the calibration again with the rst bridge 0.2 ns late against the other outputs, at -40 C, and
+# the two zeros compared (about 10 CPU-minutes)
+.PHONY: ctlecal-rst-skew
+ctlecal-rst-skew: netlist extract
+	WHIPCORD_DRAWN=ctle $(PYTHON) benches/ctlecal.py --corner $(CORNER) --temp -40 --rst-skew 0.2
