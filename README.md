@@ -125,35 +125,41 @@ What is not built or not met yet is listed, with its reason, in `signoff/pending
 
 ## Commands
 
-On a fresh clone, the two commands:
+On a fresh clone, the two commands, the main job and the tests:
 
-    make lane
+    make model
     make test
 
-`make lane` runs the lane at the typical corner (`CORNER ?= tt`; `make lane CORNER=ss` for another) on the
-extracted CTLE: it builds the schematics' netlists, the CTLE's GDS from its Magic script and its
-capacitance-only extraction, runs the block runs, the logic's training on the link model and the transistor
-lane, prints the figures and writes the eye to `doc/eye_tt.png` and its run to `build/run/lane-tt/` (about 20
-CPU-minutes). `make test` builds the netlists, lints the logic and runs pytest on `tests/` (about 80
-CPU-seconds). Each first checks the machine's tools it uses, stopping at the first one missing with its name
-(`missing tool: verilator (needed by make test)`) or at a missing kit, then installs the Python packages the
-project imports, pinned in `requirements.txt` (numpy, matplotlib, pytest, cocotb 2.x), with `python3 -m pip`
-(`PYTHON=` names another interpreter); pip leaves a package already at its version alone. `make deps` runs the
-checks and the install alone. No test is skipped: a test whose tool is missing fails, naming the tool. An
-empty HOME will do: xschem's `$HOME/.xschem` is made on the way.
+`make model`, the main job, runs the lane's link model at the typical corner (`CORNER ?= tt`; `make model
+CORNER=ss` for another) on the extracted CTLE: it builds the schematics' netlists, the CTLE's GDS from its Magic
+script and its capacitance-only extraction, runs the block runs on transistors (replica, DC, pulses, slicers, the
+board coupling's ac run), the logic's calibration and threshold training on the link model, prints the figures,
+codes and the model's eye, and writes its run, eye and training trace to `build/model/` (about 6 CPU-minutes).
+`make test` builds the netlists, lints the logic and runs pytest on `tests/` (about 2 CPU-minutes). Each first
+checks the machine's tools it uses, stopping at the first one missing with its name (`missing tool: verilator
+(needed by make test)`) or at a missing kit, then installs the Python packages the project imports, pinned in
+`requirements.txt` (numpy, matplotlib, pytest, cocotb 2.x), with `python3 -m pip` (`PYTHON=` names another
+interpreter); pip leaves a package already at its version alone. `make deps` runs the checks and the install
+alone. No test is skipped: a test whose tool is missing fails, naming the tool. An empty HOME will do: xschem's
+`$HOME/.xschem` is made on the way.
+
+The whole transistor lane at one corner, on the extracted CTLE, with its PRBS7 run, eyes and the model against
+transistors (about 15 to 25 CPU-minutes; the eye to `doc/eye_CORNER.png`):
+
+    make lane CORNER=ss
 
 The tools, on the PATH, that the project needs:
 
 | tool | used by |
 |---|---|
 | GNU make, Python 3 with pip | every command |
-| ngspice, with d_cosim and Icarus's ivlng | every bench; `make lane`, `make test` |
-| xschem | the schematics' netlists; `make lane`, `make test` |
-| Magic, with the kit's rc file | the CTLE's layout script and extraction; `make lane`, signoff |
-| Icarus Verilog (`iverilog`, `vvp`) | the logic's reset test, bench and training; `make lane`, `make test` |
+| ngspice, with d_cosim and Icarus's ivlng | every bench; `make model`, `make test` |
+| xschem | the schematics' netlists; `make model`, `make test` |
+| Magic, with the kit's rc file | the CTLE's layout script and extraction; `make model`, signoff |
+| Icarus Verilog (`iverilog`, `vvp`) | the logic's reset test, bench and training; `make model`, `make test` |
 | Verilator | the drift replay of the logic; `make test`, `make drift`, signoff |
 | Yosys, with its built-in slang front end | the logic's lint, the flow's synthesis; `make test`, `make flow` |
-| `signoff` | the CTLE's extraction, and the judging of every row; `make lane`, signoff |
+| `signoff` | the CTLE's extraction, and the judging of every row; `make model`, signoff |
 | Netgen, KLayout (its Python module at `$PYTHON_EXE`) | LVS and DRC in signoff; `make layout-png` |
 | OpenROAD, with the stock OpenROAD flow at `$FLOW_HOME` | `make flow`, signoff's logic flow |
 | the SKY130 kit under `$PDK_ROOT` | every command |
@@ -172,8 +178,8 @@ threads):
     make drift CORNER=ss
     make flow
 
-`make model CORNER=tt` runs the block runs and the logic's training on the link model and writes
-the corner's parameters to `tests/cases/model_tt.json`, which the logic bench reads. `make logic`
+`make model-case CORNER=tt` runs the block runs and the logic's training on the link model on the CTLE's
+schematic and writes the corner's parameters to `tests/cases/model_tt.json`, which the logic bench reads. `make logic`
 runs the logic's reset test and self-checking bench, `make review CORNER=tt` the design review's
 benches through signoff, and `make channel` the channel's loss and pulse check. By hand, a crossing
 of the corners runs as `python3 benches/ctlecal.py --corner ss --temp -40` or
@@ -190,9 +196,9 @@ The project needs the machine's `signoff` command, which judges every row of the
 the project's benches (`signoff run signoff/whipcord.toml`). Its last line is the verdict, and only
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is listed in `signoff/pending`.
 `signoff run signoff/ctle.toml` judges the drawn CTLE alone: DRC, LVS, its extraction, the
-ctle_boost row and the layout fault. CI (`.ci/run`) runs the two commands, `make test` and `make lane`,
+ctle_boost row and the layout fault. CI (`.ci/run`) runs the two commands, `make test` and `make model`,
 checks signoff's tools, runs `signoff run` on both configurations in `signoff/` on every core, and prints
 `signoff/pending` and its wall time.
 
-The tools the project needs are listed under Commands; `make lane` and `make test` install the Python packages it
+The tools the project needs are listed under Commands; `make model` and `make test` install the Python packages it
 imports (`requirements.txt`).
