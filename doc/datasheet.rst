@@ -238,7 +238,8 @@ Addresses 0x03 and 0x0D to 0x1F read 0 and ignore writes.
      - R/W
      - 0x0000_0040
      - [6:0] the slicer's threshold code. A write overrides the code one cycle after the write. A
-       sweep in progress writes over it, so overrides are meant for after train_done.
+       write before train_done ends the training: the sweep's codes return to their values before
+       the sweep, the written code stands, and every slicer not yet trained gets its train_fail bit.
    * - 0x0A
      - ERRORS
      - R
@@ -393,8 +394,10 @@ sequence, and ``rtl/cal.sv``, ``rtl/train.sv`` and ``rtl/aligner.sv`` its counts
      - t1 on msb errors, then t2 on lsb errors of reference symbols +1 and +3 with t0 held at 0, then t0
        on lsb errors of -3 and -1 with t2 held at 127. Both phases at once, 254 symbols each per
        code. Each code goes to the middle of its longest error-free window.
-     - fixed length, 12,545 cycles (100.4 us) each
-     - train_fail for a slicer with no window or a window that reaches code 0 or 127, its code kept
+     - fixed length, 12,547 cycles (100.4 us) each
+     - train_fail for a slicer with no window, its code kept; for a window that reaches code 0 or
+       127, train_fail with the window's inner edge moved towards that end by half the widest full
+       window seen, or the end code
    * - Traffic
      - train_done. Both checkers run on the aligned word, lock after 16 clean words and drop lock
        after 4 words with 8 or more errors.

@@ -335,8 +335,12 @@ is swept:
 
 Both phases are swept at once, each counted on its own symbol positions. At each code the logic
 waits 64 cycles (the DAC settles in 125 ns), then counts 254 symbols a phase. The code is set midway
-through the longest error-free run. No run, or a run reaching 0 or 127, raises that slicer's
-train_fail and keeps its code from before the sweep. Training takes about 406 us after cal_done. If
+through the longest error-free run. No run raises that slicer's train_fail and keeps its code from
+before the sweep. A run reaching 0 or 127 raises train_fail too, but keeps a usable code: the run's
+inner edge moved towards that end by half the widest full window seen (t1, then t2, then t0, both
+phases), or the end code (design review R6-6: an outer level of 420 mV at a 110 mV eye leaves t2
+clean from 107 to 127, and code 64 for both outer slicers would make every +-1 symbol's lsb wrong).
+A code written through the register port before train_done ends the training with its flags. Training takes about 406 us after cal_done. If
 alignment fails, all six train_fail bits are set with train_done.
 
 Traffic. PRBS7 and PRBS31 checkers run on the aligned word once training is done. Each locks after
