@@ -741,8 +741,19 @@ times the longest of these wall times: model 30 minutes from tt, lane 70 from ff
 beside each entry. The model bench at ff (commit 623b5a3): ``cpu_s`` 333, 5.7 minutes. The fault ``thdac_half_load`` (the DAC's load resistors at half length) is caught
 by bench ``dac_temp``'s row dac_step at every corner, on a patched copy (``signoff sim ... dac_temp``):
 2.497, 2.490 and 2.507 mV at tt, ss and ff against 3.6 to 4.4 mV (the product: 3.974 mV at tt), in
-about a second of analysis a corner; the fault now reruns the model bench's training row at three
-corners.
+about a second of analysis a corner, and the fault is aimed there (it reran the whole model bench
+at three corners for row training).
+
+The drift's three points now run their block runs side by side, one process each (three ngspice runs
+at once): the CPU is the same, the drift's wall time about a third of what it was, and its figures
+are those of the same code run one point after another.
+
+Bench ctlecal (``benches/ctlecal.py``, tt, -40 C, ``signoff sim`` on a lightly loaded machine): 190.4
+CPU-s, of which the calibration transient is 184.7 (about 26,000 time points at its 0.2 ns largest
+step, 2.7 iterations each; cal_done comes at 3.85 us, so the span cannot be shortened). A 0.5 ns step
+gave the same figures at tt (-40 and 125 C) and ss -40 C at about 100 CPU-s, but stopped on the Icarus
+shim's time reversal at ss 125 C, so 0.2 ns stays (``doc/failures/``). Simulating each ac code once
+saved nothing measurable. Bench startup at tt: 197.5 CPU-s.
 
 Known departures from the plan's budgets
 ----------------------------------------
