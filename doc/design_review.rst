@@ -87,7 +87,7 @@ in the project today; every such entry also stands in ``signoff/pending``.
      - medium
      - The replica's kIc costs more than its power budget, and C1's fixed load (6 to 9 % of C1) is
        a systematic zero error against the CTLE's 2 %.
-     - b = 2 and R1 = 8 Rs keep kIc near 200 uA, so the replica draws 0.56 to 0.62 mW with kIc
+     - b = 2 and R1 = 7 Rs (a = 7, with k = 15/7) keep kIc near 200 uA, so the replica draws 0.56 to 0.62 mW with kIc
        flowing in every cycle. C1's fixed load (2.1 % at code 12, half of it off bank switches that
        the CTLE has too) is listed term by term in the replica schematic.
      - Bench ``ctlecal`` prints Vc, Vr, the code and the replica's current at every corner and both
