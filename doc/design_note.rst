@@ -745,8 +745,9 @@ about a second of analysis a corner, and the fault is aimed there (it reran the 
 at three corners for row training).
 
 The drift's three points now run their block runs side by side, one process each (three ngspice runs
-at once): the CPU is the same, the drift's wall time about a third of what it was, and its figures
-are those of the same code run one point after another.
+at once). Each point's decks are the same and run in their own folder, so only the order changes:
+the CPU is the same and the drift's wall time falls towards a third (no run before and after was
+compared figure by figure).
 
 Bench ctlecal (``benches/ctlecal.py``, tt, -40 C, ``signoff sim`` on a lightly loaded machine): 190.4
 CPU-s, of which the calibration transient is 184.7 (about 26,000 time points at its 0.2 ns largest
