@@ -502,7 +502,10 @@ bdrive drive 0 v = {' + '.join(f"v(w{s})" for s in servo.ORDER)} + v(offset)
 {direct_drive()}
 {receiver_front(vdd, ccode, codes, (vdd, servo.RISING))}
 {nodeset(bias)}
-.option klu itl1=1000
+* rshunt: 1 Tohm from every node to ground (1.8 pA at vdd, against 0.37 uA DAC units). Without it KLU's operating
+* point failed every gmin and source step at ss, 42.5 C, 1.80 V (the drift's middle point); the sparse solver and
+* KLU with the shunt both converge by dynamic gmin stepping
+.option klu itl1=1000 rshunt=1e12
 .control
 * a 10 ps largest step: half the time points of the lane's 5 ps, 0.5 mV at the node
 tran {STEP:.6g} {servo.stop:.6g} 0 10p
