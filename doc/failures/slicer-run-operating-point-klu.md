@@ -8,3 +8,6 @@ gmin stepping with the sparse solver, and with KLU plus `rshunt=1e12` (op alone,
 
 Fix: `.option rshunt=1e12` in the slicer run's deck: 1 Tohm from every node to ground, 1.8 pA at vdd against
 0.37 uA DAC units and nA-scale junction leakage.
+
+Check: bench model at tt before and after the shunt (`signoff sim signoff/whipcord.toml model --corner tt`, both on
+the same commit but for the shunt): of its figures only threshold_t2_p0_mv moved, 154.25 to 154.26 mV.
