@@ -2,8 +2,8 @@
 125 C and the supply from 1.71 to 1.89 V together, both loops of the logic running.
 
 Block runs on transistors (whipcord/blocks.py, as in the lane bench) at the corner's process and passives give the model at the
-ramp's start, middle and end (-40 C 1.71 V, 42.5 C 1.80 V, 125 C 1.89 V), one point after another (signoff counts
-the bench as one job among its cores): first the replica runs, whose balances give the CTLE codes that the
+ramp's start, middle and end (-40 C 1.71 V, 42.5 C 1.80 V, 125 C 1.89 V), the three points side by side in their
+own processes (POINT_JOBS): first the replica runs, whose balances give the CTLE codes that the
 calibration can visit, then the DC, pulse (at the two ends of those codes, one more each side, the codes between
 interpolated) and slicer runs. whipcord/drift.py interpolates every parameter
 piecewise linearly in the ramp fraction. The logic (RTL in Verilator, tb/drift_bench.py) trains on the first point's
@@ -32,7 +32,9 @@ simulation 0.25 s, about 2 CPU-minutes for the replay (`signoff sim signoff/whip
 minutes). With each deck's own CPU printed (`signoff sim signoff/whipcord.toml drift --corner tt`, commit b613239,
 other runs beside it at a load of 5 to 9 on 8 cores): cpu_s 1283, block runs 1161 CPU-s, of which the slicer runs
 took 200, 195 and 207 CPU-s at the three points, DC 80, 60 and 49, the two pulses 81, 69 and 65, the replica 42,
-47 and 55; replay 120 CPU-s; 22.3 minutes of wall time.
+47 and 55; replay 120 CPU-s; 22.3 minutes of wall time. With the points side by side and the board coupling's ac
+run at each point (`signoff sim signoff/whipcord.toml drift --corner ss`, other runs beside it): cpu_s 1674,
+block runs 539 s of wall time, 0 errors in 100,662,720 bits, peak wander 7.61 mV.
 """
 
 import argparse
