@@ -1,4 +1,4 @@
-CELLS := term bias ctle replica clkbuf slicer thdac gray tspc_dff tspc_div2
+CELLS := term bias ctle replica clkbuf slicer thdac gray tspc_dff tspc_div2 rotator
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt

@@ -1,0 +1,218 @@
+"""Bench rotator: the phase rotator (xschem/rotator.sch) on transistors at one corner, its outputs loaded by a clkbuf
+each with the slicers' 110 fF behind it, the clock pins driven through 50 Ohm with 50 ps edges.
+
+Two ngspice runs:
+1. rotator_lock: power-up with the loop filter at its rail (vctrl = vdd) and pcode 0: the lock time (the phase
+   detector's own error, a4 against b0, within half a code step to the end of the run), the locked control voltage,
+   the delay at code 0 and the power.
+2. rotator_sweep, one session: two 15 ns transients from the locked control voltage by .ic at vdd and vdd + 10 mV
+   (supply sensitivity at a fixed code, before the loop moves), then one transient from the same .ic that steps
+   the code up through all 128 codes to 0 again (127 -> 0 included) and back down to 0 through 127.
+
+The logic registers pcode on a clock divided from ck0r and moves it by one code at most once per clk125 period.
+The rotator registers it again on ck0r, so every code change reaches its interpolator one ck0r edge after the
+register edge, whatever the rate. The sweep changes the code on every period, half a period after the predicted
+ck0r edge: each output edge is then a code's first edge, where a glitch of the change would show, and the run
+needs 1 ns a code instead of 8 (a code held eight periods repeats its first edge seven times). Each edge's code is
+known from the schedule; an edge more than 250 ps from its prediction stops the bench.
+
+Figures: lock_ns, vctrl_lock_v, max_step_ps, min_step_ps (all 128 steps of each sweep, the wrap included),
+min_pulse_ps (either output, whole sweep), spacing_min_ps / spacing_max_ps (ck180r after ck0r), duty_min_pct /
+duty_max_pct (clkbuf outputs, i.e. at the slicers), power_mw, supply_ps_per_10mv, cpu_s.
+"""
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from whipcord import rotator as measure  # noqa: E402
+from whipcord.ngspice import Bench  # noqa: E402
+
+CELLS = ["rotator", "clkbuf"]
+PERIOD = 1e-9
+STEP = PERIOD / measure.CODES
+LOCK_RUN = 500e-9        # power-up run, fixed length
+HOLD = 60e-9             # the lock must hold this long before the end of the power-up run
+TOLERANCE_PS = 4.0       # half a code step
+SETTLE = 20e-9           # sweep run: code 0 from the .ic before the first change
+SHORT = 15e-9            # supply-sensitivity runs
+BITS = ["p6", "p5", "p4", "p3", "p2", "p1", "p0"]
+SLICER_LOAD = "110f"     # three slicers and the demux flops behind each clkbuf (xschem/clkbuf.sch)
+
+DEVICE = """
+vdd vdd 0 {{vdd + dvdd}}
+* the loads' own supply, so that i(vdd) is the rotator's
+vddl vddl 0 {{vdd}}
+vck0 ck0s 0 pulse(0 {{vdd}} 0 50p 50p 450p 1n)
+rck0 ck0s ck0 50
+vck180 ck180s 0 pulse(0 {{vdd}} 500p 50p 50p 450p 1n)
+rck180 ck180s ck180 50
+{pins}
+xdut ck0 ck180 ck0r ck180r p6 p5 p4 p3 p2 p1 p0 vdd 0 rotator
+xb0 ck0r c0s vddl 0 clkbuf
+xb1 ck180r c1s vddl 0 clkbuf
+cl0 c0s 0 {load}
+cl1 c1s 0 {load}
+* the code pins: one flip-flop input and 50 um of wire each
+{pincaps}
+.ic v(xdut.vctrl)={{vic}}
+* KLU and reltol 3e-3: about a third less time than the defaults (an edge moves by well under 1 ps)
+.option klu reltol=3e-3
+"""
+
+
+def pin_sources(schedule, vdd):
+    """PWL sources for p6..p0: schedule is [(time, code)], the code before the first time being 0."""
+    lines, caps = [], []
+    for bit, name in enumerate(BITS):
+        shift = 6 - bit
+        points, level = ["0 0"], 0
+        for time, code in schedule:
+            new = (code >> shift) & 1
+            if new != level:
+                points.append(f"{time:.4e} {level * vdd:.3f} {time + 50e-12:.4e} {new * vdd:.3f}")
+                level = new
+        lines.append(f"v{name} {name} 0 pwl({' '.join(points)})")
+        caps.append(f"c{name} {name} 0 5f")
+    return "\n".join(lines), "\n".join(caps)
+
+
+def sweep_codes():
+    """The code of each output edge after the settle: up from 1 through 127 to 0, then down through 127 to 0."""
+    up = [(k + 1) % measure.CODES for k in range(measure.CODES)]
+    down = [(-k - 1) % measure.CODES for k in range(measure.CODES)]
+    return up + down, [1] * len(up) + [-1] * len(down)
+
+
+def lock_run(bench):
+    deck = DEVICE.format(pins="\n".join(f"v{name} {name} 0 0" for name in BITS),
+                         pincaps="\n".join(f"c{name} {name} 0 5f" for name in BITS), load=SLICER_LOAD)
+    body = f""".param vic={{vdd}} dvdd=0
+{deck}
+.control
+tran 10p {LOCK_RUN:.4e} 0 25p
+wrdata lock.txt v(xdut.a4) v(xdut.b0) v(xdut.vctrl) v(ck0) v(ck0r) i(vdd)
+.endc"""
+    bench.simulate("rotator_lock", body)
+    return lock_figures(bench)
+
+
+def lock_figures(bench):
+    t, columns = bench.table("lock.txt", 6)
+    a4, b0, vctrl, ck0, ck0r, ivdd = columns.T
+    half = bench.vdd / 2
+    early, ref = measure.edges(t, a4, half, True), measure.edges(t, b0, half, True)
+    if early.size < 10 or ref.size < 10:
+        raise SystemExit("rotator_lock: the delay line gave no clock at a4 or b0")
+    errors = np.array([(x - ref[np.argmin(abs(ref - x))]) * 1e12 for x in early])
+    try:
+        locked = measure.lock_time(early, errors, TOLERANCE_PS, HOLD)
+    except ValueError as error:
+        raise SystemExit(f"rotator_lock: {error}; last errors {np.round(errors[-5:], 1)} ps") from None
+    tail = t >= t[-1] - 20e-9
+    vlock = float(np.mean(vctrl[tail]))
+    power = float(-np.trapezoid(ivdd[tail], t[tail]) / (t[tail][-1] - t[tail][0]) * bench.vdd * 1e3)
+    ref0, out0 = measure.edges(t, ck0, half, True), measure.edges(t, ck0r, half, True)
+    d0 = np.mean([measure.delay_at(ref0, out0, t[-1] - k * PERIOD - 0.5e-9, PERIOD) for k in range(1, 11)])
+    return locked, vlock, power, d0 * 1e-12, float(np.max(np.abs(errors[early > locked])))
+
+
+def sweep_run(bench, vlock, d0):
+    codes, moves = sweep_codes()
+    # predicted edge k (k = 0 is the last edge at code 0): the period stretches or shrinks by one step per move
+    first = SETTLE + d0
+    predicted = first + PERIOD * np.arange(len(codes) + 1) + STEP * np.concatenate([[0], np.cumsum(moves)])
+    # the pins take edge k's code half a period after edge k - 2; the rotator registers it on edge k - 1
+    schedule = [(predicted[k - 1] - PERIOD / 2, code) for k, code in enumerate(codes, start=1)]
+    pins, pincaps = pin_sources(schedule, bench.vdd)
+    stop = predicted[-1] + 3 * PERIOD
+    deck = DEVICE.format(pins=pins, pincaps=pincaps, load=SLICER_LOAD)
+    body = f""".param vic={vlock:.6f} dvdd=0
+{deck}
+.control
+tran 10p {SHORT:.4e} 0 25p
+wrdata supply_nominal.txt v(ck0) v(ck0r)
+alterparam dvdd=0.01
+alterparam vic={vlock + 0.01:.6f}
+reset
+tran 10p {SHORT:.4e} 0 25p
+wrdata supply_high.txt v(ck0) v(ck0r)
+alterparam dvdd=0
+alterparam vic={vlock:.6f}
+reset
+tran 10p {stop:.4e} 0 25p
+wrdata sweep.txt v(ck0) v(ck0r) v(ck180r) v(c0s) v(c1s)
+.endc"""
+    bench.simulate("rotator_sweep", body)
+    half = bench.vdd / 2
+
+    def short_delay(name):
+        t, columns = bench.table(name, 2)
+        ck0, ck0r = columns.T
+        ref, out = measure.edges(t, ck0, half, True), measure.edges(t, ck0r, half, True)
+        return np.mean([measure.delay_at(ref, out, SHORT - k * PERIOD - 0.5e-9, PERIOD) for k in range(1, 6)])
+
+    sensitivity = short_delay("supply_high.txt") - short_delay("supply_nominal.txt")
+    t, columns = bench.table("sweep.txt", 5)
+    ck0, ck0r, ck180r, c0s, c1s = columns.T
+    ref, out, other = (measure.edges(t, w, half, True) for w in (ck0, ck0r, ck180r))
+    out = out[out > first - PERIOD / 2]
+    if out.size < len(codes) + 1:
+        raise SystemExit(f"rotator_sweep: {out.size} ck0r edges, expected {len(codes) + 1}")
+    out = out[:len(codes) + 1]
+    miss = np.abs(out - predicted)
+    if miss.max() > 250e-12:
+        k = int(np.argmax(miss))
+        raise SystemExit(f"rotator_sweep: ck0r edge {k} is {miss[k] * 1e12:.0f} ps from its prediction")
+    delays = {+1: np.zeros(measure.CODES), -1: np.zeros(measure.CODES)}
+    for k, (code, move) in enumerate(zip(codes, moves), start=1):
+        delays[move][code] = measure.delay_at(ref, out, out[k] - 1e-12, PERIOD)
+    steps = np.concatenate([measure.cycle_steps(delays[+1], PERIOD * 1e12),
+                            -measure.cycle_steps(delays[-1], PERIOD * 1e12)])
+    window = (first + PERIOD / 2, predicted[-1] + PERIOD / 2)
+    pulses = [p for wave in (ck0r, ck180r) for p in measure.pulses(t, wave, half, *window)]
+    spaced = measure.spacing(out, other[(other > window[0]) & (other < window[1])], PERIOD)
+    duties = [d for wave in (c0s, c1s) for d in measure.duty(t, wave, half, *window)]
+    return dict(steps=steps, pulse=min(pulses), spacing=spaced, duty=duties, sensitivity=sensitivity,
+                delays=delays)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args()
+    bench = Bench("rotator", CELLS, args.corner, folder=args.dir)
+    locked, vlock, power, d0, residual = lock_run(bench)
+    result = sweep_run(bench, vlock, d0)
+    steps = result["steps"]
+    print(f"# {bench.made}: schematic rotator and clkbuf on transistors")
+    print(f"lock_ns = {locked * 1e9:.1f}")
+    print(f"lock_residual_ps = {residual:.2f}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+    print(f"delay_code0_ps = {d0 * 1e12:.1f}")
+    print(f"max_step_ps = {steps.max():.2f}")
+    print(f"min_step_ps = {steps.min():.2f}")
+    print(f"wrap_step_up_ps = {steps[measure.CODES - 1]:.2f}")
+    print(f"mean_step_ps = {steps.mean():.3f}")
+    print(f"min_pulse_ps = {result['pulse']:.1f}")
+    print(f"spacing_min_ps = {result['spacing'].min():.1f}")
+    print(f"spacing_max_ps = {result['spacing'].max():.1f}")
+    print(f"duty_min_pct = {min(result['duty']):.2f}")
+    print(f"duty_max_pct = {max(result['duty']):.2f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"supply_ps_per_10mv = {result['sensitivity']:.2f}")
+    np.savetxt(bench.folder / "delays.txt", np.column_stack([np.arange(measure.CODES), result["delays"][+1],
+                                                             result["delays"][-1]]), fmt="%.3f",
+               header="code delay_up_ps delay_down_ps (ck0r after ck0, modulo 1 ns)")
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in used):.0f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,108 @@
+"""Known answers for the rotator's measurements (whipcord/rotator.py)."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from whipcord import rotator as m  # noqa: E402
+
+P = 1e-9
+
+
+def clock(delay, period=P, high=0.5, cycles=6, dt=1e-12, edge=40e-12):
+    """A 1.8 V trapezoid clock rising at delay + k * period, sampled every dt."""
+    t = np.arange(0, cycles * period, dt)
+    phase = (t - delay) % period
+    v = np.clip(phase / edge, 0, 1) * (phase < high * period)
+    v = np.where(phase >= high * period, np.clip(1 - (phase - high * period) / edge, 0, 1), v)
+    return t, 1.8 * v
+
+
+def test_edges_rising_and_falling_are_not_swapped():
+    t, v = clock(100e-12)
+    up, down = m.edges(t, v, 0.9, True), m.edges(t, v, 0.9, False)
+    assert up[0] == pytest.approx(120e-12, abs=1e-13)
+    assert down[0] == pytest.approx(620e-12, abs=1e-13)
+
+
+def test_delay_known_answer_and_factor_two():
+    t, ref = clock(0.0)
+    _, out = clock(250e-12)
+    r, o = m.edges(t, ref, 0.9, True), m.edges(t, out, 0.9, True)
+    assert m.delay_at(r, o, 2e-9, P) == pytest.approx(250.0, abs=0.1)
+    _, out2 = clock(500e-12)
+    assert m.delay_at(r, m.edges(t, out2, 0.9, True), 2e-9, P) == pytest.approx(500.0, abs=0.1)
+
+
+def test_steps_with_the_wrap():
+    delays = (37.0 + np.arange(128) * 1000 / 128) % 1000
+    steps = m.cycle_steps(delays, 1000.0)
+    assert steps.shape == (128,)
+    assert np.allclose(steps, 7.8125)
+    assert steps[127] == pytest.approx(7.8125)
+
+
+def test_steps_find_a_large_wrap_step_and_a_backward_step():
+    delays = np.arange(128) * 7.7
+    delays[64] -= 10.0
+    steps = m.cycle_steps(delays % 1000, 1000.0)
+    assert steps[127] == pytest.approx(1000 - 127 * 7.7)
+    assert steps.min() == pytest.approx(-2.3)
+    assert steps[64] == pytest.approx(17.7)
+
+
+def test_steps_reject_a_turn_that_is_not_one_period():
+    with pytest.raises(ValueError):
+        m.cycle_steps(np.arange(128) * 2.0, 1000.0)
+    with pytest.raises(ValueError):
+        m.cycle_steps(np.arange(127) * 7.8, 1000.0)
+    with pytest.raises(ValueError):
+        m.cycle_steps(np.full(128, np.nan), 1000.0)
+
+
+def test_pulses_find_a_runt_in_either_level():
+    t, v = clock(0.0, cycles=4)
+    high, low = m.pulses(t, v, 0.9)
+    assert high == pytest.approx(500.0, abs=0.5)
+    assert low == pytest.approx(500.0, abs=0.5)
+    runt = v.copy()
+    runt[(t > 1.6e-9) & (t < 1.85e-9)] = 1.8     # a 250 ps high pulse in the low half
+    high, low = m.pulses(t, runt, 0.9)
+    assert high == pytest.approx(250.0, abs=2)
+    assert low < 250.0
+
+
+def test_duty_and_spacing():
+    t, v = clock(0.0, high=0.45)
+    lo, hi = m.duty(t, v, 0.9, 0.1e-9, 5.9e-9)
+    assert lo == pytest.approx(45.0, abs=0.1) and hi == pytest.approx(45.0, abs=0.1)
+    _, w = clock(500e-12)
+    s = m.spacing(m.edges(t, v, 0.9, True), m.edges(t, w, 0.9, True), P)
+    assert np.allclose(s, 500.0, atol=0.1)
+
+
+def test_lock_time_and_a_loop_that_never_settles():
+    times = np.arange(100) * 1e-9
+    errors = np.where(times < 40e-9, 100.0, 1.0)
+    assert m.lock_time(times, errors, 4.0, 30e-9) == pytest.approx(40e-9)
+    with pytest.raises(ValueError):
+        m.lock_time(times, np.full(100, 10.0), 4.0, 30e-9)
+    with pytest.raises(ValueError):
+        m.lock_time(times, np.where(times < 90e-9, 100.0, 1.0), 4.0, 30e-9)
+
+
+def test_missing_or_garbled_waveforms_fail():
+    with pytest.raises(ValueError):
+        m.edges([], [], 0.9, True)
+    with pytest.raises(ValueError):
+        m.edges([0, 1e-9, 2e-9], [0, np.nan, 1.8], 0.9, True)
+    with pytest.raises(ValueError):
+        m.edges([0, 2e-9, 1e-9], [0, 1.8, 0], 0.9, True)
+    t = np.linspace(0, 5e-9, 500)
+    with pytest.raises(ValueError):
+        m.pulses(t, np.zeros_like(t), 0.9)
+    with pytest.raises(ValueError):
+        m.delay_at(np.array([1e-9]), np.array([]), 0.0, P)

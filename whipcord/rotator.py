@@ -1,0 +1,114 @@
+"""The phase rotator's measurements: clock edges, the delay of ck0r against ck0 at each code, the steps of the
+128-code cycle with its wrap, the narrowest pulse, the spacing of the two outputs, duty cycle and lock time.
+
+Times are in seconds in and picoseconds out. A waveform that is missing, too short, not finite or without the edges
+a figure needs stops the bench (ValueError): a figure is never a default."""
+
+import numpy as np
+
+CODES = 128
+
+
+def _wave(t, v):
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 3:
+        raise ValueError(f"a waveform needs matching time and value vectors of 3 points or more, not {t.shape}, {v.shape}")
+    if not (np.isfinite(t).all() and np.isfinite(v).all()):
+        raise ValueError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("the waveform's time runs backwards")
+    return t, v
+
+
+def edges(t, v, level, rising):
+    """Times at which v crosses level upwards (rising=True) or downwards, linearly interpolated."""
+    t, v = _wave(t, v)
+    above = v > level
+    k = np.nonzero(above[1:] != above[:-1])[0]
+    k = k[above[k + 1] == bool(rising)]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def pulses(t, v, level, start=None, stop=None):
+    """Widths of the high and low pulses wholly inside [start, stop]: (narrowest high, narrowest low) in ps."""
+    t, v = _wave(t, v)
+    up, down = edges(t, v, level, True), edges(t, v, level, False)
+    lo = t[0] if start is None else start
+    hi = t[-1] if stop is None else stop
+    marks = sorted([(x, 1) for x in up if lo <= x <= hi] + [(x, 0) for x in down if lo <= x <= hi])
+    high, low = [], []
+    for (x0, kind0), (x1, kind1) in zip(marks, marks[1:]):
+        if kind0 == kind1:
+            raise ValueError(f"two {'rising' if kind0 else 'falling'} edges in a row at {x0 * 1e9:.4f} ns")
+        (high if kind0 == 1 else low).append(x1 - x0)
+    if not high or not low:
+        raise ValueError("no whole high and low pulse in the window")
+    return min(high) * 1e12, min(low) * 1e12
+
+
+def delay_at(reference, edges_out, at, period):
+    """Delay in ps, in [0, period), of the first output edge after time at against the last reference edge
+    at or before it."""
+    later = edges_out[edges_out > at]
+    if later.size == 0:
+        raise ValueError(f"no output edge after {at * 1e9:.3f} ns")
+    edge = later[0]
+    before = reference[reference <= edge]
+    if before.size == 0:
+        raise ValueError(f"no reference edge before {edge * 1e9:.3f} ns")
+    return ((edge - before[-1]) % period) * 1e12
+
+
+def cycle_steps(delays_ps, period_ps):
+    """Steps of one turn of the code: step k is delay(k + 1) - delay(k), the last the wrap 127 -> 0, each taken
+    modulo the period into (-period/2, period/2]. The delays are per code 0..127 in ps, each modulo the period."""
+    d = np.asarray(delays_ps, dtype=float)
+    if d.shape != (CODES,) or not np.isfinite(d).all():
+        raise ValueError(f"one finite delay per code is needed, {CODES} of them, not {d.shape}")
+    raw = np.roll(d, -1) - d
+    steps = (raw + period_ps / 2) % period_ps - period_ps / 2
+    steps[steps == -period_ps / 2] = period_ps / 2
+    turn = steps.sum()
+    if abs(turn - period_ps) > 0.25 * period_ps:
+        raise ValueError(f"the 128 steps add up to {turn:.1f} ps, not one period of {period_ps:.1f} ps")
+    return steps
+
+
+def spacing(edges_a, edges_b, period):
+    """Delay in ps of each edge of b after the last edge of a before it, modulo the period."""
+    out = []
+    for x in edges_b:
+        before = edges_a[edges_a <= x]
+        if before.size:
+            out.append(((x - before[-1]) % period) * 1e12)
+    if not out:
+        raise ValueError("no edge pair for the spacing")
+    return np.array(out)
+
+
+def duty(t, v, level, start, stop):
+    """High time over period of every whole cycle in [start, stop], in %: (lowest, highest)."""
+    up, down = edges(t, v, level, True), edges(t, v, level, False)
+    up = up[(up >= start) & (up <= stop)]
+    values = []
+    for a, b in zip(up, up[1:]):
+        fall = down[(down > a) & (down < b)]
+        if fall.size != 1:
+            raise ValueError(f"{fall.size} falling edges between rising edges at {a * 1e9:.3f} and {b * 1e9:.3f} ns")
+        values.append(100 * (fall[0] - a) / (b - a))
+    if not values:
+        raise ValueError("no whole cycle for the duty cycle")
+    return min(values), max(values)
+
+
+def lock_time(edge_times, errors_ps, tolerance_ps, hold):
+    """Time of the first edge after which the phase error stays within tolerance to the last edge, which must come
+    at least hold seconds later; raises if the loop never settles."""
+    times, errors = np.asarray(edge_times, dtype=float), np.asarray(errors_ps, dtype=float)
+    if times.size == 0 or times.shape != errors.shape or not np.isfinite(errors).all():
+        raise ValueError("no phase error to judge the lock")
+    outside = np.nonzero(np.abs(errors) > tolerance_ps)[0]
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    if first >= times.size or times[-1] - times[first] < hold:
+        raise ValueError(f"the loop did not stay within {tolerance_ps} ps for {hold * 1e9:.0f} ns before the end")
+    return times[first]
