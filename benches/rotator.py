@@ -36,8 +36,8 @@ from whipcord.ngspice import Bench  # noqa: E402
 CELLS = ["rotator", "clkbuf"]
 PERIOD = 1e-9
 STEP = PERIOD / measure.CODES
-LOCK_RUN = 500e-9        # power-up run, fixed length
-HOLD = 60e-9             # the lock must hold this long before the end of the power-up run
+LOCK_RUN = 1000e-9       # power-up run, fixed length
+HOLD = 100e-9            # the lock must hold this long before the end of the power-up run
 TOLERANCE_PS = 4.0       # half a code step
 SETTLE = 20e-9           # sweep run: code 0 from the .ic before the first change
 SHORT = 15e-9            # supply-sensitivity runs
@@ -113,13 +113,16 @@ def lock_figures(bench):
     try:
         locked = measure.lock_time(early, errors, TOLERANCE_PS, HOLD)
     except ValueError as error:
-        raise SystemExit(f"rotator_lock: {error}; last errors {np.round(errors[-5:], 1)} ps") from None
-    tail = t >= t[-1] - 20e-9
+        # no lock time: the bench goes on to the sweep at the run's last control voltage and fails at its end
+        print(f"# rotator_lock: {error}; errors over the last {HOLD * 1e9:.0f} ns "
+              f"{errors[early > t[-1] - HOLD].min():.1f} to {errors[early > t[-1] - HOLD].max():.1f} ps")
+        locked = None
+    tail = t >= t[-1] - HOLD
     vlock = float(np.mean(vctrl[tail]))
     power = float(-np.trapezoid(ivdd[tail], t[tail]) / (t[tail][-1] - t[tail][0]) * bench.vdd * 1e3)
     ref0, out0 = measure.edges(t, ck0, half, True), measure.edges(t, ck0r, half, True)
     d0 = np.mean([measure.delay_at(ref0, out0, t[-1] - k * PERIOD - 0.5e-9, PERIOD) for k in range(1, 11)])
-    return locked, vlock, power, d0 * 1e-12, float(np.max(np.abs(errors[early > locked])))
+    return locked, vlock, power, d0 * 1e-12, float(np.max(np.abs(errors[early > t[-1] - HOLD])))
 
 
 def sweep_run(bench, vlock, d0):
@@ -192,7 +195,8 @@ def main():
     result = sweep_run(bench, vlock, d0)
     steps = result["steps"]
     print(f"# {bench.made}: schematic rotator and clkbuf on transistors")
-    print(f"lock_ns = {locked * 1e9:.1f}")
+    if locked is not None:
+        print(f"lock_ns = {locked * 1e9:.1f}")
     print(f"lock_residual_ps = {residual:.2f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"delay_code0_ps = {d0 * 1e12:.1f}")
@@ -212,6 +216,8 @@ def main():
                header="code delay_up_ps delay_down_ps (ck0r after ck0, modulo 1 ns)")
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in used):.0f}")
+    if locked is None:
+        raise SystemExit("rotator: the loop did not lock in the power-up run: no lock_ns")
 
 
 if __name__ == "__main__":

@@ -8,5 +8,5 @@
 - Tried: two inverters a stage (every tap from like edges): eight inverters then need 62 ps each, and at ss the
   line was 616 to 646 ps at full current against the 500 ps it must reach.
 - Fix: cross-coupled starved keepers a third of the stage between a_k and b_k (the two rails cross together), a
-  preamble stage z0 so that every tapped stage sees a starved edge, and equal loads on both rails (dummy gates on
-  b2 for a2's detector inputs, on a4 and b4 for a next stage). Spacings 94 to 145 ps at tt before the detector fix.
+  preamble stage z0 so that every tapped stage sees a starved edge, and equal loads on both rails (a2 carries
+  the load of b2's sampler buffer, a4 and b4 a next stage's). Spacings 94 to 145 ps at tt before the detector fix.
