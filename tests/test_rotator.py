@@ -106,3 +106,17 @@ def test_missing_or_garbled_waveforms_fail():
         m.pulses(t, np.zeros_like(t), 0.9)
     with pytest.raises(ValueError):
         m.delay_at(np.array([1e-9]), np.array([]), 0.0, P)
+
+
+def test_bench_sweep_has_both_wraps_and_pins_carry_the_code():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import rotator as bench
+    codes, moves = bench.sweep_codes()
+    assert len(codes) == 256 and codes[0] == 1 and codes[127] == 0 and codes[128] == 127 and codes[-1] == 0
+    previous = [0] + codes[:-1]
+    assert all((c - p) % 128 == (m % 128) for c, p, m in zip(codes, previous, moves))
+    pins, caps = bench.pin_sources([(1e-9, 64), (2e-9, 65)], 1.8)
+    lines = dict(line.split(" ", 1) for line in pins.splitlines())
+    assert "1.8" in lines["vp6"] and "1.8" in lines["vp0"]
+    assert lines["vp5"].endswith("pwl(0 0)") and lines["vp1"].endswith("pwl(0 0)")
+    assert caps.count("5f") == 7
