@@ -175,8 +175,9 @@ wrdata sweep.txt v(ck0) v(ck0r) v(ck180r) v(c0s) v(c1s)
     delays = {+1: np.zeros(measure.CODES), -1: np.zeros(measure.CODES)}
     for k, (code, move) in enumerate(zip(codes, moves), start=1):
         delays[move][code] = measure.delay_at(ref, out, out[k] - 1e-12, PERIOD)
+    # both sweeps give the steps in code order (code k to k + 1, the last 127 -> 0)
     steps = np.concatenate([measure.cycle_steps(delays[+1], PERIOD * 1e12),
-                            -measure.cycle_steps(delays[-1], PERIOD * 1e12)])
+                            measure.cycle_steps(delays[-1], PERIOD * 1e12)])
     window = (first + PERIOD / 2, predicted[-1] + PERIOD / 2)
     pulses = [p for wave in (ck0r, ck180r) for p in measure.pulses(t, wave, half, *window)]
     spaced = measure.spacing(out, other[(other > window[0]) & (other < window[1])], PERIOD)
