@@ -192,8 +192,11 @@ def main():
     parser.add_argument("--dir", default=None)
     args = parser.parse_args()
     bench = Bench("rotator", CELLS, args.corner, folder=args.dir)
-    locked, vlock, power, d0, residual = lock_run(bench)
-    result = sweep_run(bench, vlock, d0)
+    try:
+        locked, vlock, power, d0, residual = lock_run(bench)
+        result = sweep_run(bench, vlock, d0)
+    except ValueError as error:
+        raise SystemExit(f"rotator: {error}") from None
     steps = result["steps"]
     print(f"# {bench.made}: schematic rotator and clkbuf on transistors")
     if locked is not None:
