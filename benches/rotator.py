@@ -10,15 +10,17 @@ Two ngspice runs:
    the code up through all 128 codes to 0 again (127 -> 0 included) and back down to 0 through 127.
 
 The logic registers pcode on a clock divided from ck0r and moves it by one code at most once per clk125 period.
-The rotator registers it again on ck0r, so every code change reaches its interpolator one ck0r edge after the
-register edge, whatever the rate. The sweep changes the code on every period, half a period after the predicted
-ck0r edge: each output edge is then a code's first edge, where a glitch of the change would show, and the run
+The rotator registers it again at the crossing of its own interpolator node x0 (the rising edge of ck0r less the
+output latch's delay), so every code change reaches its interpolator one output edge after the register edge,
+whatever the rate. The sweep changes the code on every period, a quarter period after the predicted ck0r edge: each output edge is then a code's first edge, where a glitch of the change would show, and the run
 needs 1 ns a code instead of 8 (a code held eight periods repeats its first edge seven times). Each edge's code is
 known from the schedule; an edge more than 250 ps from its prediction stops the bench.
 
-Figures: lock_ns, vctrl_lock_v, max_step_ps, min_step_ps (all 128 steps of each sweep, the wrap included),
+Figures: rotator_locked (1 when the detector's error stayed within half a code step for the last 100 ns of the
+power-up run, else 0), lock_ns (printed only when locked), vctrl_lock_v, max_step_ps, min_step_ps (all 128 steps of each sweep, the wrap included),
 min_pulse_ps (either output, whole sweep), spacing_min_ps / spacing_max_ps (ck180r after ck0r), duty_min_pct /
-duty_max_pct (clkbuf outputs, i.e. at the slicers), power_mw, supply_ps_per_10mv, cpu_s.
+duty_max_pct (clkbuf outputs, i.e. at the slicers), power_mw, supply_ps_per_10mv, cpu_s. The bench exits non-zero
+only when a simulation fails or a figure cannot be measured; a figure outside its limit is judged by the rows.
 """
 
 import argparse
@@ -113,7 +115,7 @@ def lock_figures(bench):
     try:
         locked = measure.lock_time(early, errors, TOLERANCE_PS, HOLD)
     except ValueError as error:
-        # no lock time: the bench goes on to the sweep at the run's last control voltage and fails at its end
+        # no lock time: the bench goes on to the sweep at the run's last control voltage and prints rotator_locked = 0
         print(f"# rotator_lock: {error}; errors over the last {HOLD * 1e9:.0f} ns "
               f"{errors[early > t[-1] - HOLD].min():.1f} to {errors[early > t[-1] - HOLD].max():.1f} ps")
         locked = None
@@ -130,8 +132,9 @@ def sweep_run(bench, vlock, d0):
     # predicted edge k (k = 0 is the last edge at code 0): the period stretches or shrinks by one step per move
     first = SETTLE + d0
     predicted = first + PERIOD * np.arange(len(codes) + 1) + STEP * np.concatenate([[0], np.cumsum(moves)])
-    # the pins take edge k's code half a period after edge k - 2; the rotator registers it on edge k - 1
-    schedule = [(predicted[k - 1] - PERIOD / 2, code) for k, code in enumerate(codes, start=1)]
+    # the pins take edge k's code a quarter period after edge k - 2; the rotator registers it on x0's crossing for
+    # edge k - 1 (less than half a period before that edge), so the pins lead the register by a quarter period at least
+    schedule = [(predicted[k - 1] - 0.75 * PERIOD, code) for k, code in enumerate(codes, start=1)]
     pins, pincaps = pin_sources(schedule, bench.vdd)
     stop = predicted[-1] + 3 * PERIOD
     deck = DEVICE.format(pins=pins, pincaps=pincaps, load=SLICER_LOAD)
@@ -199,6 +202,8 @@ def main():
         raise SystemExit(f"rotator: {error}") from None
     steps = result["steps"]
     print(f"# {bench.made}: schematic rotator and clkbuf on transistors")
+    # every figure is printed whether or not the loop held its lock: the limits judge the rows
+    print(f"rotator_locked = {int(locked is not None)}")
     if locked is not None:
         print(f"lock_ns = {locked * 1e9:.1f}")
     print(f"lock_residual_ps = {residual:.2f}")
@@ -220,8 +225,6 @@ def main():
                header="code delay_up_ps delay_down_ps (ck0r after ck0, modulo 1 ns)")
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in used):.0f}")
-    if locked is None:
-        raise SystemExit("rotator: the loop did not lock in the power-up run: no lock_ns")
 
 
 if __name__ == "__main__":
