@@ -12,6 +12,9 @@
   crossing, a whole interpolation window before the next; w driven by a 2x inverter from the flip-flop and wb by a
   3x inverter behind a minimum one, so that w3 and w3b settle together. Same debug transients at ss: 23 -> 24
   +11 ps. The bench's pins now change a quarter period after an output edge, so that they lead x0's crossing.
-- Left: the landing time also lies under x1's interpolation window at tt (x1 crosses about 500 ps after x0), so
-  ck0r's falling edge can move where the register updates; and the segment boundary (15 -> 16, a mux change)
-  still gave -70 ps at tt and -30 ps at ss in the debug transients.
+- Left: the whole bench by hand (commit b23be73) gave steps of -44.0 to 29.9 ps at ss, all at segment boundaries
+  (15 -> 16, a mux change and the fixed unit moving), but -92.3 to 95.7 ps at tt, again at the boundaries: there
+  the update lands earlier, under x1's interpolation window (x1 crosses about 500 ps after x0), and a debug
+  transient showed the unchanged O tap's edge 80 ps early in the period of a 15 -> 16 change. Likely cause, not
+  yet checked: the pass-gate mux on the starved tap nodes kicks the delay line when it switches; fix to try:
+  a buffer per tap before the mux.
