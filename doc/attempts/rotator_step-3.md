@@ -22,8 +22,8 @@
   +31 to +96 ps at tt), where the first mux level changes a tap and the fixed unit moves. At tt the update lands
   earlier after the crossing, under x1's interpolation window, and the boundary errors grew. In a debug transient
   at tt the O tap's edge itself came 80 ps early in the period of a 15 -> 16 change, with its own select
-  unchanged: a likely cause (not yet checked) is the pass-gate mux, which connects the starved tap nodes straight
-  to the mux nodes, kicking the delay line when it switches.
-- Next: buffer the taps before the mux (a minimum inverter per tap) so that a mux change cannot kick the line;
+  unchanged; a second debug transient at tt with the taps probed showed a0, a1, b0 and b1 moving 40 to 55 ps
+  earlier, for the rest of the run, when the first mux level's select changed: the pass-gate mux loads only the selected taps.
+- Next: an inverter per tap before the mux, so that every tap carries the same load at every code;
   land the update in the middle of the quiet window at every corner; the detector's offset (5 to 12 ps late).
 - Row figure: rotator.max_step_ps 95.7 ps at tt, 29.9 ps at ss (limit <= 16); still missed.

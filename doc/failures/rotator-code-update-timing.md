@@ -13,8 +13,9 @@
   3x inverter behind a minimum one, so that w3 and w3b settle together. Same debug transients at ss: 23 -> 24
   +11 ps. The bench's pins now change a quarter period after an output edge, so that they lead x0's crossing.
 - Left: the whole bench by hand (commit b23be73) gave steps of -44.0 to 29.9 ps at ss, all at segment boundaries
-  (15 -> 16, a mux change and the fixed unit moving), but -92.3 to 95.7 ps at tt, again at the boundaries: there
-  the update lands earlier, under x1's interpolation window (x1 crosses about 500 ps after x0), and a debug
-  transient showed the unchanged O tap's edge 80 ps early in the period of a 15 -> 16 change. Likely cause, not
-  yet checked: the pass-gate mux on the starved tap nodes kicks the delay line when it switches; fix to try:
-  a buffer per tap before the mux.
+  (15 -> 16, a mux change and the fixed unit moving), but -92.3 to 95.7 ps at tt, again at the boundaries. A 38 ns
+  debug transient at tt (same commit) with the taps probed: when the first mux level's select me0 changed at the
+  15 -> 16 step, the taps a0, a1, b0 and b1 moved 40 to 55 ps earlier and stayed there to the end of the run (a2, a3, b2, b3 within
+  7 ps). The pass-gate mux hangs the mux node and the next level on the selected taps only, so the starved
+  stages' loads, and so the tap spacing, change with the code. Fix to make: an inverter per tap before the mux,
+  so that every tap carries the same load at every code. See the note on the mux loads.
