@@ -425,7 +425,11 @@ parameter taken from transistor block runs made in the same bench run at the sam
   at the sampling phase plus its aperture;
 - gray gives msb = t1 and lsb = t0 xor t2, and the demux packs eight symbols into a d word, rotated
   by the divider chain's start state;
-- the replica's comparator reads 1 when the charge of chg periods on C1(rcode) exceeds Vr.
+- the replica's comparator reads 1 when the charge of chg periods on C1(rcode) exceeds Vr;
+- the board coupling is a first-order high-pass of its own on the symbol stream: the wander
+  w[n] = w[n-1] e^(-T/tau) + G (1 - e^(-T/tau)) a[n-1], with the level a in level units, tau and the
+  low-frequency gain G from an ac run of TX, coupling, channel, term and CTLE at the corner
+  (``whipcord/coupling.py``), is taken off each slicer's input before the CTLE's compression.
 
 The block runs are a replica scan at six codes (1/Vc interpolated between them), a DC table of the
 DACs and a ramped static transfer of the CTLE, the pulse from the TX to the slicer inputs with the six
@@ -434,9 +438,13 @@ each threshold, hold steps measure the kickback and timed steps the aperture. Th
 runs the logic's calibration and training through cocotb on the model, and the lane bench runs the
 corner's whole transistor deck on the codes and the sampling phase that this gives.
 
-Eye figures are noiseless, over one PRBS7 period at the slicer clock instants, and measured by the
-same code as the transistor lane's eye (``whipcord/eye.py``). The sampling phase is the centre of
-the model's eye. Noise (1 mV rms) and jitter (2 ps rms), seeded, enter only long runs. The model and
+Eye figures are noiseless, over one PRBS7 period at the slicers' decision instants (the clock
+crossing plus each slicer's aperture, design review R6-4), and measured by the same code as the
+transistor lane's eye, which the lane reads at the same instants (``whipcord/eye.py``). The decision
+instant is placed at the centre of the model's eye, and the clock one aperture before it; both
+benches print decision_instant_ps and eye_centre_ps. The board coupling is 100 nF a side (the
+datasheet's requirement; 10.3, 11.2 and 9.6 us at tt, ss and ff), and the PRBS7 eye includes its wander
+as the periodic steady state (about 2 mV of shift at ss, under 0.2 mV of ripple). Noise (1 mV rms) and jitter (2 ps rms), seeded, enter only long runs. The model and
 the transistor lane agree within 5.0 % (tt), 0.5 % (ss) and 4.7 % (ff) on the smallest inner eye
 (bench ``lane``, signoff run of commit 52c689c). The model's slicer has no memory, while the transistor slicers at ss carry up to
 about 6 mV of their recent decisions; the bench prints this as ``threshold_overlap_mv``. The
@@ -639,6 +647,29 @@ an estimate from the DC transfer), the slicer's 10 mV delay at ss, -40 C (307 ps
 crossings, against 100 ps). These are budgets of the plan, not rows of the specification; they stand
 in ``signoff/pending``. The capture in the demux at 0.6 ns still leaves margin for 466 ps of slicer
 and gray delay at ss.
+
+The phase rotator (not met yet)
+-------------------------------
+
+Release 2's phase rotator (``xschem/rotator.sch``, 502 devices, ports ``ck0 ck180 ck0r ck180r
+p6..p0 vdd vss``) is a delay-locked line of four pseudo-differential current-starved stages on
+ck0/ck180 (eight taps over one period), its control voltage from a sampled bang-bang detector and a
+charge pump of a few uA into a 3.2 pF MIM filter, even and odd tap multiplexers either side of two
+binary-weighted interpolators (code and code + 64, so ck180r stays half a period from ck0r), the
+code registered on the interpolator's own crossing, and a set-reset output latch. Its bench
+(``benches/rotator.py``, ``make rotator``) locks from power-up, steps the code through all 128 codes
+and back with the wrap, one step a period (faster than the logic's one step per clk125 period), and
+measures every step, the narrowest pulse on either output, the spacing, the duty at the clkbufs,
+power and supply sensitivity.
+
+After three recorded attempts (``doc/attempts/rotator_*``) it misses all three rows: at tt the
+largest step is 95.7 ps, the smallest -92.3 ps and the narrowest pulse 346.1 ps; at ss 29.9, -44.0
+and 319.1 ps (schematic, by hand, commit b23be73); at ff the output stops toggling in the power-up
+run. The steps that remain wrong lie at the segment boundaries: the pass-gate multiplexer loads only
+the selected taps, and a change of selection moves taps by 40 to 55 ps (a buffer per tap before the
+multiplexer is the next change). The loop rests 5 to 12 ps late, so no lock time is printed. Power is
+2.68 mW at tt. The rows stand in ``signoff/pending``; the rotator is not in the lane's clock path,
+and the bench runs by hand (about 15 CPU-minutes a corner) until the block works.
 
 The CI's cost
 -------------
