@@ -404,19 +404,19 @@ sequence, and ``rtl/cal.sv``, ``rtl/train.sv`` and ``rtl/aligner.sv`` its counts
      - none
      - prbs_lock low
 
-On the link model (bench ``model`` in the signoff run of commit 52c689c), cal_done came 4.1 us
-after the start of the run at every corner, and training ended at 406.2 us. The training trace at
+On the link model (bench ``model`` in ``signoff run --release`` of commit b51b671), cal_done, align_done
+and train_done were all set when the training run ended at 406.2 us, at every corner. The training trace at
 tt is among the figures.
 
 The results and the sign-off section below are generated from ``signoff run --release`` of commit
-cdad0b4, run once on a clean clone with the specification's lock beside it. What that run left
-standing is listed at the end of the sign-off section. Its one failure was the planted fault
-replica_c0_missing: at ff, where that fault drives the replica's code to 31, the calibration logic
-raised cal_fail and the start-up bench exited without a figure, and a run without a figure does not
-count as a catch. The ctlecal and start-up benches now measure the zero at the code that the logic
-holds after a failed calibration, and rows calibration_failures and startup_calibration_failures hold
-cal_fail; this change came after the release run and has been through CI only, not through another
-release run.
+b51b671, run once on a clean clone with the specification's lock beside it, an empty HOME and 8 cores,
+through the CI script with ``--release`` added (wall time 3870 s). Its verdict for configuration whipcord
+is SIGNOFF FAIL because a release run allows nothing open: the seven rows that fail are the release-2
+rows not built or not met yet (phase training, phase tracking, and the phase rotator, which misses its
+rows after three recorded attempts), each listed in ``signoff/pending``; every row of release 1 is met
+and all four faults are caught. Configuration ctle is SIGNOFF PASS. The commits after b51b671 change
+documents only (these results, the README, the design note, the pending list and the figures drawn
+from this run).
 
 .. include:: results.rst
 
@@ -433,32 +433,32 @@ Every figure below names the run and what made it.
 .. figure:: eye_ss.png
 
    The eye at the slicer inputs at ss on transistors, with the drawn CTLE's extraction and the
-   other blocks' schematics. The file is identical to the one that bench ``lane`` wrote in the
-   signoff run of commit 52c689c.
+   other blocks' schematics, read at the slicers' decision instants. The file is the one that bench
+   ``lane`` wrote at ss in ``signoff run --release`` of commit b51b671.
 
 .. figure:: bathtub_ss.png
 
    Bit-error rate against sampling phase at ss on the link model, at the codes and ccode that the
    logic trained, with 1 mV rms noise at the slicer inputs and 2 ps rms jitter assumed
-   (``python3 -m whipcord.bathtub`` on the model.json and train.json of bench ``model`` at ss in the
-   signoff run of commit 52c689c). These are estimates. Each decision's error is the Gaussian tail
+   (``make bathtub`` on the model.json and train.json of bench ``model`` at ss in ``signoff run
+   --release`` of commit b51b671). These are estimates. Each decision's error is the Gaussian tail
    of its margin over the noise and its slope times the jitter, summed over two PRBS7 periods. The
-   rate stays below 1e-12 from 223 ps before to 96 ps after the trained phase. The same run gives
-   -220 to +121 ps at tt and -210 to +141 ps at ff, so the trained phase lies 35 to 64 ps right of
-   the middle of this span at every corner.
+   rate stays below 1e-12 from 153 ps before to 166 ps after the trained phase. The same run gives
+   -163 to +175 ps at tt and -171 to +178 ps at ff, so the trained phase lies 3 to 6 ps left of the
+   middle of this span at every corner (the decision instant is now centred, design review R6-4).
 
 .. figure:: training_tt.png
 
    The logic's calibration and threshold training on the link model at tt (RTL in Icarus through
-   cocotb, the model's parameters from block runs on transistors). The file is identical to the
-   one that bench ``model`` wrote in the signoff run of commit 52c689c.
+   cocotb, the model's parameters from block runs on transistors). The file is the one that bench
+   ``model`` wrote at tt in ``signoff run --release`` of commit b51b671.
 
 .. figure:: drift_ss.png
 
    The calibration over the drift ramp at ss, -40 to 125 C and 1.71 to 1.89 V with PRBS31 traffic
    running, on the link model with the logic (RTL in Verilator), the model's parameters from block runs
-   on transistors at the ramp's ends and middle. The file is the one that bench ``drift`` wrote at ss
-   in ``signoff run --release`` of commit cdad0b4.
+   on transistors at the ramp's ends and middle, with the board coupling's wander. The file is the one
+   that bench ``drift`` wrote at ss in ``signoff run --release`` of commit b51b671.
 
 .. figure:: layout_ctle.png
 

@@ -445,8 +445,8 @@ instant is placed at the centre of the model's eye, and the clock one aperture b
 benches print decision_instant_ps and eye_centre_ps. The board coupling is 100 nF a side (the
 datasheet's requirement; 10.3, 11.2 and 9.6 us at tt, ss and ff), and the PRBS7 eye includes its wander
 as the periodic steady state (about 2 mV of shift at ss, under 0.2 mV of ripple). Noise (1 mV rms) and jitter (2 ps rms), seeded, enter only long runs. The model and
-the transistor lane agree within 5.0 % (tt), 0.5 % (ss) and 4.7 % (ff) on the smallest inner eye
-(bench ``lane``, signoff run of commit 52c689c). The model's slicer has no memory, while the transistor slicers at ss carry up to
+the transistor lane agree within 2.7 % (tt), 1.8 % (ss) and 1.9 % (ff) on the smallest inner eye, both read
+at the decision instants (bench ``lane``, ``signoff run --release`` of commit b51b671). The model's slicer has no memory, while the transistor slicers at ss carry up to
 about 6 mV of their recent decisions; the bench prints this as ``threshold_overlap_mv``. The
 kickback that the lane's own waveform shows at tt (-2.3 mV against the other phase's decision) is
 larger than the block runs give (-0.17 mV); the cause is not found, and the unit test that compares
@@ -491,17 +491,19 @@ process and passives the junction temperature ramps from -40 to 125 C and the su
 The timed 1e6-bit run (DR-9) at tt, by hand, took 1194 CPU-seconds of block runs and 17 CPU-seconds
 of replay in Icarus; in Icarus the 1e8-bit replay would have taken 7 to 16 CPU-minutes, so the drift
 replays in Verilator (about 2 CPU-minutes for 1e8 bits), while the logic bench and the training of the
-model and lane benches stay on Icarus. In ``signoff run --release`` of commit cdad0b4, at tt, ss
-and ff: 0 errors in 100,662,720 bits each, the model's own count 0 each; ccode 15 to 13, 8 to 6 and
-26 to 23; 1253, 1242 and 1262 CPU-seconds under the run's load, against the architecture's 10
-CPU-minutes a corner (listed in ``signoff/pending``).
+model and lane benches stay on Icarus. In ``signoff run --release`` of commit b51b671, with the board
+coupling's wander (100 nF a side) over the whole PRBS31 stream, at tt, ss and ff: 0 errors in
+100,662,720 bits each; peak wander at the slicer inputs 7.3, 7.6 and 6.8 mV; least noiseless margin
+30.0, 17.0 and 24.3 mV; ccode 15 to 13, 8 to 6 and 26 to 23; 1737, 1679 and 1723 CPU-seconds under the
+run's load (the coupling's ac run added at each point), against the architecture's 10 CPU-minutes a
+corner (listed in ``signoff/pending``).
 
 ccode is meant to change a few times over the ramp (architecture, calibration loop). It changes 10
 times at tt and 14 at ss, with 8 and 12 reversals: near each whole-code crossing of the balance the
 comparator's 1 mV noise moves rcode over three codes for thousands of decisions, and eight net
 reversals at a new pair are reached more than once. No step caused an error, but each takes part of a
-slicer's margin for a few symbols (the least noiseless margin over the ramp at ss, 23 mV, fell at a
-code step). This stands in ``signoff/pending`` and in the design review (R5-1).
+slicer's margin for a few symbols (the least noiseless margin over the ramp at ss fell at a code step
+in the release run of cdad0b4, before the wander was modelled). This stands in ``signoff/pending`` and in the design review (R5-1).
 
 Crossed corners
 ---------------

@@ -28,55 +28,63 @@ each design failure met so far in `doc/failures/`.
 
 ## Results
 
-Every figure below is from one `signoff run --release` of both configurations at commit cdad0b4, on
-a clean clone (the CTLE's own figures from `signoff/ctle.toml`), at the corners of the specification: tt (1.80 V,
-27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and
-capacitors). The CTLE is drawn: every bench simulates its capacitance-only extraction. The other
+Every figure below is from one `signoff run --release` of both configurations at commit b51b671, on
+a clean clone with an empty HOME and 8 cores (the CTLE's own figures from `signoff/ctle.toml`), at the corners of
+the specification: tt (1.80 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C,
+low resistors and capacitors). The CTLE is drawn: every bench simulates its capacitance-only extraction. The other
 blocks are schematic netlists with junction areas and estimated wire loads. Source names what
 produced the figure: transistors (extracted CTLE, other blocks schematic), the link model, or the
-logic (RTL in Icarus or Verilator). The channel is the project's own model. Each PRBS7 run compares 272 bits,
+logic (RTL in Icarus or Verilator). The channel is the project's own model, behind a board coupling of 100 nF a
+side (the datasheet's requirement). Each PRBS7 run compares 272 bits,
 one 127-symbol period and more; a run this short proves no low error rate, and ngspice's devices are
-noiseless in transient.
+noiseless in transient. Eyes are read at the slicers' decision instants (clock crossing plus aperture).
+That run's verdict for configuration whipcord is SIGNOFF FAIL, as a release run allows nothing open: the seven
+rows that fail are release 2's phase training, phase tracking and phase rotator rows, all in `signoff/pending`
+(the rotator misses its rows after three recorded attempts; see the design note). Every row of release 1 is met,
+and the four planted faults are caught. Configuration ctle is SIGNOFF PASS.
 
 | figure | tt | ss | ff | bench, source |
 |---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 of 272 | 0 of 272 | 0 of 272 | lane, transistors |
-| PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (its second run, `benches/ccode_step.py`), transistors |
-| smallest inner eye height at the slicer inputs | 111.0 mV | 124.9 mV | 88.1 mV | lane, transistors |
+| PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (its second run, `whipcord/ccode_step.py`), transistors |
+| smallest inner eye height at the slicer inputs | 107.8 mV | 121.7 mV | 84.5 mV | lane, transistors |
 | smallest inner eye width at the slicer inputs | 399 ps | 374 ps | 411 ps | lane, transistors |
-| the same eye on the link model | 105.4 mV, 407 ps | 124.3 mV, 387 ps | 84.2 mV, 416 ps | model, model |
-| model against transistors, smallest eye height | 5.0 % | 0.5 % | 4.4 % | lane, model and transistors |
-| outer levels at the slicer inputs | +242 / -246 mV | +242 / -245 mV | +223 / -227 mV | lane, transistors |
-| threshold codes t0 / t1 / t2 (both phases) | 29 / 64 / 97 | 27 / 64 / 99 | 32 / 64 / 95 | model, logic on the model |
+| the same eye on the link model | 104.9 mV, 407 ps | 123.9 mV, 387 ps | 83.0 mV, 416 ps | model, model |
+| model against transistors, smallest eye height | 2.7 % | 1.8 % | 1.9 % | lane, model and transistors |
+| decision instant after launch; centre of the transistor eye | 773.3, 781.8 ps | 793.4, 804.4 ps | 759.0, 764.5 ps | lane, transistors |
+| the same on the model | 772.9, 773.4 ps | 792.9, 793.4 ps | 758.6, 758.6 ps | model, model |
+| outer levels at the slicer inputs | +234 / -238 mV | +234 / -238 mV | +213 / -218 mV | lane, transistors |
+| threshold codes t0 / t1 / t2 (phase 0) | 28 / 63 / 97 | 27 / 63 / 99 | 31 / 63 / 94 | model, logic on the model |
 | slicers that failed training | 0 | 0 | 0 | model, logic on the model |
 | ccode (rcode) set by the calibration loop | 15 (16) | 6 (7) | 26 (27) | model, logic on the model |
-| sampling phase after launch, pulse peak | 773 ps, 760 ps | 793 ps, 805 ps | 759 ps, 715 ps | model, model |
-| pulse at the slicers per level unit: cursor, first post-cursor | 84.4, -6.1 mV | 84.9, -2.2 mV | 77.1, -7.1 mV | model, transistors |
+| board coupling (100 nF a side): time constant, low-frequency gain per level unit | 10.33 us, 85.4 mV | 11.23 us, 89.8 mV | 9.56 us, 77.7 mV | model, transistors (ac run) |
+| pulse at the slicers per level unit: cursor, first post-cursor | 83.9, -5.5 mV | 82.9, -0.4 mV | 77.5, -7.4 mV | model, transistors |
 | lane power, energy per bit | 14.3 mW, 3.58 pJ | 12.5 mW, 3.12 pJ | 16.5 mW, 4.12 pJ | lane, transistors |
 | CTLE zero after calibration, at -40 / 125 C | 299.5 / 291.1 MHz | 303.5 / 302.8 MHz | 296.4 / 290.6 MHz | ctlecal, transistors and cal RTL |
 | CTLE zero at the typical code (15) held fixed, at -40 / 125 C | 299.5 / 272.9 MHz | 234.4 / 213.2 MHz | 394.4 / 359.9 MHz | ctlecal, transistors |
-| PRBS31 over the drift ramp (-40 to 125 C, 1.71 to 1.89 V, both loops running): errors of bits | 0 of 100,662,720 | 0 of 100,662,720 | 0 of 100,662,720 | drift, model and RTL |
-| drift: error-rate estimate (1 mV rms noise, 2 ps rms jitter assumed); least noiseless slicer margin | 3.7e-284; 37.1 mV | 3.0e-126; 23.1 mV | 1.7e-201; 30.5 mV | drift, model |
+| PRBS31 over the drift ramp (-40 to 125 C, 1.71 to 1.89 V, both loops running, the coupling's wander in): errors of bits | 0 of 100,662,720 | 0 of 100,662,720 | 0 of 100,662,720 | drift, model and RTL |
+| drift: error-rate estimate (1 mV rms noise, 2 ps rms jitter assumed); least noiseless slicer margin; peak wander | 3.2e-206; 30.0 mV; 7.3 mV | 5.0e-73; 17.0 mV; 7.6 mV | 2.6e-136; 24.3 mV; 6.8 mV | drift, model |
 | drift: ccode first to last, changes (reversals) | 15 to 13, 10 (8) | 8 to 6, 14 (12) | 26 to 23, 13 (10) | drift, model and RTL |
 | start-up: bias ok, first charge period, charges before ok; zero | 239, 424 ns, 0; 299.3 MHz | 366, 552 ns, 0; 302.8 MHz | 160, 352 ns, 0; 296.4 MHz | startup, transistors and cal RTL |
 | differential return loss at the pad, worst from 10 MHz to 1 GHz | -24.8 dB | -19.6 dB | -20.1 dB | rl, transistors |
 | DAC step at 27 C, its largest change over -40 to 125 C | 3.97 mV, 0.61 % | 3.97 mV, 0.67 % | 3.98 mV, 0.57 % | dac_temp, transistors |
-| demux: bit errors after rotation from each start state; least setup, hold slack | 0; 312, 352 ps | 0; 267, 270 ps | 0; 290, 409 ps | demux, transistors |
+| demux driven at the slicers' measured valid times through clkbuf: bit errors after rotation from each start state; least setup, hold slack | 0; 286, 502 ps | 0; 185, 444 ps | 0; 347, 491 ps | demux, transistors |
+| slicer threshold error after the logic's search decided on transistors, worst of 20 mismatch samples | 7.57 mV | 7.60 mV | 9.07 mV | slicer, transistors |
+| raw slicer offset over those samples | 0.35 to 16.98 mV | 0.33 to 16.92 mV | 0.28 to 14.65 mV | slicer, transistors |
 
 | figure | value | bench, source |
 |---|---|---|
-| slicer threshold error after the search, worst of 20 mismatch samples at tt | 4.75 mV | slicer, transistors |
-| raw slicer offset over those samples | 0.51 to 17.31 mV | slicer, transistors |
 | replica known answers under mismatch, 12 samples at tt | 24 of 24 right | replica_known, transistors |
-| logic bench: cases, failures; unknown output bits after reset | 21, 0; 0 | logic, RTL with the link model |
-| channel SDD21 at 1 GHz, at 10 MHz | -8.00 dB, -0.35 dB | `benches/channel.py`, ngspice ac |
-| logic through the stock OpenROAD flow: route violations; setup, hold slack at ss_100C_1v60; at ff_n40C_1v95 (5 % derate) | 0; 0.242, 0.330 ns; 1.303, 0.107 ns | flow, routed logic |
+| logic bench: cases, failures; unknown output and state bits after reset | 26, 0; 0 | logic, RTL with the link model |
+| channel SDD21 at 1 GHz, at 10 MHz | -8.00 dB, -0.35 dB | `benches/channel.py`, ngspice ac (by hand) |
+| logic through the stock OpenROAD flow: route violations; setup, hold slack at ss_100C_1v60; at ff_n40C_1v95 (5 % derate) | 0; 0.207, 0.300 ns; 1.287, 0.094 ns | flow, routed logic |
 | energy per bit: analog lane at tt; logic at tt (routed netlist, word-rate activity); sum | 3.58 pJ; 0.29 pJ; 3.87 pJ | lane, flow |
-| channel pulse against the IFFT of its SDD21 | 0.14 % of peak | `benches/channel.py` |
+| the phase rotator (not met, not in the lane): largest, smallest step; narrowest pulse while stepping | tt 95.7, -92.3, 346.1 ps; ss 29.9, -44.0, 319.1 ps | rotator by hand (`make rotator`), transistors (schematic) |
+| CI: wall time, CPU of the bench runs (release run through the CI script) | 3870 s; 357 CPU-minutes over 131 runs | `.ci/run` |
 
-The eyes at the slicer inputs at ss and ff (`make lane CORNER=ss`, by hand: transistors with the
-extracted CTLE, the same figures as the signoff run), the training of the threshold codes by the
-logic on the link model at tt (model, from the tt run of `make lane`), and the channel:
+The eyes at the slicer inputs at ss and ff, read at the decision instants (bench lane in the release run of
+b51b671: transistors with the extracted CTLE), the training of the threshold codes by the logic on the link model
+at tt (bench model, same run), and the channel (`make channel`):
 
 ![eye at ss](doc/eye_ss.png)
 ![eye at ff](doc/eye_ff.png)
@@ -84,8 +92,8 @@ logic on the link model at tt (model, from the tt run of `make lane`), and the c
 ![channel](doc/channel.png)
 
 The bit-error rate against sampling phase on the link model at ss, an estimate with 1 mV rms noise
-and 2 ps rms jitter assumed (`make bathtub`, on bench model's run at ss in the signoff run of commit
-52c689c), and the calibration over the drift ramp at ss (bench drift, release run of cdad0b4):
+and 2 ps rms jitter assumed (`make bathtub`, on bench model's run at ss in the release run of b51b671), and
+the calibration over the drift ramp at ss with the coupling's wander (bench drift, same run):
 
 ![bathtub at ss](doc/bathtub_ss.png)
 ![drift at ss](doc/drift_ss.png)
@@ -171,8 +179,9 @@ The drawn CTLE's GDS from its script, and its capacitance-only extraction, alone
     make layout
     make extract
 
-The drift ramp at one corner on the link model with both loops running (about 15 CPU-minutes), and
-the logic through the stock OpenROAD flow with its routed timing and power (about 8 minutes on four
+The drift ramp at one corner on the link model with both loops running (about 29 CPU-minutes, its three
+points side by side), and
+the logic through the stock OpenROAD flow with its routed timing and power (8 to 20 minutes on four
 threads):
 
     make drift CORNER=ss
