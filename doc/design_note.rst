@@ -769,7 +769,9 @@ Cuts tried and not made, each beyond its bench's resolution:
 The lane bench at ss after the cut (commit 0139165): ``cpu_s`` 865 and 14.5 minutes of wall time, one
 PRBS7 run (580 CPU-s), 0 errors in 272 bits; at ff (commit 25e3d57) 1032 CPU-s and 17.3 minutes (its
 PRBS7 run 711 CPU-s), 0 errors in 272 bits. Time-outs (``minutes`` in ``signoff/whipcord.toml``) are four
-times the longest of these wall times: model 30 minutes from tt, lane 70 from ff, drift 90 from tt
+times the longest of these wall times, raised after the release run of b51b671 to more than twice its wall
+times under the CI script's load (model 17.9, lane 36.1, slicer 1.9 minutes at most): model 40 minutes, lane 80,
+slicer 6, drift 90 from tt
 (at ss, commit 623b5a3: ``cpu_s`` 1177, 19.8 minutes, 0 errors in 100,662,720 bits), with the figures
 beside each entry. The model bench at ff (commit 623b5a3): ``cpu_s`` 333, 5.7 minutes. The fault ``thdac_half_load`` (the DAC's load resistors at half length) is caught
 by bench ``dac_temp``'s row dac_step at every corner, on a patched copy (``signoff sim ... dac_temp``):
