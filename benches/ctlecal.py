@@ -14,9 +14,9 @@ starting and its currents are near zero. The run prints when bias ok rose, when 
 and how many decisions began before ok, then the zero at the code the logic set.
 
 With --rst-skew NS (design review R6-5) the calibration runs a second time with the rst line reaching its bridge
-NS later than the other logic outputs, and the run prints that run's ccode, balance and zero beside the first, with
-the change of Vc at the search's first code. Every run prints its CPU time (cpu_s: this process and its finished
-children, ngspice with Icarus inside it).
+NS later than the other logic outputs (NS > 0), or every other output NS later than rst (NS < 0, rst early), and the
+run prints that run's ccode, balance and zero beside the first, with the change of Vc at the search's first code.
+Every run prints its CPU time (cpu_s: this process and its finished children, ngspice with Icarus inside it).
 """
 
 import argparse
@@ -103,19 +103,25 @@ def probe(name):
     return PROBES.get(name, f"v({name})")
 
 
-def rst_delay_lines(delay_ns):
-    """The digital rst line into its bridge, behind a buffer of delay_ns on both edges (design review R6-5: the
-    outputs of one clock edge reach the replica at different times), or straight through."""
-    if not delay_ns:
-        return ""
-    return (f"* rst reaches its bridge {delay_ns} ns after the other logic outputs\n"
-            f"arstdelay drst drstlate rst_delay\n"
-            f".model rst_delay d_buffer rise_delay={delay_ns}n fall_delay={delay_ns}n input_load=0")
+def skew_lines(skew_ns):
+    """The delay lines of a skewed run (design review R6-5: the outputs of one clock edge reach the replica at
+    different times): rst behind a buffer of skew_ns on both edges (skew_ns > 0), or every other output behind a
+    buffer of -skew_ns (skew_ns < 0), or none. Returns (deck lines, {output: the net its bridge takes})."""
+    if not skew_ns:
+        return "", {name: f"d{name}" for name in OUTPUTS}
+    late = ["rst"] if skew_ns > 0 else [name for name in OUTPUTS if name != "rst"]
+    delay = abs(skew_ns)
+    side = "rst reaches its bridge" if skew_ns > 0 else "every other output reaches its bridge"
+    lines = [f"* {side} {delay:g} ns after {'the other logic outputs' if skew_ns > 0 else 'rst'}"]
+    lines += [f"a{name}delay d{name} d{name}late skew_delay" for name in late]
+    lines.append(f".model skew_delay d_buffer rise_delay={delay:g}n fall_delay={delay:g}n input_load=0")
+    return "\n".join(lines), {name: f"d{name}late" if name in late else f"d{name}" for name in OUTPUTS}
 
 
-def calibration_deck(vdd, startup=False, rst_delay_ns=0.0, record="record"):
+def calibration_deck(vdd, startup=False, rst_skew_ns=0.0, record="record"):
     outputs = " ".join(f"d{name}" for name in OUTPUTS)
-    bridged = " ".join("drstlate" if name == "rst" and rst_delay_ns else f"d{name}" for name in OUTPUTS)
+    delays, nets = skew_lines(rst_skew_ns)
+    bridged = " ".join(nets[name] for name in OUTPUTS)
     analog = " ".join(f"{name}s" for name in OUTPUTS)
     # every logic output reaches its load through the gate's source impedance
     series = "\n".join(f"r{name} {name}s {name} {SOURCE_OHMS}" for name in OUTPUTS)
@@ -152,7 +158,7 @@ aadc [cmp ok rstn] [dcmp dok drstn] bridge_in
 acal [dcmp dok drstn dclk] [{outputs}] logic
 * clock to output of the logic's flip-flops
 .model logic d_cosim simulation="ivlng" sim_args=["cal.vvp"] delay=100p
-{rst_delay_lines(rst_delay_ns)}
+{delays}
 adac [{bridged}] [{analog}] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={EDGE} t_fall={EDGE}
 {series}
@@ -292,6 +298,18 @@ def balance(normal):
     return fraction, low, 1 / inverse[low], vr
 
 
+def recent_balance(normal, last=8):
+    """The balance from the last decisions: the last 8, or as many more (16, 32, ...) as it takes for two adjacent
+    codes to appear, since a tracking window that holds its code can leave the last 8 at one code."""
+    count = last
+    while count < len(normal):
+        codes = {rcode for rcode, *_ in normal[-count:]}
+        if any(code + 1 in codes for code in codes):
+            break
+        count *= 2
+    return balance(normal[-count:])
+
+
 def ac_deck(vdd, codes):
     lines = []
     for index, value in enumerate(codes):
@@ -337,9 +355,9 @@ def zero(folder, index):
         raise SystemExit(f"no zero from ac_{index}: {error}") from None
 
 
-def calibrate(run, startup, rst_delay_ns=0.0, name="calibration", record="record"):
+def calibrate(run, startup, rst_skew_ns=0.0, name="calibration", record="record"):
     """One calibration run until cal_done or cal_fail: its flags, codes, decisions and figures."""
-    text = run.simulate(name, calibration_deck(run.vdd, startup, rst_delay_ns, record))
+    text = run.simulate(name, calibration_deck(run.vdd, startup, rst_skew_ns, record))
     done, fail = bits(printed(text, "done_v") + printed(text, "fail_v"), run.vdd)
     end_us = printed(text, "end_us")[0] * 1e6
     if not done and not fail:
@@ -378,8 +396,8 @@ def main():
     parser.add_argument("--startup", action="store_true",
                         help="release rst_n while the bias block starts (design review DR-6)")
     parser.add_argument("--rst-skew", type=float, default=0.0, metavar="NS",
-                        help="calibrate again with rst NS late against the other logic outputs, and compare the zeros "
-                             "(design review R6-5)")
+                        help="calibrate again with rst NS late against the other logic outputs (NS < 0: "
+                             "the others -NS late against rst), and compare the zeros (design review R6-5)")
     args = parser.parse_args()
     run = Run(args)
     compile_logic(run.folder)
@@ -393,7 +411,7 @@ def main():
     # a failed calibration holds ccode: the zero is then measured at that code, and cal_fail fails its own row
     codes = [ccode, UNTRIMMED_CODE]
     if done:
-        fraction, replica_code, vc, vr = balance(normal[-8:])
+        fraction, replica_code, vc, vr = recent_balance(normal)
         print(f"replica_code = {replica_code}")
         print(f"replica_balance = {fraction:.3f}")
         print(f"vc_mv = {vc * 1e3:.1f}")
@@ -410,13 +428,15 @@ def main():
         print(f"early_decisions = {early}")
     late = None
     if args.rst_skew:
-        # the same calibration with rst reaching the replica later than the other outputs (design review R6-5)
-        late = calibrate(run, args.startup, args.rst_skew, "calibration_rst_late", "record_rst_late")
+        # the same calibration with rst reaching the replica later (skew > 0) or earlier (skew < 0) than the
+        # other outputs (design review R6-5)
+        side = "rst_late" if args.rst_skew > 0 else "rst_early"
+        late = calibrate(run, args.startup, args.rst_skew, f"calibration_{side}", f"record_{side}")
         if not late["done"]:
-            raise SystemExit(f"the calibration with rst {args.rst_skew} ns late did not finish "
+            raise SystemExit(f"the calibration with rst skewed {args.rst_skew} ns did not finish "
                              f"(cal_fail {late['cal_fail']})")
-        print(f"ccode_rst_late = {late['ccode']}")
-        print(f"replica_balance_rst_late = {balance(late['normal'][-8:])[0]:.3f}")
+        print(f"ccode_{side} = {late['ccode']}")
+        print(f"replica_balance_{side} = {recent_balance(late['normal'])[0]:.3f}")
         print(f"vc_first_code_shift_pct = {first_code_shift(normal, late['normal']):.2f}")
         codes.append(late["ccode"])
 
@@ -430,8 +450,8 @@ def main():
     if done:
         print(f"zero_replica_code_mhz = {zeros[2]:.2f}")
     if late is not None:
-        print(f"zero_rst_late_mhz = {zeros[-1]:.2f}")
-        print(f"zero_rst_late_shift_pct = {100 * (zeros[-1] / zeros[0] - 1):.2f}")
+        print(f"zero_{side}_mhz = {zeros[-1]:.2f}")
+        print(f"zero_{side}_shift_pct = {100 * (zeros[-1] / zeros[0] - 1):.2f}")
     print(f"peaking_db = {peak - gain:.2f}")
     print(f"dc_gain_db = {gain:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")

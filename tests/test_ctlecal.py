@@ -128,9 +128,34 @@ def test_first_code_shift_compares_vc_at_the_first_shared_code():
 
 def test_the_rst_delay_goes_into_the_deck_only_when_asked():
     plain = bench.calibration_deck(VDD)
-    late = bench.calibration_deck(VDD, rst_delay_ns=0.2, record="record_rst_late")
-    assert "drstlate" not in plain and "wrdata record " in plain
+    late = bench.calibration_deck(VDD, rst_skew_ns=0.2, record="record_rst_late")
+    assert "late" not in plain and "wrdata record " in plain
     assert "rise_delay=0.2n fall_delay=0.2n" in late and "wrdata record_rst_late " in late
     # rst alone goes through the buffer, as the last of the bridged outputs
     bridged = next(line for line in late.splitlines() if line.startswith("adac "))
-    assert bridged.split("]")[0].split()[-1] == "drstlate" and bridged.count("drstlate") == 1
+    assert bridged.split("]")[0].split()[-1] == "drstlate" and bridged.count("late") == 1
+
+
+def test_a_negative_skew_delays_every_output_but_rst():
+    early = bench.calibration_deck(VDD, rst_skew_ns=-1.0, record="record_rst_early")
+    assert "rise_delay=1n fall_delay=1n" in early and "wrdata record_rst_early " in early
+    bridged = next(line for line in early.splitlines() if line.startswith("adac ")).split("]")[0].split()[1:]
+    bridged[0] = bridged[0].lstrip("[")
+    assert len(bridged) == len(bench.OUTPUTS) and bridged[-1] == "drst"
+    assert bridged[:-1] == [f"d{name}late" for name in bench.OUTPUTS[:-1]]
+    # one buffer for each delayed output, none for rst
+    buffers = [line.split()[1] for line in early.splitlines() if line.endswith(" skew_delay")]
+    assert buffers == [f"d{name}" for name in bench.OUTPUTS[:-1]]
+
+
+def test_the_recent_balance_widens_past_a_held_window():
+    search = [(16, 0.40, 0.43, 0), (8, 0.55, 0.43, 1), (12, 0.47, 0.43, 1), (14, 0.45, 0.43, 1)]
+    track = [(15, 0.436, 0.43, 1), (16, 0.424, 0.43, 0)] * 4 + [(16, 0.424, 0.43, 0)] * 8
+    # the last 8 decisions sit at code 16; the last 16 hold the pair 15, 16
+    fraction, low, _, _ = bench.recent_balance(search + track)
+    assert low == 15 and 15 < fraction < 16
+    assert bench.recent_balance(search + track) == bench.balance(track[-16:])
+    # with the pair in the last 8 the window stays at 8
+    assert bench.recent_balance(track[:8]) == bench.balance(track[:8])
+    with pytest.raises(SystemExit):
+        bench.recent_balance([(18, 0.41, 0.43, 0)] * 20)
