@@ -53,10 +53,11 @@ set_false_path -hold -from [get_ports {bias_ok rst_n}]
 
 # OUTPUTS
 # cal_rst, cal_chg, cal_cmpclk: the replica's switch and comparator clocks. Each reaches its port within the first
-# quarter period of its clock edge (2 ns of 8; the other 6 ns stand outside), so that each phase of the calibration
-# frame starts within its first quarter; chg's width is one period from one flop. rst's release and chg's rise
-# leave on one edge: this budget bounds their skew to the quarter period only, not to the tens of ps that set the
-# charge lost while both switches conduct (design review R6-5).
+# quarter period of its clock edge (2 ns of 8: -max 6.0, the other 6 ns stand outside) and changes no earlier than
+# the edge (-min 0.0), so that each phase of the calibration frame starts within its first quarter; chg's width is
+# one period from one flop. rst's release and chg's rise leave on one edge, so this budget bounds their skew to
+# 2 ns either way; the replica orders them itself (design review R6-5): chg opens its discharge switch through one
+# gate whichever comes first, and its comparator reset holds across a release up to 2.8 ns (ff, -40 C) before chg.
 set_output_delay {*}$outside -max 6.0 [get_ports {cal_rst cal_chg cal_cmpclk}]
 set_output_delay {*}$outside -min 0.0 [get_ports {cal_rst cal_chg cal_cmpclk}]
 # rcode, ccode, the six threshold DAC codes: the CTLE bank, replica and DACs settle within the word after a code
