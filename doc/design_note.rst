@@ -47,7 +47,7 @@ kIc flows through R1 in every cycle, not only from chg to the compare. The zero-
 check then compares 0 V against Vr and reads "C1 too large" clearly. The comparator samples Vr on two
 MIM plates while its inputs are held at vss, then moves one plate to Vc, so that a PMOS-input
 StrongARM sees 0.8*(Vc-Vr) near 0 V at any temperature. Its input pair is 16 um^2 and its latch
-L=0.5 at double width: an L=1 latch gave 16 mV of offset at ss, -40 C. The random offset is 2.3 mV
+L=0.5 at double width: an L=1 latch gave 16 mV of offset at ss, -40 C. The random offset is 2.2 mV
 sigma over twelve mismatch samples (bench ``replica_known``).
 
 The calibrated zero lies within -4.6 to +3.1 % of 300 MHz at every corner, both temperature ends and
@@ -314,6 +314,20 @@ so a balance near an integer does not toggle the bank. It changes only on a clk1
 boundary. cal_fail is raised on a wrong known answer (every 256 decisions), on 64 outward decisions
 at code 0 or 31, or on no reversal within 512 decisions; it clears cal_done and freezes rcode and
 ccode. cal_done comes about 4 us after bias_ok.
+
+cal_rst's release and chg's rise leave on one clk125 edge, and the replica orders them itself
+(design review R6-5). Its discharge switch takes rst AND NOT chg, so chg opens it through one gate
+whichever edge reaches the pins first; its comparator reset takes chg OR rst with rst's fall held
+by an RC (2.8 ns at ff, -40 C to 5.9 ns at ss, 125 C), so that a release before chg leaves no gap
+for the coupling plate to meet C1. We chose this over the review's remedy, rst released a period
+before chg: the replica resets its plates until chg ends and cannot hold that reset through a whole
+idle period on its own (the zero-period check has no chg to end it), and a sample line of its own
+would put the same one-edge question to that line's fall against chg's. Releasing rst a period early
+with the replica unchanged moved the zero at tt, -40 C from 299.5 to 281.9 MHz. With the interlock,
+rst 0.2 or 1 ns late or 1 ns early against the other outputs leaves ccode at 15 and the zero at
+299.49 MHz at tt, -40 C (``benches/ctlecal.py --rst-skew``, extracted CTLE; Vc at the first code
+within 0.02 %), and Vc at code 16 moves by at most 0.08 % for any skew within 2 ns either way
+(``benches/replica_skew.sp`` at tt -40 and 125 C, ss and ff, schematic), against -16.7 to +6.6 % before.
 
 Alignment and reference. Decimating PRBS7 by two gives PRBS7 again, so the aligner locks a PRBS7
 checker on the msb stream alone. It tries rotations 0 to 15 of {previous word, word}, 24 words each

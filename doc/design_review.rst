@@ -313,13 +313,18 @@ run is named; a figure of the release run is in the datasheet's results.
      - medium
      - cal_rst falls and cal_chg rises on one clk125 edge: chg arriving before rst releases would
        lose charge and move the zero up, one way only.
-     - Not made: with rst released one period early, the replica's comparator plates meet C1 in the
-       idle period (tt, -40 C: Vc at code 16 from 411.2 to 438.5 mV, zero 299.5 to 281.9 MHz). The fix
-       belongs in the replica (its discharge switch interlocked with chg, or a sample input). The SDC
-       now holds the calibration outputs within 2 ns of their edge, as its comment meant.
-     - ``benches/ctlecal.py --rst-skew 0.2`` (``make ctlecal-rst-skew``): with rst 0.2 ns late the
-       zero stays 299.49 MHz (0.00 %) at tt, -40 C, the balance 15.721 against 15.595. Listed in
-       ``signoff/pending``.
+     - In the replica (rst and chg stay on one edge): its discharge switch takes rst AND NOT chg, so
+       chg opens it through one gate whichever arrives first, and its comparator reset takes chg OR
+       rst with rst's fall held 2.8 ns (ff, -40 C) to 5.9 ns (ss, 125 C), so a release before chg
+       leaves no gap. Releasing rst a period early was not taken: the plates met C1 in the idle
+       period (tt, -40 C: zero 299.5 to 281.9 MHz), and the replica cannot hold its reset through it
+       alone. The SDC holds the calibration outputs within 2 ns of their edge, as its comment means.
+     - ``make ctlecal-rst-skew`` (rst 0.2 ns late, tt, -40 C, extracted CTLE): ccode 15 both,
+       zero 299.49 MHz both (0.00 %), balance 15.716 both, Vc 0.00 %. ``benches/ctlecal.py
+       --rst-skew 1`` and ``-1``: zero 0.00 %, Vc -0.00 and +0.02 % (before the fix: rst 1 ns late,
+       ccode 13, +6.69 %; 1 ns early, ccode 17). ``benches/replica_skew.sp`` (code 16, schematic):
+       Vc within 0.08 % for rst 2 ns late to 2 ns early at tt -40 and 125 C, ss and ff (before the fix at
+       tt, -40 C: -16.7 to +6.6 %).
    * - R6-6
      - medium
      - A window touching code 0 or 127 returned the slicer to code 64, killing the link though a

@@ -10,7 +10,21 @@
 - Second attempt: cmpclk also high from the period before rst's release until chg falls, which holds g2 low through
   the idle period. The charge was right at chg's end (412.6 mV), but cmpclk's fall, on chg's falling edge,
   precharges the comparator while the plates move: Vc at code 16 read 376.0 mV, ccode 12, zero 330.64 MHz.
-- Fix: not in the logic alone. Releasing rst before chg needs the replica to hold rs through the idle period
-  (a sample input of its own), or the replica can keep rst and chg on one edge and give its discharge switch a
-  local interlock (its gate rst AND chgb), so that chg turns it off within the replica's own inverter delay,
-  whatever the skew at its pins. rtl/cal.sv keeps rst and chg on one edge until the replica changes.
+- Before the fix, the replica with rst and chg on one edge depended on their skew at its pins both ways
+  (benches/replica_skew.sp, code 16, tt, -40 C, schematic): rst 0.2, 1 and 2 ns late lost 0.38, 5.9 and 16.7 % of
+  Vc through the closed discharge switch; rst 0.5 ns or more early raised Vc by 6.4 % (plate A on C1 in the gap).
+  ctlecal with rst 1 ns late: ccode 13, zero 319.52 MHz (+6.69 %); 1 ns early: ccode 17.
+- Fix (made in the replica; rtl/cal.sv keeps rst and chg on one edge): the discharge switch MRS takes
+  dis = rst AND NOT chg, so chg opens it through one NOR (tens of ps, and the charge lost goes as the square of the
+  overlap) whatever rst does at the pin; the comparator reset takes rs = rsh OR chg, where rsh is rst with its
+  fall held by an RC (2.8 ns at ff, -40 C to 5.9 ns at ss, 125 C), so that rs stays high across a release before
+  chg. A sample input or a release one period early was not taken: rs would have to be held through a whole idle
+  period that the replica cannot see locally (the zero-period check has no chg to end it), and a sample line
+  would move the same-edge question to its own fall against chg's; the interlock orders the edges inside the
+  replica by its own gates, for any skew the logic's 2 ns output budget allows.
+- After the fix (schematic replica, extracted CTLE): ctlecal at tt, -40 C ccode 15, zero 299.49 MHz, balance
+  15.716; at tt, 125 C ccode 13, zero 291.07 MHz (both as before). `make ctlecal-rst-skew` (rst 0.2 ns late): ccode
+  15, zero 0.00 %, Vc 0.00 %; --rst-skew 1 and -1: ccode 15, zero 0.00 %, Vc -0.00 and +0.02 %.
+  benches/replica_skew.sp: Vc at code 16 within 0.08 % for rst 2 ns late to 2 ns early at tt -40 and 125 C, ss and
+  ff; 3 ns early exceeds the hold at ff, -40 C (+4.3 %), beyond the logic's 2 ns budget. Bench replica_known at tt:
+  no wrong known answer in 12 samples; bench startup at tt: zero 299.25 MHz, no early decision.
