@@ -23,7 +23,8 @@
   would move the same-edge question to its own fall against chg's; the interlock orders the edges inside the
   replica by its own gates, for any skew the logic's 2 ns output budget allows.
 - After the fix (schematic replica, extracted CTLE): ctlecal at tt, -40 C ccode 15, zero 299.49 MHz, balance
-  15.716; at tt, 125 C ccode 13, zero 291.07 MHz (both as before). `make ctlecal-rst-skew` (rst 0.2 ns late): ccode
+  15.716; at tt, 125 C ccode 13, zero 291.07 MHz; at ss, 125 C ccode 6, 302.83 MHz; at ff, -40 C ccode 26,
+  296.38 MHz (each as before, where the reset hold is longest and shortest). `make ctlecal-rst-skew` (rst 0.2 ns late): ccode
   15, zero 0.00 %, Vc 0.00 %; --rst-skew 1 and -1: ccode 15, zero 0.00 %, Vc -0.00 and +0.02 %.
   benches/replica_skew.sp: Vc at code 16 within 0.08 % for rst 2 ns late to 2 ns early at tt -40 and 125 C, ss and
   ff; 3 ns early exceeds the hold at ff, -40 C (+4.3 %), beyond the logic's 2 ns budget. Bench replica_known at tt:
