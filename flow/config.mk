@@ -40,8 +40,29 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Floorplan and placement
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.50
+# One site of padding on each side of every cell, in global and detailed placement: at 45 % utilisation the room
+# is there, and a free site beside each cell keeps the router's access to one cell's pins clear of its
+# neighbours'. Without it the first detailed route left 1,849 violations, mostly met1 shorts and spacing beside
+# the pins, and took six more passes (15.9 CPU-minutes, one pass 6.3 on the last nine); with it 1,320, four more
+# passes, 7.3 CPU-minutes. The pin access analysis of abutting cells went too (2.3 CPU-minutes a run against 4.2).
+# The cost: 0.13 ns of setup slack at the slow corner (0.207 to 0.074 ns), the wires being longer.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+# Antennas: diodes on the input ports' nets before global routing (flow/pre_grt.tcl), and one repair with a margin
+# after it (flow/post_grt.tcl) in place of the flow's own repair there, whose iteration count is left empty
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pre_grt.tcl
 export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/post_grt.tcl
+export MAX_REPAIR_ANTENNAS_ITER_GRT =
+
+# Detailed routing takes the access points to the cells' pins that the global route step's pin access stored in the
+# database, rather than computing them again (2.3 to 4.2 CPU-minutes a time). Tried on the unchanged flow's
+# global route, its first pass left the same 1,849 violations, layer by layer, as with its own pin access. The
+# other arguments are the flow's own. Its antenna repair after detailed routing moves to flow/post_drt.tcl, where
+# a route after a repair runs its own pin access for the diodes inserted.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)/post_drt.tcl
 
 # Timing repair: hold with some margin over the routed figure, setup to zero; the clock-tree step's own repair
 # is replaced by flow/post_cts.tcl, which re-reads the SDC once the tree is built (port budgets follow the tree).
@@ -50,3 +71,7 @@ export SETUP_SLACK_MARGIN = 0.0
 export TNS_END_PERCENT = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+
+# No metrics reports at each step (timing, power and area for the flow's own records, 10 s at global routing): the
+# figures come from flow/sta.tcl's sessions on the routed design and from the router's log and DRC report.
+export SKIP_REPORT_METRICS = 1

@@ -15,7 +15,14 @@ done
 mkdir -p "$SIGNOFF_DIR"
 run=$(cd "$SIGNOFF_DIR" && pwd)
 work="$run/orfs"
-cores=4   # the flow's threads (NUM_CORES): 8.0 min of wall time alone on this machine on four, 11.9 on two, 9.5 in the release run beside other benches; not $(nproc), which gave 1 inside a signoff run
+# The flow's threads (NUM_CORES), fixed: not $(nproc), which gave 1 inside a signoff run. Two, since the flow
+# shares the CI's cores with the other benches and has none of its own: on four beside them (the release run) the
+# global placement alone took 219 CPU-s and its first pass 52, against 50 and 6.5 on two, the threads waiting on
+# each other; the whole flow took 2418 CPU-s there and 2206 on two.
+cores=2
+# OpenMP threads that wait sleep at once rather than spin, so that a thread kept from its core by the other benches
+# does not cost the rest their CPU time (libgomp spins by default)
+export OMP_WAIT_POLICY=PASSIVE
 started=$(date +%s)
 
 # THE FLOW: synthesis to the filled, routed and extracted design (6_final.odb and .spef); no GDS is streamed.
