@@ -404,12 +404,85 @@ tt_025C_1v80 (bench ``flow``).
 - Power activity: d[15:0] at 0.5 transitions a clk250 period (PRBS data), cmp at 0.125 a clk125
   period, other inputs static; energy a bit = power / 4 Gb/s.
 
-By hand, alone on this machine with four threads, the flow took 8.0 minutes of wall time (11.9 on
-two): route violations 0, setup slack 0.242 ns at the slow corner and 1.303 ns at the fast one, hold
-slack 0.330 and 0.107 ns, 0.289 pJ a bit; 4,874 cells after synthesis, 5,284 after routing beside
-1,488 tap cells, 48 % core utilisation. One antenna violation found after detailed routing makes the
-flow insert a diode and route again, about 150 s of that time. One extraction serves both corners
-(the flow's nominal rules), and both corners are repaired in one session, which over-repairs hold.
+One extraction serves both corners (the flow's nominal rules).
+
+The flow's cost
+~~~~~~~~~~~~~~~
+
+In the release run the flow took 2418 CPU-s and about 18 minutes on four threads beside the other
+benches, and it ends the CI's run alone. Both runs below are ``SIGNOFF_DIR=... bash flow/run.sh`` by
+hand on two threads, beside other runs on the machine (a load of 5 to 8 on its 8 cores): before, the
+flow of commit d70285c unchanged but for its thread count; after, the flow as it now stands. In
+brackets, the same flow as ``signoff sim signoff/whipcord.toml flow`` (commit 0f086b2), whose figures
+were the same to the last digit: the CPU time of the same work moves by a fifth with the machine's load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - CPU-s (``cpu_s``), wall time
+     - 2205.6, 20.3 min
+     - 1128.9, 11.6 min (950.2, 9.6 min)
+   * - detailed routing (CPU-s, wall s)
+     - 1598, 834
+     - 723, 401
+   * - global routing (CPU-s, wall s)
+     - 389, 211
+     - 239, 142
+   * - route violations
+     - 0
+     - 0
+   * - setup slack, slow and fast (ns)
+     - 0.2074, 1.2874
+     - 0.0744, 1.1475
+   * - hold slack, slow and fast (ns)
+     - 0.2999, 0.0941
+     - 0.2575, 0.1050
+   * - energy (pJ a bit)
+     - 0.2901
+     - 0.3517
+   * - hold buffers; placement's buffers; port buffers
+     - 72; 407; 164
+     - 69; 439; 164
+   * - antenna diodes (after detailed routing)
+     - 3 (1)
+     - 48 (2)
+
+Where it went, before: the pin access analysis of the cells ran three times, 4.2 CPU-minutes each
+(at global routing, at detailed routing, and again in the second detailed route that the one antenna
+diode inserted after detailed routing called for); detailed routing's first pass left 1,849
+violations, mostly met1 shorts and spacing beside the cells' pins, and took six more passes
+(15.9 CPU-minutes in all), one of them 6.3 CPU-minutes on the last nine. What changed (``flow/config.mk``,
+each with its reason beside it):
+
+- Every cell padded by a site on each side: the first pass left 1,320 violations and four more
+  passes ended at none (7.3 CPU-minutes in all), and the pin access, with no abutting cells to
+  fit together, took 2.3 CPU-minutes a run. The wires are longer: 0.13 ns less setup slack at the
+  slow corner.
+- Detailed routing takes the access points that global routing's pin access stored in the database
+  (``-no_pin_access``); on the unchanged flow's global route its first pass left the same 1,849
+  violations, layer by layer. A route after an antenna repair still runs its own
+  (``flow/post_drt.tcl``): with ``-no_pin_access`` after a diode was inserted the router stopped.
+- Antennas: a diode on each input port's net before global routing (``flow/pre_grt.tcl``) and one
+  repair at a 30 % margin after it. Detailed routing still found one to three nets breaking the rule
+  in every run made (``doc/failures``), so the second route stays, at about 245 CPU-s and 2.2 minutes.
+- No per-step metrics reports; two threads, whose waiting threads sleep (``OMP_WAIT_POLICY``): on
+  four beside the other benches the global placement alone took 219 CPU-s, against 50 on two.
+- Tried and not kept: global placement without its timing-driven repair. Its own cost fell from 34
+  to 9 CPU-s, but the repair after the tree had four times the setup endpoints to repair (260) and
+  the slow corner's setup slack fell to 0.022 ns, for 1362 CPU-s in all (beside a probe run).
+
+Hold buffers: 72 before, 69 after, all dlygate4sd3_1 on the 32 paths from demux's falling-edge rank
+to the clk125 word register. These are needed: clk125 reaches the word register 4.2 ns after clk250
+at the slow corner (the divider flop, the kept clkbuf_2 and the tree), so the word's hold check
+against a rank that clk250's falling edge updates 2 ns after the rising one is about 0.9 ns short
+without them. The flow repairs them to more than that (1.08 ns of hold slack at slow, 1.50 at fast,
+before), since with both corners in one session it times the fast corner with the slow corner's
+latency up to the divider (its hold slack there read -0.41 ns after the repair). The other
+timing-repair buffers are the global placement's (on nets the timing-driven placement rebuffers), the
+port buffers, and about 20 from setup repair.
 
 Link model
 ----------

@@ -44,7 +44,8 @@ export PLACE_DENSITY = 0.50
 # is there, and a free site beside each cell keeps the router's access to one cell's pins clear of its
 # neighbours'. Without it the first detailed route left 1,849 violations, mostly met1 shorts and spacing beside
 # the pins, and took six more passes (15.9 CPU-minutes, one pass 6.3 on the last nine); with it 1,320, four more
-# passes, 7.3 CPU-minutes. The pin access analysis of abutting cells went too (2.3 CPU-minutes a run against 4.2).
+# passes, 7.3 CPU-minutes. The pin access analysis, with no abutting cells to fit together, took 2.3 CPU-minutes a
+# run against 4.2.
 # The cost: 0.13 ns of setup slack at the slow corner (0.207 to 0.074 ns), the wires being longer.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -6,3 +6,4 @@
 - Cause: inside a signoff run `nproc` gave 1, not the machine's 8 (GNU nproc also honours OMP_NUM_THREADS,
   which a bench's environment may set to 1).
 - Fix: NUM_CORES back to a fixed 4 in flow/run.sh, the count that the release run used.
+- Later: a fixed 2, beside the other benches (see flow-four-threads-load.md).
