@@ -14,6 +14,11 @@ midway between the two edges; the threshold at the three chosen codes is then me
 ideal midpoints of the eyes. The outer levels are the plan's 240 mV; the far edges of t2 and t0 are also found with
 them 10 % high, where a window reaching code 127 or 0 is the DAC's reach running out.
 
+Cost: a decision is an operating point and 1.87 ns of transient, a flip point a few clock edges of one
+transient; the walk over each edge starts at the code nearest the predicted crossing, so that a prediction within
+half a code of the truth costs two decisions, and each probe aims just past the expected flip so that two probes
+bracket it.
+
 By hand `python3 benches/slicer.py --corner tt --seed 3` (mismatch on; WHIPCORD_DRAWN=ctle for the extracted CTLE);
 under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one mismatch sample a run.
 """
@@ -49,11 +54,16 @@ READ = 0.6e-9            # msb and lsb are read this long after the test edge: s
 SETTLE = 0.35e-9         # after a probe's edge: the latch differential is read and the next input set
 FALL = 0.4               # common-mode fall of the latch at which its differential is read, V
 LINEAR = 0.35            # |differential| below which it is taken as linear in the input, V
-NOMINAL_GAIN = -5.0      # differential per input volt before a slicer's own is measured
+NOMINAL_GAIN = -8.0      # differential per input volt before any slicer's is measured (-7 to -15 measured at tt)
+AIM_PAST = 0.0005        # a probe aims this far past the expected flip, so that the next bracket is narrow
 MAX_PROBES = 8           # per slicer and code set, for a flip point
 MAX_DECISIONS = 12       # per window edge (a prediction 12 codes off needs 9)
 Z_LOW, Z_HIGH = 1e7, 1e9       # frequencies of the CTLE's output resistance and capacitance
 TAU_LOW, TAU_HIGH = 1e3, 1e8   # the same for the DAC's reference node
+# Every operating point of these decks fails ngspice's direct Newton iteration (100 iterations lost; the bias block
+# alone fails it) and is found by gmin stepping, so go straight to that; gmin steps of a factor 3 in place of 10 took
+# a third fewer iterations at ff and no more at tt. Both change the route to the operating point, not the point.
+OPTIONS = ".option klu noopiter gminfactor=3"
 
 
 def cpu_seconds():
@@ -163,7 +173,7 @@ def impedance_deck(includes):
     output), each with an ac current source at its output."""
     return "\n".join([
         "* whipcord-rx slicer bench: the CTLE's output impedance and the DAC's reference node", *includes,
-        ".option klu", *BIAS,
+        OPTIONS, *BIAS,
         "xl1 ibd1 ibd1 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 m=27",
         "xl2 ibd2 ibd2 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=8 m=27",
         "xterm padp padn vcm vdd 0 term",
@@ -174,7 +184,8 @@ def impedance_deck(includes):
         "xdac hi lo lo lo lo lo lo rzp rzn ibd0 vdd 0 thdac",
         "* the reference line and one slicer's reference gate (estimate, 8 fF)",
         "crzp rzp 0 11f", "crzn rzn 0 11f",
-        "izr 0 rzp dc 0 ac 0"]) + "\n.end\n"
+        "* both ac sources run at once: the two circuits share only the bias block's separate outputs and vdd",
+        "izr 0 rzp dc 0 ac 1"]) + "\n.end\n"
 
 
 def bit_sources(role):
@@ -188,7 +199,7 @@ def bit_sources(role):
 def phase_deck(includes, side_r, side_c, common):
     bits = lambda role: " ".join(f"{role}b{bit}" for bit in range(6, -1, -1))
     lines = ["* whipcord-rx slicer bench: one phase's slicers and DACs on the CTLE's output impedance", *includes,
-             f".include {LEVEL}", ".option klu", *BIAS,
+             f".include {LEVEL}", OPTIONS, *BIAS,
              "* the CTLE's tail mirror input, as its load on the bias block",
              "xlctle ibctle ibctle 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5",
              "* the CTLE at rest, as its output impedance measured in this run's first circuit: R || C a side",
@@ -258,8 +269,6 @@ def impedances(session):
     differential = [complex(session.value(f"real(v(outp)[{index[f]}]-v(outn)[{index[f]}])"),
                             session.value(f"imag(v(outp)[{index[f]}]-v(outn)[{index[f]}])")) for f in (Z_LOW, Z_HIGH)]
     r_diff, c_diff = measure.parallel_rc(differential[0], differential[1], Z_HIGH)
-    session.command("alter @iz[acmag]=0\nalter @izr[acmag]=1")
-    session.command(f"ac dec 1 {TAU_LOW:g} 1e10")
     node = [complex(session.value(f"real(v(rzp)[{index[f]}])"), session.value(f"imag(v(rzp)[{index[f]}])"))
             for f in (TAU_LOW, TAU_HIGH)]
     r_ref, c_ref = measure.parallel_rc(node[0], node[1], TAU_HIGH)
@@ -281,6 +290,7 @@ class Bench:
     def __init__(self, session, vdd):
         self.session, self.vdd = session, vdd
         self.gain = {role: None for role in ROLES}
+        self.step_gain = NOMINAL_GAIN    # the gain last measured on any slicer, for a first step
         self.kick = {"sample": 0.0, "peak": 0.0, "side": 0.0}   # reference node kick, V
         self.late = 0            # decisions not settled READ after their edge
 
@@ -318,7 +328,7 @@ class Bench:
         self.set_codes(codes)
         session.command(f"alter vlp dc={test['previous']:.6g}\nalter vlt dc={test['level']:.6g}")
         session.command("delete all")
-        session.command(f"tran 20p {FIRST_EDGE + 1e-9 + READ + 0.25e-9:.6g}")
+        session.command(f"tran 20p {FIRST_EDGE + 1e-9 + READ + 0.17e-9:.6g}")
         half = self.vdd / 2
         first = session.measure(f"ck1 when v(ckb)={half:.6g} rise=1")
         edge = session.measure(f"ck2 when v(ckb)={half:.6g} rise=2")
@@ -379,21 +389,11 @@ class Bench:
         return done, outputs, commons
 
     def next_input(self, probes, prediction, role):
-        """The next probe: inside the bracket of the nearest probes on each side of the flip (the latch's
-        differential is positive below it), by interpolation; with one side only, a step toward the flip at the
-        slicer's gain, 2 to 20 mV long."""
+        """The next probe: the prediction first, then measure.next_probe at this slicer's gain once measured, else at
+        the gain last measured on another slicer, else the nominal one."""
         if not probes:
             return prediction
-        bracket = measure.bracket(probes)
-        if bracket is not None:
-            (low, d_low), (high, d_high) = bracket
-            if high <= low:
-                return (low + high) / 2
-            guess = low + (high - low) * d_low / (d_low - d_high)
-            return min(max(guess, low + 0.1 * (high - low)), high - 0.1 * (high - low))
-        v, d = probes[-1]
-        step = -d / (self.gain[role] or NOMINAL_GAIN) if abs(d) < LINEAR else math.copysign(0.02, d)
-        return v + math.copysign(min(max(abs(step), 0.002), 0.02), d)
+        return measure.next_probe(probes, self.gain[role] or self.step_gain, past=AIM_PAST, linear=LINEAR)
 
     def flip(self, probes, role):
         """The flip point once probes on both sides of it lie within 3 mV of each other (linear, interpolated),
@@ -405,7 +405,7 @@ class Bench:
                 if high <= low:
                     return (low + high) / 2
                 flip, gain = measure.flip_point([(low, d_low), (high, d_high)])
-                self.gain[role] = gain
+                self.gain[role] = self.step_gain = gain
                 return flip
         usable = [(v, d) for v, d in probes if abs(d) < LINEAR]
         if usable and self.gain[role] is not None:
@@ -436,12 +436,13 @@ class Bench:
 
 # THE SEARCH
 
-def find_edge(bench, role, held, side, test, predicted, dac, reach):
-    """One window edge of a slicer's sweep, each code on the way decided by simulation. Returns (edge code or None,
-    a line that lists the decisions)."""
+def find_edge(bench, role, held, side, test, predicted, crossing, dac, reach):
+    """One window edge of a slicer's sweep, each code on the way decided by simulation; the walk starts at the code
+    nearest the expected crossing (not rounded). Returns (edge code or None, a line that lists the decisions)."""
     decided = {}
+    start = measure.walk_start(crossing)
     for _ in range(MAX_DECISIONS + 1):
-        state, code = measure.edge_walk(decided, side, predicted)
+        state, code = measure.edge_walk(decided, side, start)
         if state != "decide":
             break
         codes = dict(held, **{role: code})
@@ -451,7 +452,7 @@ def find_edge(bench, role, held, side, test, predicted, dac, reach):
             reach.setdefault((other, value), outputs[other])
     else:
         raise SystemExit(f"{role} {side} edge: not bracketed after {MAX_DECISIONS} decisions: {decided}")
-    return code, (f"{role} {side} edge (level {1e3 * test['level']:.1f} mV, predicted {predicted}): "
+    return code, (f"{role} {side} edge (level {1e3 * test['level']:.1f} mV, predicted {predicted}, from {start}): "
                   + ", ".join(f"{c} {'clean' if ok else 'errs'}" for c, ok in sorted(decided.items())))
 
 
@@ -463,7 +464,8 @@ def sweep(bench, role, held, start, slope, dac, reach):
     for side in ("lower", "upper"):
         test = tests[side]
         predicted = measure.predict_edge(side, test["level"], start[0], start[1], slope)
-        edges[side], line = find_edge(bench, role, held, side, test, predicted, dac, reach)
+        crossing = measure.crossing(test["level"], start[0], start[1], slope)
+        edges[side], line = find_edge(bench, role, held, side, test, predicted, crossing, dac, reach)
         log.append(line)
     return edges, log
 
@@ -527,7 +529,8 @@ def main():
         test = measure.edge_tests(role, OUTER * HIGH)[side]
         nominal_level = measure.edge_tests(role, OUTER)[side]["level"]
         predicted = min(max(edges[role][side] + round((test["level"] - nominal_level) / slope), 0), 127)
-        far_edges[role], line = find_edge(bench, role, holds[role], side, test, predicted, dac, reach)
+        crossing = measure.edge_crossing(side, edges[role][side]) + (test["level"] - nominal_level) / slope
+        far_edges[role], line = find_edge(bench, role, holds[role], side, test, predicted, crossing, dac, reach)
         print(line + " (outer levels 10 % high)", file=sys.stderr)
         if far_edges[role] is None or far_edges[role] in (0, 127):
             reach_failures += 1

@@ -791,6 +791,117 @@ gave the same figures at tt (-40 and 125 C) and ss -40 C at about 100 CPU-s, but
 shim's time reversal at ss 125 C, so 0.2 ns stays (``doc/failures/``). Simulating each ac code once
 saved nothing measurable. Bench startup at tt: 197.5 CPU-s.
 
+Bench slicer (``benches/slicer.py``, one mismatch sample a run, 60 runs and 20 more for its fault in the CI). Where
+its CPU went, from ngspice's iteration counts (``rusage totiter``) for seed 1, by hand on the extracted CTLE:
+23,064 iterations at tt and 34,064 at ff. The decisions (18 at tt, 17 at ff) took three quarters (each an operating point of
+about 380 iterations at tt and 700 to 830 at ff, then 1.95 ns of transient, 150 to 170 points); the two probe runs
+a fifth (13 clock edges at each corner, each run with its operating point); the first circuit's three operating
+points of the extracted CTLE (the op and one in each ac run) 1,300 to 1,400; loading the two decks about 5 CPU-s.
+Every operating point of both decks fails ngspice's direct Newton iteration (the bias block alone fails it) and is
+found by dynamic gmin stepping, which leaves the output latches at mid-rail (slicer t1's q at 0.80 V at tt and 0.82
+V at ff) whatever the deck's nodesets; each run's first clock edge starts from there.
+
+The cuts: the direct iteration skipped and gmin steps of a factor 3 (``noopiter gminfactor=3``; the fewest
+iterations at ff of 2, 2.5, 3, 4, 5 and 10); both ac sources in one ac run; each decision's transient 1.87 ns in
+place of 1.95 ns (the read comes 1.79 to 1.83 ns in); each edge walk starts at the code nearest the predicted
+crossing (``walk_start``: two decisions whenever the truth lies within half a code), so that the samples below took
+16 to 26 decisions against 16 to 30 before; each probe aims 0.5 mV past the expected flip, on the secant of the
+last two probes where it falls (``next_probe``). Seed 1 after: 16,907 iterations at tt and 25,645 at ff. The
+samples below ran before and after side by side, two ngspice runs at once, on the machine at a load of about 8 on
+its 8 cores (by hand, ``python3 benches/slicer.py --corner C --seed N``, ``WHIPCORD_DRAWN=ctle``); before, on a
+load of 2 to 4, the same samples took 43 to 60 CPU-s at tt and 64 to 75 at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, seed
+     - CPU-s before, after
+     - error t0, t1, t2 (mV) before; after
+     - raw offset (mV)
+     - codes t0, t1, t2
+     - reach, needed, margin (mV)
+   * - tt 1
+     - 46.6, 35.1
+     - -4.63, -0.22, -3.40; -4.64, -0.22, -3.54
+     - 2.78
+     - 31, 64, 93
+     - 266.0, 194.6, 44.9
+   * - tt 2
+     - 48.5, 35.4
+     - -1.51, -2.24, -2.29; -1.95, -2.24, -2.26
+     - 0.35
+     - 30, 63, 96
+     - 240.3, 187.4, 28.9
+   * - tt 3
+     - 35.1, 30.9
+     - -1.22, 1.08, -0.24; -0.86, 1.15, -0.37
+     - 5.54
+     - 30, 65, 102
+     - 250.0, 218.8, 6.2
+   * - tt 4
+     - 57.5, 44.5
+     - 2.42, -1.11, -5.74; 2.44, -1.11, -5.71
+     - 1.39
+     - 37, 63, 95
+     - 250.7, 188.0, 37.6
+   * - ff 1
+     - 51.0, 40.4
+     - -2.02, 0.34, -2.98; -2.54, 0.34, -3.12
+     - 2.17; 2.18
+     - 31, 64, 94
+     - 266.3, 194.8, 44.9
+   * - ff 2
+     - 69.3, 54.3
+     - 0.01, -0.75, -5.53; -0.37, -0.76, -5.49
+     - 1.75; 1.83
+     - 29, 63, 96
+     - 237.2, 193.0, 20.5
+   * - ff 3
+     - 68.9, 60.7
+     - 1.62, -1.97, -1.19; 2.08, -1.97, -1.17
+     - 4.41
+     - 30, 64, 102
+     - 248.2, 222.0, 1.4
+   * - ff 4
+     - 77.2, 57.1
+     - 3.42, -1.38, -3.70; 3.47, -1.38, -3.69
+     - 1.04; 1.05
+     - 36, 63, 96
+     - 248.6, 191.2, 32.5
+   * - ss 1
+     - 34.7, 21.9
+     - -7.60, -0.48, -5.54 (both)
+     - 3.03; 3.04
+     - 30, 64, 93
+     - 263.0, 196.5, 40.2
+
+Codes, window edges (the far ones too), reach figures, the CTLE's and the DAC's impedances and the kick figures but
+one are the same to the last printed digit. The flip points moved: t0 by up to 0.52 mV, t2 0.14, t1 0.07, the raw
+offset 0.08, threshold_error 0.14 mV (2.98 to 3.12 mV at ff, seed 1), the kick's larger side 0.011 mV. That is
+inside the flip point's own resolution: in the runs before, one outer slicer at one code reads up to 0.81 mV apart
+between the nominal and the final run of one sample (t0 at code 31, tt seed 1: -163.82 and -164.63 mV; ff seeds 2
+and 4, t2 at 96: 0.70 and 0.75 mV), and a flip is taken from a bracket under 3 mV or one probe within 1 mV. All 20
+samples at tt under ``signoff sim signoff/whipcord.toml slicer --corner tt`` against the release run of b51b671: no
+code, window edge or failure count changed in any sample; the flips moved by up to 0.62 mV (t0), 0.33 (t2) and 0.07
+(t1); row threshold_error's worst 7.57 to 7.61 mV (sample 13), row slicer_offset's 16.98 to 16.76 mV (sample 6);
+28.6 to 63.0 CPU-s a sample (874 in all, with up to eight runs at once on the 8 cores) against 43.5 to 72.1 (1167)
+under the CI script's load. The planted fault ``thdac_carry_dnl`` on a patched copy (``make netlist`` there, by
+hand at tt): 20.27 mV at seed 1 and 21.93 mV at seed 5, as in the release run, its codes and edges the same (39.4
+and 31.3 CPU-s).
+
+The cut falls short of 25 CPU-s a sample at tt and ff: the walk needs 16 decisions or more, two an edge, each an
+operating point of the bias block's loops (240 iterations at tt, 450 at ff) and two clock periods. Cuts tried and
+not made:
+
+- Device bypass (32.2 against 43.3 CPU-s at tt, seed 1): the reference nodes' kick at the sample moved 0.077 to
+  0.132 mV and their peak 0.982 to 0.958 mV, since bypass holds a device whose voltages moved less than the
+  tolerance, and at ff the operating point failed gmin and source stepping, as the lane's decks did.
+- A 37 ps largest step in the decisions in place of 20 ps: ff took more iterations (13,383 against 12,695 in the
+  transients) and the kick moved 0.982 to 1.004 mV at tt.
+- Nodesets of every node from an earlier operating point: the direct iteration still failed at ff (the latches
+  at mid-rail), and under KLU each iteration with 430 nodesets cost about ten times a plain one.
+- The DAC bits as voltage sources in place of B sources: the same iterations (703 and 827 at ff, seed 1).
+
 Known departures from the plan's budgets
 ----------------------------------------
 

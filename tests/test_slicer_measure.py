@@ -250,3 +250,92 @@ def test_bracket_nearest_each_side_in_any_order():
     assert slicer.bracket([]) is None
     with pytest.raises(ValueError):
         slicer.bracket([(math.nan, 0.01), (0.0, -0.01)])
+
+
+def test_next_probe_one_side_steps_past_the_flip_at_the_gain():
+    # flip at -164 mV, gain -15 V/V: a probe at -162 mV reads -0.03 V; at the true gain the step aims 0.5 mV past
+    assert slicer.next_probe([(-0.162, -0.03)], -15.0) == pytest.approx(-0.1645)
+    # a gain of half the true one doubles the step (4 mV, then 0.5 mV past)
+    assert slicer.next_probe([(-0.162, -0.03)], -7.5) == pytest.approx(-0.1665)
+    # below the flip (positive differential) the step goes up
+    assert slicer.next_probe([(-0.166, 0.03)], -15.0) == pytest.approx(-0.1635)
+    # a saturated probe steps 20 mV; a tiny differential still steps 2 mV; zero counts as above the flip
+    assert slicer.next_probe([(0.0, 0.5)], -15.0) == pytest.approx(0.02)
+    assert slicer.next_probe([(0.0, -0.001)], -15.0) == pytest.approx(-0.002)
+    assert slicer.next_probe([(0.0, 0.0)], -15.0) == pytest.approx(-0.002)
+
+
+def test_next_probe_secant_of_two_probes_on_one_side():
+    # the last two probes above the flip on a line of -10 V/V through -164 mV: the secant overrides the gain given
+    probes = [(-0.158, -0.06), (-0.161, -0.03)]
+    assert slicer.next_probe(probes, -40.0) == pytest.approx(-0.1645)
+    assert slicer.next_probe(list(reversed(probes)), -40.0) == pytest.approx(-0.1645)
+    # a secant of the wrong sign (decision memory) falls back to the gain, from the last probe
+    assert slicer.next_probe([(-0.158, -0.03), (-0.161, -0.06)], -15.0) == pytest.approx(-0.1655)
+    # a rising differential on one side does not stall the search: each step goes on from the last probe
+    probes = [(-0.1618, 0.0287), (-0.1570, 0.0570)]
+    assert slicer.next_probe(probes, -15.0) == pytest.approx(-0.1570 + 0.0570 / 15 + 0.0005)
+
+
+def test_next_probe_bracket_interpolates_then_aims_past():
+    # probes at -170 mV (+0.06) and -162 mV (-0.02): the line crosses at -164 mV, nearer the upper probe, so the next
+    # probe aims 0.5 mV below it to land on the other side of the flip from that probe
+    assert slicer.next_probe([(-0.170, 0.06), (-0.162, -0.02)], -15.0) == pytest.approx(-0.1645)
+    # swapped distances: crossing at -168 mV, nearer the lower probe, so 0.5 mV above it
+    assert slicer.next_probe([(-0.170, 0.02), (-0.162, -0.06)], -15.0) == pytest.approx(-0.1675)
+    # kept inside the inner 80 % of a narrow bracket
+    assert slicer.next_probe([(-0.1642, 0.0001), (-0.1640, -0.03)], -15.0) == pytest.approx(-0.16402)
+    # crossed probes give their middle
+    assert slicer.next_probe([(-0.160, 0.01), (-0.164, -0.01)], -15.0) == pytest.approx(-0.162)
+
+
+def test_next_probe_rejects_garbage():
+    with pytest.raises(ValueError):
+        slicer.next_probe([], -15.0)
+    with pytest.raises(ValueError):
+        slicer.next_probe([(0.0, 0.01)], 15.0)
+    with pytest.raises(ValueError):
+        slicer.next_probe([(0.0, 0.01)], math.nan)
+    with pytest.raises(ValueError):
+        slicer.next_probe([(math.nan, 0.01)], -15.0)
+
+
+def test_crossing_known_answer():
+    # 5 mV a code, 160 mV at code 95: 104 mV is reached 11.2 codes down
+    assert slicer.crossing(0.104, 95, 0.160, 0.005) == pytest.approx(83.8)
+    assert slicer.crossing(0.216, 95, 0.160, 0.010) == pytest.approx(100.6)
+    with pytest.raises(ValueError):
+        slicer.crossing(0.104, 95, 0.160, 0.0)
+    with pytest.raises(ValueError):
+        slicer.crossing(math.inf, 95, 0.160, 0.005)
+
+
+def test_edge_crossing_sides():
+    # a lower edge at 84 is the first code at or above the level: the crossing lies in (83, 84]
+    assert slicer.edge_crossing("lower", 84) == 83.5
+    # an upper edge at 106 is the last code below it: the crossing lies in (106, 107]
+    assert slicer.edge_crossing("upper", 106) == 106.5
+    with pytest.raises(ValueError):
+        slicer.edge_crossing("middle", 84)
+
+
+def test_walk_start_two_decisions_around_the_crossing():
+    # the nearest code, rounding half up, clamped
+    assert slicer.walk_start(83.8) == 84
+    assert slicer.walk_start(83.2) == 83
+    assert slicer.walk_start(83.5) == 84
+    assert slicer.walk_start(-3.0) == 0
+    assert slicer.walk_start(140.0) == 127
+    with pytest.raises(ValueError):
+        slicer.walk_start(math.nan)
+    # from that start the walk decides two codes whenever the true crossing lies in (start - 1, start + 1], which holds
+    # any error under half a code, on either side, for either edge
+    for predicted in (83.2, 83.5, 83.8):
+        start = slicer.walk_start(predicted)
+        for true in (predicted - 0.45, predicted, predicted + 0.45, start - 0.99, start + 1.0):
+            lower = math.ceil(true)               # first code at or above the level
+            upper = math.ceil(true) - 1           # last code below it
+            state, edge, codes = walk("lower", start, lambda code: code >= lower)
+            assert (state, edge, len(codes)) == ("edge", lower, 2), (predicted, true, codes)
+            state, edge, codes = walk("upper", start, lambda code: code <= upper)
+            assert (state, edge, len(codes)) == ("edge", upper, 2), (predicted, true, codes)

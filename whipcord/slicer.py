@@ -128,18 +128,44 @@ def edge_tests(slicer, outer, spread=SPREAD):
             "upper": {"level": cloud[above][0], "previous": -extreme, "bit": bit, "wanted": GRAY[above][index]}}
 
 
+def crossing(level, code, threshold, slope):
+    """The code, not rounded, at which the threshold reaches level, from one measured threshold (V at code) and the
+    threshold's slope (V a code, > 0)."""
+    if not (math.isfinite(level) and math.isfinite(threshold) and math.isfinite(slope)) or slope <= 0:
+        raise ValueError(f"no edge prediction from threshold {threshold} and slope {slope}")
+    return code + (level - threshold) / slope
+
+
 def predict_edge(side, level, code, threshold, slope, codes=CODES):
     """The edge code expected from one measured threshold (V at code) and the threshold's slope (V a code, > 0).
 
     lower: the first code whose threshold is at or above level; upper: the last code whose threshold is below it.
     Clamped to 0..codes-1."""
-    if not (math.isfinite(level) and math.isfinite(threshold) and math.isfinite(slope)) or slope <= 0:
-        raise ValueError(f"no edge prediction from threshold {threshold} and slope {slope}")
     if side not in ("lower", "upper"):
         raise ValueError(f"side is lower or upper, not {side}")
-    first_above = math.ceil(code + (level - threshold) / slope - 1e-9)
+    first_above = math.ceil(crossing(level, code, threshold, slope) - 1e-9)
     edge = first_above if side == "lower" else first_above - 1
     return min(max(edge, 0), codes - 1)
+
+
+def edge_crossing(side, edge):
+    """Where the crossing lies, as a code not rounded, given the edge it made: a lower edge E is the first code at or
+    above the level, so the crossing lies in (E - 1, E]; an upper edge E is the last code below it, so in (E, E + 1].
+    Returns the middle of that interval."""
+    if side not in ("lower", "upper"):
+        raise ValueError(f"side is lower or upper, not {side}")
+    return edge - 0.5 if side == "lower" else edge + 0.5
+
+
+def walk_start(crossing_code, codes=CODES):
+    """The code that edge_walk starts from for an edge whose crossing is expected at crossing_code (not rounded).
+
+    From start s the walk decides two codes when the edge is s or s + 1 (lower: s clean and s - 1 erring, or s erring
+    and s + 1 clean), or s or s - 1 (upper), that is when the true crossing lies in (s - 1, s + 1]: the nearest code
+    centres that interval on the prediction. Clamped to 0..codes-1."""
+    if not math.isfinite(crossing_code):
+        raise ValueError(f"no walk start from crossing {crossing_code}")
+    return min(max(math.floor(crossing_code + 0.5), 0), codes - 1)
 
 
 def edge_walk(decided, side, start, codes=CODES):
@@ -214,3 +240,40 @@ def bracket(probes):
     if not below or not above:
         return None
     return max(below), min(above)
+
+
+def next_probe(probes, gain, past=0.0005, linear=0.35, shortest=0.002, longest=0.02):
+    """The next input for a flip-point search, from probes [(input V, latch differential V)] (the differential is
+    positive below the flip) and a gain estimate (dD/dV, negative) for a first step.
+
+    With probes on both sides: the flip interpolated between the nearest probe on each side, then moved past it by
+    past, away from the nearer of the two, so that the next probe closes the bracket from the other side rather than
+    creeping up on one side; kept within the inner 80 % of the bracket. With one side only: a step from the last probe
+    toward the flip that aims past it by past, at the slope of the last two probes when both are linear (|differential|
+    below linear) and the differential falls with the input between them, else at gain; a saturated probe steps longest; every step shortest to longest
+    long. Crossed probes (the first input above the second, from decision memory) give their middle."""
+    probes = [(float(v), float(d)) for v, d in probes]
+    if not probes:
+        raise ValueError("no probes to step from")
+    if not math.isfinite(gain) or gain >= 0:
+        raise ValueError(f"the latch differential falls with the input: gain {gain} must be negative")
+    sides = bracket(probes)
+    if sides is not None:
+        (low, d_low), (high, d_high) = sides
+        if high <= low:
+            return (low + high) / 2
+        guess = low + (high - low) * d_low / (d_low - d_high)
+        target = guess + past if guess - low < high - guess else guess - past
+        return min(max(target, low + 0.1 * (high - low)), high - 0.1 * (high - low))
+    # one side: onward from the last probe (the first of a run may read off, from the state the run starts in)
+    v, d = probes[-1]
+    toward = 1.0 if d > 0 else -1.0     # a differential of zero counts as above the flip, as bracket takes it
+    if abs(d) >= linear:
+        return v + toward * longest
+    slope = gain
+    if len(probes) > 1 and abs(probes[-2][1]) < linear and probes[-2][0] != v:
+        secant = (probes[-2][1] - d) / (probes[-2][0] - v)
+        if secant < 0:
+            slope = secant
+    step = abs(d / slope) + past
+    return v + toward * min(max(step, shortest), longest)
