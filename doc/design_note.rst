@@ -881,13 +881,16 @@ offset 0.08, threshold_error 0.14 mV (2.98 to 3.12 mV at ff, seed 1), the kick's
 inside the flip point's own resolution: in the runs before, one outer slicer at one code reads up to 0.81 mV apart
 between the nominal and the final run of one sample (t0 at code 31, tt seed 1: -163.82 and -164.63 mV; ff seeds 2
 and 4, t2 at 96: 0.70 and 0.75 mV), and a flip is taken from a bracket under 3 mV or one probe within 1 mV. All 20
-samples at tt under ``signoff sim signoff/whipcord.toml slicer --corner tt`` against the release run of b51b671: no
-code, window edge or failure count changed in any sample; the flips moved by up to 0.62 mV (t0), 0.33 (t2) and 0.07
-(t1); row threshold_error's worst 7.57 to 7.61 mV (sample 13), row slicer_offset's 16.98 to 16.76 mV (sample 6);
-28.6 to 63.0 CPU-s a sample (874 in all, with up to eight runs at once on the 8 cores) against 43.5 to 72.1 (1167)
-under the CI script's load. The planted fault ``thdac_carry_dnl`` on a patched copy (``make netlist`` there, by
-hand at tt): 20.27 mV at seed 1 and 21.93 mV at seed 5, as in the release run, its codes and edges the same (39.4
-and 31.3 CPU-s).
+samples of a corner under ``signoff sim signoff/whipcord.toml slicer --corner C`` against the release run of
+b51b671: no code, window edge or failure count changed in any sample at tt, ff or ss. At tt the flips moved by up
+to 0.62 mV (t0), 0.33 (t2) and 0.07 (t1), row threshold_error's worst 7.57 to 7.61 mV (sample 13), row
+slicer_offset's 16.98 to 16.76 mV (sample 6), 28.6 to 63.0 CPU-s a sample (875 in all, up to eight runs at once on
+the 8 cores) against 43.5 to 72.1 (1167) under the CI script's load; at ff (``-j 2``) 0.66 mV (t0), 0.54 (t2) and
+0.07 (t1), threshold_error 9.07 to 9.10 mV (sample 13), slicer_offset 14.65 to 14.64 mV (sample 6), 34.4 to 60.3
+CPU-s (950) against 55.0 to 80.1 (1305); at ss (``-j 2``) 0.68 mV (t0), 0.20 (t2) and 0.06 (t1), threshold_error
+7.60 mV both (sample 1), slicer_offset 16.92 to 16.88 mV (sample 6), 19.6 to 40.8 CPU-s (610) against 36.2 to 59.8
+(862). The planted fault ``thdac_carry_dnl`` on a patched copy (``make netlist`` there, by hand at tt): 20.27 mV at
+seed 1 and 21.93 mV at seed 5, as in the release run, its codes and edges the same (39.4 and 31.3 CPU-s).
 
 The cut falls short of 25 CPU-s a sample at tt and ff: the walk needs 16 decisions or more, two an edge, each an
 operating point of the bias block's loops (240 iterations at tt, 450 at ff) and two clock periods. Cuts tried and
