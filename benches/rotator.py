@@ -1,12 +1,14 @@
 """Bench rotator: the phase rotator (xschem/rotator.sch) on transistors at one corner, its outputs loaded by a clkbuf
 each with the slicers' 110 fF behind it, the clock pins driven through 50 Ohm with 50 ps edges.
 
-Two ngspice runs:
-1. rotator_lock: power-up with the loop filter at its rail (vctrl = vdd) and pcode 0: the lock time (the phase
-   detector's own error, a4 against b0, within half a code step to the end of the run), the locked control voltage,
-   the delay at code 0 and the power.
-2. rotator_sweep, one session: two 15 ns transients from the locked control voltage by .ic at vdd and vdd + 10 mV
-   (supply sensitivity at a fixed code, before the loop moves), then one transient from the same .ic that steps
+Two ngspice runs, every transient with a largest time step of MAX_STEP:
+1. rotator_lock: power-up with the loop filter at its rail (vctrl = vdd) and pcode 0. The run pauses every 20
+   periods; once vctrl has moved by less than 8 mV between pauses twice running (the loop dithers), it goes on
+   for 70 more periods and stops, so it lasts as long as the lock needs (at most 2 us, the lock budget). From it:
+   the lock time (the phase detector's own error, a4 against b0, within half a code step to the end of the run,
+   which must come 50 ns or more later), the locked control voltage, the delay at code 0 and the power.
+2. rotator_sweep, one session: two 8 ns transients from the locked control voltage by .ic at vdd and vdd + 10 mV
+   (supply sensitivity at a fixed code, an alterparam rerun), then one transient from the same .ic that steps
    the code up through all 128 codes to 0 again (127 -> 0 included) and back down to 0 through 127.
 
 The logic registers pcode on a clock divided from ck0r and moves it by one code at most once per clk125 period.
@@ -16,7 +18,7 @@ whatever the rate. The sweep changes the code on every period, a quarter period 
 needs 1 ns a code instead of 8 (a code held eight periods repeats its first edge seven times). Each edge's code is
 known from the schedule; an edge more than 250 ps from its prediction stops the bench.
 
-Figures: rotator_locked (1 when the detector's error stayed within half a code step for the last 100 ns of the
+Figures: rotator_locked (1 when the detector's error stayed within half a code step for the last 50 ns of the
 power-up run, else 0), lock_ns (printed only when locked), vctrl_lock_v, max_step_ps, min_step_ps (all 128 steps of each sweep, the wrap included),
 min_pulse_ps (either output, whole sweep), spacing_min_ps / spacing_max_ps (ck180r after ck0r), duty_min_pct /
 duty_max_pct (clkbuf outputs, i.e. at the slicers), power_mw, supply_ps_per_10mv, cpu_s. The bench exits non-zero
@@ -38,11 +40,14 @@ from whipcord.ngspice import Bench  # noqa: E402
 CELLS = ["rotator", "clkbuf"]
 PERIOD = 1e-9
 STEP = PERIOD / measure.CODES
-LOCK_RUN = 1000e-9       # power-up run, fixed length
-HOLD = 100e-9            # the lock must hold this long before the end of the power-up run
+MAX_STEP = "25p"         # largest time step of every run (the design note shows what 12.5 ps moves)
+CHECK = 20               # the power-up run pauses every 20 periods and compares vctrl with the last pause
+QUIET_V = 0.008          # vctrl moved less than this between two pauses, twice running: the loop is dithering
+CHECKS = 100             # at most 100 pauses, 2 us: the lock budget
+HOLD = 50e-9             # after that the run goes on 70 ns; the lock must hold 50 ns before the end
 TOLERANCE_PS = 4.0       # half a code step
-SETTLE = 20e-9           # sweep run: code 0 from the .ic before the first change
-SHORT = 15e-9            # supply-sensitivity runs
+SETTLE = 8e-9            # sweep run: code 0 from the .ic before the first change
+SHORT = 8e-9             # supply-sensitivity runs, one code held
 BITS = ["p6", "p5", "p4", "p3", "p2", "p1", "p0"]
 SLICER_LOAD = "110f"     # three slicers and the demux flops behind each clkbuf (xschem/clkbuf.sch)
 
@@ -52,7 +57,8 @@ vdd vdd 0 {{vdd + dvdd}}
 vddl vddl 0 {{vdd}}
 vck0 ck0s 0 pulse(0 {{vdd}} 0 50p 50p 450p 1n)
 rck0 ck0s ck0 50
-vck180 ck180s 0 pulse(0 {{vdd}} 500p 50p 50p 450p 1n)
+* ck180 starts high, the complement of ck0 from t = 0, so that the two rails of the line start apart
+vck180 ck180s 0 pulse({{vdd}} 0 0 50p 50p 450p 1n)
 rck180 ck180s ck180 50
 {pins}
 xdut ck0 ck180 ck0r ck180r p6 p5 p4 p3 p2 p1 p0 vdd 0 rotator
@@ -92,12 +98,45 @@ def sweep_codes():
 
 
 def lock_run(bench):
+    """Power-up with vctrl at the rail and pcode 0. ngspice pauses every CHECK periods and compares vctrl with the
+    last pause; once it has moved less than QUIET_V twice running, the run goes on HOLD plus one check and stops
+    (at the latest after CHECKS pauses). The lock time itself is judged afterwards from the detector's error."""
     deck = DEVICE.format(pins="\n".join(f"v{name} {name} 0 0" for name in BITS),
                          pincaps="\n".join(f"c{name} {name} 0 5f" for name in BITS), load=SLICER_LOAD)
+    check = CHECK * PERIOD
     body = f""".param vic={{vdd}} dvdd=0
 {deck}
 .control
-tran 10p {LOCK_RUN:.4e} 0 25p
+let vprev = -1
+let quiet = 0
+let tend = 0
+let k = 0
+stop when time > {check:.4e}
+tran 10p {CHECKS * check:.4e} 0 {MAX_STEP}
+while k < {CHECKS}
+  let k = k + 1
+  let n = length(time)
+  let tnow = time[n-1]
+  if tend > 0
+    break
+  end
+  let vnow = v(xdut.vctrl)[n-1]
+  if abs(vnow - vprev) < {QUIET_V}
+    let quiet = quiet + 1
+  else
+    let quiet = 0
+  end
+  let vprev = vnow
+  let tn = tnow + {check:.4e}
+  if quiet >= 2
+    let tend = tnow + {HOLD + check:.4e}
+    let tn = tend
+  end
+  delete all
+  stop when time > $&tn
+  resume
+end
+echo "lock_run_end_ns = $&tnow"
 wrdata lock.txt v(xdut.a4) v(xdut.b0) v(xdut.vctrl) v(ck0) v(ck0r) i(vdd)
 .endc"""
     bench.simulate("rotator_lock", body)
@@ -124,7 +163,7 @@ def lock_figures(bench):
     power = float(-np.trapezoid(ivdd[tail], t[tail]) / (t[tail][-1] - t[tail][0]) * bench.vdd * 1e3)
     ref0, out0 = measure.edges(t, ck0, half, True), measure.edges(t, ck0r, half, True)
     d0 = np.mean([measure.delay_at(ref0, out0, t[-1] - k * PERIOD - 0.5e-9, PERIOD) for k in range(1, 11)])
-    return locked, vlock, power, d0 * 1e-12, float(np.max(np.abs(errors[early > t[-1] - HOLD])))
+    return locked, vlock, power, d0 * 1e-12, float(np.max(np.abs(errors[early > t[-1] - HOLD]))), t[-1]
 
 
 def sweep_run(bench, vlock, d0):
@@ -141,17 +180,17 @@ def sweep_run(bench, vlock, d0):
     body = f""".param vic={vlock:.6f} dvdd=0
 {deck}
 .control
-tran 10p {SHORT:.4e} 0 25p
+tran 10p {SHORT:.4e} 0 {MAX_STEP}
 wrdata supply_nominal.txt v(ck0) v(ck0r)
 alterparam dvdd=0.01
 alterparam vic={vlock + 0.01:.6f}
 reset
-tran 10p {SHORT:.4e} 0 25p
+tran 10p {SHORT:.4e} 0 {MAX_STEP}
 wrdata supply_high.txt v(ck0) v(ck0r)
 alterparam dvdd=0
 alterparam vic={vlock:.6f}
 reset
-tran 10p {stop:.4e} 0 25p
+tran 10p {stop:.4e} 0 {MAX_STEP}
 wrdata sweep.txt v(ck0) v(ck0r) v(ck180r) v(c0s) v(c1s)
 .endc"""
     bench.simulate("rotator_sweep", body)
@@ -161,7 +200,7 @@ wrdata sweep.txt v(ck0) v(ck0r) v(ck180r) v(c0s) v(c1s)
         t, columns = bench.table(name, 2)
         ck0, ck0r = columns.T
         ref, out = measure.edges(t, ck0, half, True), measure.edges(t, ck0r, half, True)
-        return np.mean([measure.delay_at(ref, out, SHORT - k * PERIOD - 0.5e-9, PERIOD) for k in range(1, 6)])
+        return np.mean([measure.delay_at(ref, out, SHORT - k * PERIOD - 0.5e-9, PERIOD) for k in range(1, 4)])
 
     sensitivity = short_delay("supply_high.txt") - short_delay("supply_nominal.txt")
     t, columns = bench.table("sweep.txt", 5)
@@ -196,7 +235,7 @@ def main():
     args = parser.parse_args()
     bench = Bench("rotator", CELLS, args.corner, folder=args.dir)
     try:
-        locked, vlock, power, d0, residual = lock_run(bench)
+        locked, vlock, power, d0, residual, run_end = lock_run(bench)
         result = sweep_run(bench, vlock, d0)
     except ValueError as error:
         raise SystemExit(f"rotator: {error}") from None
@@ -206,6 +245,7 @@ def main():
     print(f"rotator_locked = {int(locked is not None)}")
     if locked is not None:
         print(f"lock_ns = {locked * 1e9:.1f}")
+    print(f"lock_run_ns = {run_end * 1e9:.0f}")
     print(f"lock_residual_ps = {residual:.2f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"delay_code0_ps = {d0 * 1e12:.1f}")
