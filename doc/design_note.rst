@@ -650,28 +650,96 @@ crossings, against 100 ps). These are budgets of the plan, not rows of the speci
 in ``signoff/pending``. The capture in the demux at 0.6 ns still leaves margin for 466 ps of slicer
 and gray delay at ss.
 
-The phase rotator (not met yet)
--------------------------------
+The phase rotator (rows met at tt and ss, not at ff)
+----------------------------------------------------
 
-Release 2's phase rotator (``xschem/rotator.sch``, 502 devices, ports ``ck0 ck180 ck0r ck180r
+Release 2's phase rotator (``xschem/rotator.sch``, 617 devices, ports ``ck0 ck180 ck0r ck180r
 p6..p0 vdd vss``) is a delay-locked line of four pseudo-differential current-starved stages on
-ck0/ck180 (eight taps over one period), its control voltage from a sampled bang-bang detector and a
-charge pump of a few uA into a 3.2 pF MIM filter, even and odd tap multiplexers either side of two
-binary-weighted interpolators (code and code + 64, so ck180r stays half a period from ck0r), the
-code registered on the interpolator's own crossing, and a set-reset output latch. Its bench
-(``benches/rotator.py``, ``make rotator``) locks from power-up, steps the code through all 128 codes
-and back with the wrap, one step a period (faster than the logic's one step per clk125 period), and
-measures every step, the narrowest pulse on either output, the spacing, the duty at the clkbufs,
-power and supply sensitivity.
+ck0/ck180 (eight taps over one period; a fifth stage on each rail loads the detector's last tap as
+the first is loaded), a minimum inverter on every tap before the even and odd tap multiplexers, its
+control voltage from a sampled bang-bang detector (a4 against b0) and a charge pump mirrored from the
+line's own bias (about 3 uA near lock) into a 3.2 pF MIM filter; two binary-weighted interpolators
+(code and code + 64, so ck180r stays half a period from ck0r); the code registered on x0's crossing,
+and the unit selects registered again on x1's crossing for x1's units, so that each interpolator's
+weights change in its own quiet window; and a set-reset output latch set and reset by pulses of
+163 ps at ff to 285 ps at ss. What each change fixed is in ``doc/failures/rotator-*.md``.
 
-After three recorded attempts (``doc/attempts/rotator_*``) it misses all three rows: at tt the
-largest step is 95.7 ps, the smallest -92.3 ps and the narrowest pulse 346.1 ps; at ss 29.9, -44.0
-and 319.1 ps (schematic, by hand, commit b23be73); at ff the output stops toggling in the power-up
-run. The steps that remain wrong lie at the segment boundaries: the pass-gate multiplexer loads only
-the selected taps, and a change of selection moves taps by 40 to 55 ps (a buffer per tap before the
-multiplexer is the next change). The loop rests 5 to 12 ps late, so no lock time is printed. Power is
-2.68 mW at tt. The rows stand in ``signoff/pending``; the rotator is not in the lane's clock path,
-and the bench runs by hand (about 15 CPU-minutes a corner) until the block works.
+Bench ``rotator`` (``benches/rotator.py``, a ``[[bench]]`` of ``signoff/whipcord.toml`` again, and
+``make rotator``): the power-up run from vctrl at the rail pauses every 20 periods and stops 70
+periods after vctrl has moved by less than 8 mV between two pauses twice running; the lock time is
+the first detector edge after which a4 stays within half a code step (4 ps) of b0 to the end, 50 ns
+or more later. Then one session: two 8 ns held-code runs at vdd and vdd + 10 mV (an alterparam rerun,
+the supply sensitivity) and one transient stepping up through all 128 codes to 0 and back down, one
+code a period, from the locked vctrl by .ic. Every run's largest time step is 25 ps. Figures, by
+hand on the schematic (commit 993d33f), a load of 6 to 7 on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - largest step (ps)
+     - smallest step (ps)
+     - narrowest pulse (ps)
+     - ck180r after ck0r (ps)
+     - duty at clkbuf (%)
+     - lock (ns)
+     - power (mW)
+     - ps per 10 mV
+     - CPU-s
+   * - tt
+     - 14.68
+     - 1.03
+     - 470.1
+     - 493.7 to 508.8
+     - 46.2 to 48.0
+     - 526.8
+     - 3.83
+     - -17.3
+     - 626
+   * - ss
+     - 12.66
+     - 0.77
+     - 474.1
+     - 493.1 to 507.0
+     - 45.9 to 47.9
+     - 598.8
+     - 3.56
+     - -16.3
+     - 592
+   * - ff
+     - 17.91
+     - -1.10
+     - 471.3
+     - 493.0 to 508.0
+     - 46.2 to 48.7
+     - none (+-5.8 ps)
+     - 4.18
+     - -15.7
+     - 775
+
+Rows rotator_step (at most 16 ps), rotator_monotonic (at least 0 ps) and rotator_glitch (at least
+400 ps) are met at tt and ss; at ff the glitch row is met and the two step rows are not. At ff the
+steps carry two parts. One repeats in both sweeps: averaged over the eight segments, the steps are 8
+to 14 ps in the first half of a segment and 3.5 to 7 ps in the second, a curve of the interpolator
+whose cause is not found (a 50 fF MIM on each of x0 and x1, a 40-code stepping run at ff not kept,
+left steps of 1.2 to 15.4 ps with the same curve). The other is the loop's dither: the detector's
+error swings within +-5.8 ps with a period of about ten edges, and a code's delay differs by up to
+15.0 ps between the up and the down sweep. The same dither keeps ff from the lock criterion; at tt
+it is +-3.9 ps since the bias follows vctrl twice as fast (+-4.1 ps before, commit 19e6904).
+Power is 3.83 mW at tt against the plan's 3 mW. The budgets 500 +- 10 ps and 50 +- 5 % hold at
+every corner.
+
+The bench costs 10 to 13 minutes of CPU a corner (about 15 before), not the 4 minutes aimed at:
+the power-up run alone takes 430 to 460 CPU-s, as the loop needs 470 to 710 ns to lock and show it
+(a stronger pump swings the dither beyond the lock tolerance), and the sweep needs its 256 periods.
+The largest time step of 25 ps is the coarsest that holds: in 20 ns held-code runs at tt (the design
+before the second register) the delay moved by 7 to 8 ps from 12.5 to 50 ps and by 0.1 to 0.6 ps
+from 12.5 to 25 ps. Stepping runs of 40 codes at tt (commit 19e6904) gave steps of 4.7 to 13.3 ps at
+25 ps and 4.5 to 10.6 ps at 12.5 ps: the two runs catch the loop's dither at different phases, so a
+single step is good to a few ps at any time step, and the rows' figures carry that at every corner.
+
+The rotator is not yet in the lane's clock path (``spice/whipcord_rx.spice``); it waits for the
+rows at ff.
 
 The CI's cost
 -------------

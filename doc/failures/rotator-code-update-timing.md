@@ -19,3 +19,8 @@
   7 ps). The pass-gate mux hangs the mux node and the next level on the selected taps only, so the starved
   stages' loads, and so the tap spacing, change with the code. Fix to make: an inverter per tap before the mux,
   so that every tap carries the same load at every code. See the note on the mux loads.
+- Then (commit 19e6904): with the tap inverters the boundary steps held, and what was left of the timing showed on
+  x1: the code landed 296 to 391 ps after x0's crossing at ss, inside x1's window, and moved x1 by up to 52 ps.
+  x0's clock buffers (4x) and the TSPC's last stages and drivers were made faster (xc0 96 to 101 ps after the
+  crossing at tt, 125 to 129 at ss), and x1's units got their own register on x1's crossing (see the note on
+  select skew): each interpolator's selects now change in its own quiet window (stepping runs at tt and ss).

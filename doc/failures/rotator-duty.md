@@ -10,3 +10,8 @@
   duty at some codes): at tt ck0r reached 99.6 % duty and an 89.5 ps pulse while stepping (bench rotator by hand,
   commit f26bd34). The latch is now set and reset by short pulses at the rising edges of x0 and x1 (x inverted and
   delayed three gates into each NAND).
+- Then: with the pulsed latch, ck0r rose one gate after its set pulse (lq) and fell two gates after its reset
+  pulse (lqb, then lq): high 548 ps at tt and 565 ps at ss (bench rotator by hand, commit of the tap inverters),
+  so its low pulse, not its high one, set the narrowest pulse. Fix: the latch's NMOS at W = 2 and the output
+  drivers skewed (MO3 2.4/0.8, MO2 3.5/2.4); 3/0.6 and 3/3 overshot to 443 ps at tt. Stepping transients of 40
+  codes (commit 19e6904): ck0r high 481 to 489 ps at tt and 484 to 488 ps at ss.

@@ -7,5 +7,6 @@
   at tt the taps a0, a1, b0 and b1 moved 40 to 55 ps earlier, to the end of the run, at the 15 -> 16 step where me0 changed;
   a2, a3, b2 and b3 moved by less than 7 ps. The tap positions, and so every segment's end points, depend on the
   code.
-- Fix (not yet made): a minimum inverter on every tap before the mux, each tap loaded alike at every code (the
-  detector's taps a4, b0, b2 are already buffered for the same reason).
+- Fix: a minimum inverter on every tap before the mux (MTP/MTN), a4 and b4 loaded by the same inverter (MTDP/MTDN).
+  Stepping transients of 40 codes, one a period (commit 19e6904): steps 3.7 to 11.4 ps at ss and 4.7 to 13.3 ps at
+  tt, the boundaries 15 -> 16 and 31 -> 32 among them. The line still locks at ss with the extra gates (vctrl 1.09 V).
