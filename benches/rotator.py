@@ -19,7 +19,7 @@ needs 1 ns a code instead of 8 (a code held eight periods repeats its first edge
 known from the schedule; an edge more than 250 ps from its prediction stops the bench.
 
 Figures: rotator_locked (1 when the detector's error stayed within half a code step for the last 50 ns of the
-power-up run, else 0), lock_ns (printed only when locked), vctrl_lock_v, max_step_ps, min_step_ps (all 128 steps of each sweep, the wrap included),
+power-up run, else 0), lock_ns (printed only when locked), lock_run_ns (the power-up run's length), vctrl_lock_v, max_step_ps, min_step_ps (all 128 steps of each sweep, the wrap included),
 min_pulse_ps (either output, whole sweep), spacing_min_ps / spacing_max_ps (ck180r after ck0r), duty_min_pct /
 duty_max_pct (clkbuf outputs, i.e. at the slicers), power_mw, supply_ps_per_10mv, cpu_s. The bench exits non-zero
 only when a simulation fails or a figure cannot be measured; a figure outside its limit is judged by the rows.
