@@ -719,12 +719,13 @@ hand on the schematic (commit 993d33f), a load of 6 to 7 on 8 cores:
 
 Rows rotator_step (at most 16 ps), rotator_monotonic (at least 0 ps) and rotator_glitch (at least
 400 ps) are met at tt and ss; at ff the glitch row is met and the two step rows are not. At ff the
-steps carry two parts. One repeats in both sweeps: averaged over the eight segments, the steps are 8
-to 14 ps in the first half of a segment and 3.5 to 7 ps in the second, a curve of the interpolator
-whose cause is not found (a 50 fF MIM on each of x0 and x1, a 40-code stepping run at ff not kept,
-left steps of 1.2 to 15.4 ps with the same curve). The other is the loop's dither: the detector's
-error swings within +-5.8 ps with a period of about ten edges, and a code's delay differs by up to
-15.0 ps between the up and the down sweep. The same dither keeps ff from the lock criterion; at tt
+steps spread from -1.1 to 17.9 ps. Averaged over the eight segments they are 8 to 14 ps in the first
+half of a segment and 3.5 to 7 ps in the second, in both sweeps; a 40-code stepping run at ff with a
+50 fF MIM on each of x0 and x1 (not kept) left steps of 1.2 to 15.4 ps. The loop's dither is not the
+main part: a debug run at ff with vctrl held by a source at its locked value (48 codes, one a period)
+still gave steps of 1.5 to 13.9 ps, alternating small and large from code to code, so the spread
+comes from the interpolator itself at ff; its cause is not found. The loop's error at ff swings within
++-5.8 ps with a period of about ten edges. The same dither keeps ff from the lock criterion; at tt
 it is +-3.9 ps since the bias follows vctrl twice as fast (+-4.1 ps before, commit 19e6904).
 Power is 3.83 mW at tt against the plan's 3 mW. The budgets 500 +- 10 ps and 50 +- 5 % hold at
 every corner.

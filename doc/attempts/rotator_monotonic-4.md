@@ -20,9 +20,12 @@
   `signoff sim signoff/whipcord.toml rotator --corner ff` (690 CPU-s, 11.6 minutes of wall time).
 - Figures (rotator.min_step_ps, smallest step): 1.03 ps at tt, 0.77 ps at ss, -1.10 ps at ff (limit >= 0); on 19e6904 2.20, 1.90 and -2.96 ps.
 - Seen: the steps at the segment boundaries now hold (the tap inverters); ck180r 493 to 509 ps after ck0r and the
-  duty at the clkbufs 46 to 49 % at every corner. At ff the steps follow a curve within each segment (8 to 14 ps
-  in its first half, 3.5 to 7 in its second, both sweeps) and the loop dithers within +-5.8 ps, so the two step
-  rows miss there; ff has no lock time within half a code step (+-5.8 ps). Power 3.83 mW at tt.
-- Next: the interpolator's curve at ff (cause not found: 50 fF more on x0 and x1 left it), and a loop with less
-  dither at ff without a slower lock (the lock already takes 470 to 710 ns of the power-up run).
+  duty at the clkbufs 46 to 49 % at every corner. At ff the steps spread from -1.1 to 17.9 ps (8 to 14 ps in
+  the first half of a segment and 3.5 to 7 in the second, averaged, both sweeps); with vctrl held by a source
+  in a debug run at ff they still spread 1.5 to 13.9 ps over 48 codes, so the interpolator, not the loop's
+  dither, sets it. ff has no lock time within half a code step (the error swings within +-5.8 ps). Power
+  3.83 mW at tt.
+- Next: the interpolator at ff (cause not found; 50 fF more on x0 and x1 did not change it): probe the unit
+  currents and the mux outputs' edges at ff with vctrl held, code by code; then a loop with less dither at ff
+  without a slower lock (the lock already takes 470 to 710 ns of the power-up run).
 - Row figure: met at tt and ss, missed at ff.
