@@ -139,7 +139,7 @@ wander: netlist extract
 ctlecal-rst-skew: netlist extract
 	WHIPCORD_DRAWN=ctle $(PYTHON) benches/ctlecal.py --corner $(CORNER) --temp -40 --rst-skew 0.2
 
-# The phase rotator's bench at one corner on its schematic (about 15 CPU-minutes): lock from power-up, all 128
+# The phase rotator's bench at one corner on its schematic (about 10 to 13 CPU-minutes): lock from power-up, all 128
 # steps of the cycle up and down with the wrap, the narrowest output pulse while stepping, spacing, duty, power
 .PHONY: rotator
 rotator: netlist
