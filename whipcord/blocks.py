@@ -32,12 +32,25 @@ STEP = 5e-12  # transient step and the pulse's grid
 # design note, section "The CI's cost". At 10 ps the outer levels moved 0.5 mV, beyond that.
 LANE_MAX_STEP = 7.5e-12
 PULSE_LENGTH = 5e-9  # pulse window after the launch
+PULSE_LAUNCH = 0.5e-9  # the pulse's TX edge: its level is read over the half nanosecond before (at START before)
 FRAME = 48e-9  # replica cycle: rst 8 ns, chg 8 ns, 16 ns to cmpclk, cmpclk 16 ns
 REPLICA_CODES = (0, 6, 12, 18, 24, 31)
 SERVO_CODES = (32, 64, 96)  # t0, t1, t2 during the threshold runs
-NOMINAL_REF_GAIN = 1.25
+NOMINAL_REF_GAIN = 1.2  # the slicer servo's guess: 1.16 to 1.23 measured at every corner and drift point (1.25 before)
 OVERLAP_V = 15e-3  # 0s above 1s allowed in a threshold's bracket (the slicers' memory), printed
 DAC_HOLD = 500e-9  # each code of the DAC transient: about 9 time constants of the reference nodes at tt
+# The DAC transient's largest step. At 10 ns it took 1,353 time points; at 50 ns the DAC table at tt moved by at
+# most 19 uV (code 64 of one DAC, the largest code step, 0.005 of an LSB; every other entry within 5 uV) and the
+# DAC step not in its fourth digit (3.9736 mV): the design note, section "The CI's cost". A 200 ps step of the
+# static ramp (in place of 100 ps) moved the compression at 400 mV from 3.238 to 3.248 %, so that stays.
+DAC_MAX_STEP = 50e-9
+# Every block deck's operating points go straight to dynamic gmin stepping (ngspice's noopiter). The bias block's
+# plain Newton iteration fails in most of them (every replica and DC run; the pulse, slicer and coupling runs away
+# from 27 C and at ff), and its itl1 = 1000 failed iterations cost 18 CPU-s an operating point in the coupling run
+# at tt, 42.5 C, 1.80 V, before the gmin stepping that then found the same solution (the ac data alike to the last
+# written digit). Where Newton converges (tt and ss at 27 C, 37 iterations) gmin stepping takes about 200; the
+# solutions differ by 2e-6 V in the coupling's ac data of 0.085 V.
+OP_OPTIONS = "noopiter"
 
 
 
@@ -190,7 +203,7 @@ rclk clks cmpclk 50
 ccmp cmp 0 5f
 xrep r4 r3 r2 r1 r0 rst chg cmpclk cmp ibcal vdd 0 replica
 * gear: trapezoidal integration rings on the replica's switched current nodes
-.option method=gear
+.option method=gear {OP_OPTIONS}
 .control
 tran 50p {stop:.6g}
 {chr(10).join(f"meas tran vc{i} find v(xrep.vc) at={i * frame + 31.9e-9:.6g}" for i in range(len(REPLICA_CODES)))}
@@ -245,8 +258,10 @@ def dc_run(run, ccode):
     The bias block needs gmin stepping at every point of a DC sweep (its Newton iteration does not converge from
     the previous point), which cost 90 s at tt, so the codes are stepped in one transient instead, each held
     DAC_HOLD for the 20 pF reference nodes to settle (the DC sweep's values within 0.5 uV at tt and 4.1 uV at
-    ss). The static transfer comes from a slow transient ramp up and down, averaged at each input so that the
-    CTLE's lag cancels. The slicers draw no current at DC, so their gates are left out."""
+    ss). The code steps are breakpoints of a PWL source and the settling between them is plain exponential, so the
+    DAC transient's largest step is DAC_MAX_STEP, where the truncation error sets the rest. The static transfer
+    comes from a slow transient ramp up and down, averaged at each input so that the CTLE's lag cancels. The
+    slicers draw no current at DC, so their gates are left out."""
     vdd = run.vdd
     share = 22
     bit_lines = []
@@ -278,11 +293,11 @@ cwibctle ibctle 0 20f
 cslp outp 0 90f
 csln outn 0 90f
 {chr(10).join(dacs)}
-.option klu itl1=1000
+.option klu itl1=1000 {OP_OPTIONS}
 .control
 op
 print all > bias_op.txt
-tran 1n {share * DAC_HOLD:.6g} 0 10n
+tran 1n {share * DAC_HOLD:.6g} 0 {DAC_MAX_STEP:.6g}
 {chr(10).join(f"let dac{k} = v(refp{k}) - v(refn{k})" for k in range(6))}
 {chr(10).join(f"meas tran dac{k}_{code} find dac{k} at={at:.6g}" for code, at in enumerate(samples) for k in range(6))}
 tran 100p 44n
@@ -347,35 +362,47 @@ def static_transfer(pad, out):
 
 # PULSE
 
-def pulse_run(run, ccodes, bias):
+def pulse_run(run, ccodes, bias, ac_code=None):
     """The response at the slicer inputs to one level unit held for one UI, TX to CTLE with the slicers as
-    load (clocks held low, as in the lane's quiet state), at each CTLE code."""
-    vdd, launch = run.vdd, START
+    load (clocks held low, as in the lane's quiet state), at each CTLE code; with ac_code, the same session
+    ends with the board coupling's ac run at that code (whipcord/coupling.py), on the same circuit: a zero-volt
+    source in series with the TX's transient source gives it its input. The first code is the deck's own, each
+    further one an alterparam and a reset (2.3 s of parsing at tt); the ac code is taken last, so that it needs
+    none when it is the last pulse's. Returns (grid, {code: pulse}, the coupling's Fit or None)."""
+    vdd, launch = run.vdd, PULSE_LAUNCH
     stop = launch + PULSE_LENGTH
-    loops = "\n".join(f"alterparam ccode = {code}\nreset\ntran {STEP:.6g} {stop:.6g}\nwrdata pulse{code}.txt v(outp)-v(outn) v(ibctle)"
-                      for code in ccodes)
+    ccodes = sorted(ccodes, key=lambda code: code == ac_code)
+    steps = []
+    for index, code in enumerate(ccodes):
+        if index:
+            steps += [f"alterparam ccode = {code}", "reset"]
+        steps += [f"tran {STEP:.6g} {stop:.6g}", f"wrdata pulse{code}.txt v(outp)-v(outn) v(ibctle)"]
+    if ac_code is not None:
+        if ac_code != ccodes[-1]:
+            steps += [f"alterparam ccode = {ac_code}", "reset"]
+        steps.append(coupling.analysis())
     middle = {name: 64 for name in NAMES}
     body = f"""vdd vdd 0 {vdd}
 .param ccode = {ccodes[0]}
-{transmitter([1] + [0] * 12, launch)}
+{coupling.transmitter(pwl_source("txp", "txsq", lane.tx_pwl([1] + [0] * 12, launch)) + chr(10) + coupling.small_signal("txsp", "txsq"))}
 {receiver_front(vdd, "ccode", middle, None)}
 {nodeset(bias)}
 * KLU: faster on this deck, same time points; device bypass stays off, because with it the bias block's
 * pnp operating point fails at ff, -40 C
 * itl1: the bias block's operating point needs more than 100 Newton steps; with fewer, gmin stepping fails
 * and leaves the block unstarted
-.option klu itl1=1000
+.option klu itl1=1000 {OP_OPTIONS}
 .control
-{loops}
+{chr(10).join(steps)}
 .endc"""
-    run.simulate("pulse", body)
+    text = run.simulate("pulse", body)
     grid = np.arange(0.0, PULSE_LENGTH + STEP / 2, STEP)
     pulses = {}
     for code in ccodes:
         time, columns = run.table(f"pulse{code}.txt", 2)
         bias_started(time, columns[:, 1], bias["ibctle"], f"pulse{code}")
         pulses[code] = pulse_response(time, columns[:, 0], launch, grid)
-    return grid, pulses
+    return grid, pulses, None if ac_code is None else coupling.result(run, text, bias["ibctle"])
 
 
 def interpolated_pulses(pulses, codes):
@@ -429,10 +456,21 @@ class Servo:
     from the clock find the aperture."""
     RATIO = 0.65
     ORDER = (1, 2, 0)  # middle first, then high and low
-    CYCLES = {1: 8, 2: 10, 0: 10}
+    # The first step at the node is half the guess and 10 mV, at most FIRST_STEP; the servo travels 2.9 times it
+    # either way, 29 mV. The middle's guess is near zero and its eighth step 0.49 mV; the outer positions' guesses
+    # (about 150 mV) are within 6 mV of their thresholds at the reference gains measured (1.16 to 1.23 in the
+    # release run, at every corner and drift point), and they find a threshold within 29 mV of the guess
+    # (reference gains 0.97 to 1.43 at codes 32 and 96), their fifth step 1.8 mV. Before, their first step was
+    # half the guess (87 mV at tt, reference gains up to 2.6) and took ten cycles to the same 1.8 mV step.
+    FIRST_STEP = 0.010
+    CYCLES = {1: 8, 2: 5, 0: 5}
     HOLD = 2e-9
     HOLD_V = 0.020  # at the node, beyond the slicers' memory of their last decisions (up to 10 mV at ss)
-    APERTURE = tuple(offset * 1e-12 for offset in (-75, -45, -15, 15, 45, 75, 105, 135))  # falling, rising, ...
+    # The steps' offsets from the clock, falling, rising, ...: the crossings land at these less the clock
+    # buffer's error against CLOCK_GUESS (clock_to_sample 69 to 102 ps in the release run, so -12 to +21 ps), and
+    # bracket apertures from 6 to 83 ps (27 to 71 ps measured there). Before, three more steps at -75, -45 and
+    # 135 ps, which no corner's bracket used.
+    APERTURE = tuple(offset * 1e-12 for offset in (-15, 15, 45, 75, 105))
     APERTURE_V = 0.03  # at the node, beyond the slicers' memory
     RISING = 0.3e-9  # first ck0 source edge
     CLOCK_GUESS = 90e-12  # source to slicer clock, for placing the steps
@@ -468,13 +506,12 @@ def slicer_run(run, dac, drive_table, out_table, ccode, bias):
     dac_mean = {s: 0.5 * (dac[s][SERVO_CODES[s]] + dac[3 + s][SERVO_CODES[s]]) for s in range(3)}
     gain = float(np.interp(0.0, drive_table[1:], np.diff(out_table) / np.diff(drive_table)))
 
-    # starting guesses at the nominal reference gain; the first step is half the guess and 10 mV, and the servo
-    # travels 2.9 times that either way, so that any reference gain up to 2.6 is found
+    # starting guesses at the nominal reference gain; the first step as Servo says
     integrators, offsets = [], [(0.0, 0.0)]
     for s in servo.ORDER:
         guess = NOMINAL_REF_GAIN * dac_mean[s]
         base = float(np.interp(guess, out_table, drive_table))
-        rate = 0.5 * (abs(guess) + 0.02) / gain / 1e-9
+        rate = min(0.5 * (abs(guess) + 0.02), Servo.FIRST_STEP) / gain / 1e-9
         start, end = servo.servo[s]
         begin, hold = servo.segments[s]
         q = f"(v(xph0.q{s}) + v(xph1.q{s}) - {vdd}) / {vdd}"
@@ -505,7 +542,7 @@ bdrive drive 0 v = {' + '.join(f"v(w{s})" for s in servo.ORDER)} + v(offset)
 * rshunt: 1 Tohm from every node to ground (1.8 pA at vdd, against 0.37 uA DAC units). Without it KLU's operating
 * point failed every gmin and source step at ss, 42.5 C, 1.80 V (the drift's middle point); the sparse solver and
 * KLU with the shunt both converge by dynamic gmin stepping
-.option klu itl1=1000 rshunt=1e12
+.option klu itl1=1000 rshunt=1e12 {OP_OPTIONS}
 .control
 * a 10 ps largest step: half the time points of the lane's 5 ps, 0.5 mV at the node
 tran {STEP:.6g} {servo.stop:.6g} 0 10p
@@ -698,12 +735,11 @@ def link_params(run, replica=None, pulse_codes=None):
     figure("ctle_compression_at_400mv_pct", 100 * (1 - outer[1] / (gain * 0.4)))
 
     simulated = [ccodes[0], ccodes[-1]] if pulse_codes is not None and len(ccodes) > 2 else ccodes
-    time, pulses = pulse_run(run, simulated, bias)
+    # the board coupling's high-pass: ac run of TX, coupling, channel, term and CTLE with the pulse run's loads,
+    # at the end of the pulse run's session
+    time, pulses, held = pulse_run(run, simulated, bias, ac_code=int(balance))
     pulses = interpolated_pulses(pulses, ccodes)
     slicers = slicer_run(run, dac, drive, out, int(balance), bias)
-    # the board coupling's high-pass: ac run of TX, coupling, channel, term and CTLE with the pulse run's loads
-    held = coupling.measure(run, receiver_front(run.vdd, int(balance), {name: 64 for name in NAMES}, None),
-                            nodeset(bias), bias["ibctle"])
     for name, value in coupling.figures(held).items():
         figure(name, value, 3)
     if not 0.2 < slicers["ref_gain"] < 5:

@@ -39,23 +39,36 @@ ccn txn chn {COUPLING_F:.6g}
 xchannel chp chn padp padn channel"""
 
 
+def small_signal(node, inner):
+    """A zero-volt source from inner up to the TX's source node, with the ac run's level unit: in series with a
+    transient source on inner it leaves the transient as it was and gives the ac run its input."""
+    return f"vtxac {node} {inner} dc 0 ac {TX_OUTER / 3:.6g}"
+
+
+def analysis(sweep=SWEEP):
+    """The control lines of the ac run: the CTLE's bias line printed at the operating point, then H written to
+    coupling.txt."""
+    start, stop, points = sweep
+    return f"""op
+print v(ibctle)
+ac dec {points} {start:.6g} {stop:.6g}
+let h = v(outp) - v(outn)
+wrdata coupling.txt real(h) imag(h)"""
+
+
 def deck(front, nodeset, vdd, sweep=SWEEP):
     """The ac deck's body: the TX above into front (the lane's term, bias, CTLE and slicer loads at the corner,
     clocks held low, as the pulse run has them), the bias nodes set from a started operating point (a .nodeset
-    line), the CTLE's bias line printed at the operating point, and H written to coupling.txt."""
-    start, stop, points = sweep
+    line), the CTLE's bias line printed at the operating point, and H written to coupling.txt. The block runs
+    make the ac run at the end of the pulse run's session instead (whipcord/blocks.py), on the same circuit."""
     return f"""vdd vdd 0 {vdd:.6g}
 * BENCH TRANSMITTER, small-signal: 50 ohm per side, 200 fF pads, board coupling, channel
 {transmitter()}
 {front}
 {nodeset}
-.option klu itl1=1000
+.option klu itl1=1000 noopiter
 .control
-op
-print v(ibctle)
-ac dec {points} {start:.6g} {stop:.6g}
-let h = v(outp) - v(outn)
-wrdata coupling.txt real(h) imag(h)
+{analysis(sweep)}
 .endc"""
 
 
@@ -145,7 +158,11 @@ def measure(run, front, nodeset, ibctle):
     and levels (simulate(name, body) and folder, as benches/lane.py's Run); front, nodeset: as deck; ibctle: the
     CTLE's bias line in the DC run's started operating point, which the ac run's must match within 20 %.
     Returns the Fit; a failed run, an unstarted bias or a bad fit stops the bench."""
-    text = run.simulate("coupling", deck(front, nodeset, run.vdd))
+    return result(run, run.simulate("coupling", deck(front, nodeset, run.vdd)), ibctle)
+
+
+def result(run, text, ibctle):
+    """The Fit from a run's printed text and its coupling.txt (the lines of analysis()); ibctle as measure."""
     line = [words for words in (line.split() for line in text.splitlines()) if words[:2] == ["v(ibctle)", "="]]
     if len(line) != 1:
         raise SystemExit("the coupling run printed no v(ibctle) at its operating point")
