@@ -47,10 +47,12 @@ def small_signal(node, inner):
 
 def analysis(sweep=SWEEP):
     """The control lines of the ac run: the CTLE's bias line printed at the operating point, then H written to
-    coupling.txt."""
+    coupling.txt. noopac: the ac run takes that operating point rather than solving its own again (at tt, 27 C,
+    the ac data came out equal to the last written digit, one operating point less)."""
     start, stop, points = sweep
     return f"""op
 print v(ibctle)
+option noopac
 ac dec {points} {start:.6g} {stop:.6g}
 let h = v(outp) - v(outn)
 wrdata coupling.txt real(h) imag(h)"""
