@@ -44,13 +44,18 @@ DAC_HOLD = 500e-9  # each code of the DAC transient: about 9 time constants of t
 # DAC step not in its fourth digit (3.9736 mV): the design note, section "The CI's cost". A 200 ps step of the
 # static ramp (in place of 100 ps) moved the compression at 400 mV from 3.238 to 3.248 %, so that stays.
 DAC_MAX_STEP = 50e-9
-# Every block deck's operating points go straight to dynamic gmin stepping (ngspice's noopiter). The bias block's
-# plain Newton iteration fails in most of them (every replica and DC run; the pulse, slicer and coupling runs away
-# from 27 C and at ff), and its itl1 = 1000 failed iterations cost 18 CPU-s an operating point in the coupling run
-# at tt, 42.5 C, 1.80 V, before the gmin stepping that then found the same solution (the ac data alike to the last
-# written digit). Where Newton converges (tt and ss at 27 C, 37 iterations) gmin stepping takes about 200; the
-# solutions differ by 2e-6 V in the coupling's ac data of 0.085 V.
+# Operating points. The replica and DC runs' operating points fail plain Newton at every corner and take dynamic
+# gmin stepping, so they go straight to it (ngspice's noopiter, OP_OPTIONS), which saves the failed iterations
+# (itl1 of them: 1000 in the DC run, 18 CPU-s an operating point in the coupling deck at tt, 42.5 C, 1.80 V).
+# The pulse (with the coupling's ac run) and slicer runs converge by plain Newton at 27 C (37 iterations at tt)
+# and fail it away from 27 C and at ff: their itl1 is FRONT_ITL1, so that a failure costs 100 iterations before
+# the gmin stepping. With noopiter there too, gmin stepping took about 200 iterations at tt, 27 C, and the pulse
+# run's transient 16 % more iterations from its solution (2,624 against 2,272 for the same 1,111 points).
 OP_OPTIONS = "noopiter"
+# With 100, the operating points of the pulse and slicer decks of the release run at tt, ss and ff at -40 C, ss at
+# 42.5 C, tt and ff at 125 C and ff at 27 C, and its coupling deck at tt, 42.5 C, each started the bias block (the
+# CTLE's bias line equal to the DC run's to six digits), in 201 to 796 iterations.
+FRONT_ITL1 = 100
 
 
 
@@ -389,9 +394,9 @@ def pulse_run(run, ccodes, bias, ac_code=None):
 {nodeset(bias)}
 * KLU: faster on this deck, same time points; device bypass stays off, because with it the bias block's
 * pnp operating point fails at ff, -40 C
-* itl1: the bias block's operating point needs more than 100 Newton steps; with fewer, gmin stepping fails
-* and leaves the block unstarted
-.option klu itl1=1000 {OP_OPTIONS}
+* itl1: plain Newton converges at 27 C; elsewhere it fails and gmin stepping from the bias nodeset finds the
+* started block
+.option klu itl1={FRONT_ITL1}
 .control
 {chr(10).join(steps)}
 .endc"""
@@ -542,7 +547,7 @@ bdrive drive 0 v = {' + '.join(f"v(w{s})" for s in servo.ORDER)} + v(offset)
 * rshunt: 1 Tohm from every node to ground (1.8 pA at vdd, against 0.37 uA DAC units). Without it KLU's operating
 * point failed every gmin and source step at ss, 42.5 C, 1.80 V (the drift's middle point); the sparse solver and
 * KLU with the shunt both converge by dynamic gmin stepping
-.option klu itl1=1000 rshunt=1e12 {OP_OPTIONS}
+.option klu itl1={FRONT_ITL1} rshunt=1e12
 .control
 * a 10 ps largest step: half the time points of the lane's 5 ps, 0.5 mV at the node
 tran {STEP:.6g} {servo.stop:.6g} 0 10p

@@ -68,7 +68,7 @@ def deck(front, nodeset, vdd, sweep=SWEEP):
 {transmitter()}
 {front}
 {nodeset}
-.option klu itl1=1000 noopiter
+.option klu itl1=100
 .control
 {analysis(sweep)}
 .endc"""

@@ -9,8 +9,10 @@
   deck at tt, 42.5 C, 1.80 V (rerun alone), and that deck had two (op, then the ac's own). A nodeset of every node
   of the DC run's operating point (term, bias and CTLE) did not help. The replica and DC runs fail plain Newton at
   every corner, 27 C too (the DC deck three times a run).
-- Fix: every block deck sets ngspice's noopiter, straight to gmin stepping. The coupling deck at that point took
-  5.7 CPU-s in place of 39 with ac data equal to the last written digit; where Newton converges (tt, 27 C: 37
-  iterations) gmin stepping takes about 200 and the ac data move by 2e-6 V of 0.085 V. The coupling's ac run also
-  moved into the pulse run's session, on the same circuit, which saves its deck load, and takes the operating
-  point just solved (noopac) rather than solving it again.
+- Fix: the replica and DC decks set ngspice's noopiter, straight to gmin stepping. The pulse and slicer decks
+  (and the coupling's ac run, now at the end of the pulse run's session) keep plain Newton, which converges at
+  27 C, with itl1 = 100 in place of 1000: where it fails, 100 iterations go before the gmin stepping. The coupling
+  deck at tt, 42.5 C, 1.80 V took 359 iterations an operating point in place of 1259, with ac data equal to the
+  last written digit; with noopiter there too it took 258, but at tt, 27 C, gmin stepping took about 200 where
+  Newton takes 37, and the pulse run's transient from its solution 16 % more iterations. The ac run takes the
+  operating point solved just before it (noopac) rather than solving it again.
