@@ -34,7 +34,11 @@ other runs beside it at a load of 5 to 9 on 8 cores): cpu_s 1283, block runs 116
 took 200, 195 and 207 CPU-s at the three points, DC 80, 60 and 49, the two pulses 81, 69 and 65, the replica 42,
 47 and 55; replay 120 CPU-s; 22.3 minutes of wall time. With the points side by side and the board coupling's ac
 run at each point (`signoff sim signoff/whipcord.toml drift --corner ss`, other runs beside it): cpu_s 1674,
-block runs 539 s of wall time, 0 errors in 100,662,720 bits, peak wander 7.61 mV.
+block runs 539 s of wall time, 0 errors in 100,662,720 bits, peak wander 7.61 mV. After the block runs' cut
+(whipcord/blocks.py: operating points, the DAC transient's step, the coupling's ac run in the pulse run's session,
+the slicer run's schedule; `signoff sim signoff/whipcord.toml drift --corner ss`, commit 63bd007, other runs beside
+it): cpu_s 897, block runs 759 CPU-s and 264 s of wall time (slicers 133 to 136 CPU-s a point, no coupling deck of
+its own), 0 errors in 100,662,720 bits, peak wander 7.61 mV.
 """
 
 import argparse

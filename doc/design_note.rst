@@ -685,7 +685,8 @@ that printed none is listed with ``?`` and fails the CI.
 
 Where the CPU goes. Every transient of the block runs and of the lane is bound by its largest time
 step, never by the truncation error: the lane at 5 ps took 15,408 points of exactly 5.000 ps for its
-77 ns, the slicer run 5,199 of 10.0 ps, each pulse 1,208 of 5.0 ps. Runs below are ``signoff sim ...
+77 ns, the slicer run 5,199 of 10.0 ps, each pulse 1,208 of 5.0 ps (3,899 and 1,108 since the block runs'
+cut below). Runs below are ``signoff sim ...
 --corner tt`` on the extracted CTLE and the other blocks' schematics, with other runs beside them on
 the machine (a load of 5 to 9 on its 8 cores), so their
 CPU seconds carry some of that load; the point counts do not.
@@ -790,6 +791,194 @@ step, 2.7 iterations each; cal_done comes at 3.85 us, so the span cannot be shor
 gave the same figures at tt (-40 and 125 C) and ss -40 C at about 100 CPU-s, but stopped on the Icarus
 shim's time reversal at ss 125 C, so 0.2 ns stays (``doc/failures/``). Simulating each ac code once
 saved nothing measurable. Bench startup at tt: 197.5 CPU-s.
+
+The block runs' cut (commits daaed7e, ed983f0 and 63bd007). In the release run of b51b671, under the CI's
+load, the block runs were 15 a CI run (model, lane and drift at three points, each at three corners); each
+slicer deck took 215 to 254 CPU-s, and the drift's coupling deck 64 to 75 CPU-s (14 at one point) against 7
+to 9 in the model and lane benches at tt (26 and 27 at ss): its operating points ran 1000 failed Newton iterations before the gmin stepping
+that found them (failure note "Block runs: the drift's coupling run ten times dearer than the model's"). What was cut, in
+``whipcord/blocks.py`` and ``whipcord/coupling.py``:
+
+- Operating points: the replica and DC decks go straight to gmin stepping (``noopiter``), where plain Newton
+  fails at every corner; the pulse and slicer decks keep plain Newton, which converges at 27 C, with 100
+  iterations (``itl1``) in place of 1000 before gmin stepping where it fails.
+- The DC run's DAC transient at a 50 ns largest step in place of 10 ns: the DAC table at tt moved by at most
+  19 uV (one entry, code 64 of one DAC; every other within 5 uV), the DAC step not in its fourth digit.
+- The coupling's ac run at the end of the pulse run's session, on the same circuit (a zero-volt ac source in
+  series with the TX's transient source), on the operating point solved just before it (``noopac``: the ac
+  data equal to the last written digit); the first pulse code without a reset; the pulse launched at 0.5 ns in
+  place of 1 ns, 1,108 time points a code in place of 1,208.
+- The slicer run's schedule, 38.9 ns in place of 51.9 (3,899 time points of 10 ps in place of 5,199): the outer
+  positions' servo takes 5 cycles from a 10 mV first step in place of 10 from half the guess (87 mV at tt), to
+  the same 1.8 mV last step, from a guess at a reference gain of 1.2 (1.16 to 1.23 measured at every corner and
+  drift point of the release run; 1.25 before), and the aperture scan 5 steps, -15 to 105 ps, in place of 8
+  (-75 to 135 ps). The middle position's servo, the holds and the time step are as they were.
+
+The slicer run's own resolution: the same deck at a 7.5 ps largest step (the schedule before, on the same DC
+table and bias point) moved the thresholds by up to 1.40 mV, the reference gain by 0.0047, the offset by
+0.26 mV, the kicks by up to 0.052 mV, the common kick by 0.008 mV and its slope by 0.053 %, the aperture by
+0.3 ps and the clock delay by 0.1 ps; the operating point alone (``noopiter``, a solution within 2e-6 V) moved
+the middle threshold of phase 0 by 0.25 mV. Every figure of the model bench at tt before (commit d70285c) and
+after (commit 63bd007), ``signoff sim signoff/whipcord.toml model --corner tt``, both runs at once on the
+machine (other runs beside them, a load of 3 to 6 on its 8 cores), block runs on the extracted CTLE and the
+other blocks' schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model, tt)
+     - before
+     - after
+   * - replica: Vr (mV), line error (%), offset, its bracket (mV), open ends, balance (code)
+     - 427.6, 0.50, 0.00, -43.72, 35.07, 0, 15.06
+     - 427.6, 0.50, 0.00, -43.72, 35.07, 0, 15.06
+   * - DC: DAC step (mV), CTLE gain (dB), output at 400 mV (mV), compression (%)
+     - 3.974, -3.47, 259.6, 3.24
+     - 3.974, -3.47, 259.6, 3.24
+   * - coupling: tau (us), LF gain (mV), corner (kHz), fit residual (%)
+     - 10.328, 85.350, 15.410, 0.389
+     - 10.328, 85.350, 15.410, 0.389
+   * - reference gain, slicer offset (mV), fit residual (mV), overlap (mV)
+     - 1.1963, -0.13, 0.07, 0.00
+     - 1.1949, -0.12, 0.02, 0.00
+   * - thresholds t0 p0, p1 (mV)
+     - -149.73, -150.08
+     - -150.35, -148.99
+   * - thresholds t1 p0, p1 (mV)
+     - 2.36, 2.28
+     - 2.30, 2.22
+   * - thresholds t2 p0, p1 (mV)
+     - 154.26, 154.40
+     - 154.90, 153.50
+   * - kick t0, t1, t2, common (mV), level slope (%)
+     - 0.044, 0.066, 0.058, -0.055, 0.065
+     - 0.053, 0.066, 0.058, -0.065, 0.066
+   * - aperture, its bracket, clock to sample, sample phase (ps)
+     - 54.9, 30.0, 83.5, 718.0
+     - 54.9, 30.0, 83.5, 718.0
+   * - pulse: peak (mV), delay (ps), cursor, pre, post (mV), phase after peak (ps)
+     - 84.47, 760.0, 83.92, 0.00, -5.53, -42.0
+     - 84.47, 760.0, 83.92, 0.00, -5.53, -42.0
+   * - training: codes p0t0..p0t2, p1t0..p1t2, ccode, rcode
+     - 28, 63, 97, 28, 63, 97, 15, 16
+     - 28, 63, 97, 28, 63, 97, 15, 16
+   * - training: failures, cal_done, cal_fail
+     - 0, 1, 0
+     - 0, 1, 0
+   * - reach margins p0t0, p0t1, p0t2 (mV; p1 the same)
+     - 132.97, 299.35, 142.74
+     - 132.82, 299.00, 142.56
+   * - decision instant, eye centre (ps)
+     - 772.9, 773.4
+     - 772.9, 773.4
+   * - model eye: height (mV), width (ps)
+     - 104.89, 407.0
+     - 104.90, 407.0
+   * - model eyes 0, 1, 2: heights (mV)
+     - 104.89, 112.36, 108.10
+     - 104.90, 112.37, 108.11
+
+The thresholds moved by at most 1.09 mV, the kicks by at most 0.010 mV, the reference gain by 0.0014, all
+within that resolution; the reach margins follow the thresholds (at most 0.35 mV), the eye heights moved by
+0.01 mV, and the training and every other figure is the same. CPU-s of each deck in those two runs (wait4 on
+each ngspice run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck (model, tt)
+     - before
+     - after
+   * - replica
+     - 34.4
+     - 30.3
+   * - DC
+     - 42.2
+     - 27.8
+   * - pulse, two codes (after: and the coupling's ac run)
+     - 39.6
+     - 36.2
+   * - slicers
+     - 159.8
+     - 102.2
+   * - coupling
+     - 6.7
+     - (in the pulse deck)
+   * - block runs
+     - 282.7
+     - 196.5
+   * - the bench's ``cpu_s``
+     - 299.8
+     - 207.9
+
+The block runs at tt fell by 30 %, short of the 40 % aimed at, and the slicer deck stays above 100 CPU-s:
+at tt the pulse and slicer runs' operating points converged before too, and what is left is bound by the time
+step, which the kicks pin (below). CPU-s move with the machine's load: the same decks rerun by hand, before and
+after (commit ed983f0) side by side, gave slicers 167.6 and 127.5, DC 68.1 and 33.1, replica 51.6 and 44.2; the
+time points do not.
+
+The drift at ss after the cut (commit 63bd007, ``signoff sim signoff/whipcord.toml drift --corner ss``, other
+runs beside it on the machine, a load of 3 to 6) against the release run of b51b671 (under the CI's load):
+
+.. list-table::
+   :header-rows: 1
+
+   * - drift, ss
+     - release run
+     - after
+   * - CPU-s at points 0, 1, 2: replica
+     - 59.4, 58.2, 59.6
+     - 37.7, 29.0, 30.7
+   * - DC
+     - 73.9, 73.1, 72.2
+     - 23.7, 25.3, 17.9
+   * - pulse, two codes (after: and the coupling's ac run)
+     - 80.9, 49.3, 80.6
+     - 59.0, 55.7, 56.9
+   * - slicers
+     - 246.7, 243.9, 240.2
+     - 136.4, 133.0, 135.7
+   * - coupling
+     - 68.1, 14.1, 67.4
+     - (in the pulse deck)
+   * - block runs (CPU-s), their wall time (s)
+     - 1507.8, 1076.3
+     - 758.7, 264.1
+   * - replay (CPU-s), the bench's ``cpu_s``
+     - 166.4, 1678.5
+     - 134.9, 897.1
+   * - reference gain at points 0, 1, 2
+     - 1.2260, 1.1927, 1.1664
+     - 1.2250, 1.1946, 1.1655
+   * - slicer offset at points 0, 1, 2 (mV)
+     - -0.03, -0.27, -0.09
+     - -0.40, -0.13, -0.19
+   * - smallest margin (mV), rate estimate (log10)
+     - 16.99, -72.3
+     - 16.84, -71.2
+   * - PRBS31 errors in bits, model errors, peak wander (mV)
+     - 0 in 100,662,720, 0, 7.61
+     - 0 in 100,662,720, 0, 7.61
+
+Every other figure (each point's balance, Vr, DAC step, CTLE gain, aperture, clock delay, eye height and
+width; the trained codes, the calibration's ccode changes and rcode span) is the same. Point 0's slicer offset
+moved by 0.37 mV, more than the 0.26 mV that the 7.5 ps run moved it at tt; the offset is the intercept of
+the three thresholds' line, each of which moved by up to 1.4 mV there, and the smallest margin follows the
+thresholds.
+
+Cuts tried and not made, each beyond the bench's resolution:
+
+- The slicer run's largest step at 12.5 and 15 ps (the schedule before, 4,173 and 3,546 points): the kicks
+  moved by 0.12 to 0.24 mV and 0.18 to 0.35 mV against 0.05 mV between 7.5 and 10 ps.
+- Device bypass in the slicer run (about a fifth less CPU on the new schedule, and the operating point at ff,
+  -40 C converged): the kick of t0 moved by 0.18 mV.
+- The pulse run at a 10 ps largest step (half the points): the pulse moved by up to 0.54 mV and its peak by
+  0.03 mV; the static ramp at 200 ps: the compression at 400 mV from 3.238 to 3.248 %.
+- The replica run with cmpclk high 5 ns in place of 15 (a 38 ns cycle in place of 48): the comparator decides
+  within 2 ns, but Vc at code 12 moved by 1.45 mV and the balance from 15.056 to 14.969 codes, so the cycle of
+  the logic stays. Vr still settles by up to 0.05 mV over the last 4 ns before cmpclk, so the 16 ns to cmpclk stay too.
+- A nodeset of every node of the DC run's operating point in the coupling deck: the operating point still
+  failed plain Newton.
 
 Known departures from the plan's budgets
 ----------------------------------------
