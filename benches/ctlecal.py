@@ -39,11 +39,12 @@ DAC_LOADS = "\n".join(f"xl{k} ibd{k} ibd{k} 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 
 UNTRIMMED_CODE = 15
 CLOCK = 8e-9  # clk125 period
 FRAME = 16 * CLOCK  # one decision of rtl/cal.sv
-# The calibration run's largest time step. A step rejected after Icarus has run to its end is a time reversal in
-# the shim, so the step is bounded (failure note: time reversal in the Icarus shim). 0.5 ns on KLU gave the same
-# decisions, codes and printed figures as 0.2 ns at tt -40 C (Vc within 0.08 mV at every decision) in half the
-# CPU time, but stopped on a time reversal at 224 ns at ss 125 C; 0.2 ns has run every point of both benches.
-STEP_MAX = 0.2e-9
+# The calibration run's largest time step. Each rising clock edge ends a step (EDGE_BREAK), so that no step is cut
+# back across an edge at which Icarus has run (a time reversal in the shim; failure notes on the time reversal and
+# on the edge breakpoints); the step is then bound by the truncation error around the logic's edges and by 2 ns in
+# the idle clocks. 2 ns gave the same decisions, codes and printed figures as 0.2 ns (and 1 ns) at tt -40 C.
+STEP_MAX = 2e-9
+EDGE_BREAK = 20e-12  # the calibration run's breakpoints, this long after the clock's edges
 STOP = 70e-6  # past the RTL's time-out of 512 decisions, so that cal_done or cal_fail ends every run
 SOURCE_OHMS = 50  # logic outputs and bench sources
 EDGE = 50e-12
@@ -118,7 +119,8 @@ def skew_lines(skew_ns):
     return "\n".join(lines), {name: f"d{name}late" if name in late else f"d{name}" for name in OUTPUTS}
 
 
-def calibration_deck(vdd, startup=False, rst_skew_ns=0.0, record="record"):
+def calibration_deck(vdd, startup=False, rst_skew_ns=0.0, record="record", step_max=None):
+    step_max = STEP_MAX if step_max is None else step_max
     outputs = " ".join(f"d{name}" for name in OUTPUTS)
     delays, nets = skew_lines(rst_skew_ns)
     bridged = " ".join(nets[name] for name in OUTPUTS)
@@ -148,6 +150,13 @@ aclk clock_control dclk clock
 vclock clock_control 0 1
 .model clock d_osc cntl_array=[0 2] freq_array=[{1 / CLOCK:.6g} {1 / CLOCK:.6g}] duty_cycle=0.5 init_phase=180
 + rise_delay=1p fall_delay=1p
+* BREAKPOINTS AFTER THE CLOCK'S RISING EDGES: every analog step that holds a rising clk125 edge ends 20 ps after
+* it, within d_cosim's 100 ps delay, so that the logic's outputs of that edge go out at once; a longer step is cut
+* back to the edge by d_cosim and, when that shorter step is rejected in turn, asks Icarus for an earlier time
+* (a time reversal in the shim). A sawtooth repeated from its first corner has its corners 20 ps after every edge
+* (a pulse source sets its breakpoints in its first period only); its node reaches nothing.
+vedges edges 0 pwl(0 0 {EDGE_BREAK:.6g} 0 {CLOCK + EDGE_BREAK:.6g} 1) r={EDGE_BREAK:.6g}
+redges edges 0 1meg
 vrstns rstns 0 pwl(0 {vdd} 1n {vdd} {1e-9 + EDGE} 0 22n 0 {22e-9 + EDGE} {vdd})
 rrstn rstns rstn {SOURCE_OHMS}
 crstn rstn 0 5f
@@ -178,9 +187,8 @@ set wr_singlescale
 set wr_vecnames
 stop when v(done) > {0.95 * vdd}
 stop when v(fail) > {0.95 * vdd}
-* steps of STEP_MAX at most (see the bench's source): a step rejected after Icarus has run to its end is a time
-* reversal in the shim
-tran {STEP_MAX * 1e9:g}n {STOP}
+* steps of STEP_MAX at most, each rising clock edge ending one (see the bench's source)
+tran {step_max * 1e9:g}n {STOP}
 rusage all
 let tend = time[length(time) - 1]
 let tfrom = tend - 4 * {FRAME}
@@ -355,9 +363,9 @@ def zero(folder, index):
         raise SystemExit(f"no zero from ac_{index}: {error}") from None
 
 
-def calibrate(run, startup, rst_skew_ns=0.0, name="calibration", record="record"):
+def calibrate(run, startup, rst_skew_ns=0.0, name="calibration", record="record", step_max=None):
     """One calibration run until cal_done or cal_fail: its flags, codes, decisions and figures."""
-    text = run.simulate(name, calibration_deck(run.vdd, startup, rst_skew_ns, record))
+    text = run.simulate(name, calibration_deck(run.vdd, startup, rst_skew_ns, record, step_max))
     done, fail = bits(printed(text, "done_v") + printed(text, "fail_v"), run.vdd)
     end_us = printed(text, "end_us")[0] * 1e6
     if not done and not fail:
@@ -398,12 +406,15 @@ def main():
     parser.add_argument("--rst-skew", type=float, default=0.0, metavar="NS",
                         help="calibrate again with rst NS late against the other logic outputs (NS < 0: "
                              "the others -NS late against rst), and compare the zeros (design review R6-5)")
+    parser.add_argument("--step-max", type=float, metavar="NS",
+                        help="the calibration run's largest time step (default STEP_MAX), to compare against")
     args = parser.parse_args()
+    step_max = None if args.step_max is None else args.step_max * 1e-9
     run = Run(args)
     compile_logic(run.folder)
 
     # CALIBRATION: the loop runs until cal_done or cal_fail rises
-    result = calibrate(run, args.startup)
+    result = calibrate(run, args.startup, step_max=step_max)
     print(f"calibration_cpu_s = {cpu_seconds():.1f}")
     for name in ("cal_fail", "cal_time_us", "decisions", "known_answers", "known_answers_wrong", "rcode", "ccode"):
         print(f"{name} = {result[name]}")
@@ -431,7 +442,7 @@ def main():
         # the same calibration with rst reaching the replica later (skew > 0) or earlier (skew < 0) than the
         # other outputs (design review R6-5)
         side = "rst_late" if args.rst_skew > 0 else "rst_early"
-        late = calibrate(run, args.startup, args.rst_skew, f"calibration_{side}", f"record_{side}")
+        late = calibrate(run, args.startup, args.rst_skew, f"calibration_{side}", f"record_{side}", step_max)
         if not late["done"]:
             raise SystemExit(f"the calibration with rst skewed {args.rst_skew} ns did not finish "
                              f"(cal_fail {late['cal_fail']})")

@@ -159,3 +159,24 @@ def test_the_recent_balance_widens_past_a_held_window():
     assert bench.recent_balance(track[:8]) == bench.balance(track[:8])
     with pytest.raises(SystemExit):
         bench.recent_balance([(18, 0.41, 0.43, 0)] * 20)
+
+
+def test_every_rising_clock_edge_ends_a_step_within_the_logic_delay():
+    deck = bench.calibration_deck(VDD)
+    lines = deck.splitlines()
+    source = next(line for line in lines if line.startswith("vedges "))
+    # pwl(0 0 T1 0 T2 1) r=T1: corners at T1 and T2, repeated from T1 with period T2 - T1
+    values = [float(word.rstrip("n").rstrip("p")) * (1e-12 if word.endswith("p") else 1e-9 if word.endswith("n") else 1)
+              for word in source.split("pwl(")[1].split(")")[0].split()]
+    repeat = source.split("r=")[1]
+    assert float(repeat) == pytest.approx(bench.EDGE_BREAK)
+    corners = values[0::2]
+    assert corners[1] == pytest.approx(bench.EDGE_BREAK) and corners[2] - corners[1] == pytest.approx(bench.CLOCK)
+    # the clock rises at whole periods (d_osc at 180 degrees) and the logic's outputs follow by d_cosim's delay
+    assert "init_phase=180" in next(line for line in lines if line.startswith(".model clock "))
+    delay = float(next(line for line in lines if line.startswith(".model logic ")).split("delay=")[1].rstrip("p")) * 1e-12
+    assert 0 < bench.EDGE_BREAK < delay
+    # the step bound is printed into the tran line in ns
+    step = next(line for line in lines if line.startswith("tran "))
+    assert step.split()[1] == f"{bench.STEP_MAX * 1e9:g}n"
+    assert bench.calibration_deck(VDD, step_max=0.2e-9).count("tran 0.2n ") == 1
