@@ -17,6 +17,7 @@ With --rst-skew NS (design review R6-5) the calibration runs a second time with 
 NS later than the other logic outputs (NS > 0), or every other output NS later than rst (NS < 0, rst early), and the
 run prints that run's ccode, balance and zero beside the first, with the change of Vc at the search's first code.
 Every run prints its CPU time (cpu_s: this process and its finished children, ngspice with Icarus inside it).
+--step-max NS sets the calibration run's largest time step (default STEP_MAX), to compare a run against another step.
 """
 
 import argparse

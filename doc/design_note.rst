@@ -871,12 +871,114 @@ at once). Each point's decks are the same and run in their own folder, so only t
 the CPU is the same and the drift's wall time falls towards a third (no run before and after was
 compared figure by figure).
 
-Bench ctlecal (``benches/ctlecal.py``, tt, -40 C, ``signoff sim`` on a lightly loaded machine): 190.4
-CPU-s, of which the calibration transient is 184.7 (about 26,000 time points at its 0.2 ns largest
-step, 2.7 iterations each; cal_done comes at 3.85 us, so the span cannot be shortened). A 0.5 ns step
-gave the same figures at tt (-40 and 125 C) and ss -40 C at about 100 CPU-s, but stopped on the Icarus
-shim's time reversal at ss 125 C, so 0.2 ns stays (``doc/failures/``). Simulating each ac code once
-saved nothing measurable. Bench startup at tt: 197.5 CPU-s.
+Benches ctlecal and startup (``benches/ctlecal.py``): before the cut the calibration's transient took
+about 24,900 time points, most at its 0.2 ns largest step, and 76,124 Newton iterations at tt, -40 C
+(158.7 of the point's 164.2 CPU-s, ``signoff sim``); cal_done comes at 3.85 us, so the span cannot be
+shortened, and the step stood at 0.2 ns against the Icarus shim's time reversal (0.5 ns and 1 ns steps
+stopped on it). The reversal came at the logic's edges: d_cosim cut a step that spanned an edge back to
+it, and when ngspice rejected the shorter step it asked Icarus for an earlier time. The cut: a sawtooth
+source puts a breakpoint 20 ps after every rising clk125 edge, inside d_cosim's 100 ps delay, so that no
+step is cut back across an edge (``doc/failures/``), and the largest step is 2 ns. An idle clock now takes
+7 points in place of about 40; the four clocks of each frame whose edges switch the replica (charge,
+its end, the comparator clock, its end with the code step) take three quarters of the points, each bound
+by the truncation error. No run at 2 ns has shown a reversal: the six ctlecal points, the three startup
+corners and the planted fault replica_c0_missing at ff (which runs to cal_fail at 10.65 us).
+
+Before and after side by side, two runs at once, by hand on the extracted CTLE (``WHIPCORD_DRAWN=ctle
+python3 benches/ctlecal.py``, the before run from the bench as it was), with other runs on the
+machine (a load of 3 to 7 on its 8 cores, so the CPU seconds carry some of it; the iterations do not):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ctlecal tt -40 C, before
+     - after
+     - ctlecal ff 125 C, before
+     - after
+     - startup tt, before
+     - after
+   * - cpu_s (calibration_cpu_s)
+     - 184.9 (181.3)
+     - 110.9 (106.0)
+     - 140.9 (135.5)
+     - 103.2 (98.6)
+     - 186.5 (179.3)
+     - 86.5 (78.6)
+   * - calibration: Newton iterations, time points
+     - 76,124, 24,913
+     - 45,331, 10,522
+     - 67,457, 24,285
+     - 39,023, 9,791
+     - 77,157, 25,821
+     - 45,725, 10,711
+   * - cal_fail, cal_time_us, decisions, known answers (wrong)
+     - 0, 3.848, 28, 2 (0)
+     - 0, 3.848, 28, 2 (0)
+     - 0, 3.848, 28, 2 (0)
+     - 0, 3.848, 28, 2 (0)
+     - 0, 4.064, 28, 2 (0)
+     - 0, 4.064, 28, 2 (0)
+   * - rcode, ccode, replica_code
+     - 16, 15, 15
+     - 16, 15, 15
+     - 24, 23, 23
+     - 24, 23, 23
+     - 15, 14, 14
+     - 15, 14, 14
+   * - replica_balance
+     - 15.716
+     - 15.716
+     - 23.677
+     - 23.678
+     - 14.954
+     - 14.952
+   * - vc_mv, vr_mv, replica_current_ua
+     - 423.6, 414.6, 305.2
+     - 423.6, 414.6, 305.2
+     - 450.3, 443.1, 356.2
+     - 450.3, 443.1, 356.2
+     - 440.4, 427.6, 307.8
+     - 440.4, 427.6, 307.7
+   * - ok_rise_ns, first_chg_ns, early_decisions
+     -
+     -
+     -
+     -
+     - 239.4, 424.1, 0
+     - 239.2, 424.1, 0
+   * - zero_mhz, zero_untrimmed_mhz, zero_replica_code_mhz
+     - 299.49, 299.49, 299.49
+     - 299.49, 299.49, 299.49
+     - 290.58, 359.89, 290.58
+     - 290.58, 359.89, 290.58
+     - 299.25, 289.90, 299.25
+     - 299.25, 289.90, 299.25
+   * - peaking_db, dc_gain_db
+     - 7.57, -3.21
+     - 7.57, -3.21
+     - 6.62, -4.18
+     - 6.62, -4.18
+     - 7.14, -3.47
+     - 7.14, -3.47
+
+The balance moved by at most 0.002 code (about 0.04 mV of Vc at the printed 0.1 mV) and ok_rise_ns by
+0.2 ns in 239 (the bias block's start-up integrated in longer steps, within ngspice's 0.1 % relative
+tolerance); every code, decision and zero is the same. The Newton iterations fell by 40 to 42 % at these
+points; the CPU seconds, with the machine's load beside them, by 27 to 56 %. At the other points (by hand, before and after
+not side by side) the iterations fell by 38 to 45 %: ctlecal ff -40 C 75,801 to 45,051, ss -40 C 75,656 to
+46,601, ss 125 C 71,227 to 40,371, tt 125 C 69,109 to 40,246; startup ss 75,219 to 41,730, ff 77,850 to
+45,935 (calibration CPU-s 197.4 to 86.7, 180.6 to 118.1, 137.7 to 96.7, 158.5 to 92.7, 208.3 to 109.0,
+216.3 to 112.8). Every code, decision count, zero, peaking and gain is the same at each point, and ok_rise_ns
+and first_chg_ns at ss and ff; the balance moved by at most 0.002 code and Vc by the last printed digit
+(428.9 to 428.8 mV at ff -40 C). The fault replica_c0_missing at ff (by hand, the replica netlist without
+its C0) ran to cal_fail at 10.648 us with rcode 31, ccode 16 and a zero of 382.70 MHz, as in the release
+run, in 118,077 iterations against that run's 185,510 (294 against 398 calibration CPU-s, the release run
+under the CI's load).
+
+Tried and not made: logic edges of 100 ps in place of 50 ps (Vc at tt -40 C moved 0.9 mV, the balance from
+15.716 to 15.645, and the iterations fell by 0.3 %); a 4 ns largest step (44,524 iterations at tt -40 C and
+42,594 for startup at tt against 45,331 and 45,725 at 2 ns, the same figures, no run at the other points).
 
 Bench slicer (``benches/slicer.py``, one mismatch sample a run, 60 runs and 20 more for its fault in the CI). Where
 its CPU went, from ngspice's iteration counts (``rusage totiter``) for seed 1, by hand on the extracted CTLE:

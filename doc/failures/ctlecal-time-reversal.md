@@ -16,3 +16,6 @@
   calibration against 197 s at 0.2 ns, with the same decisions, codes and printed figures (Vc within 0.08 mV at
   every decision); at ss 125 C (`signoff sim signoff/whipcord.toml ctlecal --corner ss --at temp=125`) it stopped
   with the same time reversal at 224 ns. The step stays at 0.2 ns.
+- Since: the reversal's mechanism found (d_cosim cutting a step back across an edge it has run) and removed by a
+  breakpoint 20 ps after every rising clock edge; the step is now 2 ns (failure note: a larger time step reversed
+  Icarus's time at the logic's edges).
