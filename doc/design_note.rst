@@ -965,7 +965,8 @@ machine (a load of 3 to 7 on its 8 cores, so the CPU seconds carry some of it; t
 The balance moved by at most 0.002 code (about 0.04 mV of Vc at the printed 0.1 mV) and ok_rise_ns by
 0.2 ns in 239 (the bias block's start-up integrated in longer steps, within ngspice's 0.1 % relative
 tolerance); every code, decision and zero is the same. The Newton iterations fell by 40 to 42 % at these
-points; the CPU seconds, with the machine's load beside them, by 27 to 56 %. At the other points (by hand, before and after
+points; the CPU seconds, with the machine's load beside them, by 27 to 56 %: the ff 125 C pair run again
+gave 181.1 against 90.8 calibration CPU-s (187.1 and 96.6 in all), the same figures and iterations. At the other points (by hand, before and after
 not side by side) the iterations fell by 38 to 45 %: ctlecal ff -40 C 75,801 to 45,051, ss -40 C 75,656 to
 46,601, ss 125 C 71,227 to 40,371, tt 125 C 69,109 to 40,246; startup ss 75,219 to 41,730, ff 77,850 to
 45,935 (calibration CPU-s 197.4 to 86.7, 180.6 to 118.1, 137.7 to 96.7, 158.5 to 92.7, 208.3 to 109.0,
