@@ -7,9 +7,10 @@ Two ngspice runs, every transient with a largest time step of MAX_STEP:
    for 70 more periods and stops, so it lasts as long as the lock needs (at most 2 us, the lock budget). From it:
    the lock time (the phase detector's own error, a4 against b0, within half a code step to the end of the run,
    which must come 50 ns or more later), the locked control voltage, the delay at code 0 and the power.
-2. rotator_sweep, one session: two 8 ns transients from the locked control voltage by .ic at vdd and vdd + 10 mV
-   (supply sensitivity at a fixed code, an alterparam rerun), then one transient from the same .ic that steps
-   the code up through all 128 codes to 0 again (127 -> 0 included) and back down to 0 through 127.
+2. rotator_sweep, one session: one transient from the locked control voltage by .ic that holds code 0 for 8 ns
+   and then steps the code up through all 128 codes to 0 again (127 -> 0 included) and back down to 0 through
+   127; then, by alterparam, one 8 ns transient at code 0 from the .ic 10 mV up at vdd + 10 mV. The supply
+   sensitivity compares that run with the first 8 ns of the sweep (the same run up to the first code change).
 
 The logic registers pcode on a clock divided from ck0r and moves it by one code at most once per clk125 period.
 The rotator registers it again at the crossing of its own interpolator node x0 (the rising edge of ck0r less the
@@ -47,7 +48,7 @@ CHECKS = 100             # at most 100 pauses, 2 us: the lock budget
 HOLD = 50e-9             # after that the run goes on 70 ns; the lock must hold 50 ns before the end
 TOLERANCE_PS = 4.0       # half a code step
 SETTLE = 8e-9            # sweep run: code 0 from the .ic before the first change
-SHORT = 8e-9             # supply-sensitivity runs, one code held
+SHORT = 8e-9             # supply-sensitivity window at code 0 (the sweep's settle, and the run at vdd + 10 mV)
 BITS = ["p6", "p5", "p4", "p3", "p2", "p1", "p0"]
 SLICER_LOAD = "110f"     # three slicers and the demux flops behind each clkbuf (xschem/clkbuf.sch)
 
@@ -166,6 +167,17 @@ def lock_figures(bench):
     return locked, vlock, power, d0 * 1e-12, float(np.max(np.abs(errors[early > t[-1] - HOLD]))), t[-1]
 
 
+def held_delay(t, ck0, ck0r, half):
+    """Mean delay (ps) of the three ck0r edges that follow SHORT - 3.5, 2.5 and 1.5 ns against ck0, and the time
+    of the last of them."""
+    ref, out = measure.edges(t, ck0, half, True), measure.edges(t, ck0r, half, True)
+    starts = [SHORT - k * PERIOD - 0.5e-9 for k in range(1, 4)]
+    last = out[out > starts[0]]
+    if last.size == 0:
+        raise SystemExit(f"rotator_sweep: no ck0r edge after {starts[0] * 1e9:.1f} ns")
+    return np.mean([measure.delay_at(ref, out, at, PERIOD) for at in starts]), last[0]
+
+
 def sweep_run(bench, vlock, d0):
     codes, moves = sweep_codes()
     # predicted edge k (k = 0 is the last edge at code 0): the period stretches or shrinks by one step per move
@@ -180,31 +192,26 @@ def sweep_run(bench, vlock, d0):
     body = f""".param vic={vlock:.6f} dvdd=0
 {deck}
 .control
-tran 10p {SHORT:.4e} 0 {MAX_STEP}
-wrdata supply_nominal.txt v(ck0) v(ck0r)
+tran 10p {stop:.4e} 0 {MAX_STEP}
+wrdata sweep.txt v(ck0) v(ck0r) v(ck180r) v(c0s) v(c1s)
 alterparam dvdd=0.01
 alterparam vic={vlock + 0.01:.6f}
 reset
 tran 10p {SHORT:.4e} 0 {MAX_STEP}
 wrdata supply_high.txt v(ck0) v(ck0r)
-alterparam dvdd=0
-alterparam vic={vlock:.6f}
-reset
-tran 10p {stop:.4e} 0 {MAX_STEP}
-wrdata sweep.txt v(ck0) v(ck0r) v(ck180r) v(c0s) v(c1s)
 .endc"""
     bench.simulate("rotator_sweep", body)
     half = bench.vdd / 2
 
-    def short_delay(name):
-        t, columns = bench.table(name, 2)
-        ck0, ck0r = columns.T
-        ref, out = measure.edges(t, ck0, half, True), measure.edges(t, ck0r, half, True)
-        return np.mean([measure.delay_at(ref, out, SHORT - k * PERIOD - 0.5e-9, PERIOD) for k in range(1, 4)])
-
-    sensitivity = short_delay("supply_high.txt") - short_delay("supply_nominal.txt")
     t, columns = bench.table("sweep.txt", 5)
     ck0, ck0r, ck180r, c0s, c1s = columns.T
+    th, high = bench.table("supply_high.txt", 2)
+    nominal, last = held_delay(t, ck0, ck0r, half)
+    # the sweep's start is the held code-0 run at vdd up to its pins' first move, which must follow the edges used
+    if last >= schedule[0][0]:
+        raise SystemExit(f"rotator_sweep: the pins move at {schedule[0][0] * 1e9:.3f} ns, before the supply "
+                         f"comparison's last edge at {last * 1e9:.3f} ns")
+    sensitivity = held_delay(th, *high.T, half)[0] - nominal
     ref, out, other = (measure.edges(t, w, half, True) for w in (ck0, ck0r, ck180r))
     out = out[out > first - PERIOD / 2]
     if out.size < len(codes) + 1:

@@ -755,10 +755,12 @@ Bench ``rotator`` (``benches/rotator.py``, a ``[[bench]]`` of ``signoff/whipcord
 ``make rotator``): the power-up run from vctrl at the rail pauses every 20 periods and stops 70
 periods after vctrl has moved by less than 8 mV between two pauses twice running; the lock time is
 the first detector edge after which a4 stays within half a code step (4 ps) of b0 to the end, 50 ns
-or more later. Then one session: two 8 ns held-code runs at vdd and vdd + 10 mV (an alterparam rerun,
-the supply sensitivity) and one transient stepping up through all 128 codes to 0 and back down, one
-code a period, from the locked vctrl by .ic. Every run's largest time step is 25 ps. Figures, by
-hand on the schematic (commit 993d33f), a load of 6 to 7 on 8 cores:
+or more later. Then one session: one transient from the locked vctrl by .ic that holds code 0 for
+8 ns and then steps up through all 128 codes to 0 and back down, one code a period, and an
+alterparam rerun of 8 ns at code 0 at vdd + 10 mV; the supply sensitivity compares the two over the
+same three edges at code 0 (until commit 4ce1de6 a separate 8 ns run at vdd made the first of the
+pair). Every run's largest time step is 25 ps. Figures, by hand on the schematic (commit 993d33f), a
+load of 6 to 7 on 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -825,6 +827,85 @@ before the second register) the delay moved by 7 to 8 ps from 12.5 to 50 ps and 
 from 12.5 to 25 ps. Stepping runs of 40 codes at tt (commit 19e6904) gave steps of 4.7 to 13.3 ps at
 25 ps and 4.5 to 10.6 ps at 12.5 ps: the two runs catch the loop's dither at different phases, so a
 single step is good to a few ps at any time step, and the rows' figures carry that at every corner.
+
+A cheaper schedule was tried at tt, each on the schematic by hand (commit 4ce1de6 with the schedule
+changed in a copy), and none kept every figure. The power-up run at a largest step of 100 ps follows
+vctrl's slew to 0.1 mV (1.0391 V at 460 ns in both) and costs 309 CPU-s against 462, but not the edges:
+the detector's error over the last 50 ns swings -6.4 to 8.7 ps (+-3.9 ps at 25 ps), so the lock test
+fails, vctrl ends at 1.0166 V (1.0145) and the delay at code 0 at 661.8 ps (648.4). With reltol 1e-2
+as well the loop stops short of lock (vctrl 1.0088 V, errors to 32 ps); reltol 1e-2 at 25 ps locks
+(522.8 ns, 1.0149 V, within 3.995 ps) for 7 % less. The sweep at 50 ps gives steps of -8.4 to 23.4 ps
+for 9 % less. The power-up at 100 ps to the quiet test with the lock judged over a 60 ns settle at
+25 ps before the sweep cost 569 CPU-s, its figures within 0.6 ps of the table's, but its lock test
+read 4.21 ps against 4 (the dither at tt sits on the tolerance), and at ff the 100 ps power-up ran
+slower than at 25 ps. So the bench keeps its 25 ps schedule; the one change kept makes the sweep's
+first 8 ns, which are the held code-0 run at vdd up to the first code change, the first of the supply
+pair, and drops that run. Before (signoff sim, commit 4dd9e7f, a load of about 5) and after (by hand,
+two at a time, a load of 3 to 5), schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - steps (ps)
+     - narrowest pulse (ps)
+     - ck180r after ck0r (ps)
+     - duty (%)
+     - lock (ns)
+     - vctrl (V)
+     - code 0 (ps)
+     - power (mW)
+     - ps per 10 mV
+     - CPU-s
+   * - tt before
+     - 1.03 to 14.68
+     - 470.1
+     - 493.7 to 508.8
+     - 46.19 to 48.01
+     - 526.8
+     - 1.0145
+     - 648.4
+     - 3.831
+     - -17.32
+     - 678
+   * - tt after
+     - 1.03 to 14.68
+     - 470.1
+     - 493.7 to 508.8
+     - 46.19 to 48.01
+     - 526.8
+     - 1.0145
+     - 648.4
+     - 3.831
+     - -17.32
+     - 645
+   * - ff before
+     - -1.10 to 17.91
+     - 471.3
+     - 493.0 to 508.0
+     - 46.20 to 48.65
+     - none (+-5.8 ps)
+     - 0.9828
+     - 466.1
+     - 4.184
+     - -15.67
+     - 931
+   * - ff after
+     - -1.10 to 17.91
+     - 471.3
+     - 493.0 to 508.0
+     - 46.20 to 48.65
+     - none (+-5.8 ps)
+     - 0.9828
+     - 466.1
+     - 4.184
+     - -15.67
+     - 850
+
+Every figure is the same; the CPU saved is one 8 ns run of about 870 ns simulated, about 1 %, which
+the load's spread hides (the unchanged power-up run took 403 CPU-s at tt after against 462 before).
+The aim of about 4 CPU-minutes a corner needs less simulated time: a power-up from nearer the lock
+or one sweep direction, each a change of what the bench shows.
 
 The rotator is not yet in the lane's clock path (``spice/whipcord_rx.spice``); it waits for the
 rows at ff.

@@ -120,3 +120,17 @@ def test_bench_sweep_has_both_wraps_and_pins_carry_the_code():
     assert "1.8" in lines["vp6"] and "1.8" in lines["vp0"]
     assert lines["vp5"].endswith("pwl(0 0)") and lines["vp1"].endswith("pwl(0 0)")
     assert caps.count("5f") == 7
+
+
+def test_bench_held_delay_known_answer_and_missing_edges():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import rotator as bench
+    t, ck0 = clock(0.0, cycles=9)
+    for delay in (0.3e-9, 0.6e-9):
+        ck0r = clock(delay, cycles=9)[1]
+        value, last = bench.held_delay(t, ck0, ck0r, 0.9)
+        assert value == pytest.approx(delay * 1e12, abs=0.5)
+        # the last of the three edges follows 6.5 ns, the edge at 7 ns + delay or 6 ns + delay
+        assert last == pytest.approx((7e-9 if delay < 0.5e-9 else 6e-9) + delay + 20e-12, abs=2e-12)
+    with pytest.raises(SystemExit):
+        bench.held_delay(t, ck0, np.zeros_like(t), 0.9)
