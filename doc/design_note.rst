@@ -907,8 +907,13 @@ the load's spread hides (the unchanged power-up run took 403 CPU-s at tt after a
 The aim of about 4 CPU-minutes a corner needs less simulated time: a power-up from nearer the lock
 or one sweep direction, each a change of what the bench shows.
 
-The rotator is not yet in the lane's clock path (``spice/whipcord_rx.spice``); it waits for the
-rows at ff.
+The rotator is not yet in the lane's clock path (``spice/whipcord_rx.spice``). Placed there by hand (a
+rotator block run in the lane bench locking from 1.0 V, ``.ic`` of vctrl in the long deck, pcode chosen so
+that the clock buffers' output lands at the model's phase: 119 at tt, 1.0 ps off), the lane met its rows at
+tt (``signoff sim`` of bench lane: PRBS7 0 of 272, eye 108.5 mV and 396 ps, agreement 3.36 %, ccode step 0
+errors, lane power 18.0 mW against 14.3 mW without it); at ff the rotator's block run and then the whole
+lane's operating point failed (source stepping with both clock pins low), and ss was not run. It stays
+out of the lane until that is mended and every corner keeps its rows (``signoff/pending``, rotator_lane).
 
 The CI's cost
 -------------
@@ -919,6 +924,32 @@ Every command bench prints its CPU time as ``cpu_s`` (its own process and every 
 ``Total analysis time (seconds)`` line (the analyses alone) stands for theirs. ``.ci/run`` prints every
 run's time after the signoff runs, with the sum and the wall time (``whipcord/cputable.py``); a bench
 that printed none is listed with ``?`` and fails the CI.
+
+The CI script with ``--release``, on a clean clone with an empty HOME and 8 cores, before and after the
+cuts below (CPU-minutes of the bench runs by bench, from the script's table; under the CI's own load):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - wall time
+     - bench runs
+     - lane, drift, slicer (and its fault), model, flow, ctlecal, startup (and its fault), rotator
+   * - commit b51b671
+     - 3870 s
+     - 357.3 CPU-min, 131 runs
+     - 71.6, 85.6, 55.6 (18.6), 23.5, 40.3, 21.9, 8.4 (11.4), not in signoff
+   * - commit db99e7c
+     - 3032 s
+     - 282.8 CPU-min, 134 runs
+     - 59.4, 54.9, 41.7 (17.0), 15.8, 15.7, 12.3, 4.8 (7.0), 35.3
+
+In the run of db99e7c the tests and the main job took about 7 minutes before signoff started, the rows 36
+minutes and the planted faults 9, of which the DAC carry fault's twenty slicer samples, which signoff reran
+two at a time, were the last to end. That fault now reruns a row of its own on the first four of those
+samples (``threshold_error_first_samples``); under it 19 of the 20 had read beyond 12 mV in that run,
+samples 1 to 4 20.27, 16.37, 16.54 and 17.71 mV. The wall time
+is 32 s over the 50 minutes aimed at (``signoff/pending``, ci_wall_time).
 
 Where the CPU goes. Every transient of the block runs and of the lane is bound by its largest time
 step, never by the truncation error: the lane at 5 ps took 15,408 points of exactly 5.000 ps for its

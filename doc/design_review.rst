@@ -373,19 +373,28 @@ run is named; a figure of the release run is in the datasheet's results.
    * - R6-12
      - high
      - CI did not hold on a clean clone: 4105 s and SIGNOFF FAIL on the drift's time-out under load.
-     - Block runs in one module (``whipcord/blocks.py``); the lane deck's largest step 7.5 ps (figures
-       side by side in the design note); the drift's three points side by side; the DAC-load fault
-       caught by row dac_step; the main job on the model; every bench prints its CPU time; time-outs
-       from measured wall times.
-     - ``.ci/run`` prints the table of CPU times with its wall time (``whipcord/cputable.py``).
+     - Block runs in one module (``whipcord/blocks.py``); the lane deck's largest step 7.5 ps; the
+       drift's three points side by side; the DAC-load fault caught by row dac_step; the main job on the
+       model; every bench prints its CPU time; time-outs from measured wall times. Then: the block runs'
+       operating points straight to gmin stepping where Newton always fails and a shorter slicer servo;
+       bench slicer's decisions and probes; the calibration co-simulation at a 2 ns largest step with a
+       breakpoint after every clock edge; the flow's cell padding, pin access reused and antennas
+       repaired before global routing; each with its figures before and after in the design note.
+     - ``.ci/run`` prints the table of CPU times with its wall time (``whipcord/cputable.py``). The
+       CI script with ``--release`` on a clean clone of db99e7c: 3032 s and 282.8 CPU-minutes (3870 s
+       and 357 before the later cuts), green but over 50 minutes by 32 s; listed in
+       ``signoff/pending`` (ci_wall_time).
    * - R7-1
      - high
      - A one-UI jump of the 1 GHz clock is an inversion: a runt into the divider chain, an extra
        decision and a short clk250 cycle.
      - A phase rotator: a delay-locked line over one period with an interpolator, 128 codes with no
        end.
-     - Bench ``rotator``, rows rotator_step, rotator_monotonic, rotator_glitch at every corner; not
-       met yet (``doc/attempts/``), listed in ``signoff/pending``.
+     - Bench ``rotator``, rows rotator_step, rotator_monotonic, rotator_glitch at every corner (release
+       run of db99e7c, schematic): glitch met at every corner (narrowest pulse 470.1 ps or more); step
+       and monotonicity met at tt and ss and missed at ff (17.91 and -1.10 ps) after four recorded
+       attempts (``doc/attempts/``), listed in ``signoff/pending``. The rotator is not yet in the lane's
+       clock path (``signoff/pending``, rotator_lane).
    * - R7-2
      - high
      - With an open-loop line the fine scan needs codes beyond its ends for about half the skews.

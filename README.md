@@ -28,8 +28,8 @@ each design failure met so far in `doc/failures/`.
 
 ## Results
 
-Every figure below is from one `signoff run --release` of both configurations at commit b51b671, on
-a clean clone with an empty HOME and 8 cores (the CTLE's own figures from `signoff/ctle.toml`), at the corners of
+Every figure below is from one `signoff run --release` of both configurations at commit db99e7c, on
+a clean clone with an empty HOME and 8 cores, run by the CI script (the CTLE's own figures from `signoff/ctle.toml`), at the corners of
 the specification: tt (1.80 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C,
 low resistors and capacitors). The CTLE is drawn: every bench simulates its capacitance-only extraction. The other
 blocks are schematic netlists with junction areas and estimated wire loads. Source names what
@@ -38,10 +38,11 @@ logic (RTL in Icarus or Verilator). The channel is the project's own model, behi
 side (the datasheet's requirement). Each PRBS7 run compares 272 bits,
 one 127-symbol period and more; a run this short proves no low error rate, and ngspice's devices are
 noiseless in transient. Eyes are read at the slicers' decision instants (clock crossing plus aperture).
-That run's verdict for configuration whipcord is SIGNOFF FAIL, as a release run allows nothing open: the seven
-rows that fail are release 2's phase training, phase tracking and phase rotator rows, all in `signoff/pending`
-(the rotator misses its rows after three recorded attempts; see the design note). Every row of release 1 is met,
-and the four planted faults are caught. Configuration ctle is SIGNOFF PASS.
+That run's verdict for configuration whipcord is SIGNOFF FAIL, as a release run allows nothing open: the six
+rows that fail are release 2's phase training and phase tracking rows (not built yet) and the phase rotator's
+step and monotonicity rows at ff (met at tt and ss after four recorded attempts; see the design note), all in
+`signoff/pending`. Every row of release 1 is met, and the four planted faults are caught. Configuration ctle is
+SIGNOFF PASS.
 
 | figure | tt | ss | ff | bench, source |
 |---|---|---|---|---|
@@ -49,10 +50,10 @@ and the four planted faults are caught. Configuration ctle is SIGNOFF PASS.
 | PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (its second run, `whipcord/ccode_step.py`), transistors |
 | smallest inner eye height at the slicer inputs | 107.8 mV | 121.7 mV | 84.5 mV | lane, transistors |
 | smallest inner eye width at the slicer inputs | 399 ps | 374 ps | 411 ps | lane, transistors |
-| the same eye on the link model | 104.9 mV, 407 ps | 123.9 mV, 387 ps | 83.0 mV, 416 ps | model, model |
-| model against transistors, smallest eye height | 2.7 % | 1.8 % | 1.9 % | lane, model and transistors |
-| decision instant after launch; centre of the transistor eye | 773.3, 781.8 ps | 793.4, 804.4 ps | 759.0, 764.5 ps | lane, transistors |
-| the same on the model | 772.9, 773.4 ps | 792.9, 793.4 ps | 758.6, 758.6 ps | model, model |
+| the same eye on the link model | 104.9 mV, 407 ps | 123.9 mV, 387 ps | 83.2 mV, 416 ps | model, model |
+| model against transistors, smallest eye height | 2.7 % | 1.8 % | 1.2 % | lane, model and transistors |
+| decision instant after launch; centre of the transistor eye | 773.3, 781.8 ps | 793.4, 804.4 ps | 759.2, 764.7 ps | lane, transistors |
+| the same on the model | 772.9, 773.4 ps | 792.9, 793.4 ps | 758.8, 758.8 ps | model, model |
 | outer levels at the slicer inputs | +234 / -238 mV | +234 / -238 mV | +213 / -218 mV | lane, transistors |
 | threshold codes t0 / t1 / t2 (phase 0) | 28 / 63 / 97 | 27 / 63 / 99 | 31 / 63 / 94 | model, logic on the model |
 | slicers that failed training | 0 | 0 | 0 | model, logic on the model |
@@ -63,27 +64,28 @@ and the four planted faults are caught. Configuration ctle is SIGNOFF PASS.
 | CTLE zero after calibration, at -40 / 125 C | 299.5 / 291.1 MHz | 303.5 / 302.8 MHz | 296.4 / 290.6 MHz | ctlecal, transistors and cal RTL |
 | CTLE zero at the typical code (15) held fixed, at -40 / 125 C | 299.5 / 272.9 MHz | 234.4 / 213.2 MHz | 394.4 / 359.9 MHz | ctlecal, transistors |
 | PRBS31 over the drift ramp (-40 to 125 C, 1.71 to 1.89 V, both loops running, the coupling's wander in): errors of bits | 0 of 100,662,720 | 0 of 100,662,720 | 0 of 100,662,720 | drift, model and RTL |
-| drift: error-rate estimate (1 mV rms noise, 2 ps rms jitter assumed); least noiseless slicer margin; peak wander | 3.2e-206; 30.0 mV; 7.3 mV | 5.0e-73; 17.0 mV; 7.6 mV | 2.6e-136; 24.3 mV; 6.8 mV | drift, model |
-| drift: ccode first to last, changes (reversals) | 15 to 13, 10 (8) | 8 to 6, 14 (12) | 26 to 23, 13 (10) | drift, model and RTL |
+| drift: error-rate estimate (1 mV rms noise, 2 ps rms jitter assumed); least noiseless slicer margin; peak wander | 3.5e-124; 22.9 mV; 7.3 mV | 4.2e-170; 27.1 mV; 7.6 mV | 5.6e-127; 23.3 mV; 6.8 mV | drift, model |
+| drift: ccode first to last, changes (reversals) | 15 to 13, 16 (14) | 8 to 6, 10 (8) | 26 to 23, 27 (24) | drift, model and RTL |
 | start-up: bias ok, first charge period, charges before ok; zero | 239, 424 ns, 0; 299.3 MHz | 366, 552 ns, 0; 302.8 MHz | 160, 352 ns, 0; 296.4 MHz | startup, transistors and cal RTL |
 | differential return loss at the pad, worst from 10 MHz to 1 GHz | -24.8 dB | -19.6 dB | -20.1 dB | rl, transistors |
 | DAC step at 27 C, its largest change over -40 to 125 C | 3.97 mV, 0.61 % | 3.97 mV, 0.67 % | 3.98 mV, 0.57 % | dac_temp, transistors |
 | demux driven at the slicers' measured valid times through clkbuf: bit errors after rotation from each start state; least setup, hold slack | 0; 286, 502 ps | 0; 185, 444 ps | 0; 347, 491 ps | demux, transistors |
-| slicer threshold error after the logic's search decided on transistors, worst of 20 mismatch samples | 7.57 mV | 7.60 mV | 9.07 mV | slicer, transistors |
-| raw slicer offset over those samples | 0.35 to 16.98 mV | 0.33 to 16.92 mV | 0.28 to 14.65 mV | slicer, transistors |
+| slicer threshold error after the logic's search decided on transistors, worst of 20 mismatch samples | 7.61 mV | 7.60 mV | 9.10 mV | slicer, transistors |
+| raw slicer offset over those samples | 0.35 to 16.76 mV | 0.33 to 16.88 mV | 0.28 to 14.64 mV | slicer, transistors |
 
 | figure | value | bench, source |
 |---|---|---|
 | replica known answers under mismatch, 12 samples at tt | 24 of 24 right | replica_known, transistors |
 | logic bench: cases, failures; unknown output and state bits after reset | 26, 0; 0 | logic, RTL with the link model |
 | channel SDD21 at 1 GHz, at 10 MHz | -8.00 dB, -0.35 dB | `benches/channel.py`, ngspice ac (by hand) |
-| logic through the stock OpenROAD flow: route violations; setup, hold slack at ss_100C_1v60; at ff_n40C_1v95 (5 % derate) | 0; 0.207, 0.300 ns; 1.287, 0.094 ns | flow, routed logic |
-| energy per bit: analog lane at tt; logic at tt (routed netlist, word-rate activity); sum | 3.58 pJ; 0.29 pJ; 3.87 pJ | lane, flow |
-| the phase rotator (not met, not in the lane): largest, smallest step; narrowest pulse while stepping | tt 95.7, -92.3, 346.1 ps; ss 29.9, -44.0, 319.1 ps | rotator by hand (`make rotator`), transistors (schematic) |
-| CI: wall time, CPU of the bench runs (release run through the CI script) | 3870 s; 357 CPU-minutes over 131 runs | `.ci/run` |
+| logic through the stock OpenROAD flow: route violations; setup, hold slack at ss_100C_1v60; at ff_n40C_1v95 (5 % derate) | 0; 0.074, 0.258 ns; 1.148, 0.105 ns | flow, routed logic |
+| energy per bit: analog lane at tt; logic at tt (routed netlist, word-rate activity); sum | 3.58 pJ; 0.35 pJ; 3.93 pJ | lane, flow |
+| the phase rotator (not yet in the lane's clock path): largest, smallest step over its 128 codes; narrowest pulse while stepping | tt 14.68, 1.03, 470.1 ps; ss 12.66, 0.77, 474.1 ps; ff 17.91, -1.10, 471.3 ps | rotator, transistors (schematic) |
+| the phase rotator: ck180r after ck0r; duty at the clock buffers; power; lock from power-up | 493.0 to 508.8 ps; 45.9 to 48.7 %; 3.83 mW at tt; 527 ns at tt, 599 ns at ss, none at ff (the loop dithers +-5.8 ps) | rotator, transistors (schematic) |
+| CI: wall time, CPU of the bench runs (release run through the CI script) | 3032 s; 282.8 CPU-minutes over 134 runs | `.ci/run` |
 
 The eyes at the slicer inputs at ss and ff, read at the decision instants (bench lane in the release run of
-b51b671: transistors with the extracted CTLE), the training of the threshold codes by the logic on the link model
+db99e7c: transistors with the extracted CTLE), the training of the threshold codes by the logic on the link model
 at tt (bench model, same run), and the channel (`make channel`):
 
 ![eye at ss](doc/eye_ss.png)
@@ -92,7 +94,7 @@ at tt (bench model, same run), and the channel (`make channel`):
 ![channel](doc/channel.png)
 
 The bit-error rate against sampling phase on the link model at ss, an estimate with 1 mV rms noise
-and 2 ps rms jitter assumed (`make bathtub`, on bench model's run at ss in the release run of b51b671), and
+and 2 ps rms jitter assumed (`make bathtub`, on bench model's run at ss in the release run of db99e7c), and
 the calibration over the drift ramp at ss with the coupling's wander (bench drift, same run):
 
 ![bathtub at ss](doc/bathtub_ss.png)
@@ -152,7 +154,7 @@ alone. No test is skipped: a test whose tool is missing fails, naming the tool. 
 `$HOME/.xschem` is made on the way.
 
 The whole transistor lane at one corner, on the extracted CTLE, with its PRBS7 run, eyes and the model against
-transistors (about 15 to 25 CPU-minutes; the eye to `doc/eye_CORNER.png`):
+transistors (about 16 to 26 CPU-minutes; the eye to `doc/eye_CORNER.png`):
 
     make lane CORNER=ss
 
@@ -179,10 +181,10 @@ The drawn CTLE's GDS from its script, and its capacitance-only extraction, alone
     make layout
     make extract
 
-The drift ramp at one corner on the link model with both loops running (about 29 CPU-minutes, its three
-points side by side), and
-the logic through the stock OpenROAD flow with its routed timing and power (8 to 20 minutes on four
-threads):
+The drift ramp at one corner on the link model with both loops running (about 18 CPU-minutes in the release
+run of db99e7c, its three points side by side), and
+the logic through the stock OpenROAD flow with its routed timing and power (about 10 minutes and 16 CPU-minutes on
+two threads):
 
     make drift CORNER=ss
     make flow
