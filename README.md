@@ -48,7 +48,7 @@ SIGNOFF PASS.
 |---|---|---|---|---|
 | PRBS7 errors, bits compared | 0 of 272 | 0 of 272 | 0 of 272 | lane, transistors |
 | PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (its second run, `whipcord/ccode_step.py`), transistors |
-| smallest inner eye height at the slicer inputs | 107.8 mV | 121.7 mV | 84.5 mV | lane, transistors |
+| smallest inner eye height at the slicer inputs | 107.8 mV | 121.7 mV | 84.3 mV | lane, transistors |
 | smallest inner eye width at the slicer inputs | 399 ps | 374 ps | 411 ps | lane, transistors |
 | the same eye on the link model | 104.9 mV, 407 ps | 123.9 mV, 387 ps | 83.2 mV, 416 ps | model, model |
 | model against transistors, smallest eye height | 2.7 % | 1.8 % | 1.2 % | lane, model and transistors |
