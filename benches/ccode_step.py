@@ -23,7 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from whipcord import cpu  # noqa: E402
-from whipcord.blocks import CELLS, Corner, link_params, train  # noqa: E402
+from whipcord.blocks import LANE_CELLS, PIN_RISING, START, Corner, link_params, rotator_lock, rotator_place, train  # noqa: E402
 from whipcord.ccode_step import report, step_run  # noqa: E402
 from whipcord.model import NAMES  # noqa: E402
 
@@ -33,7 +33,7 @@ class Run(Corner):
     title = "* whipcord-rx ccode step"
 
     def __init__(self, args):
-        super().__init__("ccode_step", CELLS, args.corner, None, None, None, args.dir)
+        super().__init__("ccode_step", LANE_CELLS, args.corner, None, None, None, args.dir)
         self.command = f"python3 benches/ccode_step.py --corner {self.corner}"
 
 
@@ -45,8 +45,9 @@ def main():
     cpu.report_at_exit()
     run = Run(args)
 
-    # BLOCK RUNS -> MODEL, TRAINING ON THE MODEL (as the lane bench)
+    # BLOCK RUNS -> MODEL, TRAINING ON THE MODEL, THE ROTATOR'S CODE (as the lane bench)
     params, ccodes, bias = link_params(run)
+    rotator = rotator_place(run, rotator_lock(run), (START + params.phase - PIN_RISING) % 1e-9)
     table, codes = train(run, params)
     rcode = int(table["rcode"])
     for name in NAMES:
@@ -56,7 +57,7 @@ def main():
     print(f"train_failures = {int(table['train_failures'])}")
 
     # TRANSISTOR LANE WITH THE STEP
-    report(step_run(run, params, codes, rcode, bias))
+    report(step_run(run, params, codes, rcode, bias, rotator))
 
 
 if __name__ == "__main__":

@@ -16,8 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from whipcord import ccode_step, cpu, lane  # noqa: E402
-from whipcord.blocks import (CELLS, LEVEL_INDEX, START, Corner, bias_started, figure, lane_deck,  # noqa: E402
-                             link_params, nodeset, train)
+from whipcord.blocks import (CELLS, LANE_CELLS, LANE_SETTLE, LANE_SYMBOLS, LEVEL_INDEX, PIN_RISING, START,  # noqa: E402
+                             Corner, bias_started, figure, lane_deck, link_params, nodeset, rotator_lock, rotator_place, train)
 from whipcord.eye import eye, opening  # noqa: E402
 from whipcord.model import NAMES, Link  # noqa: E402
 from whipcord.prbs import PERIOD, compare, pam4_symbols  # noqa: E402
@@ -29,7 +29,8 @@ class Run(Corner):
 
     def __init__(self, args, model_only=False):
         name = "model" if model_only else "lane"
-        super().__init__(name, CELLS, args.corner, args.temp, args.vdd, args.passives, args.dir)
+        super().__init__(name, CELLS if model_only else LANE_CELLS, args.corner, args.temp, args.vdd, args.passives,
+                         args.dir)
         self.made = self.made.replace(f"benches/{name} by hand", "benches/lane.py by hand")
         options = [f"--corner {self.corner}"] + [f"--{key} {value}" for key, value in
                                                   (("temp", args.temp), ("vdd", args.vdd), ("passives", args.passives))
@@ -78,23 +79,22 @@ def plot_trace(table, path, corner):
 
 # LANE RUN
 
-def lane_run(run, params, codes, ccode, rcode, bias):
-    """PRBS7 through the whole transistor lane on the trained codes at the model's phase."""
-    # sixteen words after settling hold 128 symbols, one PRBS7 period and one more
-    count = int((16 * 4e-9 + 12e-9) / lane.UI)
+def lane_run(run, params, codes, ccode, rcode, bias, rotator):
+    """PRBS7 through the whole transistor lane on the trained codes, the rotator's code at the model's phase."""
+    # the words after LANE_SETTLE hold 136 symbols, one PRBS7 period and more
+    count = LANE_SYMBOLS
     levels = pam4_symbols(count)
     stop = START + count * lane.UI
     delay = params.phase
-    clock_delay = START + delay - params.clock_to_sample
     ordered = {name: codes[name] for name in NAMES}
-    deck = lane_deck(run, levels, stop, ccode, rcode, ordered, clock_delay, "prbs7.txt")
+    deck = lane_deck(run, levels, stop, ccode, rcode, ordered, rotator, "prbs7.txt")
     run.simulate("prbs7", deck.replace(".option klu", f"{nodeset(bias, 'xrx.')}\n.option klu", 1))
     time, columns = run.table("prbs7.txt", 23)
     bias_started(time, columns[:, 22], bias["ibctle"], "prbs7")
     diff, ck0b, ck180b, current, clk250 = columns[:, 0], columns[:, 1], columns[:, 2], columns[:, 4], columns[:, 5]
     data = columns[:, 6:22].T
 
-    settle = START + delay + 8e-9
+    settle = START + delay + LANE_SETTLE
     word_bits, instants = lane.words(time, data, clk250, run.vdd / 2, after=settle)
     received = lane.symbols_from_words(word_bits)
     errors, bits, shift = compare(received, pam4_symbols(PERIOD))
@@ -166,7 +166,11 @@ def main():
     cpu.report_at_exit()  # cpu_s: the bench's own CPU and its children's (ngspice, the training)
     run = Run(args, model_only=args.model_only)
 
-    # BLOCK RUNS -> MODEL
+    # BLOCK RUNS -> MODEL; beside them the rotator's lock in the lane's clock path, which needs none of them
+    locking = None
+    if not args.model_only:
+        rotator_pool = ThreadPoolExecutor(max_workers=1)
+        locking = rotator_pool.submit(rotator_lock, run)
     params, ccodes, bias = link_params(run)
     figure("sample_phase_ps", 1e12 * params.phase, 1)
     pulse_figures(params, int(params.replica.balance()))
@@ -206,13 +210,17 @@ def main():
                  f"eye at the slicer inputs, model, {run.corner}")
         return
 
+    # THE ROTATOR'S CODE: its sampling clock ck0b at the model's phase after the even launches
+    rotator = rotator_place(run, locking.result(), (START + params.phase - PIN_RISING) % 1e-9)
+    rotator_pool.shutdown()
+
     # TRANSISTOR LANE; at tt, beside it on a second core, the same lane with ccode stepped 15 to 16 in mid-run
-    # (design review DR-5, R2-3): the step run shares this bench's block runs and training
+    # (design review DR-5, R2-3): the step run shares this bench's block runs, training and rotator code
     step = None
     if run.corner == "tt":
         pool = ThreadPoolExecutor(max_workers=1)
-        step = pool.submit(ccode_step.step_run, run, params, codes, rcode, bias)
-    result = lane_run(run, params, codes, ccode, rcode, bias)
+        step = pool.submit(ccode_step.step_run, run, params, codes, rcode, bias, rotator)
+    result = lane_run(run, params, codes, ccode, rcode, bias, rotator)
     if step is not None:
         ccode_step.report(step.result(), "ccode_step_")
         pool.shutdown()

@@ -108,35 +108,7 @@ def lock_run(bench):
     body = f""".param vic={{vdd}} dvdd=0
 {deck}
 .control
-let vprev = -1
-let quiet = 0
-let tend = 0
-let k = 0
-stop when time > {check:.4e}
-tran 10p {CHECKS * check:.4e} 0 {MAX_STEP}
-while k < {CHECKS}
-  let k = k + 1
-  let n = length(time)
-  let tnow = time[n-1]
-  if tend > 0
-    break
-  end
-  let vnow = v(xdut.vctrl)[n-1]
-  if abs(vnow - vprev) < {QUIET_V}
-    let quiet = quiet + 1
-  else
-    let quiet = 0
-  end
-  let vprev = vnow
-  let tn = tnow + {check:.4e}
-  if quiet >= 2
-    let tend = tnow + {HOLD + check:.4e}
-    let tn = tend
-  end
-  delete all
-  stop when time > $&tn
-  resume
-end
+{measure.pause_loop('xdut.vctrl', check, CHECKS, QUIET_V, 2, HOLD + check, MAX_STEP)}
 echo "lock_run_end_ns = $&tnow"
 wrdata lock.txt v(xdut.a4) v(xdut.b0) v(xdut.vctrl) v(ck0) v(ck0r) i(vdd)
 .endc"""

@@ -26,11 +26,14 @@ Block diagram
                                                      |
                         +----------------------------+----------------------------+
                         v                                                         v
-  ck0 -> clkbuf -> phase 0: 3 x (StrongARM slicer      phase 1: 3 x (StrongARM slicer   <- clkbuf <- ck180
+  ck0, ck180 -> rotator (DLL, 128-code interpolator) <- p6..p0 (pcode)
+                  | ck0r                                              | ck180r
+                  v                                                   v
+      clkbuf -> phase 0: 3 x (StrongARM slicer      phase 1: 3 x (StrongARM slicer   <- clkbuf
                    + 7-bit thdac) -> gray              + 7-bit thdac) -> gray
                    ^ p0t0b6..0, p0t1b6..0, p0t2b6..0   ^ p1t0b6..0, p1t1b6..0, p1t2b6..0
                         |                                                         |
-                        +-----> demux: two TSPC 1:2 stages, dividers on ck0 <-----+
+                        +-----> demux: two TSPC 1:2 stages, dividers on ck0b <----+
                                                      |
                                                      v d15..d0, clk250 (250 MHz)
   replica: Ic into C1 (bank copy),  cmp    logic: demux2 -> aligner -> PRBS7 and PRBS31 checkers
@@ -43,8 +46,10 @@ Block diagram
 Features
 ========
 
-- Half-rate sampling on two 1 GHz phases, with no clock recovery. The sampling phase is set by the
-  timing of ck0 and ck180 against the data.
+- Half-rate sampling on two 1 GHz phases of a forwarded clock, with no clock recovery. A phase rotator
+  (a delay-locked line on the clock and an interpolator, 128 codes of about 7.8 ps around one period)
+  sets the sampling phase by its code pcode; the bench places pcode at the link model's eye centre
+  (phase training by the logic is not built yet).
 - On-die 100 Ohm termination of res_high_po, with the input common mode set at 5/7 vdd.
 - A source-degenerated CTLE with a 5-bit unit-decoded MIM bank. Each code step switches one unit,
   so a change of ccode in traffic moves the zero by one step.
@@ -80,8 +85,9 @@ levels from the logic's registered outputs, most significant bit first.
    * - ck0, ck180
      - in
      - 1 GHz
-     - Sampling clocks, 180 degrees apart, rail to rail. Phase 0 slicers decide on ck0 and phase 1
-       slicers on ck180. The divider chain runs on ck0.
+     - The forwarded clock, 180 degrees apart, rail to rail, into the phase rotator. Phase 0 slicers
+       decide on its ck0r and phase 1 slicers on its ck180r, each through a clkbuf. The divider chain
+       runs on ck0r's buffer.
    * - pd
      - in
      - static
@@ -99,6 +105,12 @@ levels from the logic's registered outputs, most significant bit first.
      - in
      - clk125
      - rcode, the replica's C1 code.
+   * - p6 .. p0
+     - in
+     - clk125
+     - pcode, the phase rotator's code: code k delays the sampling clocks by about k x 7.8 ps,
+       modulo one 1 ns period, and 127 -> 0 is an ordinary step. The rotator registers it on its own
+       output clock. 0 through reset.
    * - p0t0b6 .. p0t0b0, p0t1b6 .. p0t1b0, p0t2b6 .. p0t2b0
      - in
      - clk125
@@ -317,9 +329,11 @@ typical transistors with high and with low passives), run by hand.
        31.5 mV peak at ss (the design review, finding R6-1), more than the drift's least margin there.
    * - ck0, ck180
      - 1 GHz square waves from 0 to vdd, 180 degrees apart, 50 ps edges (10 to 90 %), each through
-       50 Ohm. The sampling instant is the ck0 or ck180 crossing at the slicers plus the slicer's
-       aperture. The benches place this decision instant, not the crossing, at the centre of the link
-       model's eye, so the crossing lies one aperture before the centre (see Results).
+       50 Ohm, at any phase to the data. The sampling instant is the buffered rotator output's crossing
+       at the slicers plus the slicer's aperture. The lane bench holds the pins' ck0 rising at the
+       transmitter's even launches and chooses pcode (held runs of the rotator from its locked control
+       voltage) so that this decision instant, not the crossing, lies at the centre of the link model's
+       eye: the crossing lies one aperture before the centre (see Results).
    * - clk250
      - Output, 250 MHz, forwarded with d. The logic takes d on its falling edge, 2 ns after launch.
    * - clk125

@@ -281,8 +281,10 @@ loads, R1 and Rs. The bias block's ports list ib_dac0 to ib_dac5 where the plan 
 Clocking and demultiplexing
 ---------------------------
 
-One TSPC divider chain on ck0 makes 500 and 250 MHz. Phase-1 data is captured on the chain's own
-500 MHz edges and phase-0 data on the 500 MHz clock retimed by a flip-flop on ck180, so no second
+The forwarded clock's pins ck0 and ck180 pass the phase rotator (below) and then one clkbuf each;
+ck0b and ck180b, the buffered rotator outputs, clock the slicers and the demultiplexer. One TSPC
+divider chain on ck0b makes 500 and 250 MHz. Phase-1 data is captured on the chain's own
+500 MHz edges and phase-0 data on the 500 MHz clock retimed by a flip-flop on ck180b, so no second
 free-running divider can shift one phase against the other. The word holds eight consecutive symbols
 with the oldest in d15/d14, which is a phase-1 decision. The chain's four start states rotate the
 word by 0, 6, 4 or 2 symbols (bench ``demux``, every corner). Bench ``demux`` times its decision
@@ -907,13 +909,75 @@ the load's spread hides (the unchanged power-up run took 403 CPU-s at tt after a
 The aim of about 4 CPU-minutes a corner needs less simulated time: a power-up from nearer the lock
 or one sweep direction, each a change of what the bench shows.
 
-The rotator is not yet in the lane's clock path (``spice/whipcord_rx.spice``). Placed there by hand (a
-rotator block run in the lane bench locking from 1.0 V, ``.ic`` of vctrl in the long deck, pcode chosen so
-that the clock buffers' output lands at the model's phase: 119 at tt, 1.0 ps off), the lane met its rows at
-tt (``signoff sim`` of bench lane: PRBS7 0 of 272, eye 108.5 mV and 396 ps, agreement 3.36 %, ccode step 0
-errors, lane power 18.0 mW against 14.3 mW without it); at ff the rotator's block run and then the whole
-lane's operating point failed (source stepping with both clock pins low), and ss was not run. It stays
-out of the lane until that is mended and every corner keeps its rows (``signoff/pending``, rotator_lane).
+The rotator in the lane
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The rotator sits between the forwarded clock's pins and the two clkbufs in ``spice/whipcord_rx.spice``
+(ports p6..p0 after r4..r0). The lane bench (``whipcord/blocks.py``, ``rotator_lock`` and
+``rotator_place``) holds the pins' ck0 rising mid-edge at whole nanoseconds, with the TX's even
+launches, and picks the code, as it picked the clock source's delay before, so that ck0b crosses at
+START plus the model's phase:
+
+- a lock run of the rotator with its clkbufs and 110 fF behind each (bench rotator's load), pins driven
+  as in the lane, pcode 0 and vctrl by .ic at 1.0 V, beside the other block runs: it pauses every 10
+  ns and stops 20 ns after vctrl has moved less than 2 mV between pauses three times running (at most
+  600 ns); vctrl is the mean of its last 10 ns and the delay at code 0 that of its last edges;
+- a held run of 8 ns at the code that the delay at code 0 and the nominal step of 1/128 ns give, from
+  the locked vctrl, with the lane's 7.5 ps largest step; where its delay misses by more than half a
+  step, a second held run at the code that the miss points to, and the nearer kept;
+- the lane deck then starts vctrl by .ic at the locked value; pcode is 0 at the operating point, the
+  logic's reset value, and moves to the placed code 0.2 ns in, before the pins' first edge.
+
+Three things failed on the way, each with its note: pcode at its code from the operating point left
+the rotator's outputs stuck at ss (``lane-rotator-start-code.md``); the lock test taken from bench
+rotator let the lock run stop while vctrl still slewed at ss, and the lane's sampling instant moved
+18 ps over its run (``lane-rotator-lock-test.md``); and the rotator's first edges from its operating
+point came up to 236 ps off their place, so the words are now compared from 12 ns after START plus the
+phase, and the run is 8 symbols longer to keep 272 bits (``lane-rotator-first-edges.md``). At ff the
+lane deck's operating point needs ``rshunt`` (1 Tohm a node) as the slicer run does
+(``lane-rotator-ff-operating-point.md``).
+
+``signoff sim signoff/whipcord.toml lane`` on the extracted CTLE and the other blocks' schematics, each
+corner by hand, the three side by side (tt and ss before the ``rshunt`` option; their operating points
+with it were run alone and converged, tt by plain Newton, ss by dynamic gmin stepping; ff with it):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - locked vctrl (V); pcode; held run's miss (ps)
+     - 1.0148; 122; -1.0
+     - 1.0825; 90; -0.8
+     - 0.9828; 21; -4.1
+   * - sampling instant against its place in the lane (ps, median)
+     - -2.0
+     - +7.7
+     - -5.0
+   * - PRBS7 errors of bits; ccode step run
+     - 0 of 272; 0 of 272
+     - 0 of 272
+     - 0 of 272
+   * - smallest eye (mV, ps); agreement with the model
+     - 108.17, 397; 3.03 %
+     - 121.90, 374; 1.67 %
+     - 84.52, 405; 1.51 %
+   * - lane power (mW)
+     - 17.85
+     - 15.64
+     - 20.42
+   * - PRBS7 deck CPU-s; bench cpu_s
+     - 1099; 2781
+     - 1218; 1975
+     - 1303; 1976
+
+Without the rotator the lane took 14.3 mW at tt; the rotator adds about 3.6 mW (its bench: 3.83 mW).
+The sampling instant lands within 8 ps (one code) of its place: the held runs load each clkbuf with
+110 fF where the lane hangs three slicers, the demultiplexer's flip-flops and their wire on it, and
+at ss that moves the lane's instant 8.5 ps from the held run's. With the rotator the PRBS7 deck costs
+about twice its CPU before (560 CPU-s at tt).
 
 The CI's cost
 -------------

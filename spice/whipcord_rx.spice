@@ -1,5 +1,5 @@
 .subckt whipcord_rx inp inn ck0 ck180 pd rst chg cmpclk
-+ c4 c3 c2 c1 c0 r4 r3 r2 r1 r0
++ c4 c3 c2 c1 c0 r4 r3 r2 r1 r0 p6 p5 p4 p3 p2 p1 p0
 + p0t0b6 p0t0b5 p0t0b4 p0t0b3 p0t0b2 p0t0b1 p0t0b0
 + p0t1b6 p0t1b5 p0t1b4 p0t1b3 p0t1b2 p0t1b1 p0t1b0
 + p0t2b6 p0t2b5 p0t2b4 p0t2b3 p0t2b2 p0t2b1 p0t2b0
@@ -16,9 +16,12 @@ xbias pd ok ibctle ibdac0 ibdac1 ibdac2 ibdac3 ibdac4 ibdac5 ibcal vdd vss bias
 xctle inp inn outp outn c4 c3 c2 c1 c0 ibctle vdd vss ctle
 xreplica r4 r3 r2 r1 r0 rst chg cmpclk cmp ibcal vdd vss replica
 
+* PHASE ROTATOR: the forwarded clock's pins to the sampling clocks, pcode (p6..p0) from the logic
+xrot ck0 ck180 ck0r ck180r p6 p5 p4 p3 p2 p1 p0 vdd vss rotator
+
 * CLOCK BUFFERS
-xck0 ck0 ck0b vdd vss clkbuf
-xck180 ck180 ck180b vdd vss clkbuf
+xck0 ck0r ck0b vdd vss clkbuf
+xck180 ck180r ck180b vdd vss clkbuf
 
 * SLICERS, PHASE 0 ON CK0 AND PHASE 1 ON CK180
 xph0 outp outn ck0b

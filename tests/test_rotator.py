@@ -134,3 +134,31 @@ def test_bench_held_delay_known_answer_and_missing_edges():
         assert last == pytest.approx((7e-9 if delay < 0.5e-9 else 6e-9) + delay + 20e-12, abs=2e-12)
     with pytest.raises(SystemExit):
         bench.held_delay(t, ck0, np.zeros_like(t), 0.9)
+
+
+def test_code_for_turns_through_zero_and_counts_steps():
+    # delay at code 0 of 600 ps, 7.8125 ps a code, 1000 ps period
+    step = 1000 / 128
+    assert m.code_for(600 + 10 * step, 600, step, 1000) == 10
+    assert m.code_for(600 - step, 600, step, 1000) == 127
+    # a target one period on is the same code; a target half a period on is 64 codes on
+    assert m.code_for(600 + 10 * step + 1000, 600, step, 1000) == 10
+    assert m.code_for(100, 600, step, 1000) == 64
+    # a step twice as large halves the code
+    assert m.code_for(600 + 20 * 7.8125, 600, 2 * 7.8125, 1000) == 10
+    with pytest.raises(ValueError):
+        m.code_for(100, 600, 0.0, 1000)
+    with pytest.raises(ValueError):
+        m.code_for(float("nan"), 600, step, 1000)
+
+
+def test_nearer_code_follows_the_miss_in_either_direction():
+    step = 1000 / 128
+    # within half a step: kept
+    assert m.nearer_code(500, 40, 503, step, 1000) == 40
+    # the held delay came 16 ps early: two codes on; 16 ps late: two codes back, through 0
+    assert m.nearer_code(500, 40, 484, step, 1000) == 42
+    assert m.nearer_code(500, 1, 516, step, 1000) == 127
+    # a miss across the period's end is taken the short way
+    assert m.nearer_code(5, 10, 990, step, 1000) == 12
+    assert m.wrapped(-500, 1000) == 500 and m.wrapped(700, 1000) == -300

@@ -17,10 +17,12 @@ from pathlib import Path
 import numpy as np
 
 from whipcord import coupling, lane, ngspice
+from whipcord import rotator as rotation
 from whipcord.model import NAMES, Link, LinkParams, ReplicaParams, SlicerParams
 from whipcord.ngspice import ROOT, Bench, printed
 
 CELLS = ["term", "bias", "ctle", "replica", "clkbuf", "slicer", "thdac", "gray", "tspc_dff", "tspc_div2"]
+LANE_CELLS = CELLS + ["rotator"]  # the whole lane: the forwarded clock passes the phase rotator
 LEVELS = ["spice/slicer_phase.spice", "spice/demux.spice", "spice/whipcord_rx.spice", "spice/channel.spice"]
 START = 1e-9  # first TX edge
 LEVEL_INDEX = {-3: 0, -1: 1, 1: 2, 3: 3}
@@ -31,6 +33,13 @@ STEP = 5e-12  # transient step and the pulse's grid
 # levels, within what half a 5 ps step of the sampling instants moves them (0.20 to 0.31 mV, 0.4 mV): the
 # design note, section "The CI's cost". At 10 ps the outer levels moved 0.5 mV, beyond that.
 LANE_MAX_STEP = 7.5e-12
+# The lane's PRBS7 runs: 160 symbols from START; words are compared from LANE_SETTLE after START plus the phase, 17
+# words (272 bits) to the end. A word's symbols were decided about 6.5 ns before its clock edge, so the first
+# compared symbol was decided about 5.5 ns after START plus the phase, after the rotator's first output edges: from
+# its operating point the rotator's first ck0b edges came 236 and -35 ps off their place at ss, and with words from
+# 8 ns on the lane at ss read two bit errors in the first compared symbol (doc/failures/lane-rotator-first-edges.md)
+LANE_SYMBOLS = 160
+LANE_SETTLE = 12e-9
 PULSE_LENGTH = 5e-9  # pulse window after the launch
 PULSE_LAUNCH = 0.5e-9  # the pulse's TX edge: its level is read over the half nanosecond before (at START before)
 FRAME = 48e-9  # replica cycle: rst 8 ns, chg 8 ns, 16 ns to cmpclk, cmpclk 16 ns
@@ -81,13 +90,18 @@ def code_sources(vdd, name, code):
     return [f"v{name}b{k} {name}b{k} 0 {vdd * bit}" for k, bit in zip(range(6, -1, -1), lane.code_bits(code))]
 
 
+def clock_start(rising):
+    """The middle of the first low half period of a clock that rises mid-edge at rising (modulo 1 ns)."""
+    first = rising % 1e-9
+    return first - 0.25e-9 if first >= 0.25e-9 else first + 0.75e-9
+
+
 def clock_source(node, swing, rising):
     """A square wave with tanh edges: tanh(7 sin(wt)) rises 10-90 % in 50 ps at 1 GHz. Unlike a PULSE or
     PWL source it sets no breakpoints, which cut the lane's time step at every edge. The clock is held low
     until the middle of its first low half period: a slicer evaluating at the operating point is a latch at
     balance, and its operating point fails (gmin stepping fails, the bias block is left unstarted)."""
-    first = rising % 1e-9
-    start = first - 0.25e-9 if first >= 0.25e-9 else first + 0.75e-9
+    start = clock_start(rising)
     return (f"b{node} {node} 0 v = {swing} / 2 * (1 + tanh(7 * sin(2 * pi * 1e9 * (time - {rising:.6g}))))"
             f" * (time > {start:.6g})")
 
@@ -817,12 +831,140 @@ def training_result(path):
 
 
 
+# THE PHASE ROTATOR IN THE LANE'S CLOCK PATH
+
+# The forwarded clock at the pins: ck0 rises mid-edge at whole nanoseconds, with the TX's even launches (START =
+# 1 ns), ck180 is its complement. The rotator's code, not the pins, places the sampling clocks.
+PIN_RISING = 0.0
+ROTATOR_VCTRL_START = 1.0  # V, the loop filter's start: bench rotator locks at 0.98 to 1.04 V over the corners
+ROTATOR_LOAD = "110f"  # behind each clkbuf in the rotator's runs: three slicers and the demux's flops (bench rotator)
+ROTATOR_CHECK = 10e-9  # the lock run pauses every ten periods
+ROTATOR_CHECKS = 60  # and gives up after 60 pauses (600 ns) without three quiet ones running
+# vctrl moved less than this between pauses: quiet. About 0.6 ps of sampling instant a mV (the lane at ss). With 8 mV,
+# bench rotator's test, the lock run at ss stopped at 50 ns while vctrl still slewed 6 mV every 10 ns, and the lane's
+# sampling instant then moved 18 ps over its run (doc/failures/lane-rotator-lock-test.md)
+ROTATOR_QUIET_V = 0.002
+ROTATOR_QUIET = 3  # pauses running
+ROTATOR_TAIL = 20e-9  # after them the run goes on 20 periods; vctrl is the mean of the last ten
+ROTATOR_HELD = 8e-9  # a held run at one code from the locked vctrl; its delay is the mean over edges after 4.5 ns
+BITS = ["p6", "p5", "p4", "p3", "p2", "p1", "p0"]
+
+
+def pin_clocks(swing, rising=PIN_RISING):
+    """The forwarded clock's two pins through 50 ohm, tanh edges as clock_source. Both start at the middle of ck0's
+    first low half period, ck180 held high before it: with both pins low at the operating point the rotator's line
+    has no solution at ff (dynamic gmin, true gmin and source stepping fail; doc/failures/lane-rotator-ff-operating-point.md)."""
+    start = clock_start(rising)
+    return "\n".join([
+        clock_source("ck0s", swing, rising),
+        clock_source("ck180s", swing, rising + lane.UI) + f" + {swing} * (time <= {start:.6g})",
+        "rck0 ck0s ck0 50", "rck180 ck180s ck180 50"])
+
+
+# pcode at the operating point is 0, the logic's reset value, and moves to the code placed at PCODE_AT, before the
+# pins' first edge; the rotator registers it on its first output edge. Started at code 92 from the operating point
+# (ss), the rotator's outputs never toggled (doc/failures/lane-rotator-start-code.md).
+PCODE_AT = 0.2e-9
+
+
+def pcode_sources(vdd, code):
+    """p6..p0: code 0 at the operating point, the code from PCODE_AT on (a 50 ps edge)."""
+    lines = []
+    for bit, value in zip(BITS, lane.code_bits(code)):
+        lines.append(f"v{bit} {bit} 0 pwl(0 0 {PCODE_AT:.4g} 0 {PCODE_AT + 50e-12:.4g} {vdd * value})" if value
+                     else f"v{bit} {bit} 0 0")
+    return lines
+
+
+def rotator_deck(vdd, code, vctrl):
+    """The rotator between the pins and two clkbufs with their slicer loads, the code held, vctrl's start by .ic."""
+    return f"""vdd vdd 0 {vdd}
+* FORWARDED CLOCK PINS
+{pin_clocks(vdd)}
+* THE CODE, one flip-flop input and 50 um of wire each
+{chr(10).join(pcode_sources(vdd, code))}
+{chr(10).join(f"c{bit} {bit} 0 5f" for bit in BITS)}
+xrot ck0 ck180 ck0r ck180r {' '.join(BITS)} vdd 0 rotator
+xck0 ck0r ck0b vdd 0 clkbuf
+xck180 ck180r ck180b vdd 0 clkbuf
+cl0 ck0b 0 {ROTATOR_LOAD}
+cl1 ck180b 0 {ROTATOR_LOAD}
+.ic v(xrot.vctrl)={vctrl:.6g}
+.option klu"""
+
+
+def sampling_delay(time, ck0b, vdd, after):
+    """Mean delay (s) of ck0b's rising crossings after the given time from the pins' ck0 mid-edges, modulo 1 ns."""
+    edges = lane.crossings(time, ck0b, vdd / 2)
+    edges = edges[edges > after]
+    if len(edges) < 2:
+        raise SystemExit(f"the rotator gave {len(edges)} ck0b edges after {after * 1e9:.1f} ns")
+    delays = (edges - PIN_RISING) % 1e-9
+    # the mean taken around the first, so that delays on either side of a whole nanosecond are not split
+    return float(delays[0] + np.mean([rotation.wrapped(d - delays[0], 1e-9) for d in delays])) % 1e-9
+
+
+def rotator_lock(run):
+    """The rotator in the lane's clock path at the corner, its loop locked from ROTATOR_VCTRL_START at code 0:
+    (locked vctrl, delay of ck0b after the pins' ck0 at code 0). It needs nothing of the other block runs, so the
+    lane bench runs it beside them."""
+    vdd = run.vdd
+    body = f"""{rotator_deck(vdd, 0, ROTATOR_VCTRL_START)}
+.control
+{rotation.pause_loop('xrot.vctrl', ROTATOR_CHECK, ROTATOR_CHECKS, ROTATOR_QUIET_V, ROTATOR_QUIET, ROTATOR_TAIL, '25p')}
+echo "rotator_quiet = $&quiet"
+wrdata rotator_lock.txt v(xrot.vctrl) v(ck0b) v(ck180b)
+.endc"""
+    text = run.simulate("rotator_lock", body, levels=False)
+    if printed(text, "rotator_quiet") < ROTATOR_QUIET:
+        raise SystemExit(f"the rotator's loop did not settle within {ROTATOR_CHECKS * ROTATOR_CHECK * 1e9:.0f} ns")
+    time, columns = run.table("rotator_lock.txt", 3)
+    tail = time > time[-1] - ROTATOR_TAIL / 2
+    vctrl = float(np.mean(columns[tail, 0]))
+    delay0 = sampling_delay(time, columns[:, 1], vdd, time[-1] - ROTATOR_TAIL / 2)
+    figure("rotator_vctrl_v", vctrl, 4)
+    figure("rotator_delay_code0_ps", 1e12 * delay0, 1)
+    return vctrl, delay0
+
+
+def rotator_place(run, lock, target):
+    """Held runs from the locked vctrl (lock: rotator_lock's result) that find the code whose ck0b crossing lies
+    nearest target (seconds after a pin's ck0 mid-edge, modulo 1 ns): the first code from the delay at code 0 and
+    the nominal step, a second where the first missed by more than half a step, the nearer kept. Returns {vctrl,
+    pcode, delay, residual, delay_code0, held}."""
+    vdd, (vctrl, delay0) = run.vdd, lock
+    step = 1e-9 / rotation.CODES
+    held = {}
+
+    def held_run(code):
+        run.simulate(f"rotator_code{code}", f"""{rotator_deck(vdd, code, vctrl)}
+.control
+tran {STEP:.6g} {ROTATOR_HELD:.6g} 0 {LANE_MAX_STEP:.6g}
+wrdata rotator_code{code}.txt v(ck0b) v(ck180b)
+.endc""", levels=False)
+        t, wave = run.table(f"rotator_code{code}.txt", 2)
+        held[code] = sampling_delay(t, wave[:, 0], vdd, 4.5e-9)
+        return held[code]
+
+    first = rotation.code_for(target, delay0, step, 1e-9)
+    second = rotation.nearer_code(target, first, held_run(first), step, 1e-9)
+    if second != first:
+        held_run(second)
+    pcode = min(held, key=lambda code: abs(rotation.wrapped(target - held[code], 1e-9)))
+    result = {"vctrl": vctrl, "pcode": pcode, "delay": held[pcode], "delay_code0": delay0,
+              "residual": rotation.wrapped(held[pcode] - target, 1e-9), "held": held}
+    figure("pcode", pcode, 0)
+    figure("rotator_held_residual_ps", 1e12 * result["residual"], 1)
+    return result
+
+
 # LANE DECK
 
-def lane_deck(run, levels, stop, ccode, rcode, codes, clock_delay, record, clocks=True, ccode_drive=None, probes=()):
+def lane_deck(run, levels, stop, ccode, rcode, codes, rotator, record, clocks=True, ccode_drive=None, probes=()):
     """The corner's whole transistor deck: TX, coupling, channel, pads, the lane, clocks and codes.
 
-    With clocks off both clock sources stay low, so the slicers rest in precharge and the dividers hold.
+    rotator: {"pcode", "vctrl"} from rotator_run: the code held, the loop filter started by .ic at its lock.
+    With clocks off both clock pins stay at their start (ck0 low, ck180 high) and the dividers hold.
     ccode_drive: lines that drive c4..c0 in place of the constant ccode (a code step); probes: more vectors
     written after the usual ones.
     """
@@ -834,32 +976,33 @@ def lane_deck(run, levels, stop, ccode, rcode, codes, clock_delay, record, clock
     rcode_lines = [f"vr{bit} r{bit} 0 {vdd * ((rcode >> bit) & 1)}" for bit in range(5)]
     thresholds = " ".join(f"{name}b{k}" for name in codes for k in range(6, -1, -1))
     data = " ".join(f"d{k}" for k in range(15, -1, -1))
-    period = 2 * lane.UI
-    first0 = clock_delay % period
-    first180 = (clock_delay + lane.UI) % period
+    pcode_lines = pcode_sources(vdd, rotator["pcode"])
     swing = vdd if clocks else 0
     return f"""vdd vdd 0 {vdd}
 * BENCH TRANSMITTER: 50 ohm per side, 200 fF pads, board coupling
 {transmitter(levels, START)}
-* CLOCKS: 1 GHz through 50 ohm, 50 ps edges (10-90 %), rising mid-edge at the given phase
-{clock_source("ck0s", swing, first0)}
-{clock_source("ck180s", swing, first180)}
-rck0 ck0s ck0 50
-rck180 ck180s ck180 50
+* FORWARDED CLOCK PINS: 1 GHz through 50 ohm, 50 ps edges (10-90 %), ck0 rising mid-edge at whole nanoseconds;
+* the rotator's code places the sampling clocks
+{pin_clocks(swing)}
 * CONTROLS AND CODES
 vpd pd 0 0
 vrst rst 0 {vdd}
 vchg chg 0 0
 vcmpclk cmpclk 0 0
-{chr(10).join(ccode_lines + rcode_lines + code_lines)}
-xrx padp padn ck0 ck180 pd rst chg cmpclk c4 c3 c2 c1 c0 r4 r3 r2 r1 r0
+{chr(10).join(ccode_lines + rcode_lines + pcode_lines + code_lines)}
+xrx padp padn ck0 ck180 pd rst chg cmpclk c4 c3 c2 c1 c0 r4 r3 r2 r1 r0 {' '.join(BITS)}
 + {thresholds}
 + cmp ok {data} clk250 vdd 0 whipcord_rx
 * KLU: faster on this deck, same time points; device bypass stays off, because with it the bias block's
 * pnp operating point fails at ff, -40 C
 * itl1: the bias block's operating point needs more than 100 Newton steps; with fewer, gmin stepping fails
 * and leaves the block unstarted
-.option klu itl1=1000
+* rshunt: 1 Tohm from every node to ground (1.9 pA at vdd). With the rotator in, the operating point at ff failed
+* dynamic gmin, true gmin and source stepping without it and converged by true gmin stepping with it
+* (doc/failures/lane-rotator-ff-operating-point.md)
+.option klu itl1=1000 rshunt=1e12
+* the rotator's loop filter at its lock (rotator_run)
+.ic v(xrx.xrot.vctrl)={rotator["vctrl"]:.6g}
 .control
 tran {STEP:.6g} {stop:.6g} 0 {LANE_MAX_STEP:.6g}
 wrdata {record} v(xrx.outp)-v(xrx.outn) v(xrx.ck0b) v(xrx.ck180b) v(ck0) i(vdd) v(clk250) {' '.join(f'v(d{k})' for k in range(15, -1, -1))} v(xrx.ibctle){''.join(f' {probe}' for probe in probes)}

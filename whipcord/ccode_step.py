@@ -17,7 +17,7 @@ from whipcord.model import NAMES
 from whipcord.prbs import PERIOD, compare, pam4_symbols
 
 STEP_CODES = (15, 16)
-STEP_SYMBOL = 80  # first symbol of the sixth 16-symbol word: 64 compared symbols before it, 72 after
+STEP_SYMBOL = 80  # first symbol of the sixth 16-symbol word: 7 compared words of 8 symbols before it, 10 after (at tt)
 EDGE = 125e-12  # linear: 100 ps from 10 to 90 %
 DRIVER_OHMS = 50  # the register's output, as the logic's outputs in the ctlecal bench
 MIN_WORDS = 4  # 16-bit words compared on either side of the step, or the run proves nothing
@@ -31,17 +31,17 @@ def ccode_drive(vdd, at):
     return lines
 
 
-def step_run(run, params, codes, rcode, bias):
-    """PRBS7 through the whole transistor lane with the ccode step; returns the figures."""
-    count = int((16 * 4e-9 + 12e-9) / lane.UI)  # as the lane bench: 152 symbols, 272 bits compared
+def step_run(run, params, codes, rcode, bias, rotator):
+    """PRBS7 through the whole transistor lane with the ccode step, the rotator's code and vctrl as the lane bench
+    placed them (blocks.rotator_place); returns the figures."""
+    count = blocks.LANE_SYMBOLS  # as the lane bench: 272 bits compared
     levels = pam4_symbols(count)
     stop = blocks.START + count * lane.UI
     delay = params.phase
-    clock_delay = blocks.START + delay - params.clock_to_sample
     at = blocks.START + delay + STEP_SYMBOL * lane.UI
     unit = f'"xrx.xctle.t[{min(STEP_CODES)}]"'
     ordered = {name: codes[name] for name in NAMES}
-    deck = blocks.lane_deck(run, levels, stop, STEP_CODES[0], rcode, ordered, clock_delay, "step.txt",
+    deck = blocks.lane_deck(run, levels, stop, STEP_CODES[0], rcode, ordered, rotator, "step.txt",
                            ccode_drive=ccode_drive(run.vdd, at), probes=(unit,))
     run.simulate("step", deck.replace(".option klu", f"{blocks.nodeset(bias, 'xrx.')}\n.option klu", 1))
     time, columns = run.table("step.txt", 24)
@@ -56,7 +56,7 @@ def step_run(run, params, codes, rcode, bias):
     delay_unit = lane.crossings(time, gate, half, rising=STEP_CODES[1] > STEP_CODES[0])
     delay_unit = delay_unit[delay_unit > at]
 
-    settle = blocks.START + delay + 8e-9
+    settle = blocks.START + delay + blocks.LANE_SETTLE
     word_bits, instants = lane.words(time, data, clk250, half, after=settle)
     received = lane.symbols_from_words(word_bits)
     errors, bits, shift = compare(received, pam4_symbols(PERIOD))

@@ -112,3 +112,62 @@ def lock_time(edge_times, errors_ps, tolerance_ps, hold):
     if first >= times.size or times[-1] - times[first] < hold:
         raise ValueError(f"the loop did not stay within {tolerance_ps} ps for {hold * 1e9:.0f} ns before the end")
     return times[first]
+
+
+def wrapped(value, period):
+    """value taken modulo period into (-period/2, period/2]."""
+    result = (value + period / 2) % period - period / 2
+    return period / 2 if result == -period / 2 else result
+
+
+def code_for(target, delay_code0, step, period, codes=CODES):
+    """The code whose delay, counted from the delay at code 0 in steps of step, lies nearest target modulo the
+    period (all in the same unit). The code turns through 0 like the rotator's: a target just before code 0's delay
+    gives code 127, not -1."""
+    if not step > 0 or not period > 0 or not np.isfinite([target, delay_code0]).all():
+        raise ValueError("the code needs a positive step and period and a finite target and delay")
+    return int(round(((target - delay_code0) % period) / step)) % codes
+
+
+def nearer_code(target, first, delay_first, step, period, codes=CODES):
+    """After a held run at code first gave delay_first: the code that the miss points to, or first itself when the
+    miss is within half a step."""
+    miss = wrapped(target - delay_first, period)
+    if abs(miss) <= step / 2:
+        return first
+    return (first + int(round(miss / step))) % codes
+
+
+def pause_loop(node, check, checks, quiet_v, quiet, tail, max_step):
+    """ngspice control lines of a power-up run that pauses every check seconds (at most checks pauses) and compares
+    v(node) with the last pause; once it has moved less than quiet_v that many pauses running, the run goes on tail
+    seconds and stops. Afterwards $&tnow is the run's end and $&quiet the last count of quiet pauses."""
+    return f"""let vprev = -1
+let quiet = 0
+let tend = 0
+let k = 0
+stop when time > {check:.4e}
+tran 10p {checks * check:.4e} 0 {max_step}
+while k < {checks}
+  let k = k + 1
+  let n = length(time)
+  let tnow = time[n-1]
+  if tend > 0
+    break
+  end
+  let vnow = v({node})[n-1]
+  if abs(vnow - vprev) < {quiet_v}
+    let quiet = quiet + 1
+  else
+    let quiet = 0
+  end
+  let vprev = vnow
+  let tn = tnow + {check:.4e}
+  if quiet >= {quiet}
+    let tend = tnow + {tail:.4e}
+    let tn = tend
+  end
+  delete all
+  stop when time > $&tn
+  resume
+end"""

@@ -17,7 +17,8 @@ the 32-bit word, runs the calibration loop and the threshold training, and check
  replica (Ic, C1 = bank copy, kIc into R1, comparator) <-- rcode, rst/chg/cmpclk                                      |
         cmp --> logic (clk250 -> clk125): demux2 -> aligner -> PRBS7/31 checkers, cal loop, training, registers <--+
                 six 7-bit threshold codes, ccode, rcode, word[31:0]
- ck0/ck180 1 GHz (50 ohm) -> clkbuf -> slicers; one tspc_div2 chain on ck0 -> 500, 250 MHz; 500 MHz retimed on ck180
+ ck0/ck180 1 GHz (50 ohm) -> rotator (DLL + interpolator, pcode[6:0]) -> clkbuf -> slicers; one tspc_div2 chain on
+ ck0b -> 500, 250 MHz; 500 MHz retimed on ck180b
 ```
 
 Leaf cells are xschem schematics in `xschem/`, the levels above them hand-written SPICE in `spice/`,

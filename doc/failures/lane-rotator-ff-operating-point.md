@@ -15,6 +15,20 @@
   578.2 ps, 7.28 ps a code to code 18, pcode 20 (18 from code 0 and the nominal step; held residual -12.6 ps, 13.4
   at code 18: the steps at ff are uneven), 96.3 CPU-s. The lane's PRBS7 deck then failed its operating point the
   same way (dynamic gmin, true gmin and source stepping); the run was stopped there.
-- Fix: pending. The lane deck at ff with the rotator in has no valid operating point yet; the lane has not run
-  at ff or ss with the rotator, and the rotator stays out of the lane's clock path until it has. The tt figures of
-  the design note come from the deck before the ck180 change.
+- Cause: not isolated. The failing deck had pcode at its placed code (20) from the operating point, where the
+  rotator has no clean start (lane-rotator-start-code.md). Both outputs come from one set-reset latch (ck0r its
+  q, ck180r its qb), so unlike the lane without the rotator the deck cannot hold every slicer in precharge by its
+  clock pins: in the lane's operating point at tt ck0b is high and phase 0's slicers sit decided in evaluation.
+- Then: pcode 0 at the operating point, moved to the placed code before the pins' first edge, and ck180 held
+  high before its start. A test deck at ff (made-up threshold codes, vctrl by .ic at 0.9837 V) converged by true
+  gmin stepping with ck0b and ck180b both near 0 V at t = 0; the bench's own PRBS7 deck at ff (trained codes,
+  pcode 21) still failed dynamic gmin, true gmin and source stepping. Tried on that deck, operating point only:
+  .nodeset of the rotator's latch and outputs (ck0r high), and noopiter: each failed source stepping; the same
+  .nodeset with phase 0's slicers decided as at tt was stopped unfinished after about 20 minutes. ngspice's
+  transient operating point (optran) alone finished in about 3 minutes; not kept, as its 10 us run from the
+  sources' start is no longer than the board coupling's loop of about 10 us (how far that leaves the coupling
+  from its DC state was not measured).
+- Fix: rshunt=1e12 (1 Tohm from every node, 1.9 pA at vdd) on the lane deck, as on the slicer run: the same
+  deck at ff converged by true gmin stepping (the rotator's latch at its balance, 0.79 V on both sides, which
+  the first edges resolve). With it the operating points of the tt and ss decks converge by plain Newton and
+  by dynamic gmin stepping.

@@ -1,0 +1,14 @@
+# lane: the rotator started at its code from the operating point never toggled
+
+- Failed: the rotator's held run at ss (the lane bench's rotator placement, by hand: code 92 held from t = 0, vctrl
+  by .ic at the locked 1.0265 V) gave no ck0b edge in its 8 ns: ck0b stayed at 0 V and ck180b at vdd for the whole
+  run. The lock run before it, at code 0 from its operating point, toggled and locked.
+- Cause: not found in full. The code register (TSPC flip-flops on x0's crossing) and the mux selects take some
+  state at the operating point, where no clock has run; with code 92 on the pins that state gave an x0 that never
+  crossed, so the register that would have mended it was never clocked. At code 0 the same operating point
+  toggles at every corner.
+- Fix: pcode is 0 at the operating point, the logic's reset value, and moves to the placed code 0.2 ns in,
+  before the pins' first edge (PCODE_AT in whipcord/blocks.py, in the held runs and the lane deck). The same held
+  run at ss then toggled from its first edge: code 92 777.5 ps, code 91 769.97 ps against a target of 770 ps.
+- Open: whether the rotator can come up stuck at power-up with a code other than 0 on its pins is not shown
+  either way; the logic holds pcode at 0 through reset, which is what the lane deck does.
