@@ -81,7 +81,7 @@ def plot_trace(table, path, corner):
 
 def lane_run(run, params, codes, ccode, rcode, bias, rotator):
     """PRBS7 through the whole transistor lane on the trained codes, the rotator's code at the model's phase."""
-    # the words after LANE_SETTLE hold 136 symbols, one PRBS7 period and more
+    # the words after LANE_SETTLE hold 136 or 144 symbols, one PRBS7 period and more
     count = LANE_SYMBOLS
     levels = pam4_symbols(count)
     stop = START + count * lane.UI

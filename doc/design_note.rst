@@ -933,7 +933,8 @@ the rotator's outputs stuck at ss (``lane-rotator-start-code.md``); the lock tes
 rotator let the lock run stop while vctrl still slewed at ss, and the lane's sampling instant moved
 18 ps over its run (``lane-rotator-lock-test.md``); and the rotator's first edges from its operating
 point came up to 236 ps off their place, so the words are now compared from 12 ns after START plus the
-phase, and the run is 8 symbols longer to keep 272 bits (``lane-rotator-first-edges.md``). At ff the
+phase, and the run is 16 symbols longer, 168, to compare 272 bits or more (``lane-rotator-first-edges.md``,
+``lane-word-count.md``). At ff the
 lane deck's operating point needs ``rshunt`` (1 Tohm a node) as the slicer run does
 (``lane-rotator-ff-operating-point.md``).
 

@@ -33,12 +33,14 @@ STEP = 5e-12  # transient step and the pulse's grid
 # levels, within what half a 5 ps step of the sampling instants moves them (0.20 to 0.31 mV, 0.4 mV): the
 # design note, section "The CI's cost". At 10 ps the outer levels moved 0.5 mV, beyond that.
 LANE_MAX_STEP = 7.5e-12
-# The lane's PRBS7 runs: 160 symbols from START; words are compared from LANE_SETTLE after START plus the phase, 17
-# words (272 bits) to the end. A word's symbols were decided about 6.5 ns before its clock edge, so the first
+# The lane's PRBS7 runs: 168 symbols from START; words are compared from LANE_SETTLE after START plus the phase to
+# the end: 17 or 18 words (272 or 288 bits), as the divider chain's start state places the word clock. With 160
+# symbols, 16 or 17: the release run of 01ab3ac compared 256 bits at tt, below the ccode step run's 272
+# (doc/failures/lane-word-count.md). A word's symbols were decided about 6.5 ns before its clock edge, so the first
 # compared symbol was decided about 5.5 ns after START plus the phase, after the rotator's first output edges: from
 # its operating point the rotator's first ck0b edges came 236 and -35 ps off their place at ss, and with words from
 # 8 ns on the lane at ss read two bit errors in the first compared symbol (doc/failures/lane-rotator-first-edges.md)
-LANE_SYMBOLS = 160
+LANE_SYMBOLS = 168
 LANE_SETTLE = 12e-9
 PULSE_LENGTH = 5e-9  # pulse window after the launch
 PULSE_LAUNCH = 0.5e-9  # the pulse's TX edge: its level is read over the half nanosecond before (at START before)

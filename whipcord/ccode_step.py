@@ -17,7 +17,7 @@ from whipcord.model import NAMES
 from whipcord.prbs import PERIOD, compare, pam4_symbols
 
 STEP_CODES = (15, 16)
-STEP_SYMBOL = 80  # first symbol of the sixth 16-symbol word: 7 compared words of 8 symbols before it, 10 after (at tt)
+STEP_SYMBOL = 80  # first symbol of the sixth 16-symbol word: about 7 compared words of 8 symbols before it, 10 after
 EDGE = 125e-12  # linear: 100 ps from 10 to 90 %
 DRIVER_OHMS = 50  # the register's output, as the logic's outputs in the ctlecal bench
 MIN_WORDS = 4  # 16-bit words compared on either side of the step, or the run proves nothing
@@ -34,7 +34,7 @@ def ccode_drive(vdd, at):
 def step_run(run, params, codes, rcode, bias, rotator):
     """PRBS7 through the whole transistor lane with the ccode step, the rotator's code and vctrl as the lane bench
     placed them (blocks.rotator_place); returns the figures."""
-    count = blocks.LANE_SYMBOLS  # as the lane bench: 272 bits compared
+    count = blocks.LANE_SYMBOLS  # as the lane bench: 272 or 288 bits compared
     levels = pam4_symbols(count)
     stop = blocks.START + count * lane.UI
     delay = params.phase

@@ -8,6 +8,6 @@
   its first ck0b edges came at 2.96 ns (236 ps after its place) and 4.69 ns (35 ps before it), with no edge
   between; from 5.72 ns on every edge lay within 15 ps. The lane without the rotator had clean clock edges from
   its first.
-- Fix: words are compared from 12 ns after START plus the phase (LANE_SETTLE), and the run is 8 symbols longer
-  (LANE_SYMBOLS = 160), so that 17 words, 272 bits, are still compared. The rotator's start from a static
+- Fix: words are compared from 12 ns after START plus the phase (LANE_SETTLE), and the run is longer (LANE_SYMBOLS;
+  160 symbols were too few, see lane-word-count.md). The rotator's start from a static
   operating point is the deck's, not the lane's in use, where the rotator has locked before traffic.
