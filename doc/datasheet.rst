@@ -418,20 +418,24 @@ sequence, and ``rtl/cal.sv``, ``rtl/train.sv`` and ``rtl/aligner.sv`` its counts
      - none
      - prbs_lock low
 
-On the link model (bench ``model`` in ``signoff run --release`` of commit db99e7c), cal_done, align_done
+On the link model (bench ``model`` in ``signoff run --release`` of commit 01ab3ac), cal_done, align_done
 and train_done were all set when the training run ended at 406.2 us, at every corner. The training trace at
 tt is among the figures.
 
 The results and the sign-off section below are generated from ``signoff run --release`` of commit
-db99e7c, run once on a clean clone with the specification's lock beside it, an empty HOME and 8 cores,
-through the CI script with ``--release`` added (wall time 3032 s, 282.8 CPU-minutes of bench runs). Its
-verdict for configuration whipcord is SIGNOFF FAIL because a release run allows nothing open: the six rows
-that fail are the release-2 rows not built yet (phase training, phase tracking) and the phase rotator's
-step and monotonicity rows, missed at ff after four recorded attempts and met at tt and ss, each listed
-in ``signoff/pending``; every row of release 1 is met and all four faults are caught. Configuration ctle
-is SIGNOFF PASS. The commits after db99e7c change documents (these results, the README, the design note,
-the pending list and the figures drawn from this run) and aim the planted DAC carry fault at a row of
-its own that reruns the first four samples of the threshold search (run alone by hand, not in that run).
+01ab3ac, run once on a clean clone with the specification's lock beside it, an empty HOME and 8 cores,
+through the CI script with ``--release`` added (wall time 5712 s, 507.5 CPU-minutes of bench runs; its
+last 20 minutes shared the machine with the runs of 0ed1856 named below). Its verdict for configuration
+whipcord is SIGNOFF FAIL: seven rows fail. Six are in ``signoff/pending``: the release-2 rows not built yet
+(phase training, phase tracking) and the phase rotator's step and monotonicity rows, missed at ff after
+four recorded attempts and met at tt and ss. The seventh is ccode_step_bits at tt: the lane compared 256
+bits there against the row's 272, with 0 errors; commit 0ed1856 lengthens the lane's run so that 272 or
+more are compared whatever the divider chain's start state (``signoff sim signoff/whipcord.toml lane
+--corner tt,ss,ff`` of 0ed1856: 0 errors in 272, 288 and 288 bits, and 0 in 272 in the ccode step run at
+tt; the README gives its figures). All four faults are caught.
+Configuration ctle was SIGNOFF FAIL there on a time-out of its CTLE bench at ff under that run's load;
+``signoff run --release signoff/ctle.toml`` of 0ed1856, with the bench's time-out at 60 minutes, is
+SIGNOFF PASS with the same figures. No release run of 0ed1856's whipcord configuration has been made.
 
 .. include:: results.rst
 
@@ -448,32 +452,33 @@ Every figure below names the run and what made it.
 .. figure:: eye_ss.png
 
    The eye at the slicer inputs at ss on transistors, with the drawn CTLE's extraction and the
-   other blocks' schematics, read at the slicers' decision instants. The file is the one that bench
-   ``lane`` wrote at ss in ``signoff run --release`` of commit db99e7c.
+   other blocks' schematics and the phase rotator in the clock path, read at the slicers' decision
+   instants. The file is the one that bench ``lane`` wrote at ss in ``signoff sim signoff/whipcord.toml
+   lane --corner tt,ss,ff`` of commit 0ed1856.
 
 .. figure:: bathtub_ss.png
 
    Bit-error rate against sampling phase at ss on the link model, at the codes and ccode that the
    logic trained, with 1 mV rms noise at the slicer inputs and 2 ps rms jitter assumed
    (``make bathtub`` on the model.json and train.json of bench ``model`` at ss in ``signoff run
-   --release`` of commit db99e7c). These are estimates. Each decision's error is the Gaussian tail
+   --release`` of commit 01ab3ac). These are estimates. Each decision's error is the Gaussian tail
    of its margin over the noise and its slope times the jitter, summed over two PRBS7 periods. The
-   rate stays below 1e-12 from 153 ps before to 166 ps after the trained phase. The same run gives
-   -163 to +175 ps at tt and -172 to +178 ps at ff, so the trained phase lies 3 to 6 ps left of the
-   middle of this span at every corner (the decision instant is now centred, design review R6-4).
+   rate stays below 1e-12 from 153 ps before to 165 ps after the trained phase. The release run of
+   db99e7c, whose model bench is the same, gave -163 to +175 ps at tt and -172 to +178 ps at ff, so
+   the trained phase lies 3 to 6 ps left of the middle of this span at every corner (the decision instant is now centred, design review R6-4).
 
 .. figure:: training_tt.png
 
    The logic's calibration and threshold training on the link model at tt (RTL in Icarus through
    cocotb, the model's parameters from block runs on transistors). The file is the one that bench
-   ``model`` wrote at tt in ``signoff run --release`` of commit db99e7c.
+   ``model`` wrote at tt in ``signoff run --release`` of commit 01ab3ac.
 
 .. figure:: drift_ss.png
 
    The calibration over the drift ramp at ss, -40 to 125 C and 1.71 to 1.89 V with PRBS31 traffic
    running, on the link model with the logic (RTL in Verilator), the model's parameters from block runs
    on transistors at the ramp's ends and middle, with the board coupling's wander. The file is the one
-   that bench ``drift`` wrote at ss in ``signoff run --release`` of commit db99e7c.
+   that bench ``drift`` wrote at ss in ``signoff run --release`` of commit 01ab3ac.
 
 .. figure:: layout_ctle.png
 

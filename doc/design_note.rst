@@ -974,6 +974,12 @@ with it were run alone and converged, tt by plain Newton, ss by dynamic gmin ste
      - 1218; 1975
      - 1303; 1976
 
+The same bench at commit 0ed1856 (168 symbols; ``signoff sim ... lane --corner tt,ss,ff``, the three
+corners side by side on a clean clone, the lane deck with ``rshunt`` at every corner): 0 errors in 272, 288
+and 288 bits at tt, ss and ff, the ccode step run 0 of 272; eyes 108.17, 121.90 and 84.52 mV, 397, 374
+and 405 ps; agreement 3.03, 1.67 and 1.51 %; sampling instant -2.0, +7.8 and -5.1 ps from its place; the
+same codes (122, 90, 21) and power; the PRBS7 deck 1219, 1316 and 1503 CPU-s.
+
 Without the rotator the lane took 14.3 mW at tt; the rotator adds about 3.6 mW (its bench: 3.83 mW).
 The sampling instant lands within 8 ps (one code) of its place: the held runs load each clkbuf with
 110 fF where the lane hangs three slicers, the demultiplexer's flip-flops and their wire on it, and
@@ -1008,6 +1014,19 @@ cuts below (CPU-minutes of the bench runs by bench, from the script's table; und
      - 3032 s
      - 282.8 CPU-min, 134 runs
      - 59.4, 54.9, 41.7 (17.0), 15.8, 15.7, 12.3, 4.8 (7.0), 35.3
+   * - commit 01ab3ac (the rotator in the lane)
+     - 5712 s
+     - 507.5 CPU-min, 117 runs and one timed out
+     - 120.1, 83.8, 88.7 (7.3), 23.7, 29.7, 21.3, 10.5 (16.5), 67.3
+
+The run of 01ab3ac took about 9 minutes before signoff started; the lane's three corners took 46 to 54
+minutes each under its load (9 to 17 on 8 cores), and the rotator bench, which started 34 minutes into
+signoff, 26 to 36. Benches whose code had not changed since db99e7c took 1.5 to 2.2 times their CPU of
+that run (slicer 88.7 against 41.7 CPU-minutes, drift 83.8 against 54.9, flow 29.7 against 15.7); the
+cause is not found. Its last 20 minutes shared the machine with four runs of commit 0ed1856 by hand (the
+lane at three corners and the ctle configuration). The ctle configuration's CTLE bench timed out at ff
+(20 minutes then; 60 since). The wall time is far over the 50 minutes aimed at (``signoff/pending``,
+ci_wall_time).
 
 In the run of db99e7c the tests and the main job took about 7 minutes before signoff started, the rows 36
 minutes and the planted faults 9, of which the DAC carry fault's twenty slicer samples, which signoff reran
@@ -1104,7 +1123,8 @@ The lane bench at ss after the cut (commit 0139165): ``cpu_s`` 865 and 14.5 minu
 PRBS7 run (580 CPU-s), 0 errors in 272 bits; at ff (commit 25e3d57) 1032 CPU-s and 17.3 minutes (its
 PRBS7 run 711 CPU-s), 0 errors in 272 bits. Time-outs (``minutes`` in ``signoff/whipcord.toml``) are four
 times the longest of these wall times, raised after the release run of b51b671 to more than twice its wall
-times under the CI script's load (model 17.9, lane 36.1, slicer 1.9 minutes at most): model 40 minutes, lane 80,
+times under the CI script's load (model 17.9, lane 36.1, slicer 1.9 minutes at most): model 40 minutes, lane 80
+(120 since the rotator came into the lane: 46 to 54 minutes under the load of the release run of 01ab3ac),
 slicer 6, drift 90 from tt
 (at ss, commit 623b5a3: ``cpu_s`` 1177, 19.8 minutes, 0 errors in 100,662,720 bits), with the figures
 beside each entry. The model bench at ff (commit 623b5a3): ``cpu_s`` 333, 5.7 minutes. The fault ``thdac_half_load`` (the DAC's load resistors at half length) is caught

@@ -290,7 +290,10 @@ run is named; a figure of the release run is in the datasheet's results.
      - One ``signoff run --release`` of both configurations; README, datasheet results and PNGs from
        it, naming it.
      - The release report in the datasheet's sign-off section (``doc/results.rst``, generated);
-       ``tests/test_datasheet.py`` fails on a figure missing from the run.
+       ``tests/test_datasheet.py`` fails on a figure missing from the run. The release run of 01ab3ac
+       failed one row that the later commit 0ed1856 mends (ccode_step_bits, 256 bits at tt) and its
+       ctle configuration timed out; the README names which figures come from which of the two commits'
+       runs, and no release run of 0ed1856's whipcord configuration has been made.
    * - R6-3
      - medium
      - Row threshold_error measured an idealised search on a fitted line against synthetic clouds:
@@ -393,8 +396,10 @@ run is named; a figure of the release run is in the datasheet's results.
      - Bench ``rotator``, rows rotator_step, rotator_monotonic, rotator_glitch at every corner (release
        run of db99e7c, schematic): glitch met at every corner (narrowest pulse 470.1 ps or more); step
        and monotonicity met at tt and ss and missed at ff (17.91 and -1.10 ps) after four recorded
-       attempts (``doc/attempts/``), listed in ``signoff/pending``. The rotator is not yet in the lane's
-       clock path (``signoff/pending``, rotator_lane).
+       attempts (``doc/attempts/``), listed in ``signoff/pending``. The rotator sits in the lane's clock
+       path at every corner (commit 01ab3ac on): ``signoff sim ... lane --corner tt,ss,ff`` of commit
+       0ed1856, PRBS7 0 errors of 272, 288 and 288 bits at tt, ss and ff, eyes 108.2, 121.9 and 84.5 mV, the
+       ccode step run 0 of 272, the bench placing pcode at the model's eye centre.
    * - R7-2
      - high
      - With an open-loop line the fine scan needs codes beyond its ends for about half the skews.

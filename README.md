@@ -29,39 +29,47 @@ each design failure met so far in `doc/failures/`.
 
 ## Results
 
-Every figure below is from one `signoff run --release` of both configurations at commit db99e7c, on
-a clean clone with an empty HOME and 8 cores, run by the CI script (the CTLE's own figures from `signoff/ctle.toml`), at the corners of
+Every figure below is from one run of the CI script with `signoff run --release` at commit 01ab3ac, on a
+clean clone with an empty HOME and 8 cores (the release run), except two sets, each named where it stands: the
+lane bench's figures (PRBS7, eyes, decision instants, outer levels, power, the rotator's placement) come from
+`signoff sim signoff/whipcord.toml lane --corner tt,ss,ff` at commit 0ed1856, and the CTLE's own figures from
+`signoff run --release signoff/ctle.toml` at 0ed1856. Commit 0ed1856 changes, against 01ab3ac, only the
+lane's run length (168 symbols in place of 160: at tt the release run had compared 256 bits, below the ccode
+step run's own row of 272) and two benches' time-outs; the other benches' code is the same. Corners are those of
 the specification: tt (1.80 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C,
 low resistors and capacitors). The CTLE is drawn: every bench simulates its capacitance-only extraction. The other
 blocks are schematic netlists with junction areas and estimated wire loads. Source names what
 produced the figure: transistors (extracted CTLE, other blocks schematic), the link model, or the
 logic (RTL in Icarus or Verilator). The channel is the project's own model, behind a board coupling of 100 nF a
-side (the datasheet's requirement). Each PRBS7 run compares 272 bits,
+side (the datasheet's requirement). The forwarded clock passes the phase rotator in the lane, whose code the
+bench places at the link model's eye centre. Each PRBS7 run compares 272 bits or more,
 one 127-symbol period and more; a run this short proves no low error rate, and ngspice's devices are
 noiseless in transient. Eyes are read at the slicers' decision instants (clock crossing plus aperture).
-That run's verdict for configuration whipcord is SIGNOFF FAIL, as a release run allows nothing open: the six
-rows that fail are release 2's phase training and phase tracking rows (not built yet) and the phase rotator's
-step and monotonicity rows at ff (met at tt and ss after four recorded attempts; see the design note), all in
-`signoff/pending`. Every row of release 1 is met, and the four planted faults are caught. Configuration ctle is
-SIGNOFF PASS.
+The release run's verdict for configuration whipcord is SIGNOFF FAIL: seven rows fail, the six in
+`signoff/pending` (release 2's phase training and phase tracking rows, not built yet, and the phase rotator's
+step and monotonicity rows at ff, met at tt and ss after four recorded attempts; see the design note) and
+ccode_step_bits at tt (256 bits against 272, mended in 0ed1856; see below). The four planted faults are caught.
+Its configuration ctle was SIGNOFF FAIL on a time-out (the CTLE bench at ff ran past its 20 minutes under that
+run's load); at 0ed1856, with 60 minutes, SIGNOFF PASS.
 
 | figure | tt | ss | ff | bench, source |
 |---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 of 272 | 0 of 272 | 0 of 272 | lane, transistors |
-| PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (its second run, `whipcord/ccode_step.py`), transistors |
-| smallest inner eye height at the slicer inputs | 107.8 mV | 121.7 mV | 84.3 mV | lane, transistors |
-| smallest inner eye width at the slicer inputs | 399 ps | 374 ps | 411 ps | lane, transistors |
+| PRBS7 errors, bits compared | 0 of 272 | 0 of 288 | 0 of 288 | lane (0ed1856), transistors |
+| PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (0ed1856, its second run, `whipcord/ccode_step.py`), transistors |
+| smallest inner eye height at the slicer inputs | 108.2 mV | 121.9 mV | 84.5 mV | lane (0ed1856), transistors |
+| smallest inner eye width at the slicer inputs | 397 ps | 374 ps | 405 ps | lane (0ed1856), transistors |
 | the same eye on the link model | 104.9 mV, 407 ps | 123.9 mV, 387 ps | 83.2 mV, 416 ps | model, model |
-| model against transistors, smallest eye height | 2.7 % | 1.8 % | 1.2 % | lane, model and transistors |
-| decision instant after launch; centre of the transistor eye | 773.3, 781.8 ps | 793.4, 804.4 ps | 759.2, 764.7 ps | lane, transistors |
+| model against transistors, smallest eye height | 3.0 % | 1.7 % | 1.5 % | lane (0ed1856), model and transistors |
+| decision instant after launch; centre of the transistor eye | 770.9, 781.4 ps | 800.6, 804.6 ps | 753.7, 763.2 ps | lane (0ed1856), transistors |
 | the same on the model | 772.9, 773.4 ps | 792.9, 793.4 ps | 758.8, 758.8 ps | model, model |
-| outer levels at the slicer inputs | +234 / -238 mV | +234 / -238 mV | +213 / -218 mV | lane, transistors |
+| outer levels at the slicer inputs | +235 / -240 mV | +235 / -239 mV | +215 / -220 mV | lane (0ed1856), transistors |
+| the rotator in the clock path: pcode placed by the bench; sampling instant against its place | 122; -2.0 ps | 90; +7.8 ps | 21; -5.1 ps | lane (0ed1856), transistors |
 | threshold codes t0 / t1 / t2 (phase 0) | 28 / 63 / 97 | 27 / 63 / 99 | 31 / 63 / 94 | model, logic on the model |
 | slicers that failed training | 0 | 0 | 0 | model, logic on the model |
 | ccode (rcode) set by the calibration loop | 15 (16) | 6 (7) | 26 (27) | model, logic on the model |
 | board coupling (100 nF a side): time constant, low-frequency gain per level unit | 10.33 us, 85.4 mV | 11.23 us, 89.8 mV | 9.56 us, 77.7 mV | model, transistors (ac run) |
 | pulse at the slicers per level unit: cursor, first post-cursor | 83.9, -5.5 mV | 82.9, -0.4 mV | 77.5, -7.4 mV | model, transistors |
-| lane power, energy per bit | 14.3 mW, 3.58 pJ | 12.5 mW, 3.12 pJ | 16.5 mW, 4.12 pJ | lane, transistors |
+| lane power, energy per bit (the rotator in; 14.3 mW at tt without it) | 17.9 mW, 4.46 pJ | 15.6 mW, 3.91 pJ | 20.4 mW, 5.11 pJ | lane (0ed1856), transistors |
 | CTLE zero after calibration, at -40 / 125 C | 299.5 / 291.1 MHz | 303.5 / 302.8 MHz | 296.4 / 290.6 MHz | ctlecal, transistors and cal RTL |
 | CTLE zero at the typical code (15) held fixed, at -40 / 125 C | 299.5 / 272.9 MHz | 234.4 / 213.2 MHz | 394.4 / 359.9 MHz | ctlecal, transistors |
 | PRBS31 over the drift ramp (-40 to 125 C, 1.71 to 1.89 V, both loops running, the coupling's wander in): errors of bits | 0 of 100,662,720 | 0 of 100,662,720 | 0 of 100,662,720 | drift, model and RTL |
@@ -80,14 +88,14 @@ SIGNOFF PASS.
 | logic bench: cases, failures; unknown output and state bits after reset | 26, 0; 0 | logic, RTL with the link model |
 | channel SDD21 at 1 GHz, at 10 MHz | -8.00 dB, -0.35 dB | `benches/channel.py`, ngspice ac (by hand) |
 | logic through the stock OpenROAD flow: route violations; setup, hold slack at ss_100C_1v60; at ff_n40C_1v95 (5 % derate) | 0; 0.074, 0.258 ns; 1.148, 0.105 ns | flow, routed logic |
-| energy per bit: analog lane at tt; logic at tt (routed netlist, word-rate activity); sum | 3.58 pJ; 0.35 pJ; 3.93 pJ | lane, flow |
-| the phase rotator (not yet in the lane's clock path): largest, smallest step over its 128 codes; narrowest pulse while stepping | tt 14.68, 1.03, 470.1 ps; ss 12.66, 0.77, 474.1 ps; ff 17.91, -1.10, 471.3 ps | rotator, transistors (schematic) |
+| energy per bit: analog lane at tt (the rotator in); logic at tt (routed netlist, word-rate activity); sum | 4.46 pJ; 0.35 pJ; 4.81 pJ | lane (0ed1856), flow |
+| the phase rotator (bench rotator, the block alone): largest, smallest step over its 128 codes; narrowest pulse while stepping | tt 14.68, 1.03, 470.1 ps; ss 12.66, 0.77, 474.1 ps; ff 17.91, -1.10, 471.3 ps | rotator, transistors (schematic) |
 | the phase rotator: ck180r after ck0r; duty at the clock buffers; power; lock from power-up | 493.0 to 508.8 ps; 45.9 to 48.7 %; 3.83 mW at tt; 527 ns at tt, 599 ns at ss, none at ff (the loop dithers +-5.8 ps) | rotator, transistors (schematic) |
-| CI: wall time, CPU of the bench runs (release run through the CI script) | 3032 s; 282.8 CPU-minutes over 134 runs | `.ci/run` |
+| CI: wall time, CPU of the bench runs (release run through the CI script; its last 20 minutes shared the machine with the runs of 0ed1856) | 5712 s; 507.5 CPU-minutes over 117 runs, one more timed out (3032 s and 282.8 at db99e7c; see `signoff/pending`, ci_wall_time) | `.ci/run` |
 
-The eyes at the slicer inputs at ss and ff, read at the decision instants (bench lane in the release run of
-db99e7c: transistors with the extracted CTLE), the training of the threshold codes by the logic on the link model
-at tt (bench model, same run), and the channel (`make channel`):
+The eyes at the slicer inputs at ss and ff, read at the decision instants (bench lane, `signoff sim` at commit
+0ed1856: transistors with the extracted CTLE, the rotator in the clock path), the training of the threshold codes by
+the logic on the link model at tt (bench model in the release run of 01ab3ac), and the channel (`make channel`):
 
 ![eye at ss](doc/eye_ss.png)
 ![eye at ff](doc/eye_ff.png)
@@ -95,7 +103,7 @@ at tt (bench model, same run), and the channel (`make channel`):
 ![channel](doc/channel.png)
 
 The bit-error rate against sampling phase on the link model at ss, an estimate with 1 mV rms noise
-and 2 ps rms jitter assumed (`make bathtub`, on bench model's run at ss in the release run of db99e7c), and
+and 2 ps rms jitter assumed (`make bathtub`, on bench model's run at ss in the release run of 01ab3ac), and
 the calibration over the drift ramp at ss with the coupling's wander (bench drift, same run):
 
 ![bathtub at ss](doc/bathtub_ss.png)
@@ -149,13 +157,13 @@ codes and the model's eye, and writes its run, eye and training trace to `build/
 `make test` builds the netlists, lints the logic and runs pytest on `tests/` (about 2 CPU-minutes). Each first
 checks the machine's tools it uses, stopping at the first one missing with its name (`missing tool: verilator
 (needed by make test)`) or at a missing kit, then installs the Python packages the project imports, pinned in
-`requirements.txt` (numpy, matplotlib, pytest, cocotb 2.x), with `python3 -m pip` (`PYTHON=` names another
+`requirements.txt` (numpy, matplotlib, pytest, scipy, cocotb 2.x), with `python3 -m pip` (`PYTHON=` names another
 interpreter); pip leaves a package already at its version alone. `make deps` runs the checks and the install
 alone. No test is skipped: a test whose tool is missing fails, naming the tool. An empty HOME will do: xschem's
 `$HOME/.xschem` is made on the way.
 
 The whole transistor lane at one corner, on the extracted CTLE, with its PRBS7 run, eyes and the model against
-transistors (about 16 to 26 CPU-minutes; the eye to `doc/eye_CORNER.png`):
+transistors, the rotator in its clock path (about 34 to 50 CPU-minutes at 0ed1856; the eye to `doc/eye_CORNER.png`):
 
     make lane CORNER=ss
 
@@ -183,7 +191,7 @@ The drawn CTLE's GDS from its script, and its capacitance-only extraction, alone
     make extract
 
 The drift ramp at one corner on the link model with both loops running (about 18 CPU-minutes in the release
-run of db99e7c, its three points side by side), and
+run of db99e7c and 28 in that of 01ab3ac, its three points side by side), and
 the logic through the stock OpenROAD flow with its routed timing and power (about 10 minutes and 16 CPU-minutes on
 two threads):
 
