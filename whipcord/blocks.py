@@ -838,7 +838,7 @@ def training_result(path):
 # The forwarded clock at the pins: ck0 rises mid-edge at whole nanoseconds, with the TX's even launches (START =
 # 1 ns), ck180 is its complement. The rotator's code, not the pins, places the sampling clocks.
 PIN_RISING = 0.0
-ROTATOR_VCTRL_START = 1.0  # V, the loop filter's start: bench rotator locks at 0.98 to 1.04 V over the corners
+ROTATOR_VCTRL_START = 1.0  # V, the loop filter's start: the lane's lock runs ended at 0.983 to 1.083 V over the corners
 ROTATOR_LOAD = "110f"  # behind each clkbuf in the rotator's runs: three slicers and the demux's flops (bench rotator)
 ROTATOR_CHECK = 10e-9  # the lock run pauses every ten periods
 ROTATOR_CHECKS = 60  # and gives up after 60 pauses (600 ns) without three quiet ones running
