@@ -492,12 +492,15 @@ The analog lane's energy per bit is its supply current over the PRBS7 run on tra
 energy_lane, bench ``lane``). The logic's comes from the routed netlist's power at the word rate in
 the flow's report (row energy_logic, bench ``flow``). Their sum is in the table under Results. The
 architecture (section Power) budgets 19 mW (4.75 pJ) for the analog lane and 2.5 pJ for the logic,
-against the specification's 10 pJ stretch row.
+against the specification's 10 pJ stretch row. With the phase rotator in the clock path the analog lane
+takes 17.85 mW (4.46 pJ) at tt, 15.64 mW at ss and 20.42 mW (5.11 pJ) at ff (``signoff sim`` of bench
+lane at commit 0ed1856), against 14.3 mW at tt without it; release 2 budgets the rotator at 3 mW and the
+analog lane, monitor slicers included, at 19.5 mW (5.0 pJ) at tt.
 
 Limits of these results
 =======================
 
-- A PRBS7 run on transistors compares 272 bits, one 127-symbol period and more. It proves no low
+- A PRBS7 run on transistors compares 272 or 288 bits, one 127-symbol period and more. It proves no low
   error rate, and ngspice's devices are noiseless in transient.
 - Error rates come from the link model and are estimates, with the 1 mV rms noise and 2 ps rms
   jitter that they assume.
