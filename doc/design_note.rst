@@ -1022,8 +1022,10 @@ cuts below (CPU-minutes of the bench runs by bench, from the script's table; und
 The run of 01ab3ac took about 9 minutes before signoff started; the lane's three corners took 46 to 54
 minutes each under its load (9 to 17 on 8 cores), and the rotator bench, which started 34 minutes into
 signoff, 26 to 36. Benches whose code had not changed since db99e7c took 1.5 to 2.2 times their CPU of
-that run (slicer 88.7 against 41.7 CPU-minutes, drift 83.8 against 54.9, flow 29.7 against 15.7); the
-cause is not found. Its last 20 minutes shared the machine with four runs of commit 0ed1856 by hand (the
+that run (slicer 88.7 against 41.7 CPU-minutes, drift 83.8 against 54.9, flow 29.7 against 15.7).
+Bench demux at tt alone on the same machine afterwards (``signoff sim``, a load under 1, commit 23e8a67)
+took 231 CPU-s and 3.9 minutes, against 120 to 162 CPU-s by hand in earlier runs: the machine that made
+this run runs the same decks about 1.5 to 1.9 times slower. Its last 20 minutes shared the machine with four runs of commit 0ed1856 by hand (the
 lane at three corners and the ctle configuration). The ctle configuration's CTLE bench timed out at ff
 (20 minutes then; 60 since). The wall time is far over the 50 minutes aimed at (``signoff/pending``,
 ci_wall_time).
