@@ -162,3 +162,53 @@ def test_nearer_code_follows_the_miss_in_either_direction():
     # a miss across the period's end is taken the short way
     assert m.nearer_code(5, 10, 990, step, 1000) == 12
     assert m.wrapped(-500, 1000) == 500 and m.wrapped(700, 1000) == -300
+
+
+def locked_record(error_ps, spacing_ps=500.0, stop_at=None, cycles=60):
+    """A rotator record: b0 rising at k ns, a4 error_ps after it, ck0r at k ns + 300 ps, ck180r spacing_ps after
+    ck0r; every edge stops at stop_at."""
+    t = np.arange(0, cycles * P, 2e-12)
+    _, b0 = clock(0.0, cycles=cycles, dt=2e-12)
+    _, a4 = clock(error_ps * 1e-12, cycles=cycles, dt=2e-12)
+    _, out0 = clock(300e-12, cycles=cycles, dt=2e-12)
+    _, out180 = clock(300e-12 + spacing_ps * 1e-12, cycles=cycles, dt=2e-12)
+    if stop_at is not None:
+        for wave in (out0, out180):
+            wave[t > stop_at] = 0.0
+    return t, a4, b0, out0, out180
+
+
+def test_settled_known_answers():
+    t, a4, b0, out0, out180 = locked_record(2.0)
+    result = m.settled(t, a4, b0, out0, out180, 0.9, 0.0, 50e-9, P, 7.8, (490, 510))
+    assert result["locked"] and result["error_max_ps"] == pytest.approx(2.0, abs=0.1)
+    assert result["spacing_min_ps"] == pytest.approx(500.0, abs=0.5) and result["edges"] >= 49
+    assert result["lock"] == pytest.approx(20e-12, abs=5e-12)
+    # an error of 5 ps passes one code step but not half of one, early or late
+    t, a4, b0, out0, out180 = locked_record(5.0)
+    assert m.settled(t, a4, b0, out0, out180, 0.9, 0.0, 50e-9, P, 7.8, (490, 510))["locked"]
+    assert not m.settled(t, a4, b0, out0, out180, 0.9, 0.0, 50e-9, P, 3.9, (490, 510))["locked"]
+    t, a4, b0, out0, out180 = locked_record(-5.0)
+    assert m.settled(t, a4, b0, out0, out180, 0.9, 0.0, 50e-9, P, 7.8, (490, 510))["locked"]
+    assert not m.settled(t, a4, b0, out0, out180, 0.9, 0.0, 50e-9, P, 3.9, (490, 510))["locked"]
+
+
+def test_settled_catches_outputs_together_or_stopped():
+    # a lock on two periods puts ck180r with ck0r
+    t, a4, b0, out0, out180 = locked_record(1.0, spacing_ps=5.0)
+    assert not m.settled(t, a4, b0, out0, out180, 0.9, 0.0, 50e-9, P, 7.8, (490, 510))["locked"]
+    t, a4, b0, out0, out180 = locked_record(1.0, spacing_ps=520.0)
+    assert not m.settled(t, a4, b0, out0, out180, 0.9, 0.0, 50e-9, P, 7.8, (490, 510))["locked"]
+    t, a4, b0, out0, out180 = locked_record(1.0, stop_at=30e-9)
+    result = m.settled(t, a4, b0, out0, out180, 0.9, 0.0, 50e-9, P, 7.8, (490, 510))
+    assert not result["locked"] and result["edges"] == 20
+
+
+def test_settled_fails_on_a_short_or_garbled_record():
+    t, a4, b0, out0, out180 = locked_record(1.0, cycles=20)
+    with pytest.raises(ValueError):
+        m.settled(t, a4, b0, out0, out180, 0.9, 0.0, 50e-9, P, 7.8, (490, 510))
+    t, a4, b0, out0, out180 = locked_record(1.0)
+    out0[100] = np.nan
+    with pytest.raises(ValueError):
+        m.settled(t, a4, b0, out0, out180, 0.9, 0.0, 50e-9, P, 7.8, (490, 510))

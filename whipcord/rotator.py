@@ -171,3 +171,46 @@ while k < {checks}
   stop when time > $&tn
   resume
 end"""
+
+
+def settled(t, early, reference, out0, out180, level, start, hold, period, tolerance_ps, spacing_ps):
+    """Whether the rotator ends locked, judged over the last hold seconds of a record: out0 rises once a period
+    (within a tenth of it), out180 follows out0 by spacing_ps = (least, most) and the detector's error (each rising
+    edge of early against the nearest of reference) stays within tolerance_ps. The lock time is the first early
+    edge after start from which the error stays within tolerance to the end. A dead or unlocked rotator is a result
+    (locked False, figures None where there are no edges), never an error; a waveform that cannot be read is."""
+    t = _wave(t, early)[0]
+    for wave in (reference, out0, out180):
+        _wave(t, wave)
+    window = t[-1] - hold
+    if window < start:
+        raise ValueError(f"the record ends {(t[-1] - start) * 1e9:.1f} ns after the start, less than the judged window")
+    edges_due = round(hold / period) - 1
+    result = dict(locked=False, lock=None, spacing_min_ps=None, spacing_max_ps=None, error_min_ps=None,
+                  error_max_ps=None, edges=0)
+    rises = edges(t, out0, level, True)
+    rises = rises[rises >= window]
+    result["edges"] = int(rises.size)
+    periodic = rises.size >= edges_due and np.all(np.abs(np.diff(rises) - period) < period / 10)
+    followers = edges(t, out180, level, True)
+    followers = followers[followers >= window]
+    if rises.size and followers.size:
+        gaps = spacing(rises, followers, period)
+        result["spacing_min_ps"], result["spacing_max_ps"] = float(gaps.min()), float(gaps.max())
+    late, ref = edges(t, early, level, True), edges(t, reference, level, True)
+    late = late[late >= start]
+    steady = False
+    if late.size and ref.size:
+        errors = np.array([(x - ref[np.argmin(np.abs(ref - x))]) * 1e12 for x in late])
+        tail = late >= window
+        if tail.sum() >= edges_due:
+            result["error_min_ps"], result["error_max_ps"] = float(errors[tail].min()), float(errors[tail].max())
+            steady = bool(np.all(np.abs(errors[tail]) <= tolerance_ps))
+        outside = np.nonzero(np.abs(errors) > tolerance_ps)[0]
+        first = 0 if outside.size == 0 else outside[-1] + 1
+        if steady and first < late.size:
+            result["lock"] = float(late[first])
+    spaced = result["spacing_min_ps"] is not None and (spacing_ps[0] <= result["spacing_min_ps"]
+                                                       and result["spacing_max_ps"] <= spacing_ps[1])
+    result["locked"] = bool(periodic and spaced and steady)
+    return result
