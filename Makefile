@@ -144,3 +144,12 @@ ctlecal-rst-skew: netlist extract
 .PHONY: rotator
 rotator: netlist
 	$(PYTHON) benches/rotator.py --corner $(CORNER) --dir build/run/rotator-$(CORNER)
+
+# The rotator's starts at one corner on its schematic (bench rotator_relock, about 15 CPU-minutes over three
+# runs side by side): the supply's ramp with the clock running, the ramp with the clock absent for 8 us, the
+# operating point, and a 1 us clock stop; TEMP and VDD cross the corner (make rotator-start CORNER=ss TEMP=-40
+# VDD=1.71)
+.PHONY: rotator-start
+rotator-start: netlist
+	$(PYTHON) benches/rotator_start.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) $(if $(VDD),--vdd $(VDD)) \
+		--dir build/run/rotator-start-$(CORNER)$(TEMP)

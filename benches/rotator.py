@@ -2,15 +2,17 @@
 each with the slicers' 110 fF behind it, the clock pins driven through 50 Ohm with 50 ps edges.
 
 Two ngspice runs, every transient with a largest time step of MAX_STEP:
-1. rotator_lock: power-up with the loop filter at its rail (vctrl = vdd) and pcode 0. The run pauses every 20
-   periods; once vctrl has moved by less than 8 mV between pauses twice running (the loop dithers), it goes on
-   for 70 more periods and stops, so it lasts as long as the lock needs (at most 2 us, the lock budget). From it:
-   the lock time (the phase detector's own error, a4 against b0, within half a code step to the end of the run,
-   which must come 50 ns or more later), the locked control voltage, the delay at code 0 and the power.
+1. rotator_lock: pd held high from the operating point with the forwarded clock running and pcode 0, released at
+   20 ns. The run pauses every 20 periods; once vctrl has moved by less than 8 mV between pauses twice running, it
+   goes on for 70 more periods and stops, so it lasts as long as the lock needs (at most 2 us). From it: the lock
+   time from pd's release (the phase detector's own error, a4 against b0, within half a code step to the end of
+   the run, which must come 50 ns or more later), the detector's peak-to-peak error over the last 50 ns, the
+   locked control voltage and the delay at code 0.
 2. rotator_sweep, one session: one transient from the locked control voltage by .ic that holds code 0 for 8 ns
    and then steps the code up through all 128 codes to 0 again (127 -> 0 included) and back down to 0 through
    127; then, by alterparam, one 8 ns transient at code 0 from the .ic 10 mV up at vdd + 10 mV. The supply
    sensitivity compares that run with the first 8 ns of the sweep (the same run up to the first code change).
+   Both start locked (whipcord.rotator.locked_ic).
 
 The logic registers pcode on a clock divided from ck0r and moves it by one code at most once per clk125 period.
 The rotator registers it again at the crossing of its own interpolator node x0 (the rising edge of ck0r less the
@@ -20,9 +22,11 @@ needs 1 ns a code instead of 8 (a code held eight periods repeats its first edge
 known from the schedule; an edge more than 250 ps from its prediction stops the bench.
 
 Figures: rotator_locked (1 when the detector's error stayed within half a code step for the last 50 ns of the
-power-up run, else 0), lock_ns (printed only when locked), lock_run_ns (the power-up run's length), vctrl_lock_v, max_step_ps, min_step_ps (all 128 steps of each sweep, the wrap included),
-min_pulse_ps (either output, whole sweep), spacing_min_ps / spacing_max_ps (ck180r after ck0r), duty_min_pct /
-duty_max_pct (clkbuf outputs, i.e. at the slicers), power_mw, supply_ps_per_10mv, cpu_s. The bench exits non-zero
+lock run, else 0), lock_ns (from pd's release, printed only when locked), dither_ps, lock_run_ns (the lock run's
+length), vctrl_lock_v, max_step_ps, min_step_ps (all 128 steps of each sweep, the wrap included), inl_ps (each
+code's delay the mean of both sweeps, against their best straight line), min_pulse_ps (either output, whole
+sweep), spacing_min_ps / spacing_max_ps (ck180r after ck0r), duty_min_pct / duty_max_pct (clkbuf outputs, i.e. at
+the slicers), power_mw (the rotator's supply while the code steps one code a period), supply_ps_per_10mv, cpu_s. The bench exits non-zero
 only when a simulation fails or a figure cannot be measured; a figure outside its limit is judged by the rows.
 """
 
@@ -46,7 +50,9 @@ CHECK = 20               # the power-up run pauses every 20 periods and compares
 QUIET_V = 0.008          # vctrl moved less than this between two pauses, twice running: the loop is dithering
 CHECKS = 100             # at most 100 pauses, 2 us: the lock budget
 HOLD = 50e-9             # after that the run goes on 70 ns; the lock must hold 50 ns before the end
-TOLERANCE_PS = 4.0       # half a code step
+TOLERANCE_PS = 1e3 / measure.CODES / 2   # half a code step, 3.9 ps
+SPACING_PS = (490.0, 510.0)              # ck180r after ck0r at the end of the lock
+PD_RELEASE = 20e-9       # the lock run's pd falls here, the clock running from t = 0
 SETTLE = 8e-9            # sweep run: code 0 from the .ic before the first change
 SHORT = 8e-9             # supply-sensitivity window at code 0 (the sweep's settle, and the run at vdd + 10 mV)
 BITS = ["p6", "p5", "p4", "p3", "p2", "p1", "p0"]
@@ -62,14 +68,15 @@ rck0 ck0s ck0 50
 vck180 ck180s 0 pulse({{vdd}} 0 0 50p 50p 450p 1n)
 rck180 ck180s ck180 50
 {pins}
-xdut ck0 ck180 ck0r ck180r p6 p5 p4 p3 p2 p1 p0 vdd 0 rotator
+{pd}
+xdut ck0 ck180 ck0r ck180r p6 p5 p4 p3 p2 p1 p0 pd vdd 0 rotator
 xb0 ck0r c0s vddl 0 clkbuf
 xb1 ck180r c1s vddl 0 clkbuf
 cl0 c0s 0 {load}
 cl1 c1s 0 {load}
 * the code pins: one flip-flop input and 50 um of wire each
 {pincaps}
-.ic v(xdut.vctrl)={{vic}}
+{ic}
 * KLU and reltol 3e-3: about a third less time than the defaults (an edge moves by well under 1 ps)
 .option klu reltol=3e-3
 """
@@ -99,44 +106,46 @@ def sweep_codes():
 
 
 def lock_run(bench):
-    """Power-up with vctrl at the rail and pcode 0. ngspice pauses every CHECK periods and compares vctrl with the
-    last pause; once it has moved less than QUIET_V twice running, the run goes on HOLD plus one check and stops
+    """pd released with the clock running and pcode 0 (vctrl preset at the rail until then). ngspice pauses every
+    CHECK periods from the release and compares vctrl with the last pause; once it has moved less than QUIET_V twice running, the run goes on HOLD plus one check and stops
     (at the latest after CHECKS pauses). The lock time itself is judged afterwards from the detector's error."""
     deck = DEVICE.format(pins="\n".join(f"v{name} {name} 0 0" for name in BITS),
-                         pincaps="\n".join(f"c{name} {name} 0 5f" for name in BITS), load=SLICER_LOAD)
+                         pincaps="\n".join(f"c{name} {name} 0 5f" for name in BITS), load=SLICER_LOAD,
+                         pd=f"vpd pd 0 pwl(0 {{vdd}} {PD_RELEASE:.4e} {{vdd}} {PD_RELEASE + 50e-12:.4e} 0)", ic="")
     check = CHECK * PERIOD
-    body = f""".param vic={{vdd}} dvdd=0
+    body = f""".param dvdd=0
 {deck}
 .control
-{measure.pause_loop('xdut.vctrl', check, CHECKS, QUIET_V, 2, HOLD + check, MAX_STEP)}
+{measure.pause_loop('xdut.vctrl', check, CHECKS, QUIET_V, 2, HOLD + check, MAX_STEP, start=PD_RELEASE)}
 echo "lock_run_end_ns = $&tnow"
-wrdata lock.txt v(xdut.a4) v(xdut.b0) v(xdut.vctrl) v(ck0) v(ck0r) i(vdd)
+wrdata lock.txt v(xdut.a4) v(xdut.b0) v(xdut.vctrl) v(ck0) v(ck0r) v(ck180r)
 .endc"""
     bench.simulate("rotator_lock", body)
     return lock_figures(bench)
 
 
 def lock_figures(bench):
+    """The lock run's figures: (lock time from pd's release or None, vctrl, delay at code 0, the detector's largest
+    error and its peak-to-peak over the last HOLD, the run's end). The lock needs ck180r 500 +- 10 ps after ck0r at
+    the end as well (a lock on two periods puts them together)."""
     t, columns = bench.table("lock.txt", 6)
-    a4, b0, vctrl, ck0, ck0r, ivdd = columns.T
+    a4, b0, vctrl, ck0, ck0r, ck180r = columns.T
     half = bench.vdd / 2
-    early, ref = measure.edges(t, a4, half, True), measure.edges(t, b0, half, True)
-    if early.size < 10 or ref.size < 10:
-        raise SystemExit("rotator_lock: the delay line gave no clock at a4 or b0")
-    errors = np.array([(x - ref[np.argmin(abs(ref - x))]) * 1e12 for x in early])
-    try:
-        locked = measure.lock_time(early, errors, TOLERANCE_PS, HOLD)
-    except ValueError as error:
+    result = measure.settled(t, a4, b0, ck0r, ck180r, half, PD_RELEASE, HOLD, PERIOD, TOLERANCE_PS, SPACING_PS)
+    if result["error_min_ps"] is None:
+        raise SystemExit("rotator_lock: the delay line gave no clock at a4 or b0 after pd's release")
+    locked = result["lock"] - PD_RELEASE if result["locked"] else None
+    if locked is None:
         # no lock time: the bench goes on to the sweep at the run's last control voltage and prints rotator_locked = 0
-        print(f"# rotator_lock: {error}; errors over the last {HOLD * 1e9:.0f} ns "
-              f"{errors[early > t[-1] - HOLD].min():.1f} to {errors[early > t[-1] - HOLD].max():.1f} ps")
-        locked = None
+        print(f"# rotator_lock: not locked at the end; errors over the last {HOLD * 1e9:.0f} ns "
+              f"{result['error_min_ps']:.1f} to {result['error_max_ps']:.1f} ps, ck180r "
+              f"{result['spacing_min_ps']} to {result['spacing_max_ps']} ps after ck0r")
     tail = t >= t[-1] - HOLD
     vlock = float(np.mean(vctrl[tail]))
-    power = float(-np.trapezoid(ivdd[tail], t[tail]) / (t[tail][-1] - t[tail][0]) * bench.vdd * 1e3)
     ref0, out0 = measure.edges(t, ck0, half, True), measure.edges(t, ck0r, half, True)
     d0 = np.mean([measure.delay_at(ref0, out0, t[-1] - k * PERIOD - 0.5e-9, PERIOD) for k in range(1, 11)])
-    return locked, vlock, power, d0 * 1e-12, float(np.max(np.abs(errors[early > t[-1] - HOLD]))), t[-1]
+    largest = max(abs(result["error_min_ps"]), abs(result["error_max_ps"]))
+    return locked, vlock, d0 * 1e-12, largest, result["error_max_ps"] - result["error_min_ps"], t[-1]
 
 
 def held_delay(t, ck0, ck0r, half):
@@ -160,12 +169,12 @@ def sweep_run(bench, vlock, d0):
     schedule = [(predicted[k - 1] - 0.75 * PERIOD, code) for k, code in enumerate(codes, start=1)]
     pins, pincaps = pin_sources(schedule, bench.vdd)
     stop = predicted[-1] + 3 * PERIOD
-    deck = DEVICE.format(pins=pins, pincaps=pincaps, load=SLICER_LOAD)
+    deck = DEVICE.format(pins=pins, pincaps=pincaps, load=SLICER_LOAD, pd="vpd pd 0 0", ic=measure.locked_ic("xdut", "{vic}", "{vdd}"))
     body = f""".param vic={vlock:.6f} dvdd=0
 {deck}
 .control
 tran 10p {stop:.4e} 0 {MAX_STEP}
-wrdata sweep.txt v(ck0) v(ck0r) v(ck180r) v(c0s) v(c1s)
+wrdata sweep.txt v(ck0) v(ck0r) v(ck180r) v(c0s) v(c1s) i(vdd)
 alterparam dvdd=0.01
 alterparam vic={vlock + 0.01:.6f}
 reset
@@ -175,8 +184,8 @@ wrdata supply_high.txt v(ck0) v(ck0r)
     bench.simulate("rotator_sweep", body)
     half = bench.vdd / 2
 
-    t, columns = bench.table("sweep.txt", 5)
-    ck0, ck0r, ck180r, c0s, c1s = columns.T
+    t, columns = bench.table("sweep.txt", 6)
+    ck0, ck0r, ck180r, c0s, c1s, ivdd = columns.T
     th, high = bench.table("supply_high.txt", 2)
     nominal, last = held_delay(t, ck0, ck0r, half)
     # the sweep's start is the held code-0 run at vdd up to its pins' first move, which must follow the edges used
@@ -203,8 +212,10 @@ wrdata supply_high.txt v(ck0) v(ck0r)
     pulses = [p for wave in (ck0r, ck180r) for p in measure.pulses(t, wave, half, *window)]
     spaced = measure.spacing(out, other[(other > window[0]) & (other < window[1])], PERIOD)
     duties = [d for wave in (c0s, c1s) for d in measure.duty(t, wave, half, *window)]
+    stepping = (t >= window[0]) & (t <= window[1])
+    power = float(-np.trapezoid(ivdd[stepping], t[stepping]) / (t[stepping][-1] - t[stepping][0]) * bench.vdd * 1e3)
     return dict(steps=steps, pulse=min(pulses), spacing=spaced, duty=duties, sensitivity=sensitivity,
-                delays=delays)
+                delays=delays, power=power, inl=measure.inl(delays[+1], delays[-1], PERIOD * 1e12))
 
 
 def main():
@@ -214,7 +225,7 @@ def main():
     args = parser.parse_args()
     bench = Bench("rotator", CELLS, args.corner, folder=args.dir)
     try:
-        locked, vlock, power, d0, residual, run_end = lock_run(bench)
+        locked, vlock, d0, residual, dither, run_end = lock_run(bench)
         result = sweep_run(bench, vlock, d0)
     except ValueError as error:
         raise SystemExit(f"rotator: {error}") from None
@@ -226,18 +237,20 @@ def main():
         print(f"lock_ns = {locked * 1e9:.1f}")
     print(f"lock_run_ns = {run_end * 1e9:.0f}")
     print(f"lock_residual_ps = {residual:.2f}")
+    print(f"dither_ps = {dither:.2f}")
     print(f"vctrl_lock_v = {vlock:.4f}")
     print(f"delay_code0_ps = {d0 * 1e12:.1f}")
     print(f"max_step_ps = {steps.max():.2f}")
     print(f"min_step_ps = {steps.min():.2f}")
     print(f"wrap_step_up_ps = {steps[measure.CODES - 1]:.2f}")
     print(f"mean_step_ps = {steps.mean():.3f}")
+    print(f"inl_ps = {result['inl']:.2f}")
     print(f"min_pulse_ps = {result['pulse']:.1f}")
     print(f"spacing_min_ps = {result['spacing'].min():.1f}")
     print(f"spacing_max_ps = {result['spacing'].max():.1f}")
     print(f"duty_min_pct = {min(result['duty']):.2f}")
     print(f"duty_max_pct = {max(result['duty']):.2f}")
-    print(f"power_mw = {power:.3f}")
+    print(f"power_mw = {result['power']:.3f}")
     print(f"supply_ps_per_10mv = {result['sensitivity']:.2f}")
     np.savetxt(bench.folder / "delays.txt", np.column_stack([np.arange(measure.CODES), result["delays"][+1],
                                                              result["delays"][-1]]), fmt="%.3f",

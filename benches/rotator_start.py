@@ -5,10 +5,12 @@ through 50 Ohm with 50 ps edges; pcode is 0 throughout.
 
 Three ngspice runs side by side, four cases:
 - ramp: the supply ramped from 0 in 10 ns with the forwarded clock already running;
-- absent: the supply ramped in 10 ns with both clock pins low for 8 us, then the clock running;
 - op: from the operating point with both pins low, the clock running from 0.2 ns;
+- absent: the supply ramped in 10 ns with both clock pins low for 8 us, then the clock running;
 - stop: the same run, the clock then stopped for 1 us (ck0 resting high and ck180 low at ss and at the cold
   crossing of tt and ff, the reverse elsewhere) and running again, with no reset.
+The ramp and op runs step at up to 25 ps; the absent run at up to 1 ns through its idle microseconds and at
+50 ps while the clock runs.
 
 Each case is judged SETTLE after its clock (re)starts, over the last HOLD: it ends locked when ck0r rises every
 period, ck180r follows ck0r by 500 +- 10 ps and the phase detector's error (a4 against b0) stays within one code
@@ -16,7 +18,8 @@ step. A lock on two periods, or none, puts the two outputs together or stops the
 
 Figures: start_failures (cases that did not end locked), start_cases, CASE_locked, CASE_lock_ns (from the clock's
 (re)start to the first edge after which the error stays within one code step), the error and spacing over the
-judged window, relock_ns (the stop case to half a code step, the locked row's test, printed when it holds), cpu_s. The
+judged window, hold_release_ns and coarse_end_ns (the loss-of-clock hold's release and the acquisition latch's
+end), relock_ns (the stop case to half a code step, the locked row's test, printed when it holds), cpu_s. The
 bench exits non-zero only when a simulation fails or its waveforms cannot be read; a case that does not lock is a
 figure.
 """
@@ -38,12 +41,12 @@ from whipcord.ngspice import Bench  # noqa: E402
 CELLS = ["rotator", "clkbuf"]
 PERIOD = 1e-9
 EDGE = 50e-12
-COARSE = "1n"            # every run's largest step: the acquisition and the idle microseconds without a clock
-FINE_STEP = 50e-12       # in the last FINE before each verdict, a source's corners every 50 ps hold the steps
+MAX_STEP = "25p"         # the largest step while the clock runs
+COARSE = "1n"            # the absent run's largest step, for its idle microseconds without a clock
+FINE_STEP = 50e-12       # and there, while the clock runs, a source's corners every 50 ps hold the steps
 RAMP = 10e-9             # the supply's ramp from 0
 ABSENT = 8e-6            # case absent: no clock edge before this
-SETTLE = 200e-9          # each case is judged this long after its clock (re)starts
-FINE = 100e-9            # and stepped finely for this long before it
+SETTLE = 180e-9          # each case is judged this long after its clock (re)starts
 STOP_FOR = 1e-6          # the op run's clock stops for this long, with no reset
 HOLD = 20e-9             # the window judged, the last 20 periods before SETTLE
 LONG = 400e-9            # the clock sources run this long after their last start
@@ -51,7 +54,7 @@ CODE_STEP_PS = 1e3 / measure.CODES
 SPACING_PS = (490.0, 510.0)
 LOAD = "130f"
 BITS = ["p6", "p5", "p4", "p3", "p2", "p1", "p0"]
-RUNS = ["ramp", "absent", "op"]
+RUNS = ["ramp", "op", "absent"]
 
 
 def pin_pwl(vdd, spans, rest, inverted):
@@ -82,8 +85,13 @@ def supply(vdd, ramp):
 
 
 def fine_source(windows):
-    """A source whose corners every FINE_STEP through each window [start, stop] hold the run's steps to that; the
-    COARSE step alone reads ck180r's spacing some 17 ps off. It drives only its own resistor."""
+    """A source whose corners every FINE_STEP through each window [start, stop] hold the run's steps to that, or
+    none. At tt (the ramp, 250 ns) the lock, vctrl and ck180r's spacing then read as at a 25 ps largest step
+    (128.3 against 129.3 ns, 1.055 against 1.056 V, 497.8 to 501.6 against 499.6 to 499.9 ps); the COARSE step
+    alone read the spacing 17 ps off and, at ss, -40 C, 1.71 V, took the detector's first decisions as up, so the
+    coarse pump stopped at once. It drives only its own resistor."""
+    if not windows:
+        return ""
     points, level = ["0 0"], 0
     for start, stop in windows:
         for k in range(int(round((stop - start) / FINE_STEP)) + 1):
@@ -104,7 +112,8 @@ vck180 ck180s 0 pwl({pin_pwl(vdd, spans, rest180, True)})
 rck180 ck180s ck180 50
 {chr(10).join(f"v{name} {name} 0 0" for name in BITS)}
 {chr(10).join(f"c{name} {name} 0 5f" for name in BITS)}
-xdut ck0 ck180 ck0r ck180r {' '.join(BITS)} vdd 0 rotator
+vpd pd 0 0
+xdut ck0 ck180 ck0r ck180r {' '.join(BITS)} pd vdd 0 rotator
 xb0 ck0r c0s vddl 0 clkbuf
 xb1 ck180r c1s vddl 0 clkbuf
 cl0 c0s 0 {LOAD}
@@ -114,20 +123,20 @@ cl1 c1s 0 {LOAD}
 .option klu reltol=3e-3 rshunt=1e12"""
 
 
-def control(name, stop):
-    """One transient to stop at the COARSE largest step, the record of the judged nodes."""
+def control(name, stop, max_step=MAX_STEP):
+    """One transient to stop, the record of the judged nodes."""
     return f""".control
-tran 10p {stop:.6e} 0 {COARSE}
-wrdata {name}.txt v(xdut.a4) v(xdut.b0) v(xdut.vctrl) v(ck0r) v(ck180r)
+tran 10p {stop:.6e} 0 {max_step}
+wrdata {name}.txt v(xdut.a4) v(xdut.b0) v(xdut.vctrl) v(ck0r) v(ck180r) v(xdut.hold) v(xdut.crs)
 .endc"""
 
 
 def judge(bench, name, start, tolerance_ps):
     """One verdict: the case whose clock (re)started at start, judged over the HOLD before start + SETTLE.
     Returns (locked, {figures})."""
-    t, columns = bench.table(f"{name}.txt", 5)
+    t, columns = bench.table(f"{name}.txt", 7)
     keep = t <= start + SETTLE + 1e-12
-    a4, b0, vctrl, ck0r, ck180r = columns[keep].T
+    a4, b0, vctrl, ck0r, ck180r, hold, coarse = columns[keep].T
     t = t[keep]
     if t[-1] < start + SETTLE - 1e-12:
         raise SystemExit(f"{name}: the record ends at {t[-1] * 1e9:.1f} ns, before {(start + SETTLE) * 1e9:.1f} ns")
@@ -139,12 +148,12 @@ def judge(bench, name, start, tolerance_ps):
     for key in ("spacing_min_ps", "spacing_max_ps", "error_min_ps", "error_max_ps"):
         if result[key] is not None:
             figures[key] = result[key]
+    after = t >= start
+    for key, wave in (("hold_release_ns", hold), ("coarse_end_ns", coarse)):
+        falls = measure.edges(t[after], wave[after], bench.vdd / 2, False)
+        if len(falls):
+            figures[key] = (falls[-1] - start) * 1e9
     return result["locked"], figures
-
-
-def fine(start):
-    """The finely stepped span before a verdict on the case whose clock (re)started at start."""
-    return (start + SETTLE - FINE, start + SETTLE)
 
 
 def run_plan(name, vdd, rest_high):
@@ -152,21 +161,22 @@ def run_plan(name, vdd, rest_high):
     if name == "ramp":
         # the clock running from the start of the supply's ramp, ck180 the complement of ck0
         start = 0.5e-9
-        body = deck(vdd, True, [(start, start + LONG)], [0, 0], [1, 1], [fine(start)])
+        body = deck(vdd, True, [(start, start + LONG)], [0, 0], [1, 1], [])
         return body + "\n" + control(name, start + SETTLE), [("ramp", start)]
-    if name == "absent":
-        start = ABSENT
-        body = deck(vdd, True, [(start, start + LONG)], [0, 0], [0, 0], [fine(start)])
-        return body + "\n" + control(name, start + SETTLE), [("absent", start)]
     if name == "op":
-        # from the operating point with both pins low; locked, stopped for STOP_FOR and back with no reset
+        # from the operating point with both pins low
         start = 0.2e-9
+        body = deck(vdd, False, [(start, start + LONG)], [0, 0], [0, 0], [])
+        return body + "\n" + control(name, start + SETTLE), [("op", start)]
+    if name == "absent":
+        # both pins low for ABSENT, the clock, then stopped for STOP_FOR and back with no reset
+        start = ABSENT
         stop = start + SETTLE
         back = stop + STOP_FOR
         rest = (1, 0) if rest_high else (0, 1)
-        body = deck(vdd, False, [(start, stop), (back, back + LONG)], [0, rest[0], rest[0]], [0, rest[1], rest[1]],
-                    [fine(start), fine(back)])
-        return body + "\n" + control(name, back + SETTLE), [("op", start), ("stop", back)]
+        body = deck(vdd, True, [(start, stop), (back, back + LONG)], [0, rest[0], rest[0]], [0, rest[1], rest[1]],
+                    [(start - PERIOD, stop), (back - PERIOD, back + SETTLE)])
+        return body + "\n" + control(name, back + SETTLE, COARSE), [("absent", start), ("stop", back)]
     raise SystemExit(f"no run {name}: the runs are {', '.join(RUNS)}")
 
 

@@ -91,7 +91,10 @@ levels from the logic's registered outputs, most significant bit first.
    * - pd
      - in
      - static
-     - Bias power-down, high for off. Held low in operation.
+     - Power-down of the bias block and the phase rotator, high for off. Held low in operation. While it is
+       high the rotator presets its loop to the line's fast end, holds its code registers at code 0 and
+       drives ck0r low and ck180r high; after its release, with the forwarded clock running, it locks
+       within the lock time of the results.
    * - rst, chg, cmpclk
      - in
      - clk125
@@ -329,7 +332,9 @@ typical transistors with high and with low passives), run by hand.
        31.5 mV peak at ss (the design review, finding R6-1), more than the drift's least margin there.
    * - ck0, ck180
      - 1 GHz square waves from 0 to vdd, 180 degrees apart, 50 ps edges (10 to 90 %), each through
-       50 Ohm, at any phase to the data. The sampling instant is the buffered rotator output's crossing
+       50 Ohm, at any phase to the data. The clock may start before or after the supply, and may stop
+       and return: while no ck0 edge has come for about 30 ns the rotator holds itself as pd does, and
+       it locks again after the clock returns, with no reset (bench rotator_relock). The sampling instant is the buffered rotator output's crossing
        at the slicers plus the slicer's aperture. The lane bench holds the pins' ck0 rising at the
        transmitter's even launches and chooses pcode (held runs of the rotator from its locked control
        voltage) so that this decision instant, not the crossing, lies at the centre of the link model's

@@ -742,172 +742,126 @@ and gray delay at ss.
 The phase rotator (rows met at tt and ss, not at ff)
 ----------------------------------------------------
 
-Release 2's phase rotator (``xschem/rotator.sch``, 617 devices, ports ``ck0 ck180 ck0r ck180r
-p6..p0 vdd vss``) is a delay-locked line of four pseudo-differential current-starved stages on
+Release 2's phase rotator (``xschem/rotator.sch``, 693 devices, ports ``ck0 ck180 ck0r ck180r
+p6..p0 pd vdd vss``) is a delay-locked line of four pseudo-differential current-starved stages on
 ck0/ck180 (eight taps over one period; a fifth stage on each rail loads the detector's last tap as
-the first is loaded), a minimum inverter on every tap before the even and odd tap multiplexers, its
-control voltage from a sampled bang-bang detector (a4 against b0) and a charge pump mirrored from the
-line's own bias (about 3 uA near lock) into a 3.2 pF MIM filter; two binary-weighted interpolators
-(code and code + 64, so ck180r stays half a period from ck0r); the code registered on x0's crossing,
-and the unit selects registered again on x1's crossing for x1's units, so that each interpolator's
-weights change in its own quiet window; and a set-reset output latch set and reset by pulses of
-163 ps at ff to 285 ps at ss. What each change fixed is in ``doc/failures/rotator-*.md``.
+the first is loaded), an inverter of twice the minimum on every tap before the even and odd tap
+multiplexers, and its control voltage from a sampled bang-bang detector (a4 against b0, sampled on
+the line's tap b2) into a 3.2 pF MIM filter; two binary-weighted interpolators (code and code + 64,
+so ck180r stays half a period from ck0r); the code registered on x0's crossing, and the unit selects
+registered again on x1's crossing for x1's units, so that each interpolator's weights change in its
+own quiet window; and a set-reset output latch set and reset by pulses of 163 ps at ff to 285 ps at
+ss. What each change fixed is in ``doc/failures/rotator-*.md``.
 
-Bench ``rotator`` (``benches/rotator.py``, a ``[[bench]]`` of ``signoff/whipcord.toml`` again, and
-``make rotator``): the power-up run from vctrl at the rail pauses every 20 periods and stops 70
-periods after vctrl has moved by less than 8 mV between two pauses twice running; the lock time is
-the first detector edge after which a4 stays within half a code step (4 ps) of b0 to the end, 50 ns
-or more later. Then one session: one transient from the locked vctrl by .ic that holds code 0 for
-8 ns and then steps up through all 128 codes to 0 and back down, one code a period, and an
-alterparam rerun of 8 ns at code 0 at vdd + 10 mV; the supply sensitivity compares the two over the
-same three edges at code 0 (until commit 4ce1de6 a separate 8 ns run at vdd made the first of the
-pair). Every run's largest time step is 25 ps. Figures, by hand on the schematic (commit 993d33f), a
-load of 6 to 7 on 8 cores:
+Start and lock
+~~~~~~~~~~~~~~
+
+Nothing in the loop keeps a state of its own through a start. A hold is raised while pd is high,
+while no ck0 edge has come for some 30 ns (a clock stopped high or low, or not started yet) and
+while the line's tap b2 passes no edge (a line that has stopped with the clock running). Each
+watchdog is a node charged by a short pulse at every rising edge and drained by a fixed current,
+so it is low through the supply's ramp too and rises 4 to 13 ns after the first edges. While the
+hold is high, vctrl is preset to the rail (the line's fast end), the sampler reads down (slow the
+line), both register clocks are held low with the registers pulled to code 0, and the output latch
+holds ck0r low and ck180r high. The pumps are mirrored from a fixed reference (100 kOhm of xhigh
+poly into a diode, about 10 uA at tt), not from the line's bias, so they pump whatever vctrl holds.
+The fine pump carries about 0.9 uA at tt; an acquisition latch, set by the hold and cleared by the
+detector's first up decision, adds a coarse pump of about 30 uA down until then.
+
+From the preset the loop locks on one period only. At its fast end the line's four stages are
+shorter than half a period at every corner and crossing run, so a4 leads b0 and the detector reads
+down: at the hold's release a4 led b0 by 61 ps (ss) to 229 ps (ff), and by 65, 116 and 161 ps at
+ss, tt and ff at -40 C and 1.71 V (bench rotator_relock's ramp, by hand). The arbiter pairs each a4
+edge with the nearer b0 edge, so the loop slows the line until a4 meets the next b0, half a period
+on; the coarse pump stops at the first up decision, just past that point, and the fine pump settles
+the rest. A lock on two periods would need the four stages to pass one and a half half-periods,
+beyond the first up decision, and would put ck180r on ck0r, which the lock test reads.
+
+The sampler stays on the line's own tap b2, although the loss of the line is then left to the
+watchdog: the NAND arbiter holds its decision only while both inputs are high, and b2 lies two
+stages after b0 wherever the line's speed puts the race. Sampled on the incoming clock, the fast
+line at ff read up and the loop sat at the rail (``rotator-start-sampler-clock.md``).
+
+Bench ``rotator_relock`` (``benches/rotator_start.py``, ``make rotator-start``) starts the rotator,
+with a clkbuf and 130 fF behind each output, in the ways the datasheet allows, at each corner and (row
+rotator_start_cold) at -40 C and 1.71 V with each corner's process: the supply's 10 ns ramp with the
+clock running; the operating point with both pins low and the clock from 0.2 ns; the ramp with both
+pins low for 8 us, then the clock; and, in that run, a stop of 1 us (ck0 resting high at ss and at the
+cold crossings of tt and ff, low elsewhere) and the clock's return with no reset. Each case is judged
+180 ns after its clock (re)starts, over 20 periods: ck0r rises every period, ck180r follows it by 500 +-
+10 ps, and the detector's error (a4 against b0) stays within one code step; the stop's relock time (row
+rotator_relock) uses half a code step. The three runs go side by side. The ramp and the operating point
+step at up to 25 ps; the absent run at up to 1 ns through its idle microseconds and, while the clock
+runs, at 50 ps through a source's breakpoints, which read the lock, vctrl and ck180r's spacing as 25 ps
+does (at tt: 128.3 against 129.3 ns, 1.055 against 1.056 V, 497.8 to 501.6 against 499.6 to 499.9 ps)
+for about half as much CPU again. A 1 ns step alone read the spacing 17 ps off, and at ss, -40 C, 1.71 V
+it took the detector's first decisions as up and stopped the coarse pump at once.
+
+Bench ``rotator`` (``benches/rotator.py``, ``make rotator``): pd released at 20 ns with the clock
+running and pcode 0; the run pauses every 20 periods and stops 70 periods after vctrl has moved by less
+than 8 mV between two pauses twice running. The lock time runs from pd's release to the first detector
+edge after which a4 stays within half a code step (3.9 ps) of b0 to the end, with ck180r 500 +- 10 ps
+after ck0r there; the dither is the detector's peak-to-peak error over the last 50 ns. Then one session:
+one transient that starts locked (``whipcord.rotator.locked_ic``), holds code 0 for 8 ns and then steps
+up through all 128 codes to 0 and back down, one code a period, and an alterparam rerun of 8 ns at code
+0 at vdd + 10 mV for the supply sensitivity. The power is the rotator's supply over the stepping, and
+the INL each code's delay (the mean of both sweeps) against their best straight line. Every run's
+largest time step is 25 ps. Figures by hand on the schematic, the three corners side by side with other
+runs (a load of 8 to 10 on 8 cores):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - largest step (ps)
-     - smallest step (ps)
+     - steps (ps)
+     - INL (ps)
      - narrowest pulse (ps)
      - ck180r after ck0r (ps)
      - duty at clkbuf (%)
      - lock (ns)
+     - dither (ps)
      - power (mW)
      - ps per 10 mV
      - CPU-s
    * - tt
-     - 14.68
-     - 1.03
-     - 470.1
-     - 493.7 to 508.8
-     - 46.2 to 48.0
-     - 526.8
-     - 3.83
-     - -17.3
-     - 626
+     - 3.70 to 11.34
+     - 8.18
+     - 474.8
+     - 496.6 to 507.9
+     - 46.5 to 48.1
+     - 139.8
+     - 1.48
+     - 4.10
+     - -15.4
+     - 755
    * - ss
-     - 12.66
-     - 0.77
-     - 474.1
-     - 493.1 to 507.0
-     - 45.9 to 47.9
-     - 598.8
-     - 3.56
-     - -16.3
-     - 592
+     - 2.47 to 10.35
+     - 6.42
+     - 478.7
+     - 495.7 to 503.4
+     - 46.4 to 47.8
+     - 90.8
+     - 0.20
+     - 3.81
+     - -12.8
+     - 628
    * - ff
-     - 17.91
-     - -1.10
-     - 471.3
-     - 493.0 to 508.0
-     - 46.2 to 48.7
-     - none (+-5.8 ps)
-     - 4.18
+     - -0.38 to 15.45
+     - 14.38
+     - 475.5
+     - 493.3 to 512.5
+     - 46.4 to 48.8
+     - 112.8
+     - 3.06
+     - 4.51
      - -15.7
-     - 775
+     - 1060
 
-Rows rotator_step (at most 16 ps), rotator_monotonic (at least 0 ps) and rotator_glitch (at least
-400 ps) are met at tt and ss; at ff the glitch row is met and the two step rows are not. At ff the
-steps spread from -1.1 to 17.9 ps. Averaged over the eight segments they are 8 to 14 ps in the first
-half of a segment and 3.5 to 7 ps in the second, in both sweeps; a 40-code stepping run at ff with a
-50 fF MIM on each of x0 and x1 (not kept) left steps of 1.2 to 15.4 ps. The loop's dither is not the
-main part: a debug run at ff with vctrl held by a source at its locked value (48 codes, one a period)
-still gave steps of 1.5 to 13.9 ps, alternating small and large from code to code, so the spread
-comes from the interpolator itself at ff; its cause is not found. The loop's error at ff swings within
-+-5.8 ps with a period of about ten edges. The same dither keeps ff from the lock criterion; at tt
-it is +-3.9 ps since the bias follows vctrl twice as fast (+-4.1 ps before, commit 19e6904).
-Power is 3.83 mW at tt against the plan's 3 mW. The budgets 500 +- 10 ps and 50 +- 5 % hold at
-every corner.
-
-The bench costs 10 to 13 minutes of CPU a corner (about 15 before), not the 4 minutes aimed at:
-the power-up run alone takes 430 to 460 CPU-s, as the loop needs 470 to 710 ns to lock and show it
-(a stronger pump swings the dither beyond the lock tolerance), and the sweep needs its 256 periods.
-The largest time step of 25 ps is the coarsest that holds: in 20 ns held-code runs at tt (the design
-before the second register) the delay moved by 7 to 8 ps from 12.5 to 50 ps and by 0.1 to 0.6 ps
-from 12.5 to 25 ps. Stepping runs of 40 codes at tt (commit 19e6904) gave steps of 4.7 to 13.3 ps at
-25 ps and 4.5 to 10.6 ps at 12.5 ps: the two runs catch the loop's dither at different phases, so a
-single step is good to a few ps at any time step, and the rows' figures carry that at every corner.
-
-A cheaper schedule was tried at tt, each on the schematic by hand (commit 4ce1de6 with the schedule
-changed in a copy), and none kept every figure. The power-up run at a largest step of 100 ps follows
-vctrl's slew to 0.1 mV (1.0391 V at 460 ns in both) and costs 309 CPU-s against 462, but not the edges:
-the detector's error over the last 50 ns swings -6.4 to 8.7 ps (+-3.9 ps at 25 ps), so the lock test
-fails, vctrl ends at 1.0166 V (1.0145) and the delay at code 0 at 661.8 ps (648.4). With reltol 1e-2
-as well the loop stops short of lock (vctrl 1.0088 V, errors to 32 ps); reltol 1e-2 at 25 ps locks
-(522.8 ns, 1.0149 V, within 3.995 ps) for 7 % less. The sweep at 50 ps gives steps of -8.4 to 23.4 ps
-for 9 % less. The power-up at 100 ps to the quiet test with the lock judged over a 60 ns settle at
-25 ps before the sweep cost 569 CPU-s, its figures within 0.6 ps of the table's, but its lock test
-read 4.21 ps against 4 (the dither at tt sits on the tolerance), and at ff the 100 ps power-up ran
-slower than at 25 ps. So the bench keeps its 25 ps schedule; the one change kept makes the sweep's
-first 8 ns, which are the held code-0 run at vdd up to the first code change, the first of the supply
-pair, and drops that run. Before (signoff sim, commit 4dd9e7f, a load of about 5) and after (by hand,
-two at a time, a load of 3 to 5), schematic:
-
-.. list-table::
-   :header-rows: 1
-
-   * - run
-     - steps (ps)
-     - narrowest pulse (ps)
-     - ck180r after ck0r (ps)
-     - duty (%)
-     - lock (ns)
-     - vctrl (V)
-     - code 0 (ps)
-     - power (mW)
-     - ps per 10 mV
-     - CPU-s
-   * - tt before
-     - 1.03 to 14.68
-     - 470.1
-     - 493.7 to 508.8
-     - 46.19 to 48.01
-     - 526.8
-     - 1.0145
-     - 648.4
-     - 3.831
-     - -17.32
-     - 678
-   * - tt after
-     - 1.03 to 14.68
-     - 470.1
-     - 493.7 to 508.8
-     - 46.19 to 48.01
-     - 526.8
-     - 1.0145
-     - 648.4
-     - 3.831
-     - -17.32
-     - 645
-   * - ff before
-     - -1.10 to 17.91
-     - 471.3
-     - 493.0 to 508.0
-     - 46.20 to 48.65
-     - none (+-5.8 ps)
-     - 0.9828
-     - 466.1
-     - 4.184
-     - -15.67
-     - 931
-   * - ff after
-     - -1.10 to 17.91
-     - 471.3
-     - 493.0 to 508.0
-     - 46.20 to 48.65
-     - none (+-5.8 ps)
-     - 0.9828
-     - 466.1
-     - 4.184
-     - -15.67
-     - 850
-
-Every figure is the same; the CPU saved is one 8 ns run of about 870 ns simulated, about 1 %, which
-the load's spread hides (the unchanged power-up run took 403 CPU-s at tt after against 462 before).
-The aim of about 4 CPU-minutes a corner needs less simulated time: a power-up from nearer the lock
-or one sweep direction, each a change of what the bench shows.
+Rows rotator_step, rotator_glitch and rotator_lock are met at every corner. At ff the smallest step
+(-0.38 ps), the INL at every corner (the interpolator's units are full-rail tristate inverters, design
+review R8-2), the dither at ff and the power at tt are not; they stand in ``signoff/pending``. While the
+code steps at ff, ck180r follows ck0r by up to 512.5 ps, beyond the plan's 500 +- 10 ps; locked at
+code 0 it follows by 499 to 502 ps at every corner and crossing of bench rotator_relock.
 
 The rotator in the lane
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -919,14 +873,18 @@ launches, and picks the code, as it picked the clock source's delay before, so t
 START plus the model's phase:
 
 - a lock run of the rotator with its clkbufs and 110 fF behind each (bench rotator's load), pins driven
-  as in the lane, pcode 0 and vctrl by .ic at 1.0 V, beside the other block runs: it pauses every 10
-  ns and stops 20 ns after vctrl has moved less than 2 mV between pauses three times running (at most
-  600 ns); vctrl is the mean of its last 10 ns and the delay at code 0 that of its last edges;
+  as in the lane, pcode 0 and pd released at 20 ns, beside the other block runs: from pd's release it
+  pauses every 10 ns and stops 20 ns after vctrl has moved less than 2 mV between pauses three times
+  running (at most 600 ns); vctrl is the mean of its last 10 ns and the delay at code 0 that of its last
+  edges;
 - a held run of 8 ns at the code that the delay at code 0 and the nominal step of 1/128 ns give, from
   the locked vctrl, with the lane's 7.5 ps largest step; where its delay misses by more than half a
   step, a second held run at the code that the miss points to, and the nearer kept;
-- the lane deck then starts vctrl by .ic at the locked value; pcode is 0 at the operating point, the
-  logic's reset value, and moves to the placed code 0.2 ns in, before the pins' first edge.
+- the held runs and the lane deck start the rotator locked (``whipcord.rotator.locked_ic``): vctrl by
+  .ic at the locked value, the watchdog nodes ok and okl high and the acquisition latch low, since with
+  the pins static at the operating point the watchdogs would read the clock as lost and preset vctrl;
+  pcode is 0 at the operating point, the logic's reset value, and moves to the placed code 0.2 ns in,
+  before the pins' first edge.
 
 Three things failed on the way, each with its note: pcode at its code from the operating point left
 the rotator's outputs stuck at ss (``lane-rotator-start-code.md``); the lock test taken from bench

@@ -422,3 +422,9 @@ run is named; a figure of the release run is in the datasheet's results.
        of 400 ps would let slicer and Gray reach 490 ps.
      - Termination row -18 dB; the slicer row from the valid-time budget when the drawings are filed.
      - The drawn blocks' configurations (not filed yet).
+   * - R8-1
+     - high
+     - Loop dead after a clock stop, late clock or power-up; no output at ss, -40 C, 1.71 V.
+     - Lost-clock and dead-line hold: vctrl preset, registers and latch reset; fixed-reference pumps; doubled
+       tap inverters.
+     - Rows rotator_start, rotator_start_cold.

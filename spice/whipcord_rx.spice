@@ -17,7 +17,7 @@ xctle inp inn outp outn c4 c3 c2 c1 c0 ibctle vdd vss ctle
 xreplica r4 r3 r2 r1 r0 rst chg cmpclk cmp ibcal vdd vss replica
 
 * PHASE ROTATOR: the forwarded clock's pins to the sampling clocks, pcode (p6..p0) from the logic
-xrot ck0 ck180 ck0r ck180r p6 p5 p4 p3 p2 p1 p0 vdd vss rotator
+xrot ck0 ck180 ck0r ck180r p6 p5 p4 p3 p2 p1 p0 pd vdd vss rotator
 
 * CLOCK BUFFERS
 xck0 ck0r ck0b vdd vss clkbuf

@@ -91,7 +91,7 @@ def test_lane_deck_carries_the_rotators_code_and_control_voltage():
     codes = {name: 64 for name in ("p0t0", "p0t1", "p0t2", "p1t0", "p1t1", "p1t2")}
     deck = blocks.lane_deck(run, np.array([3, -1, 1, -3]), 5e-9, 15, 16, codes, {"pcode": 5, "vctrl": 1.0123},
                             "x.txt")
-    assert ".ic v(xrx.xrot.vctrl)=1.0123" in deck
+    assert ".ic v(xrx.xrot.vctrl)=1.0123 v(xrx.xrot.ok)=1.8 v(xrx.xrot.okl)=1.8 v(xrx.xrot.crs)=0" in deck
     instance = re.search(r"(?m)^xrx .*?whipcord_rx$", deck.replace("\n+ ", " "))[0].split()
     # p6..p0 follow r4..r0 on the lane's instance, as in spice/whipcord_rx.spice
     assert instance[instance.index("r0") + 1:instance.index("r0") + 8] == ["p6", "p5", "p4", "p3", "p2", "p1", "p0"]
@@ -99,3 +99,16 @@ def test_lane_deck_carries_the_rotators_code_and_control_voltage():
     assert "rshunt=1e12" in deck
     with pytest.raises(KeyError):
         blocks.lane_deck(run, np.array([3]), 5e-9, 15, 16, codes, {"pcode": 5}, "x.txt")
+
+
+def test_rotator_deck_releases_pd_to_lock_and_starts_locked_otherwise():
+    lock = blocks.rotator_deck(VDD, 0)
+    pd = re.search(r"(?m)^vpd pd 0 pwl\((.*)\)$", lock)[1].split()
+    # pd high from the operating point, low from its release on; no .ic
+    assert [float(x) for x in pd] == pytest.approx([0, VDD, blocks.ROTATOR_PD_RELEASE, VDD,
+                                                    blocks.ROTATOR_PD_RELEASE + 50e-12, 0])
+    assert ".ic" not in lock
+    held = blocks.rotator_deck(VDD, 37, 1.0456)
+    assert "vpd pd 0 0" in held
+    assert ".ic v(xrot.vctrl)=1.0456 v(xrot.ok)=1.8 v(xrot.okl)=1.8 v(xrot.crs)=0" in held
+    assert re.search(r"(?m)^xrot ck0 ck180 ck0r ck180r p6 p5 p4 p3 p2 p1 p0 pd vdd 0 rotator$", held)

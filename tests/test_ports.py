@@ -17,7 +17,7 @@ PORTS = {
     "gray": "t0 t1 t2 msb lsb vdd vss",
     "tspc_dff": "d clk q vdd vss",
     "tspc_div2": "clk q qb vdd vss",
-    "rotator": "ck0 ck180 ck0r ck180r p6 p5 p4 p3 p2 p1 p0 vdd vss",
+    "rotator": "ck0 ck180 ck0r ck180r p6 p5 p4 p3 p2 p1 p0 pd vdd vss",
 }
 
 

@@ -164,6 +164,33 @@ def test_nearer_code_follows_the_miss_in_either_direction():
     assert m.wrapped(-500, 1000) == 500 and m.wrapped(700, 1000) == -300
 
 
+def test_inl_known_answer_through_the_wrap_and_both_sweep_orders():
+    step = 1000 / 128
+    delays = (990.0 + np.arange(128) * step) % 1000
+    assert m.inl(delays, delays, 1000.0) == pytest.approx(0.0, abs=1e-9)
+    bumped = delays.copy()
+    bumped[40] = (bumped[40] + 6.0) % 1000
+    assert m.inl(bumped, bumped, 1000.0) == pytest.approx(6.0, abs=0.2)
+    doubled = delays.copy()
+    doubled[40] = (doubled[40] + 12.0) % 1000
+    assert m.inl(doubled, doubled, 1000.0) == pytest.approx(12.0, abs=0.4)
+    # the mean of the two sweeps, whichever carries the bump; a late code is as far as an early one
+    assert m.inl(doubled, delays, 1000.0) == pytest.approx(6.0, abs=0.2)
+    assert m.inl(delays, doubled, 1000.0) == pytest.approx(6.0, abs=0.2)
+    early = delays.copy()
+    early[40] = (early[40] - 6.0) % 1000
+    assert m.inl(early, early, 1000.0) == pytest.approx(6.0, abs=0.2)
+
+
+def test_inl_rejects_missing_codes_and_a_wrong_turn():
+    with pytest.raises(ValueError):
+        m.inl(np.zeros(127), np.zeros(127), 1000.0)
+    with pytest.raises(ValueError):
+        m.inl(np.full(128, np.nan), np.zeros(128), 1000.0)
+    with pytest.raises(ValueError):
+        m.inl(np.arange(128) * 2.0, np.arange(128) * 2.0, 1000.0)
+
+
 def locked_record(error_ps, spacing_ps=500.0, stop_at=None, cycles=60):
     """A rotator record: b0 rising at k ns, a4 error_ps after it, ck0r at k ns + 300 ps, ck180r spacing_ps after
     ck0r; every edge stops at stop_at."""

@@ -66,7 +66,8 @@ def test_a_stopped_clock_rests_where_it_is_told_and_returns(high):
 def test_the_fine_source_and_the_deck_carry_the_pins():
     text = bench.deck(VDD, True, [(0.5e-9, 2.5e-9)], [0, 0], [1, 1], [(1e-9, 1.5e-9), (2e-9, 2.25e-9)])
     assert "vdd vdd 0 pwl(0 0 1.0000e-08 1.8)" in text
-    assert "xdut ck0 ck180 ck0r ck180r p6 p5 p4 p3 p2 p1 p0 vdd 0 rotator" in text
+    assert "xdut ck0 ck180 ck0r ck180r p6 p5 p4 p3 p2 p1 p0 pd vdd 0 rotator" in text
+    assert "vpd pd 0 0" in text
     fine = next(line for line in text.splitlines() if line.startswith("vfine"))
     t, _ = waveform(fine[fine.index("pwl(") + 4:-1])
     inside = t[1:]

@@ -838,7 +838,7 @@ def training_result(path):
 # The forwarded clock at the pins: ck0 rises mid-edge at whole nanoseconds, with the TX's even launches (START =
 # 1 ns), ck180 is its complement. The rotator's code, not the pins, places the sampling clocks.
 PIN_RISING = 0.0
-ROTATOR_VCTRL_START = 1.0  # V, the loop filter's start: the lane's lock runs ended at 0.983 to 1.083 V over the corners
+ROTATOR_PD_RELEASE = 20e-9  # the lock run's pd falls here, the forwarded clock running from the start
 ROTATOR_LOAD = "110f"  # behind each clkbuf in the rotator's runs: three slicers and the demux's flops (bench rotator)
 ROTATOR_CHECK = 10e-9  # the lock run pauses every ten periods
 ROTATOR_CHECKS = 60  # and gives up after 60 pauses (600 ns) without three quiet ones running
@@ -878,20 +878,27 @@ def pcode_sources(vdd, code):
     return lines
 
 
-def rotator_deck(vdd, code, vctrl):
-    """The rotator between the pins and two clkbufs with their slicer loads, the code held, vctrl's start by .ic."""
+def rotator_deck(vdd, code, vctrl=None):
+    """The rotator between the pins and two clkbufs with their slicer loads, the code held. With vctrl it starts
+    locked there (.ic); without, pd is high from the operating point and falls at ROTATOR_PD_RELEASE."""
+    if vctrl is None:
+        pd = f"vpd pd 0 pwl(0 {vdd} {ROTATOR_PD_RELEASE:.4g} {vdd} {ROTATOR_PD_RELEASE + 50e-12:.4g} 0)"
+        start = ""
+    else:
+        pd, start = "vpd pd 0 0", rotation.locked_ic("xrot", f"{vctrl:.6g}", vdd)
     return f"""vdd vdd 0 {vdd}
 * FORWARDED CLOCK PINS
 {pin_clocks(vdd)}
 * THE CODE, one flip-flop input and 50 um of wire each
 {chr(10).join(pcode_sources(vdd, code))}
 {chr(10).join(f"c{bit} {bit} 0 5f" for bit in BITS)}
-xrot ck0 ck180 ck0r ck180r {' '.join(BITS)} vdd 0 rotator
+{pd}
+xrot ck0 ck180 ck0r ck180r {' '.join(BITS)} pd vdd 0 rotator
 xck0 ck0r ck0b vdd 0 clkbuf
 xck180 ck180r ck180b vdd 0 clkbuf
 cl0 ck0b 0 {ROTATOR_LOAD}
 cl1 ck180b 0 {ROTATOR_LOAD}
-.ic v(xrot.vctrl)={vctrl:.6g}
+{start}
 .option klu"""
 
 
@@ -907,13 +914,14 @@ def sampling_delay(time, ck0b, vdd, after):
 
 
 def rotator_lock(run):
-    """The rotator in the lane's clock path at the corner, its loop locked from ROTATOR_VCTRL_START at code 0:
-    (locked vctrl, delay of ck0b after the pins' ck0 at code 0). It needs nothing of the other block runs, so the
-    lane bench runs it beside them."""
+    """The rotator in the lane's clock path at the corner, its loop locked from pd's release at code 0: (locked
+    vctrl, delay of ck0b after the pins' ck0 at code 0). It needs nothing of the other block runs, so the lane bench
+    runs it beside them."""
     vdd = run.vdd
-    body = f"""{rotator_deck(vdd, 0, ROTATOR_VCTRL_START)}
+    body = f"""{rotator_deck(vdd, 0)}
 .control
-{rotation.pause_loop('xrot.vctrl', ROTATOR_CHECK, ROTATOR_CHECKS, ROTATOR_QUIET_V, ROTATOR_QUIET, ROTATOR_TAIL, '25p')}
+{rotation.pause_loop('xrot.vctrl', ROTATOR_CHECK, ROTATOR_CHECKS, ROTATOR_QUIET_V, ROTATOR_QUIET, ROTATOR_TAIL, '25p',
+                     start=ROTATOR_PD_RELEASE)}
 echo "rotator_quiet = $&quiet"
 wrdata rotator_lock.txt v(xrot.vctrl) v(ck0b) v(ck180b)
 .endc"""
@@ -1003,8 +1011,8 @@ xrx padp padn ck0 ck180 pd rst chg cmpclk c4 c3 c2 c1 c0 r4 r3 r2 r1 r0 {' '.joi
 * dynamic gmin, true gmin and source stepping without it and converged by true gmin stepping with it
 * (doc/failures/lane-rotator-ff-operating-point.md)
 .option klu itl1=1000 rshunt=1e12
-* the rotator's loop filter at its lock (rotator_run)
-.ic v(xrx.xrot.vctrl)={rotator["vctrl"]:.6g}
+* the rotator starts locked (rotator_run): its loop filter at its lock, its loss-of-clock detector satisfied
+{rotation.locked_ic("xrx.xrot", f'{rotator["vctrl"]:.6g}', vdd)}
 .control
 tran {STEP:.6g} {stop:.6g} 0 {LANE_MAX_STEP:.6g}
 wrdata {record} v(xrx.outp)-v(xrx.outn) v(xrx.ck0b) v(xrx.ck180b) v(ck0) i(vdd) v(clk250) {' '.join(f'v(d{k})' for k in range(15, -1, -1))} v(xrx.ibctle){''.join(f' {probe}' for probe in probes)}

@@ -74,6 +74,23 @@ def cycle_steps(delays_ps, period_ps):
     return steps
 
 
+def inl(delays_up, delays_down, period_ps):
+    """Integral non-linearity in ps: each code's delay is the mean of its up and down sweeps (taken the short way
+    round the period), the delays are unwrapped into one rising turn, and the result is the largest distance from
+    their least-squares straight line. The delays are per code 0..127 in ps, each modulo the period."""
+    up, down = (np.asarray(d, dtype=float) for d in (delays_up, delays_down))
+    if up.shape != (CODES,) or down.shape != (CODES,) or not (np.isfinite(up).all() and np.isfinite(down).all()):
+        raise ValueError(f"one finite delay per code and sweep is needed, {CODES} of each")
+    mean = up + np.array([wrapped(b - a, period_ps) for a, b in zip(up, down)]) / 2
+    codes = np.arange(CODES)
+    ideal = period_ps * codes / CODES
+    turn = mean[0] + ideal + np.array([wrapped(d - mean[0] - i, period_ps) for d, i in zip(mean, ideal)])
+    slope, offset = np.polyfit(codes, turn, 1)
+    if abs(slope * CODES - period_ps) > 0.25 * period_ps:
+        raise ValueError(f"the delays turn by {slope * CODES:.1f} ps over the cycle, not one period of {period_ps:.1f} ps")
+    return float(np.max(np.abs(turn - (offset + slope * codes))))
+
+
 def spacing(edges_a, edges_b, period):
     """Delay in ps of each edge of b after the last edge of a before it, modulo the period."""
     out = []
@@ -138,16 +155,25 @@ def nearer_code(target, first, delay_first, step, period, codes=CODES):
     return (first + int(round(miss / step))) % codes
 
 
-def pause_loop(node, check, checks, quiet_v, quiet, tail, max_step):
-    """ngspice control lines of a power-up run that pauses every check seconds (at most checks pauses) and compares
-    v(node) with the last pause; once it has moved less than quiet_v that many pauses running, the run goes on tail
-    seconds and stops. Afterwards $&tnow is the run's end and $&quiet the last count of quiet pauses."""
+def locked_ic(instance, vctrl, vdd):
+    """The .ic line of a rotator that starts locked: vctrl at its lock, the loss-of-clock detector's nodes ok and okl
+    high (with the pins static at the operating point they would read the clock as lost and preset vctrl) and the
+    acquisition latch crs low (the fine pump only). vctrl and vdd are numbers or parameter expressions."""
+    return (f".ic v({instance}.vctrl)={vctrl} v({instance}.ok)={vdd} v({instance}.okl)={vdd} "
+            f"v({instance}.crs)=0")
+
+
+def pause_loop(node, check, checks, quiet_v, quiet, tail, max_step, start=0.0):
+    """ngspice control lines of a power-up run that pauses every check seconds (at most checks pauses) from start
+    on and compares v(node) with the last pause; once it has moved less than quiet_v that many pauses running, the
+    run goes on tail seconds and stops. Afterwards $&tnow is the run's end and $&quiet the last count of quiet
+    pauses."""
     return f"""let vprev = -1
 let quiet = 0
 let tend = 0
 let k = 0
-stop when time > {check:.4e}
-tran 10p {checks * check:.4e} 0 {max_step}
+stop when time > {start + check:.4e}
+tran 10p {start + checks * check:.4e} 0 {max_step}
 while k < {checks}
   let k = k + 1
   let n = length(time)
