@@ -442,6 +442,10 @@ Configuration ctle was SIGNOFF FAIL there on a time-out of its CTLE bench at ff 
 ``signoff run --release signoff/ctle.toml`` of 0ed1856, with the bench's time-out at 60 minutes, is
 SIGNOFF PASS with the same figures. No release run of 0ed1856's whipcord configuration has been made.
 
+An inner eye width in these results is the span of sampling instants over which the upper level's lowest
+sample stays above the lower level's highest, that is, over which the eye is open at some threshold. At the
+slicers' fixed threshold between the two levels the span is narrower.
+
 .. include:: results.rst
 
 Figures

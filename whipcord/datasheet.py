@@ -25,7 +25,8 @@ FIGURE_LINE = re.compile(r"^\s*(\w[\w.+-]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[e
 # Figures that the lane and model benches print beside their rows: bench, names joined by " / ", what, unit, source
 BENCH_FIGURES = (
     ("lane", ("eye_height_mv",), "smallest inner eye height at the slicer inputs", "mV", "transistors"),
-    ("lane", ("eye_width_ps",), "smallest inner eye width at the slicer inputs", "ps", "transistors"),
+    ("lane", ("eye_width_ps",), "smallest inner eye width at the slicer inputs, open at some threshold (narrower "
+     "at the slicers' fixed one)", "ps", "transistors"),
     ("lane", ("outer_level_p_mv", "outer_level_n_mv"), "outer levels at the slicer inputs", "mV", "transistors"),
     ("lane", ("lane_power_mw",), "lane power over the PRBS7 run", "mW", "transistors"),
     ("model", ("eye_height_mv", "eye_width_ps"), "the same eye on the link model, height / width", "mV / ps",

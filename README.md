@@ -57,7 +57,7 @@ run's load); at 0ed1856, with 60 minutes, SIGNOFF PASS.
 | PRBS7 errors, bits compared | 0 of 272 | 0 of 288 | 0 of 288 | lane (0ed1856), transistors |
 | PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (0ed1856, its second run, `whipcord/ccode_step.py`), transistors |
 | smallest inner eye height at the slicer inputs | 108.2 mV | 121.9 mV | 84.5 mV | lane (0ed1856), transistors |
-| smallest inner eye width at the slicer inputs | 397 ps | 374 ps | 405 ps | lane (0ed1856), transistors |
+| smallest inner eye width at the slicer inputs: the span over which the eye is open at some threshold, narrower at the slicers' fixed threshold | 397 ps | 374 ps | 405 ps | lane (0ed1856), transistors |
 | the same eye on the link model | 104.9 mV, 407 ps | 123.9 mV, 387 ps | 83.2 mV, 416 ps | model, model |
 | model against transistors, smallest eye height | 3.0 % | 1.7 % | 1.5 % | lane (0ed1856), model and transistors |
 | decision instant after launch; centre of the transistor eye | 770.9, 781.4 ps | 800.6, 804.6 ps | 753.7, 763.2 ps | lane (0ed1856), transistors |
