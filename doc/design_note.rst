@@ -883,17 +883,20 @@ START plus the model's phase:
 - the held runs and the lane deck start the rotator locked (``whipcord.rotator.locked_ic``): vctrl by
   .ic at the locked value, the watchdog nodes ok and okl high and the acquisition latch low, since with
   the pins static at the operating point the watchdogs would read the clock as lost and preset vctrl;
+  and the rest as a hold leaves it: the registers' last stages at code 0, the detector's sampler at
+  down and the output latch reset, since with their clocks static those dynamic nodes float at the
+  operating point (at ss they sat near 0.8 V and x0 never crossed);
   pcode is 0 at the operating point, the logic's reset value, and moves to the placed code 0.2 ns in,
   before the pins' first edge.
 
-Three things failed on the way, each with its note: pcode at its code from the operating point left
+Four things failed on the way, each with its note: pcode at its code from the operating point left
 the rotator's outputs stuck at ss (``lane-rotator-start-code.md``); the lock test taken from bench
 rotator let the lock run stop while vctrl still slewed at ss, and the lane's sampling instant moved
 18 ps over its run (``lane-rotator-lock-test.md``); and the rotator's first edges from its operating
 point came up to 236 ps off their place, so the words are now compared from 12 ns after START plus the
 phase, and the run is 16 symbols longer, 168, to compare 272 bits or more (``lane-rotator-first-edges.md``,
-``lane-word-count.md``). At ff the
-lane deck's operating point needs ``rshunt`` (1 Tohm a node) as the slicer run does
+``lane-word-count.md``); and the locked start with the registers left to the solver never toggled at
+ss (``lane-rotator-locked-start-registers.md``). At ff the lane deck's operating point needs ``rshunt`` (1 Tohm a node) as the slicer run does
 (``lane-rotator-ff-operating-point.md``).
 
 ``signoff sim signoff/whipcord.toml lane`` on the extracted CTLE and the other blocks' schematics, each

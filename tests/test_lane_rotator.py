@@ -92,6 +92,11 @@ def test_lane_deck_carries_the_rotators_code_and_control_voltage():
     deck = blocks.lane_deck(run, np.array([3, -1, 1, -3]), 5e-9, 15, 16, codes, {"pcode": 5, "vctrl": 1.0123},
                             "x.txt")
     assert ".ic v(xrx.xrot.vctrl)=1.0123 v(xrx.xrot.ok)=1.8 v(xrx.xrot.okl)=1.8 v(xrx.xrot.crs)=0" in deck
+    # the registers' dynamic last stages at code 0 and the output latch reset, as a hold leaves them
+    ic = re.search(r"(?m)^\.ic .*$", deck)[0]
+    assert "v(xrx.xrot.fs3[0])=1.8" in ic and "v(xrx.xrot.fs3[8])=1.8" in ic and "v(xrx.xrot.fs3[9])" not in ic
+    assert "v(xrx.xrot.gs3[4])=1.8" in ic and "v(xrx.xrot.gs3[5])" not in ic
+    assert "v(xrx.xrot.lq)=0" in ic and "v(xrx.xrot.ts3)=1.8" in ic
     instance = re.search(r"(?m)^xrx .*?whipcord_rx$", deck.replace("\n+ ", " "))[0].split()
     # p6..p0 follow r4..r0 on the lane's instance, as in spice/whipcord_rx.spice
     assert instance[instance.index("r0") + 1:instance.index("r0") + 8] == ["p6", "p5", "p4", "p3", "p2", "p1", "p0"]

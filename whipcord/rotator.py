@@ -156,11 +156,16 @@ def nearer_code(target, first, delay_first, step, period, codes=CODES):
 
 
 def locked_ic(instance, vctrl, vdd):
-    """The .ic line of a rotator that starts locked: vctrl at its lock, the loss-of-clock detector's nodes ok and okl
-    high (with the pins static at the operating point they would read the clock as lost and preset vctrl) and the
-    acquisition latch crs low (the fine pump only). vctrl and vdd are numbers or parameter expressions."""
-    return (f".ic v({instance}.vctrl)={vctrl} v({instance}.ok)={vdd} v({instance}.okl)={vdd} "
-            f"v({instance}.crs)=0")
+    """The .ic line of a rotator that starts locked, in the state a hold leaves but with vctrl at its lock: the
+    loss-of-clock detector's nodes ok and okl high (with the pins static at the operating point they would read the
+    clock as lost and preset vctrl), the acquisition latch crs low (the fine pump only), the detector's sampler at
+    "down" (ts3 high), the registers' last stages at code 0 (fs3, gs3 high) and the output latch reset (lq low).
+    The registers' and the sampler's last stages are dynamic nodes: with their clocks static at the operating point
+    they float, and left to the solver they sat at 0.8 V, half-enabling the interpolator's units so that x0 never
+    crossed. vctrl and vdd are numbers or parameter expressions."""
+    nodes = ([("vctrl", vctrl), ("ok", vdd), ("okl", vdd), ("crs", 0), ("ts3", vdd), ("lq", 0)]
+             + [(f"fs3[{bit}]", vdd) for bit in range(9)] + [(f"gs3[{bit}]", vdd) for bit in range(5)])
+    return ".ic " + " ".join(f"v({instance}.{node})={value}" for node, value in nodes)
 
 
 def pause_loop(node, check, checks, quiet_v, quiet, tail, max_step, start=0.0):
