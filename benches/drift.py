@@ -5,8 +5,10 @@ Block runs on transistors (whipcord/blocks.py, as in the lane bench) at the corn
 ramp's start, middle and end (-40 C 1.71 V, 42.5 C 1.80 V, 125 C 1.89 V), the three points side by side in their
 own processes (POINT_JOBS): first the replica runs, whose balances give the CTLE codes that the
 calibration can visit, then the DC, pulse (at the two ends of those codes, one more each side, the codes between
-interpolated) and slicer runs. whipcord/drift.py interpolates every parameter
-piecewise linearly in the ramp fraction. The logic (RTL in Verilator, tb/drift_bench.py) trains on the first point's
+interpolated) and slicer runs, and the rotator locked at code 0 with its clkbufs. Each point's clock_to_sample
+(the slicer run's, its clkbufs driven from the pins) moves by the rotator's delay from the pins' ck0 to ck0r less
+that at the first point, so that the clock path is the lane's (whipcord/drift.py, lane_clock_path).
+whipcord/drift.py interpolates every parameter piecewise linearly in the ramp fraction. The logic (RTL in Verilator, tb/drift_bench.py) trains on the first point's
 model and holds its six codes; the model then computes blocks of 2^16 d words in numpy, which the bench replays
 into the RTL from a memory, while the RTL's calibration decides on the interpolated replica and its ccode steps
 the model. The RTL's PRBS31 checker counts the errors and bits, and the model's own count of decision errors
@@ -59,7 +61,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from whipcord import blocks, cpu  # noqa: E402
-from whipcord.drift import BANK_C0, BANK_UNIT, RAMP  # noqa: E402
+from whipcord.drift import BANK_C0, BANK_UNIT, RAMP, lane_clock_path  # noqa: E402
 from whipcord.model import JITTER_S, NAMES, NOISE_V, Link, LinkParams, ReplicaParams  # noqa: E402
 
 EDGE_WORDS = 4  # as tb/drift_bench.py: the counters' window is known to this many d words at either edge
@@ -80,7 +82,7 @@ class Point(blocks.Corner):
         self.index = index
         name = f"point{index}"
         if "SIGNOFF_HEADER" in os.environ:
-            super().__init__("drift", blocks.CELLS, corner)
+            super().__init__("drift", blocks.LANE_CELLS, corner)
             text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {temp}", text)
             text, supplies = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text)
@@ -93,7 +95,7 @@ class Point(blocks.Corner):
             self.vdd = vdd
             self.made = f"signoff, corner {self.corner} at {temp:g} C, {vdd:g} V"
         else:
-            super().__init__("drift", blocks.CELLS, corner, temp=temp, vdd=vdd, folder=Path(folder) / name)
+            super().__init__("drift", blocks.LANE_CELLS, corner, temp=temp, vdd=vdd, folder=Path(folder) / name)
         self.command = f"python3 benches/drift.py --corner {self.corner}"
         self.title = f"* whipcord-rx drift, point {index}"
 
@@ -123,6 +125,8 @@ def model_point(corner, index, folder, replica, codes):
     params.check()
     made = (params, replica["fit_error"], tuple(replica["bounds"]))
     params, _, _ = blocks.link_params(point, made, codes)
+    # the lane's clock path: the rotator locked at code 0 at this point (prints rotator_ck0r_code0_ps)
+    blocks.rotator_lock(point)
     path = point.folder / "model.json"
     params.save(path)
     return str(path)
@@ -174,12 +178,13 @@ def point_figures(points, texts, codes, source_delay):
         show(prefix + "temp_c", temp, 1)
         show(prefix + "vdd_v", vdd, 3)
         for name in ("replica_balance_code", "replica_vr_mv", "dac_step_mv", "ctle_dc_gain_db", "ref_gain",
-                     "slicer_offset_mv", "aperture_ps", "clock_to_sample_ps"):
+                     "slicer_offset_mv", "aperture_ps", "clock_to_sample_ps", "rotator_ck0r_code0_ps"):
             if name not in table:
                 raise SystemExit(f"point {index}'s block runs printed no {name}")
             show(prefix + name, table[name], 4 if name in ("ref_gain", "dac_step_mv") else 2)
         for name in sorted(name for name in table if name.startswith("deck_") and name.endswith("_cpu_s")):
             show(prefix + name, table[name], 1)
+        show(prefix + "lane_clock_to_sample_ps", 1e12 * params.clock_to_sample, 1)
         ccode = int(math.floor(params.replica.balance()))
         phase = source_delay + params.clock_to_sample
         height, width, _, _ = Link(params).eye(ccode, phase, codes)
@@ -277,6 +282,19 @@ def main():
     paths = [path for path, _ in models]
     texts = [replica_text + text for (_, replica_text), (_, text) in zip(replicas, models)]
     points = [LinkParams.load(path) for path in paths]
+    # the clock path as the lane's: each point's clock_to_sample moved by the rotator's delay change from the first
+    rotator_delays = []
+    for index, text in enumerate(texts):
+        table = figures(text)
+        if "rotator_ck0r_code0_ps" not in table:
+            raise SystemExit(f"point {index}'s rotator run printed no rotator_ck0r_code0_ps")
+        rotator_delays.append(1e-12 * table["rotator_ck0r_code0_ps"])
+    try:
+        points = lane_clock_path(points, rotator_delays)
+    except ValueError as error:
+        raise SystemExit(str(error))
+    for params, path in zip(points, paths):
+        params.save(path)
     block_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     show("block_runs_wall_s", time.time() - blocks_started, 1)
 

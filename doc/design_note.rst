@@ -559,6 +559,13 @@ process and passives the junction temperature ramps from -40 to 125 C and the su
   codes that the calibration can visit; pulses run at the two ends of that span (one code more each
   side) and the codes between take the pulse interpolated linearly in the code, which missed the
   simulated pulses by at most 0.064 mV at tt (``whipcord/blocks.py``, ``interpolated_pulses``).
+- The clock path is the lane's. The slicer run's clock_to_sample drives the clkbufs from the pins;
+  in the lane the phase rotator stands before them, and its delay outside its loop (tap inverters,
+  multiplexers, interpolator, output latch) follows the supply and the temperature. At each point
+  the rotator is locked at code 0 with its clkbufs and their loads (``whipcord/blocks.py``,
+  ``rotator_lock``), and each point's clock_to_sample moves by its delay from the pins' ck0 to
+  ck0r less that at the first point, where the training places the phase
+  (``whipcord/drift.py``, ``lane_clock_path``).
 - Training at the ramp's start (design review DR-2). The logic (RTL in Verilator) calibrates and
   trains on the first point's model, then holds its six threshold codes for the whole ramp.
 - Both loops. The calibration keeps deciding on the interpolated replica comparator, with 1 mV rms

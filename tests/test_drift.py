@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from tb.harness import prbs_bits
-from whipcord.drift import (BLOCK_WORDS, Ramp, conditions, hex_text, interpolate, levels_of_bits, prbs31_extend,
-                            q_log, weights)
+from whipcord.drift import (BLOCK_WORDS, Ramp, conditions, hex_text, interpolate, lane_clock_path, levels_of_bits,
+                            prbs31_extend, q_log, weights)
 from whipcord.model import NAMES, UI, Link, LinkParams
 from whipcord.prbs import PERIOD
 
@@ -51,6 +51,37 @@ def scaled(params, factor):
 @pytest.fixture(scope="module")
 def ramp_points(base):
     return [scaled(base, 1.0), scaled(base, 2.0), scaled(base, 4.0)]
+
+
+# THE LANE'S CLOCK PATH
+
+def test_lane_clock_path_adds_the_rotators_change_from_the_first_point(base):
+    points = [replace(base, clock_to_sample=c) for c in (80e-12, 82e-12, 85e-12)]
+    # the rotator 598.4, 516.4 and 470.0 ps after the pins: 0, -82.0 and -128.4 ps from the first point
+    moved = lane_clock_path(points, [598.4e-12, 516.4e-12, 470.0e-12])
+    assert [p.clock_to_sample for p in moved] == pytest.approx([80e-12, 0e-12, -43.4e-12], abs=1e-15)
+    # the other order: a later rotator moves the instant later, by the change and not twice it
+    moved = lane_clock_path(points, [470.0e-12, 516.4e-12, 598.4e-12])
+    assert [p.clock_to_sample for p in moved] == pytest.approx([80e-12, 128.4e-12, 213.4e-12], abs=1e-15)
+    # the points themselves are left as they were
+    assert [p.clock_to_sample for p in points] == pytest.approx([80e-12, 82e-12, 85e-12])
+
+
+def test_lane_clock_path_takes_the_change_within_half_a_period(base):
+    points = [replace(base, clock_to_sample=0.0) for _ in range(3)]
+    # 980 ps to 20 ps across the whole nanosecond is 40 ps later, not 960 ps earlier
+    moved = lane_clock_path(points, [980e-12, 20e-12, 960e-12])
+    assert [p.clock_to_sample for p in moved] == pytest.approx([0.0, 40e-12, -20e-12], abs=1e-15)
+
+
+def test_lane_clock_path_fails_on_a_missing_or_garbled_delay(base):
+    points = [base, base, base]
+    with pytest.raises(ValueError):
+        lane_clock_path(points, [500e-12, 510e-12])
+    with pytest.raises(ValueError):
+        lane_clock_path(points, [500e-12, float("nan"), 510e-12])
+    with pytest.raises(ValueError):
+        lane_clock_path(points, [500e-12, "x", 510e-12])
 
 
 # INTERPOLATION

@@ -915,25 +915,26 @@ def sampling_delay(time, ck0b, vdd, after):
 
 def rotator_lock(run):
     """The rotator in the lane's clock path at the corner, its loop locked from pd's release at code 0: (locked
-    vctrl, delay of ck0b after the pins' ck0 at code 0). It needs nothing of the other block runs, so the lane bench
-    runs it beside them."""
+    vctrl, delay of ck0b after the pins' ck0 at code 0). It prints that delay and ck0r's (the rotator's own
+    output, before its clkbuf). It needs nothing of the other block runs, so the lane bench runs it beside them."""
     vdd = run.vdd
     body = f"""{rotator_deck(vdd, 0)}
 .control
 {rotation.pause_loop('xrot.vctrl', ROTATOR_CHECK, ROTATOR_CHECKS, ROTATOR_QUIET_V, ROTATOR_QUIET, ROTATOR_TAIL, '25p',
                      start=ROTATOR_PD_RELEASE)}
 echo "rotator_quiet = $&quiet"
-wrdata rotator_lock.txt v(xrot.vctrl) v(ck0b) v(ck180b)
+wrdata rotator_lock.txt v(xrot.vctrl) v(ck0b) v(ck180b) v(ck0r)
 .endc"""
     text = run.simulate("rotator_lock", body, levels=False)
     if printed(text, "rotator_quiet") < ROTATOR_QUIET:
         raise SystemExit(f"the rotator's loop did not settle within {ROTATOR_CHECKS * ROTATOR_CHECK * 1e9:.0f} ns")
-    time, columns = run.table("rotator_lock.txt", 3)
+    time, columns = run.table("rotator_lock.txt", 4)
     tail = time > time[-1] - ROTATOR_TAIL / 2
     vctrl = float(np.mean(columns[tail, 0]))
     delay0 = sampling_delay(time, columns[:, 1], vdd, time[-1] - ROTATOR_TAIL / 2)
     figure("rotator_vctrl_v", vctrl, 4)
     figure("rotator_delay_code0_ps", 1e12 * delay0, 1)
+    figure("rotator_ck0r_code0_ps", 1e12 * sampling_delay(time, columns[:, 3], vdd, time[-1] - ROTATOR_TAIL / 2), 1)
     return vctrl, delay0
 
 

@@ -3,7 +3,8 @@ piecewise linearly in the ramp fraction, and PRBS31 traffic decided in blocks of
 
 At ramp fraction f (0 at -40 C 1.71 V, 1/2 at 42.5 C 1.80 V, 1 at 125 C 1.89 V) every parameter is
 x(f) = sum_i w_i(f) x_i over the three points, with hat weights w_i. Symbol n, launched at n UI and sampled
-at t_n = source delay + clock_to_sample(f) + aperture(f) + jitter_n after its launch, gives
+at t_n = source delay + clock_to_sample(f) + aperture(f) + jitter_n after its launch (clock_to_sample through the
+lane's clock path, the rotator's delay change included: lane_clock_path), gives
 
     L(n)  = sum_i w_i sum_k a_(n-k) p_i,c(n-k)(t_n + k UI) - G_lf(f) b(n + floor(t_n / UI))
     b(m + 1) = b(m) + (1 - exp(-UI / tau(f))) (a_m - b(m))            (c(m): the ccode when symbol m arrived)
@@ -26,7 +27,7 @@ sigma^2 = noise^2 + (slope jitter)^2 at the noiseless slicer input.
 """
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -117,6 +118,23 @@ def checked_points(points):
         if (p.coupling_tau_s == 0) != (first.coupling_tau_s == 0):
             raise ValueError(f"point {index} and point 0 differ in whether the link has its board coupling")
     return points
+
+
+def lane_clock_path(points, rotator_delays, period=1e-9):
+    """The lane's clock path at each point: the slicer run's clock_to_sample (the clkbufs driven from the pins)
+    plus the rotator's own delay from the pins' ck0 to ck0r at a held code, less that delay at the first point,
+    where the training places the phase. rotator_delays: seconds, modulo the period; the change is taken within
+    half a period. Returns new LinkParams; a missing or non-finite delay raises ValueError."""
+    if len(rotator_delays) != len(points):
+        raise ValueError(f"{len(rotator_delays)} rotator delays for {len(points)} points")
+    delays = [float(delay) for delay in rotator_delays]
+    if not all(math.isfinite(delay) for delay in delays):
+        raise ValueError(f"a rotator delay is not a number: {delays}")
+    moved = []
+    for p, delay in zip(points, delays):
+        change = (delay - delays[0] + period / 2) % period - period / 2
+        moved.append(replace(p, clock_to_sample=p.clock_to_sample + change))
+    return moved
 
 
 def compress(params, linear):

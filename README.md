@@ -54,22 +54,22 @@ run's load); at 0ed1856, with 60 minutes, SIGNOFF PASS.
 
 | figure | tt | ss | ff | bench, source |
 |---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 of 272 | 0 of 288 | 0 of 288 | lane (0ed1856), transistors |
-| PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (0ed1856, its second run, `whipcord/ccode_step.py`), transistors |
-| smallest inner eye height at the slicer inputs | 108.2 mV | 121.9 mV | 84.5 mV | lane (0ed1856), transistors |
-| smallest inner eye width at the slicer inputs: the span over which the eye is open at some threshold, narrower at the slicers' fixed threshold | 397 ps | 374 ps | 405 ps | lane (0ed1856), transistors |
+| PRBS7 errors, bits compared | 0 of 272 | 0 of 288 | 0 of 288 | lane (CI run of aebf629), transistors |
+| PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (CI run of aebf629, its second run, `whipcord/ccode_step.py`), transistors |
+| smallest inner eye height at the slicer inputs | 108.0 mV | 121.9 mV | 84.6 mV | lane (CI run of aebf629), transistors |
+| smallest inner eye width at the slicer inputs: the span over which the eye is open at some threshold, narrower at the slicers' fixed threshold | 398 ps | 372 ps | 409 ps | lane (CI run of aebf629), transistors |
 | the same eye on the link model | 104.9 mV, 407 ps | 123.9 mV, 387 ps | 83.2 mV, 416 ps | model, model |
-| model against transistors, smallest eye height | 3.0 % | 1.7 % | 1.5 % | lane (0ed1856), model and transistors |
-| decision instant after launch; centre of the transistor eye | 770.9, 781.4 ps | 800.6, 804.6 ps | 753.7, 763.2 ps | lane (0ed1856), transistors |
+| model against transistors, smallest eye height | 2.8 % | 1.7 % | 1.6 % | lane (CI run of aebf629), model and transistors |
+| decision instant after launch; centre of the transistor eye | 776.2, 781.2 ps | 794.6, 803.6 ps | 759.5, 765.0 ps | lane (CI run of aebf629), transistors |
 | the same on the model | 772.9, 773.4 ps | 792.9, 793.4 ps | 758.8, 758.8 ps | model, model |
-| outer levels at the slicer inputs | +235 / -240 mV | +235 / -239 mV | +215 / -220 mV | lane (0ed1856), transistors |
-| the rotator in the clock path: pcode placed by the bench; sampling instant against its place | 122; -2.0 ps | 90; +7.8 ps | 21; -5.1 ps | lane (0ed1856), transistors |
+| outer levels at the slicer inputs | +235 / -239 mV | +235 / -239 mV | +215 / -219 mV | lane (CI run of aebf629), transistors |
+| the rotator in the clock path: pcode placed by the bench; sampling instant against its place | 5; +3.3 ps | 101; +1.8 ps | 29; +0.7 ps | lane (CI run of aebf629), transistors |
 | threshold codes t0 / t1 / t2 (phase 0) | 28 / 63 / 97 | 27 / 63 / 99 | 31 / 63 / 94 | model, logic on the model |
 | slicers that failed training | 0 | 0 | 0 | model, logic on the model |
 | ccode (rcode) set by the calibration loop | 15 (16) | 6 (7) | 26 (27) | model, logic on the model |
 | board coupling (100 nF a side): time constant, low-frequency gain per level unit | 10.33 us, 85.4 mV | 11.23 us, 89.8 mV | 9.56 us, 77.7 mV | model, transistors (ac run) |
 | pulse at the slicers per level unit: cursor, first post-cursor | 83.9, -5.5 mV | 82.9, -0.4 mV | 77.5, -7.4 mV | model, transistors |
-| lane power, energy per bit (the rotator in; 14.3 mW at tt without it) | 17.9 mW, 4.46 pJ | 15.6 mW, 3.91 pJ | 20.4 mW, 5.11 pJ | lane (0ed1856), transistors |
+| lane power, energy per bit (the rotator in; 14.3 mW at tt without it) | 18.4 mW, 4.59 pJ | 16.1 mW, 4.01 pJ | 20.9 mW, 5.23 pJ | lane (CI run of aebf629), transistors |
 | CTLE zero after calibration, at -40 / 125 C | 299.5 / 291.1 MHz | 303.5 / 302.8 MHz | 296.4 / 290.6 MHz | ctlecal, transistors and cal RTL |
 | CTLE zero at the typical code (15) held fixed, at -40 / 125 C | 299.5 / 272.9 MHz | 234.4 / 213.2 MHz | 394.4 / 359.9 MHz | ctlecal, transistors |
 | PRBS31 over the drift ramp (-40 to 125 C, 1.71 to 1.89 V, both loops running, the coupling's wander in): errors of bits | 0 of 100,662,720 | 0 of 100,662,720 | 0 of 100,662,720 | drift, model and RTL |
@@ -88,9 +88,10 @@ run's load); at 0ed1856, with 60 minutes, SIGNOFF PASS.
 | logic bench: cases, failures; unknown output and state bits after reset | 26, 0; 0 | logic, RTL with the link model |
 | channel SDD21 at 1 GHz, at 10 MHz | -8.00 dB, -0.35 dB | `benches/channel.py`, ngspice ac (by hand) |
 | logic through the stock OpenROAD flow: route violations; setup, hold slack at ss_100C_1v60; at ff_n40C_1v95 (5 % derate) | 0; 0.074, 0.258 ns; 1.148, 0.105 ns | flow, routed logic |
-| energy per bit: analog lane at tt (the rotator in); logic at tt (routed netlist, word-rate activity); sum | 4.46 pJ; 0.35 pJ; 4.81 pJ | lane (0ed1856), flow |
-| the phase rotator (bench rotator, the block alone): largest, smallest step over its 128 codes; narrowest pulse while stepping | tt 14.68, 1.03, 470.1 ps; ss 12.66, 0.77, 474.1 ps; ff 17.91, -1.10, 471.3 ps | rotator, transistors (schematic) |
-| the phase rotator: ck180r after ck0r; duty at the clock buffers; power; lock from power-up | 493.0 to 508.8 ps; 45.9 to 48.7 %; 3.83 mW at tt; 527 ns at tt, 599 ns at ss, none at ff (the loop dithers +-5.8 ps) | rotator, transistors (schematic) |
+| energy per bit: analog lane at tt (the rotator in); logic at tt (routed netlist, word-rate activity); sum | 4.59 pJ; 0.35 pJ; 4.94 pJ | lane, flow (CI run of aebf629) |
+| the phase rotator (bench rotator, the block alone): largest, smallest step over its 128 codes; narrowest pulse while stepping | tt 11.52, 3.42, 474.8 ps; ss 10.49, 2.47, 479.1 ps; ff 14.66, -0.60, 476.0 ps | rotator (CI run of aebf629), transistors (schematic) |
+| the phase rotator: ck180r after ck0r; duty at the clock buffers; power while the code steps; lock from pd's release; INL | 492.0 to 510.4 ps; 46.4 to 48.7 %; 4.10 mW at tt; 140 ns at tt, 92 ns at ss, 114 ns at ff; 8.08, 6.38, 15.33 ps | rotator (CI run of aebf629), transistors (schematic) |
+| the phase rotator's start: supply ramp with the clock running, from the operating point, clock absent 8 us, clock stopped 1 us: cases locked; relock after the stop to half a code | 4 of 4 at tt, ss, ff and each at -40 C 1.71 V; 140, 108, 131 ns | rotator_relock (CI run of aebf629), transistors (schematic) |
 | CI: wall time, CPU of the bench runs (release run through the CI script; its last 20 minutes shared the machine with the runs of 0ed1856) | 5712 s; 507.5 CPU-minutes over 117 runs, one more timed out (3032 s and 282.8 at db99e7c; see `signoff/pending`, ci_wall_time) | `.ci/run` |
 
 The eyes at the slicer inputs at ss and ff, read at the decision instants (bench lane, `signoff sim` at commit

@@ -1,0 +1,14 @@
+# drift: the rotator's delay outside its loop moves the sampling instant over the ramp
+
+- Failed: bench drift at tt (`signoff sim signoff/whipcord.toml drift --corner tt`, the model's clock path as the
+  lane's): 43970 PRBS31 errors in 100,662,720 bits (the RTL checker; the model's own count 43968), least noiseless
+  margin -16.3 mV. Without the rotator's change the same bench gave 0 errors and 22.9 mV (CI run of aebf629).
+- Cause: the delay-locked line holds only its own span to half a period. The rotator's delay from the pins' ck0 to
+  ck0r at code 0 (locked, with its clkbufs and loads) was 667.1, 576.8 and 522.2 ps at -40 C 1.71 V, 42.5 C 1.80 V
+  and 125 C 1.89 V at tt: the input inverters, tap inverters, multiplexers, interpolator and output latch follow the
+  supply (bench rotator: -15.4 ps per 10 mV at tt). The sampling instant moves 145 ps earlier along the ramp while
+  the data's eye stays, and the eye at the hot end is 283 ps wide around an instant 62 ps before the clkbuf's.
+  The model had taken clock_to_sample from the slicer run, whose clkbufs the pins drive directly.
+- Fix of the bench: the drift locks the rotator at each point and moves clock_to_sample by its delay change
+  (whipcord/drift.py, lane_clock_path). Fix of the circuit: not built; the delay outside the loop must be made
+  independent of the supply and temperature or brought inside a loop. Row drift_errors stands in signoff/pending.
