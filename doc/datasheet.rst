@@ -427,20 +427,16 @@ On the link model (bench ``model`` in ``signoff run --release`` of commit 01ab3a
 and train_done were all set when the training run ended at 406.2 us, at every corner. The training trace at
 tt is among the figures.
 
-The results and the sign-off section below are generated from ``signoff run --release`` of commit
-01ab3ac, run once on a clean clone with the specification's lock beside it, an empty HOME and 8 cores,
-through the CI script with ``--release`` added (wall time 5712 s, 507.5 CPU-minutes of bench runs; its
-last 20 minutes shared the machine with the runs of 0ed1856 named below). Its verdict for configuration
-whipcord is SIGNOFF FAIL: seven rows fail. Six are in ``signoff/pending``: the release-2 rows not built yet
-(phase training, phase tracking) and the phase rotator's step and monotonicity rows, missed at ff after
-four recorded attempts and met at tt and ss. The seventh is ccode_step_bits at tt: the lane compared 256
-bits there against the row's 272, with 0 errors; commit 0ed1856 lengthens the lane's run so that 272 or
-more are compared whatever the divider chain's start state (``signoff sim signoff/whipcord.toml lane
---corner tt,ss,ff`` of 0ed1856: 0 errors in 272, 288 and 288 bits, and 0 in 272 in the ccode step run at
-tt; the README gives its figures). All four faults are caught.
-Configuration ctle was SIGNOFF FAIL there on a time-out of its CTLE bench at ff under that run's load;
-``signoff run --release signoff/ctle.toml`` of 0ed1856, with the bench's time-out at 60 minutes, is
-SIGNOFF PASS with the same figures. No release run of 0ed1856's whipcord configuration has been made.
+The results and the sign-off section below are generated from the CI script's run of commit 39afbce
+(``.ci/run``: ``signoff run`` on every configuration, not a release run), on a clean clone with the
+specification's lock beside it, an empty HOME and 8 cores (wall time 2426 s, 265.7 CPU-minutes of bench
+runs). Its verdict for configuration whipcord is SIGNOFF OPEN: every row that fails stands in
+``signoff/pending``. These are the release-2 rows not built yet (phase training, phase tracking); the
+phase rotator's monotonicity and dither at ff, its power at tt and its INL; and the drift ramp's rows,
+which fail once the rotator's delay change from the ramp's start is in the model's clock path (43,970
+PRBS31 errors at tt; at ss the RTL's checker loses its lock under the errors and the bench stops; 0 at
+ff). The rotator's repair for that is not built. All four faults are caught. Configuration ctle is
+SIGNOFF PASS.
 
 An inner eye width in these results is the span of sampling instants over which the upper level's lowest
 sample stays above the lower level's highest, that is, over which the eye is open at some threshold. At the
@@ -462,8 +458,8 @@ Every figure below names the run and what made it.
 
    The eye at the slicer inputs at ss on transistors, with the drawn CTLE's extraction and the
    other blocks' schematics and the phase rotator in the clock path, read at the slicers' decision
-   instants. The file is the one that bench ``lane`` wrote at ss in ``signoff sim signoff/whipcord.toml
-   lane --corner tt,ss,ff`` of commit 0ed1856.
+   instants. The file is the one that bench ``lane`` wrote at ss in the CI script's run of commit
+   39afbce.
 
 .. figure:: bathtub_ss.png
 
@@ -486,8 +482,10 @@ Every figure below names the run and what made it.
 
    The calibration over the drift ramp at ss, -40 to 125 C and 1.71 to 1.89 V with PRBS31 traffic
    running, on the link model with the logic (RTL in Verilator), the model's parameters from block runs
-   on transistors at the ramp's ends and middle, with the board coupling's wander. The file is the one
-   that bench ``drift`` wrote at ss in ``signoff run --release`` of commit 01ab3ac.
+   on transistors at the ramp's ends and middle, with the board coupling's wander and the phase
+   rotator's delay change in the clock path. The least slicer margin falls below zero as the rotator's
+   delay from ck0 to ck0r falls from 852.1 to 655.8 ps along the ramp. The file is the one that bench
+   ``drift`` wrote at ss in the CI script's run of commit 39afbce.
 
 .. figure:: layout_ctle.png
 
@@ -502,8 +500,8 @@ energy_lane, bench ``lane``). The logic's comes from the routed netlist's power 
 the flow's report (row energy_logic, bench ``flow``). Their sum is in the table under Results. The
 architecture (section Power) budgets 19 mW (4.75 pJ) for the analog lane and 2.5 pJ for the logic,
 against the specification's 10 pJ stretch row. With the phase rotator in the clock path the analog lane
-takes 17.85 mW (4.46 pJ) at tt, 15.64 mW at ss and 20.42 mW (5.11 pJ) at ff (``signoff sim`` of bench
-lane at commit 0ed1856), against 14.3 mW at tt without it; release 2 budgets the rotator at 3 mW and the
+takes 18.35 mW (4.59 pJ) at tt, 16.06 mW at ss and 20.91 mW (5.23 pJ) at ff (bench lane in the CI
+script's run of commit 39afbce), against 14.3 mW at tt without it; release 2 budgets the rotator at 3 mW and the
 analog lane, monitor slicers included, at 19.5 mW (5.0 pJ) at tt.
 
 Limits of these results

@@ -594,11 +594,23 @@ coupling's wander (100 nF a side) over the whole PRBS31 stream, at tt, ss and ff
 run's load (the coupling's ac run added at each point), against the architecture's 10 CPU-minutes a
 corner (listed in ``signoff/pending``).
 
+With the lane's clock path (the rotator's delay change in clock_to_sample; ``signoff sim
+signoff/whipcord.toml drift`` by hand at each corner, commit 39afbce, model) the ramp fails. The rotator's
+delay from the pins' ck0 to ck0r at code 0 falls along the ramp from 667.1 to 576.8 and 522.2 ps at tt,
+852.1 to 733.3 and 655.8 ps at ss, 527.4 to 456.8 and 414.1 ps at ff, so the sampling instant comes
+145, 196 and 113 ps earlier at the hot end while the data's eye stays. At tt 43,970 PRBS31 errors in
+100,662,720 bits (least noiseless margin -16.3 mV); at ss the RTL's checker loses its lock under the
+errors (1,578,094 counted against the model's 2,498,098; margin -93.8 mV) and the bench stops on the
+disagreement; at ff 0 errors, margin 10.1 mV against 23.3 mV without the change. The delay outside
+the loop (input and tap inverters, multiplexers, interpolator, output latch) is not held by the loop:
+bench rotator gives -15.4 ps per 10 mV at tt. Its repair is not built; rows drift_errors, drift_bits
+and drift_ber stand in ``signoff/pending`` (``drift-rotator-clock-path.md``).
+
 ccode is meant to change a few times over the ramp (architecture, calibration loop). It changes 10
 times at tt and 14 at ss, with 8 and 12 reversals: near each whole-code crossing of the balance the
 comparator's 1 mV noise moves rcode over three codes for thousands of decisions, and eight net
-reversals at a new pair are reached more than once. No step caused an error, but each takes part of a
-slicer's margin for a few symbols (the least noiseless margin over the ramp at ss fell at a code step
+reversals at a new pair are reached more than once. No step caused an error without the rotator's delay
+change, but each takes part of a slicer's margin for a few symbols (the least noiseless margin over the ramp at ss fell at a code step
 in the release run of cdad0b4, before the wander was modelled). This stands in ``signoff/pending`` and in the design review (R5-1).
 
 Crossed corners
@@ -906,9 +918,8 @@ phase, and the run is 16 symbols longer, 168, to compare 272 bits or more (``lan
 ss (``lane-rotator-locked-start-registers.md``). At ff the lane deck's operating point needs ``rshunt`` (1 Tohm a node) as the slicer run does
 (``lane-rotator-ff-operating-point.md``).
 
-``signoff sim signoff/whipcord.toml lane`` on the extracted CTLE and the other blocks' schematics, each
-corner by hand, the three side by side (tt and ss before the ``rshunt`` option; their operating points
-with it were run alone and converged, tt by plain Newton, ss by dynamic gmin stepping; ff with it):
+Bench lane on the extracted CTLE and the other blocks' schematics in the CI script's run of commit
+39afbce (the rotator with its start-up hold, the locked start above):
 
 .. list-table::
    :header-rows: 1
@@ -918,41 +929,34 @@ with it were run alone and converged, tt by plain Newton, ss by dynamic gmin ste
      - ss
      - ff
    * - locked vctrl (V); pcode; held run's miss (ps)
-     - 1.0148; 122; -1.0
-     - 1.0825; 90; -0.8
-     - 0.9828; 21; -4.1
+     - 1.0575; 5; 4.0
+     - 1.1833; 101; 2.3
+     - 1.0123; 29; 0.2
    * - sampling instant against its place in the lane (ps, median)
-     - -2.0
-     - +7.7
-     - -5.0
+     - +3.3
+     - +1.3
+     - +0.7
    * - PRBS7 errors of bits; ccode step run
      - 0 of 272; 0 of 272
-     - 0 of 272
-     - 0 of 272
+     - 0 of 288
+     - 0 of 288
    * - smallest eye (mV, ps); agreement with the model
-     - 108.17, 397; 3.03 %
-     - 121.90, 374; 1.67 %
-     - 84.52, 405; 1.51 %
+     - 107.95, 398; 2.83 %
+     - 121.88, 372; 1.69 %
+     - 84.60, 409; 1.60 %
    * - lane power (mW)
-     - 17.85
-     - 15.64
-     - 20.42
+     - 18.35
+     - 16.06
+     - 20.91
    * - PRBS7 deck CPU-s; bench cpu_s
-     - 1099; 2781
-     - 1218; 1975
-     - 1303; 1976
+     - 611; 1559
+     - 688; 1160
+     - 753; 1186
 
-The same bench at commit 0ed1856 (168 symbols; ``signoff sim ... lane --corner tt,ss,ff``, the three
-corners side by side on a clean clone, the lane deck with ``rshunt`` at every corner): 0 errors in 272, 288
-and 288 bits at tt, ss and ff, the ccode step run 0 of 272; eyes 108.17, 121.90 and 84.52 mV, 397, 374
-and 405 ps; agreement 3.03, 1.67 and 1.51 %; sampling instant -2.0, +7.8 and -5.1 ps from its place; the
-same codes (122, 90, 21) and power; the PRBS7 deck 1219, 1316 and 1503 CPU-s.
-
-Without the rotator the lane took 14.3 mW at tt; the rotator adds about 3.6 mW (its bench: 3.83 mW).
-The sampling instant lands within 8 ps (one code) of its place: the held runs load each clkbuf with
-110 fF where the lane hangs three slicers, the demultiplexer's flip-flops and their wire on it, and
-at ss that moves the lane's instant 8.5 ps from the held run's. With the rotator the PRBS7 deck costs
-about twice its CPU before (560 CPU-s at tt).
+Without the rotator the lane took 14.3 mW at tt; the rotator adds about 4.0 mW (its bench: 4.10 mW
+while the code steps). The sampling instant lands within half a code (3.9 ps) of its place, though
+the held runs load each clkbuf with 110 fF where the lane hangs three slicers, the demultiplexer's
+flip-flops and their wire on it.
 
 The CI's cost
 -------------

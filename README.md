@@ -29,13 +29,8 @@ each design failure met so far in `doc/failures/`.
 
 ## Results
 
-Every figure below is from one run of the CI script with `signoff run --release` at commit 01ab3ac, on a
-clean clone with an empty HOME and 8 cores (the release run), except two sets, each named where it stands: the
-lane bench's figures (PRBS7, eyes, decision instants, outer levels, power, the rotator's placement) come from
-`signoff sim signoff/whipcord.toml lane --corner tt,ss,ff` at commit 0ed1856, and the CTLE's own figures from
-`signoff run --release signoff/ctle.toml` at 0ed1856. Commit 0ed1856 changes, against 01ab3ac, only the
-lane's run length (168 symbols in place of 160: at tt the release run had compared 256 bits, below the ccode
-step run's own row of 272) and two benches' time-outs; the other benches' code is the same. Corners are those of
+Every figure below is from one run of the CI script (`.ci/run`, `signoff run` on every configuration) at
+commit 39afbce, on a clean clone with an empty HOME and 8 cores, unless its row names another run. Corners are those of
 the specification: tt (1.80 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C,
 low resistors and capacitors). The CTLE is drawn: every bench simulates its capacitance-only extraction. The other
 blocks are schematic netlists with junction areas and estimated wire loads. Source names what
@@ -45,35 +40,35 @@ side (the datasheet's requirement). The forwarded clock passes the phase rotator
 bench places at the link model's eye centre. Each PRBS7 run compares 272 bits or more,
 one 127-symbol period and more; a run this short proves no low error rate, and ngspice's devices are
 noiseless in transient. Eyes are read at the slicers' decision instants (clock crossing plus aperture).
-The release run's verdict for configuration whipcord is SIGNOFF FAIL: seven rows fail, the six in
-`signoff/pending` (release 2's phase training and phase tracking rows, not built yet, and the phase rotator's
-step and monotonicity rows at ff, met at tt and ss after four recorded attempts; see the design note) and
-ccode_step_bits at tt (256 bits against 272, mended in 0ed1856; see below). The four planted faults are caught.
-Its configuration ctle was SIGNOFF FAIL on a time-out (the CTLE bench at ff ran past its 20 minutes under that
-run's load); at 0ed1856, with 60 minutes, SIGNOFF PASS.
+That run's verdict for configuration whipcord is SIGNOFF OPEN: every row that fails stands in
+`signoff/pending` (release 2's phase training and phase tracking rows, not built yet; the phase rotator's
+monotonicity, dither, power and INL rows; and the drift ramp's rows, which fail at tt and stop the bench at ss
+once the rotator's delay change is in the model's clock path, its repair not built). The four planted faults
+are caught. Configuration ctle is SIGNOFF PASS.
 
 | figure | tt | ss | ff | bench, source |
 |---|---|---|---|---|
-| PRBS7 errors, bits compared | 0 of 272 | 0 of 288 | 0 of 288 | lane (CI run of aebf629), transistors |
-| PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (CI run of aebf629, its second run, `whipcord/ccode_step.py`), transistors |
-| smallest inner eye height at the slicer inputs | 108.0 mV | 121.9 mV | 84.6 mV | lane (CI run of aebf629), transistors |
-| smallest inner eye width at the slicer inputs: the span over which the eye is open at some threshold, narrower at the slicers' fixed threshold | 398 ps | 372 ps | 409 ps | lane (CI run of aebf629), transistors |
+| PRBS7 errors, bits compared | 0 of 272 | 0 of 288 | 0 of 288 | lane (CI run of 39afbce), transistors |
+| PRBS7 errors, bits compared, ccode stepped 15 to 16 at a word boundary mid-run | 0 of 272 | | | lane at tt (CI run of 39afbce, its second run, `whipcord/ccode_step.py`), transistors |
+| smallest inner eye height at the slicer inputs | 108.0 mV | 121.9 mV | 84.6 mV | lane (CI run of 39afbce), transistors |
+| smallest inner eye width at the slicer inputs: the span over which the eye is open at some threshold, narrower at the slicers' fixed threshold | 398 ps | 372 ps | 409 ps | lane (CI run of 39afbce), transistors |
 | the same eye on the link model | 104.9 mV, 407 ps | 123.9 mV, 387 ps | 83.2 mV, 416 ps | model, model |
-| model against transistors, smallest eye height | 2.8 % | 1.7 % | 1.6 % | lane (CI run of aebf629), model and transistors |
-| decision instant after launch; centre of the transistor eye | 776.2, 781.2 ps | 794.6, 803.6 ps | 759.5, 765.0 ps | lane (CI run of aebf629), transistors |
+| model against transistors, smallest eye height | 2.8 % | 1.7 % | 1.6 % | lane (CI run of 39afbce), model and transistors |
+| decision instant after launch; centre of the transistor eye | 776.2, 781.2 ps | 794.2, 803.2 ps | 759.5, 765.0 ps | lane (CI run of 39afbce), transistors |
 | the same on the model | 772.9, 773.4 ps | 792.9, 793.4 ps | 758.8, 758.8 ps | model, model |
-| outer levels at the slicer inputs | +235 / -239 mV | +235 / -239 mV | +215 / -219 mV | lane (CI run of aebf629), transistors |
-| the rotator in the clock path: pcode placed by the bench; sampling instant against its place | 5; +3.3 ps | 101; +1.8 ps | 29; +0.7 ps | lane (CI run of aebf629), transistors |
+| outer levels at the slicer inputs | +235 / -239 mV | +235 / -239 mV | +215 / -219 mV | lane (CI run of 39afbce), transistors |
+| the rotator in the clock path: pcode placed by the bench; sampling instant against its place | 5; +3.3 ps | 101; +1.3 ps | 29; +0.7 ps | lane (CI run of 39afbce), transistors |
 | threshold codes t0 / t1 / t2 (phase 0) | 28 / 63 / 97 | 27 / 63 / 99 | 31 / 63 / 94 | model, logic on the model |
 | slicers that failed training | 0 | 0 | 0 | model, logic on the model |
 | ccode (rcode) set by the calibration loop | 15 (16) | 6 (7) | 26 (27) | model, logic on the model |
 | board coupling (100 nF a side): time constant, low-frequency gain per level unit | 10.33 us, 85.4 mV | 11.23 us, 89.8 mV | 9.56 us, 77.7 mV | model, transistors (ac run) |
 | pulse at the slicers per level unit: cursor, first post-cursor | 83.9, -5.5 mV | 82.9, -0.4 mV | 77.5, -7.4 mV | model, transistors |
-| lane power, energy per bit (the rotator in; 14.3 mW at tt without it) | 18.4 mW, 4.59 pJ | 16.1 mW, 4.01 pJ | 20.9 mW, 5.23 pJ | lane (CI run of aebf629), transistors |
+| lane power, energy per bit (the rotator in; 14.3 mW at tt without it) | 18.4 mW, 4.59 pJ | 16.1 mW, 4.01 pJ | 20.9 mW, 5.23 pJ | lane (CI run of 39afbce), transistors |
 | CTLE zero after calibration, at -40 / 125 C | 299.5 / 291.1 MHz | 303.5 / 302.8 MHz | 296.4 / 290.6 MHz | ctlecal, transistors and cal RTL |
 | CTLE zero at the typical code (15) held fixed, at -40 / 125 C | 299.5 / 272.9 MHz | 234.4 / 213.2 MHz | 394.4 / 359.9 MHz | ctlecal, transistors |
-| PRBS31 over the drift ramp (-40 to 125 C, 1.71 to 1.89 V, both loops running, the coupling's wander in): errors of bits | 0 of 100,662,720 | 0 of 100,662,720 | 0 of 100,662,720 | drift, model and RTL |
-| drift: error-rate estimate (1 mV rms noise, 2 ps rms jitter assumed); least noiseless slicer margin; peak wander | 3.5e-124; 22.9 mV; 7.3 mV | 4.2e-170; 27.1 mV; 7.6 mV | 5.6e-127; 23.3 mV; 6.8 mV | drift, model |
+| PRBS31 over the drift ramp (-40 to 125 C, 1.71 to 1.89 V, both loops running, the coupling's wander in, the rotator's delay change in the clock path): errors of bits | 43,970 of 100,662,720 | not measured: the RTL's checker lost its lock (1,578,094 counted; the model 2,498,098 wrong) | 0 of 100,662,720 | drift, model and RTL |
+| drift: error-rate estimate (1 mV rms noise, 2 ps rms jitter assumed); least noiseless slicer margin; peak wander | 4.4e-4; -16.3 mV; 7.3 mV | 2.5e-2; -93.8 mV; 7.6 mV | 9.5e-18; 10.1 mV; 6.8 mV | drift, model |
+| drift: the rotator's delay from ck0 to ck0r at code 0 at -40 C 1.71 V, 42.5 C 1.80 V, 125 C 1.89 V | 667.1, 576.8, 522.2 ps | 852.1, 733.3, 655.8 ps | 527.4, 456.8, 414.1 ps | drift, transistors (schematic) |
 | drift: ccode first to last, changes (reversals) | 15 to 13, 16 (14) | 8 to 6, 10 (8) | 26 to 23, 27 (24) | drift, model and RTL |
 | start-up: bias ok, first charge period, charges before ok; zero | 239, 424 ns, 0; 299.3 MHz | 366, 552 ns, 0; 302.8 MHz | 160, 352 ns, 0; 296.4 MHz | startup, transistors and cal RTL |
 | differential return loss at the pad, worst from 10 MHz to 1 GHz | -24.8 dB | -19.6 dB | -20.1 dB | rl, transistors |
@@ -88,14 +83,14 @@ run's load); at 0ed1856, with 60 minutes, SIGNOFF PASS.
 | logic bench: cases, failures; unknown output and state bits after reset | 26, 0; 0 | logic, RTL with the link model |
 | channel SDD21 at 1 GHz, at 10 MHz | -8.00 dB, -0.35 dB | `benches/channel.py`, ngspice ac (by hand) |
 | logic through the stock OpenROAD flow: route violations; setup, hold slack at ss_100C_1v60; at ff_n40C_1v95 (5 % derate) | 0; 0.074, 0.258 ns; 1.148, 0.105 ns | flow, routed logic |
-| energy per bit: analog lane at tt (the rotator in); logic at tt (routed netlist, word-rate activity); sum | 4.59 pJ; 0.35 pJ; 4.94 pJ | lane, flow (CI run of aebf629) |
-| the phase rotator (bench rotator, the block alone): largest, smallest step over its 128 codes; narrowest pulse while stepping | tt 11.52, 3.42, 474.8 ps; ss 10.49, 2.47, 479.1 ps; ff 14.66, -0.60, 476.0 ps | rotator (CI run of aebf629), transistors (schematic) |
-| the phase rotator: ck180r after ck0r; duty at the clock buffers; power while the code steps; lock from pd's release; INL | 492.0 to 510.4 ps; 46.4 to 48.7 %; 4.10 mW at tt; 140 ns at tt, 92 ns at ss, 114 ns at ff; 8.08, 6.38, 15.33 ps | rotator (CI run of aebf629), transistors (schematic) |
-| the phase rotator's start: supply ramp with the clock running, from the operating point, clock absent 8 us, clock stopped 1 us: cases locked; relock after the stop to half a code | 4 of 4 at tt, ss, ff and each at -40 C 1.71 V; 140, 108, 131 ns | rotator_relock (CI run of aebf629), transistors (schematic) |
-| CI: wall time, CPU of the bench runs (release run through the CI script; its last 20 minutes shared the machine with the runs of 0ed1856) | 5712 s; 507.5 CPU-minutes over 117 runs, one more timed out (3032 s and 282.8 at db99e7c; see `signoff/pending`, ci_wall_time) | `.ci/run` |
+| energy per bit: analog lane at tt (the rotator in); logic at tt (routed netlist, word-rate activity); sum | 4.59 pJ; 0.35 pJ; 4.94 pJ | lane, flow (CI run of 39afbce) |
+| the phase rotator (bench rotator, the block alone): largest, smallest step over its 128 codes; narrowest pulse while stepping | tt 11.52, 3.42, 474.8 ps; ss 10.49, 2.47, 479.1 ps; ff 14.66, -0.60, 476.0 ps | rotator (CI run of 39afbce), transistors (schematic) |
+| the phase rotator: ck180r after ck0r; duty at the clock buffers; power while the code steps; lock from pd's release; INL | 492.0 to 510.4 ps; 46.4 to 48.7 %; 4.10 mW at tt; 140 ns at tt, 92 ns at ss, 114 ns at ff; 8.08, 6.38, 15.33 ps | rotator (CI run of 39afbce), transistors (schematic) |
+| the phase rotator's start: supply ramp with the clock running, from the operating point, clock absent 8 us, clock stopped 1 us: cases locked; relock after the stop to half a code | 4 of 4 at tt, ss, ff and each at -40 C 1.71 V; 140, 108, 131 ns | rotator_relock (CI run of 39afbce), transistors (schematic) |
+| CI: wall time, CPU of the bench runs (the CI script on a clean clone, 8 cores, empty HOME) | 2426 s; 265.7 CPU-minutes over 124 runs (see `signoff/pending`, ci_wall_time) | `.ci/run` |
 
-The eyes at the slicer inputs at ss and ff, read at the decision instants (bench lane, `signoff sim` at commit
-0ed1856: transistors with the extracted CTLE, the rotator in the clock path), the training of the threshold codes by
+The eyes at the slicer inputs at ss and ff, read at the decision instants (bench lane in the CI run of
+39afbce: transistors with the extracted CTLE, the rotator in the clock path), the training of the threshold codes by
 the logic on the link model at tt (bench model in the release run of 01ab3ac), and the channel (`make channel`):
 
 ![eye at ss](doc/eye_ss.png)
@@ -105,14 +100,16 @@ the logic on the link model at tt (bench model in the release run of 01ab3ac), a
 
 The bit-error rate against sampling phase on the link model at ss, an estimate with 1 mV rms noise
 and 2 ps rms jitter assumed (`make bathtub`, on bench model's run at ss in the release run of 01ab3ac), and
-the calibration over the drift ramp at ss with the coupling's wander (bench drift, same run):
+the calibration and the least slicer margin over the drift ramp at ss with the coupling's wander and the rotator's
+delay change in the clock path (bench drift in the CI run of 39afbce; the margin falls below zero as the rotator's
+delay falls):
 
 ![bathtub at ss](doc/bathtub_ss.png)
 ![drift at ss](doc/drift_ss.png)
 
 The datasheet, `doc/datasheet.rst`, holds the pins, registers, operating conditions, the
 calibration and training sequences with their time-outs, and every row at every corner of the
-release run, generated into `doc/results.rst` by `make results`.
+CI run of 39afbce, generated into `doc/results.rst` by `make results`.
 
 ### The drawn CTLE
 
@@ -164,7 +161,7 @@ alone. No test is skipped: a test whose tool is missing fails, naming the tool. 
 `$HOME/.xschem` is made on the way.
 
 The whole transistor lane at one corner, on the extracted CTLE, with its PRBS7 run, eyes and the model against
-transistors, the rotator in its clock path (about 34 to 50 CPU-minutes at 0ed1856; the eye to `doc/eye_CORNER.png`):
+transistors, the rotator in its clock path (about 19 to 26 CPU-minutes a corner in the CI run of 39afbce; the eye to `doc/eye_CORNER.png`):
 
     make lane CORNER=ss
 
@@ -191,8 +188,8 @@ The drawn CTLE's GDS from its script, and its capacitance-only extraction, alone
     make layout
     make extract
 
-The drift ramp at one corner on the link model with both loops running (about 18 CPU-minutes in the release
-run of db99e7c and 28 in that of 01ab3ac, its three points side by side), and
+The drift ramp at one corner on the link model with both loops running (about 17 CPU-minutes a corner in the
+CI run of 39afbce, its three points side by side, the rotator's lock run at each), and
 the logic through the stock OpenROAD flow with its routed timing and power (about 10 minutes and 16 CPU-minutes on
 two threads):
 
