@@ -12,3 +12,8 @@
 - Fix of the bench: the drift locks the rotator at each point and moves clock_to_sample by its delay change
   (whipcord/drift.py, lane_clock_path). Fix of the circuit: not built; the delay outside the loop must be made
   independent of the supply and temperature or brought inside a loop. Row drift_errors stands in signoff/pending.
+- Supply against temperature (the rotator and its clkbufs alone, locked at code 0, tt, by hand with
+  blocks.rotator_lock): ck0r 667.1 ps at -40 C 1.71 V, 514.2 at -40 C 1.89 V, 632.7 at 125 C 1.71 V and 522.2
+  at 125 C 1.89 V. The supply moves it by -153 and -110 ps over 180 mV, the temperature by -34 and +8 ps over
+  165 C: a rotator whose delay outside the loop ran from a supply that does not follow vdd would leave some
+  35 ps of the ramp's 145 ps.
