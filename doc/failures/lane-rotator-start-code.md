@@ -15,3 +15,6 @@
 - Since the start-up repair the operating point holds the rotator (its watchdogs read no clock), so the
   registers sit at code 0 there whatever the pins say, and the first x0 crossing loads the pins' code. Bench
   rotator_relock starts every case with pcode 0; a start with another code on the pins is not run.
+- The held runs and the lane deck start locked with the hold released by .ic, so there the .ic also sets the
+  registers' last stages to code 0 (lane-rotator-locked-start-registers.md): those are dynamic TSPC nodes that
+  float at the operating point, which fits what was seen here, though code 92 from t = 0 was not run again.
