@@ -33,6 +33,7 @@ import numpy as np
 
 from whipcord.model import JITTER_S, NAMES, NOISE_V, UI, LinkParams, baseline
 from whipcord.prbs import GRAY_LEVEL
+from whipcord.rotator import wrapped
 
 RAMP = ((-40.0, 1.71), (42.5, 1.80), (125.0, 1.89))  # temperature (C), supply (V) at fractions 0, 1/2, 1
 BLOCK_WORDS = 1 << 16  # clk250 cycles a block
@@ -132,7 +133,7 @@ def lane_clock_path(points, rotator_delays, period=1e-9):
         raise ValueError(f"a rotator delay is not a number: {delays}")
     moved = []
     for p, delay in zip(points, delays):
-        change = (delay - delays[0] + period / 2) % period - period / 2
+        change = wrapped(delay - delays[0], period)
         moved.append(replace(p, clock_to_sample=p.clock_to_sample + change))
     return moved
 
