@@ -428,3 +428,8 @@ run is named; a figure of the release run is in the datasheet's results.
      - Lost-clock and dead-line hold: vctrl preset, registers and latch reset; fixed-reference pumps; doubled
        tap inverters.
      - Rows rotator_start, rotator_start_cold.
+   * - D-1
+     - high
+     - Found by bench drift: the rotator's delay outside its loop falls 113 to 196 ps along the ramp.
+     - Not found: three recorded attempts missed (``doc/attempts/``).
+     - Bench ``drift``, rows drift_errors, drift_bits; listed in ``signoff/pending``.
