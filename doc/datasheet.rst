@@ -435,7 +435,7 @@ runs). Its verdict for configuration whipcord is SIGNOFF OPEN: every row that fa
 phase rotator's monotonicity and dither at ff, its power at tt and its INL; and the drift ramp's rows,
 which fail once the rotator's delay change from the ramp's start is in the model's clock path (43,970
 PRBS31 errors at tt; at ss the RTL's checker loses its lock under the errors and the bench stops; 0 at
-ff). Three recorded attempts at the rotator's repair missed; the schematic stands. All four faults are caught. Configuration ctle is
+ff). The rotator's repair for that is not built. All four faults are caught. Configuration ctle is
 SIGNOFF PASS.
 
 An inner eye width in these results is the span of sampling instants over which the upper level's lowest

@@ -605,13 +605,8 @@ disagreement; at ff 0 errors, margin 10.1 mV against 23.3 mV without the change.
 the loop (input and tap inverters, multiplexers, interpolator, output latch) is not held by the loop:
 bench rotator gives -15.4 ps per 10 mV at tt. At ss the drift splits into the interpolator's mixing
 edge (-74.9 ps), the chain from x0 to ck0r (-80.4 ps) and the tap inverter, pass gates and mux buffer
-(-54.1 ps) (node crossings of the lock run at the ramp's ends, by hand). Three recorded attempts at the
-repair missed (``doc/attempts/drift_errors-1..3.md``): the path current-limited from the line's bias
-drifts more, since the loop holds the line's current about constant against the supply; a fixed supply
-leaves 47.5 to 120.0 ps to temperature and the line unlocked at ss, -40 C; a path 193 ps faster drifts
-15 ps less at tt. A loop that holds the path against the line (a replica from one tap against a later tap) is
-the repair left; its range must cover the path's spread over process. Rows drift_errors, drift_bits and
-drift_ber stand in ``signoff/pending`` (``drift-rotator-clock-path.md``).
+(-54.1 ps) (node crossings of the lock run at the ramp's ends, by hand). Its repair is not built; rows
+drift_errors, drift_bits and drift_ber stand in ``signoff/pending`` (``drift-rotator-clock-path.md``).
 
 ccode is meant to change a few times over the ramp (architecture, calibration loop). It changes 10
 times at tt and 14 at ss, with 8 and 12 reversals: near each whole-code crossing of the balance the

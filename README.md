@@ -43,7 +43,7 @@ noiseless in transient. Eyes are read at the slicers' decision instants (clock c
 That run's verdict for configuration whipcord is SIGNOFF OPEN: every row that fails stands in
 `signoff/pending` (release 2's phase training and phase tracking rows, not built yet; the phase rotator's
 monotonicity, dither, power and INL rows; and the drift ramp's rows, which fail at tt and stop the bench at ss
-once the rotator's delay change is in the model's clock path; three recorded attempts at its repair missed). The four planted faults
+once the rotator's delay change is in the model's clock path, its repair not built). The four planted faults
 are caught. Configuration ctle is SIGNOFF PASS.
 
 | figure | tt | ss | ff | bench, source |
